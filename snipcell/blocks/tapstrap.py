@@ -1,0 +1,71 @@
+from .. import tech as technology
+from ..geometry import Canvas
+from ..primitives.taps import tap_row
+from . import bitcell6t
+
+
+def clearance(plan):
+    """Distance from the cell's sides to a tie's diffusion, past the bitcell's shared edge contacts and implant."""
+    rule = plan.kit.rule
+    edge = rule("Cnt_a") / 2 + rule("Cnt_c")  # diffusion of the bitcell's edge contacts
+    return round(edge + max(rule("Act_b"), rule("pSD_c") + rule("pSD_d1"), rule("pSD_d") + rule("pSD_c1")), 6)
+
+
+def draw(size=None, kit=None):
+    kit = kit or technology.load()
+    plan = bitcell6t.Plan(size or bitcell6t.sizes(), kit)
+    rule = kit.rule
+    width, height = plan.width, plan.height
+    cell = Canvas("tapstrap", kit)
+    left = clearance(plan)
+    length = round(width - 2 * left, 6)
+    via1 = plan.via1
+
+    # SUBSTRATE TIES, under the VSS rails
+    well_bottom = plan.well[0]
+    top = min(well_bottom - rule("NW_f"), plan.implant[0] - rule("pSD_b")) - rule("pSD_c1")
+    tie_height = kit.down(top - plan.vss_rail[0] + via1 / 2)
+    tie_height = max(tie_height, 2 * rule("Cnt_c") + rule("Cnt_a"))
+    bottom = round(top - tie_height, 6)
+    substrate = tap_row("ptap", length, tie_height, kit=kit, name="tapstrap_ptap")
+    ties = [cell.place(substrate, left, bottom)["tie"][0]]
+    ties.append(cell.place(substrate, width - left, height - bottom, mirror_x=True, mirror_y=True)["tie"][0])
+    for tie, rail in zip(ties, [plan.vss_rail, (height - plan.vss_rail[1], height - plan.vss_rail[0])]):
+        _strap_to_rail(cell, plan, "VSS", tie.box, rail)
+
+    # N-WELL TIE, under the VDD rail
+    margin = rule("NW_e")
+    well_tie = tap_row("ntap", length, round(height - 2 * (well_bottom + margin), 6), kit=kit, name="tapstrap_ntap")
+    tie = cell.place(well_tie, left, well_bottom + margin)["tie"][0]
+    _strap_to_rail(cell, plan, "VDD", tie.box, plan.vdd_rail)
+    cell.box("NWell", 0, well_bottom, width, round(height - well_bottom, 6))
+
+    # IMPLANT AT THE SIDES, over a neighbouring bitcell's pull-up contacts
+    reach = round(plan.edge_diffusion + rule("pSD_c"), 6)
+    cell.box("pSD", 0, plan.implant[0], reach, plan.implant[1])
+    cell.box("pSD", round(width - reach, 6), plan.implant[0], width, plan.implant[1])
+
+    # RAILS AND BITLINES PASS THROUGH
+    for net, (low, high) in (("VSS", plan.vss_rail), ("BL", plan.bl_rail), ("VDD", plan.vdd_rail),
+                             ("BLB", (height - plan.bl_rail[1], height - plan.bl_rail[0])),
+                             ("VSS", (height - plan.vss_rail[1], height - plan.vss_rail[0]))):
+        cell.pin(net, "Metal2", (0.0, round(low, 6), width, round(high, 6)))
+    cell.box("prBoundary", 0, 0, width, height)
+    cell.plan = plan
+    return cell
+
+
+def _strap_to_rail(cell, plan, net, strap, rail):
+    """Via1 from a tie's strap up to the rail, where the two overlap, with the strap grown to hold it."""
+    kit, rule = plan.kit, plan.kit.rule
+    via1 = plan.via1
+    low, high = max(strap.bottom, rail[0] + rule("Mn_c")), min(strap.top, rail[1] - rule("Mn_c"))
+    centre_y = kit.down((max(strap.bottom, rail[0]) + min(strap.top, rail[1])) / 2)
+    if high - low < via1 - 1e-9 and not (rail[0] + rule("Mn_c") <= centre_y - via1 / 2 and centre_y + via1 / 2 <= rail[1] - rule("Mn_c")):
+        raise AssertionError(f"the {net} tie at {strap} does not reach its rail {rail}")
+    centre_x = kit.down((strap.left + strap.right) / 2)
+    half = via1 / 2
+    cell.box("Via1", centre_x - half, centre_y - half, centre_x + half, centre_y + half)
+    reach = half + rule("V1_c1")
+    cell.wire(net, "Metal1", min(strap.left, centre_x - half - rule("V1_c")), min(strap.bottom, centre_y - reach),
+              max(strap.right, centre_x + half + rule("V1_c")), max(strap.top, centre_y + reach))

@@ -1,0 +1,14 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1
+l=0.13u
+w=0.15x
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
