@@ -21,6 +21,30 @@ def write_gds(canvas, path):
     layout.write(str(path))
 
 
+def tap_row_check(cells, path):
+    """tapstrap, bitcell6t and a mirrored tapstrap in a row, labelled at the top, for the kit's LVS deck."""
+    layout = db.Layout()
+    layout.dbu = cells["bitcell6t"].layout.dbu
+    made = {name: layout.create_cell(name) for name in ("tapstrap", "bitcell6t")}
+    for name, cell in made.items():
+        cell.copy_tree(cells[name].cell)
+    top = layout.create_cell("taprow")
+    x = 0
+    for name, mirrored in (("tapstrap", False), ("bitcell6t", False), ("tapstrap", True)):
+        width = round(cells[name].plan.width / layout.dbu)
+        turn = db.Trans(db.Trans.M90) if mirrored else db.Trans()
+        box = turn * db.Box(0, 0, width, round(cells[name].plan.height / layout.dbu))
+        top.insert(db.CellInstArray(made[name].cell_index(), db.Trans(db.Vector(x - box.left, -box.bottom)) * turn))
+        x += width
+    for name, pieces in cells["bitcell6t"].pins.items():
+        for piece in pieces:
+            number, datatype = cells["bitcell6t"].tech.layer(f"{piece.layer}.text")
+            centre = db.DTrans(piece.box.center().x + cells["tapstrap"].plan.width, piece.box.center().y)
+            top.shapes(layout.layer(number, datatype)).insert(db.DText(name, centre))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+
+
 def views(out, schematic):
     size = bitcell6t.sizes(schematic)
     cells = {"bitcell6t": bitcell6t.draw(size), "tapstrap": tapstrap.draw(size)}
@@ -32,6 +56,7 @@ def views(out, schematic):
         text = lef.macro(canvas, SITE, canvas.plan.width, canvas.plan.height, PORTS[name])
         (out / "lef" / f"{name}.lef").write_text(lef.document(text))
         print(f"{name}: {canvas.plan.width:g} x {canvas.plan.height:g} um, {out}/gds/{name}.gds, {out}/lef/{name}.lef")
+    tap_row_check(cells, out / "gds" / "taprow.gds")
 
 
 def main(argv=None):

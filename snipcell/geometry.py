@@ -58,7 +58,10 @@ class Canvas:
         self.nets.setdefault(name, []).append(Pin(layer, db.DBox(*box)))
 
     def region(self, layer):
-        return db.Region(self.cell.begin_shapes_rec(self.index(layer)))
+        """A copy of the layer's shapes; it stays valid after the canvas is gone."""
+        region = db.Region()
+        region.insert(self.cell.begin_shapes_rec(self.index(layer)))
+        return region
 
     def place(self, other, dx=0.0, dy=0.0, mirror_x=False, mirror_y=False, rename=None):
         """Copy another canvas's shapes in, flat, mirrored first (x to -x, y to -y), then moved by (dx, dy) um.
@@ -72,8 +75,12 @@ class Canvas:
             shapes = other.cell.shapes(index)
             if not shapes.is_empty():
                 self.cell.shapes(self.layout.layer(other.layout.get_info(index))).insert(shapes, move)
-        scale = db.DCplxTrans(1.0, rotation, mirror_x != mirror_y, dx, dy)
+        dbu = self.layout.dbu
+
+        def moved(pin):
+            return Pin(pin.layer, (move * pin.box.to_itype(dbu)).to_dtype(dbu))
+
         for net, pieces in getattr(other, "nets", {}).items():
-            self.nets.setdefault(rename.get(net, net), []).extend(Pin(piece.layer, scale * piece.box) for piece in pieces)
-        return {name: [Pin(pin.layer, scale * pin.box) for pin in pins] for name, pins in other.pins.items()}
+            self.nets.setdefault(rename.get(net, net), []).extend(moved(piece) for piece in pieces)
+        return {name: [moved(pin) for pin in pins] for name, pins in other.pins.items()}
 

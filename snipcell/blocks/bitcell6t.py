@@ -49,9 +49,8 @@ class Plan:
         pu, pd, pg = size["pull_up"], size["pull_down"], size["access"]
 
         contact, poly_enclosure, metal_endcap = rule("Cnt_a"), rule("Cnt_d"), rule("M1_c1")
-        self.half_contact = contact / 2
-        self.poly_pad = up(contact / 2 + poly_enclosure)  # half width of a poly contact's landing
         via1, via2 = rule("V1_a"), rule("Vn_a")
+        self.poly_pad = up(contact / 2 + poly_enclosure)  # half width of a poly contact's landing
         self.m2_width = max(rule("Mn_a"), up(via1 + 2 * rule("Mn_c")))
         self.m2_space = rule("Mn_b")
 
@@ -65,7 +64,11 @@ class Plan:
         self.width = _even(kit, self.q + contact / 2 + max(contact_gap(kit, device.w) + device.l / 2 for device in (pd, pu)) + self.line)
 
         # ALONG Y
-        self.strip_top = up(rule("Gat_b") / 2 + rule("Gat_c") + max(pd.w, pg.w))
+        # The strip clears the wordline's poly contact on the cell's bottom side, and the poly ends of the mirrored cell below.
+        # The strip's contact metal clears the wordline's landing on the same side.
+        below = max(rule("Gat_b") / 2 + rule("Gat_c"), self.poly_pad + rule("Gat_d"), contact / 2 + rule("Cnt_e"))
+        landing = via1 / 2 + rule("V1_c1") + rule("M1_b") + metal_endcap + contact + rule("Cnt_c")
+        self.strip_top = up(max(below + max(pd.w, pg.w), landing))
         self.pmos_bottom = up(self.strip_top + rule("NW_d") + rule("NW_c"))
         pad_height = 2 * rule("Cnt_c") + contact
         self.pmos_pad_top = self.pmos_bottom + max(pu.w, pad_height)
@@ -91,6 +94,10 @@ class Plan:
         implant_bottom = up(self.strip_top + rule("pSD_j"))
         self.implant = (implant_bottom, round(self.height - implant_bottom, 6))
         self.edge_diffusion = round(contact / 2 + rule("Cnt_c"), 6)  # how far a shared edge contact's diffusion passes the side
+
+        wide = rule("Mn_e") if self.vdd_rail[1] - self.vdd_rail[0] > rule("Mn_e_w") else self.m2_space
+        if self.vdd_rail[0] - self.bl_rail[1] < wide - 1e-9:
+            raise ValueError(f"the VDD rail at {self.vdd_rail} comes within {wide} um of the bitline at {self.bl_rail} (Mn.b, Mn.e)")
 
 
 def _even(kit, value):

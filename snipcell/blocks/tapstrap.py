@@ -23,13 +23,17 @@ def draw(size=None, kit=None):
 
     # SUBSTRATE TIES, under the VSS rails
     well_bottom = plan.well[0]
-    top = min(well_bottom - rule("NW_f"), plan.implant[0] - rule("pSD_b")) - rule("pSD_c1")
+    top = round(min(well_bottom - rule("NW_f"), plan.implant[0] - rule("pSD_b")) - rule("pSD_c1"), 6)
     tie_height = kit.down(top - plan.vss_rail[0] + via1 / 2)
     tie_height = max(tie_height, 2 * rule("Cnt_c") + rule("Cnt_a"))
     bottom = round(top - tie_height, 6)
-    substrate = tap_row("ptap", length, tie_height, kit=kit, name="tapstrap_ptap")
+    substrate = tap_row("ptap", length, tie_height, implant=False, kit=kit, name="tapstrap_ptap")
     ties = [cell.place(substrate, left, bottom)["tie"][0]]
     ties.append(cell.place(substrate, width - left, height - bottom, mirror_x=True, mirror_y=True)["tie"][0])
+    # The ties' pSD runs to the cell's top and bottom, where it merges with a mirrored row's.
+    margin = rule("pSD_c1")
+    cell.box("pSD", left - margin, 0, width - left + margin, top + margin)
+    cell.box("pSD", left - margin, round(height - top - margin, 6), width - left + margin, height)
     for tie, rail in zip(ties, [plan.vss_rail, (height - plan.vss_rail[1], height - plan.vss_rail[0])]):
         _strap_to_rail(cell, plan, "VSS", tie.box, rail)
 
@@ -56,15 +60,10 @@ def draw(size=None, kit=None):
 
 
 def _strap_to_rail(cell, plan, net, strap, rail):
-    """Via1 from a tie's strap up to the rail, where the two overlap, with the strap grown to hold it."""
+    """A Via1 in the middle of the rail over the tie, with the tie's strap grown to hold it."""
     kit, rule = plan.kit, plan.kit.rule
-    via1 = plan.via1
-    low, high = max(strap.bottom, rail[0] + rule("Mn_c")), min(strap.top, rail[1] - rule("Mn_c"))
-    centre_y = kit.down((max(strap.bottom, rail[0]) + min(strap.top, rail[1])) / 2)
-    if high - low < via1 - 1e-9 and not (rail[0] + rule("Mn_c") <= centre_y - via1 / 2 and centre_y + via1 / 2 <= rail[1] - rule("Mn_c")):
-        raise AssertionError(f"the {net} tie at {strap} does not reach its rail {rail}")
-    centre_x = kit.down((strap.left + strap.right) / 2)
-    half = via1 / 2
+    half = plan.via1 / 2
+    centre_x, centre_y = kit.down((strap.left + strap.right) / 2), kit.down((rail[0] + rail[1]) / 2)
     cell.box("Via1", centre_x - half, centre_y - half, centre_x + half, centre_y + half)
     reach = half + rule("V1_c1")
     cell.wire(net, "Metal1", min(strap.left, centre_x - half - rule("V1_c")), min(strap.bottom, centre_y - reach),

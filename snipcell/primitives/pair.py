@@ -27,5 +27,4 @@ def mirrored_pair(device, share="source", name=None):
         for pin, shapes in pins.items():
             if pin != f"SD{index}":
                 canvas.pins[f"{prefix}.{pin}"] = shapes
-    canvas.device = shape
     return canvas

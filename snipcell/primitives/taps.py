@@ -6,10 +6,11 @@ from ..geometry import Canvas, Pin
 KINDS = ("ptap", "ntap")
 
 
-def tap_row(kind, length, height=None, kit=None, name=None):
+def tap_row(kind, length, height=None, implant=True, kit=None, name=None):
     """A row of substrate (ptap) or n-well (ntap) ties along x, with contacts and a Metal1 strap.
 
-    The Activ runs from (0, 0) to (length, height); the pin 'tie' is the strap.
+    The Activ runs from (0, 0) to (length, height); the pin 'tie' is the strap. With implant off, a ptap
+    has no pSD of its own and the caller draws it.
     """
     kit = kit or technology.load()
     if kind not in KINDS:
@@ -43,7 +44,7 @@ def tap_row(kind, length, height=None, kit=None, name=None):
     canvas.pins["tie"] = [Pin("Metal1", box)]
 
     # IMPLANT OR WELL
-    if kind == "ptap":
+    if kind == "ptap" and implant:
         margin = rule["pSD_c1"]
         implant = [-margin, -margin, length + margin, height + margin]
         short = max(0.0, rule["pSD_a"] - (height + 2 * margin), rule["pSD_k"] / (length + 2 * margin) - (height + 2 * margin))
@@ -51,7 +52,7 @@ def tap_row(kind, length, height=None, kit=None, name=None):
             grow = kit.up(short / 2)
             implant[1], implant[3] = round(implant[1] - grow, 6), round(implant[3] + grow, 6)
         canvas.box("pSD", *implant)
-    else:
+    elif kind == "ntap":
         well = rule["NW_e"]
         canvas.box("NWell", -well, -well, length + well, height + well)
     return canvas

@@ -13,7 +13,7 @@ LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 RULE_TABLE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 
-class TechError(Exception):
+class TechError(ValueError):
     pass
 
 
@@ -104,6 +104,10 @@ def _read_rules(path):
     return rules
 
 
-@functools.lru_cache(maxsize=None)
 def load(kit=KIT, pdk_root=None):
+    return _load(kit, str(pdk_root or os.environ.get("PDK_ROOT") or "/opt/pdk"))
+
+
+@functools.lru_cache(maxsize=None)
+def _load(kit, pdk_root):
     return Tech(kit, pdk_root)

@@ -1,0 +1,56 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+SIGNOFF ?= signoff
+
+GENERATOR := $(wildcard snipcell/*.py snipcell/*/*.py) xschem/bitcell6t.sch
+LAYOUTS := build/gds/bitcell6t.gds build/gds/tapstrap.gds build/gds/taprow.gds
+ABSTRACTS := build/lef/bitcell6t.lef build/lef/tapstrap.lef build/lef/snipcell_sram.lef
+
+# The project's own runs name their kit, since this machine's PDK names another.
+export PDK := ihp-sg13g2
+
+.PHONY: all setup views layouts signoff rules test clean
+all: views signoff
+
+# SETUP
+setup: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	mkdir -p $(HOME)/.xschem
+	touch $@
+
+# VIEWS
+include xschem/netlists.mk
+
+views: layouts netlists
+
+layouts: $(LAYOUTS) $(ABSTRACTS)
+$(LAYOUTS) $(ABSTRACTS) &: $(GENERATOR) | setup
+	$(PYTHON) -m snipcell.cli views --out build
+
+# CHECKS
+rules: views
+	$(PYTHON) rules/tap_lvs.py
+
+signoff: views
+	$(SIGNOFF) run signoff/bitcell.toml
+
+# Each step prints its time. signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR.
+define timed
+	@start=$$(date +%s); $(2); status=$$?; \
+	  echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
+test: setup views
+	$(call timed,pytest,$(PYTHON) -m pytest -q)
+	$(call timed,rules,$(MAKE) --no-print-directory rules)
+	$(call timed,signoff bitcell,$(SIGNOFF) run signoff/bitcell.toml)
+	@echo "signoff/pending:"
+	@grep -v '^#' signoff/pending | grep . || true
+
+clean:
+	rm -rf build

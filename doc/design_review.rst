@@ -1,0 +1,200 @@
+Design review
+=============
+
+This table holds the findings R1 to R10 of "Design review of the first plan"
+and one case from a second review of the plan (S1, from the issue "Cases from
+a second review of the plan", in which nothing was simulated). Each row gives
+the failing case with its figures, its severity, the fix or the reason for
+none, and the test or run that covers it. A row whose cover is not built yet
+is marked open, with the step that brings it and its key in signoff/pending.
+Steps are those of the order of work in "snip-cell: architecture", section 11,
+and sections named in the rows are sections of the same document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - signoff places an analog cell alone, and a bitcell without ties then
+       never passes drc, because the kit's LU.b (main deck) and LU.a (maximal
+       deck) flag every N+ and P+ area with no tie in reach. A tapless test
+       layout gave two LU.b errors and one LU.a error. A periphery cell listed
+       alone fails the same way.
+     - Blocks step 1 and every release.
+     - ``bitcell6t`` and ``tapstrap`` are row cells with LEF abstracts and a
+       site of their own (``snipcell_sram``, 1.23 by 3.59 um), and
+       ``tapstrap`` is the library's tap (``library.tap``). BL, BLB, the VDD
+       and VSS rails (Metal2) and the n-well stripe run along x, and the
+       wordline (Metal3) runs along y. signoff lays tapstrap, bitcell6t,
+       tapstrap in a row and the ties reach the stripe. The array
+       configuration is to list only ``array16x16`` (section 5).
+     - ``signoff run signoff/bitcell.toml``, run by ``make test`` in CI,
+       passes drc, lvs, lef and pex for bitcell6t.
+
+       Open in step 8, with the own rule script: a pytest that runs it on the
+       bare bitcell and expects the LU miss (``rules:latchup_lu_b``).
+
+       Open as a tool limit: LVS of tapstrap, since signoff's analog LVS
+       refuses a cell whose schematic holds no device
+       (``bitcell:lvs:tapstrap``). The kit's KLayout LVS deck on tapstrap,
+       run by ``make rules``, stands in.
+   * - R2
+     - Taking the largest square in each lobe misreads real butterflies. A
+       hold at tt and 1.2 V gives regions of 22 nV, 477 mV, 477 mV and 22 nV.
+       A monostable fs read at 0.2 V gives 11.6 mV instead of 0, and an fs
+       read at 0.6 V with three stable points gives 0.36 mV instead of
+       102 mV. A brute-force search over the same lobes repeats the error.
+     - Every SNM, DRV and study figure.
+     - Crossings and their stability are found first. The data states are
+       the two outermost stable crossings, and each data lobe runs from its
+       data state to the next crossing inward. The SNM is the smaller data
+       lobe, and 0 with fewer than two stable crossings. The bench prints the
+       count of stable points, and the brute-force search finds its own lobes
+       (section 6).
+     - Open, step 2. The three curve pairs in tests/cases (477 mV, 0 and
+       102 mV expected), each in both curve orders. Key
+       ``study:snm_brute_force``.
+   * - R3
+     - A latch with no nodeset settles at q = qb = 0.55 V and draws 8.7 uA
+       (tt) to 18 uA (ff), 12 to 71 times the 256 nA allowed for the whole
+       array. The 68 edge-dummy latches fall outside a checkerboard of the
+       256 data cells, and a misspelt nodeset only raises a warning.
+     - A false failure, or a latch left unchecked without notice.
+     - Nodesets and the state check are generated from the tiler's list of
+       every latch, dummies included. The deck prints the current only when
+       every latch holds, together with the count of latches checked
+       (section 6).
+     - Open, step 9 (the tiler comes in step 8). With one latch's nodeset
+       dropped no current may be printed, and the clean run must print the
+       full count. Key ``array:spec``.
+   * - R4
+     - Once sign-off uses the project's extraction, a bitcell fault rebuilt
+       by ``make views`` would leave the old netlist in build/pex. signoff
+       refuses it as not this cell's extraction, a crash is not a catch, and
+       both bitcell faults turn into silent misses.
+     - The faults test nothing.
+     - ``make views`` builds every view that sign-off reads, including the
+       own extraction once ``extracted`` is set (section 3).
+     - Open, step 7. After the switch,
+       ``signoff run signoff/bitcell.toml --only faults -v`` must judge each
+       fault on its row, with none refused as "not an extraction". Key
+       ``pex:own_extraction_signoff``.
+   * - R5
+     - The kit's 20 um latch-up rules cannot catch the tap-row fault. A
+       stripe of 16 rows and 2 dummy rows at a 1.07 um pitch is 19.3 um long,
+       so one tie at one end still passes LU.a (clean at 19.9 um, one error at
+       20.6 um in a reviewer's run), and a guard ring keeps LU.b passing.
+     - A required fault that cannot be caught.
+     - Tap rows at both ends of every stripe, as in the kit's own macro,
+       which ties every 16 rows (farthest tie about 8.6 um). A spec row limits
+       the distance from any MOS to a tie of its own well to 10 um, measured
+       by the own rule script. The fault must fail it, and drc as well where
+       the geometry reaches LU.a (sections 5 and 7).
+     - Open, steps 8 and 9. The own check passes on the clean array and fails
+       on the copy with one tap row deleted, and a tiler test covers a stripe
+       just under and just over the limit. Keys ``faults:tap_row_deleted``
+       and ``rules:latchup_lu_b``.
+   * - R6
+     - The kit's bitcell does not fit the benches. The GDS cell is
+       RM_IHPSG13_1P_BITKIT_CELL while each CDL subcircuit carries a macro's
+       name, the CDL cell holds lvsres cards that neither ngspice nor signoff
+       reads, the ports are BLT/BLC TOP/BOT, LWL, RWL, NW and PW, and the
+       storage nets are NT and NC.
+     - A required comparison prints nothing.
+     - A short committed script writes the peer netlist from the kit's CDL
+       at run time (GDS cell name, lvsres joined, ports and storage nets
+       mapped). A run-time wrapper places the kit cell between the kit's tap
+       cells and labels its nets. The benches are unchanged (section 7).
+     - Open, step 10. ``signoff sim signoff/peer.toml hold --corner tt`` and
+       ``read`` print snm_mv for the kit cell, and the converter has a
+       garbled-input test. Key ``study:peer_macro``.
+   * - R7
+     - The march had no fixed cycle or time step. On a 2,088-transistor
+       array a corner took 224 s at 20 ps and about 1,110 s at 5 ps. At 5 ps
+       CI on 2 cores would need about 76 minutes, against 60 allowed.
+     - Breaks the CI time limit.
+     - A 10 ns cycle, ``tran 20p 200n``, and only the bitlines and strobed
+       nets saved (section 6).
+     - Open, step 9. Outside CI, one read repeated at 5 ps must agree on the
+       split within a few mV. CI prints the time of each signoff run. Key
+       ``array:spec``.
+   * - R8
+     - A DRV bench stepping the supply by 10 mV costs 4.9 to 16 s a run. Its
+       200 runs (40 samples at 5 corners) take 16 to 54 core-minutes, half of
+       CI on 2 cores.
+     - CI time.
+     - Bisection on the supply to 1 mV inside one run, from a bracket whose
+       two ends are checked first, in about 12 evaluations instead of 106
+       (section 6).
+     - Open, step 3. On three samples the bisection must match the stepped
+       search within 2 mV (a test on a small count), and the run time is
+       recorded. Key ``bitcell:spec`` (retention_voltage row).
+   * - R9
+     - Step 2 as first planned (four benches, the SNM routine, a sizing study
+       of at least 27 candidates with DRV, two faults) is days of work, not
+       three hours.
+     - The schedule.
+     - The work is cut into issues of about three hours. The sizing study
+       screens at five corners with DRV at tt only, and runs the full DRV on
+       the finalists (sections 7 and 11).
+     - Each issue records its flow time. For this issue, the time of signoff
+       run and of .ci/run is recorded in the issue's closing note. The
+       screened sizing study is open until step 4.
+   * - R10
+     - The study runner kept every ngspice plot, so memory grew by 87 MB a
+       sample (8.7 GB for 100). The default study took about 17 minutes on
+       8 cores, against 15 allowed.
+     - Memory and time.
+     - Batch decks run ``destroy all`` after each write and save only the
+       forced and probed nets. The spread runs sweep only the supplies that
+       the v0 fit reads (section 9).
+     - Open, step 5. A pytest holds the peak memory of a 10-sample batch
+       within 20% of a 1-sample batch, and the study's time is recorded in
+       its issue. Key ``study:supply_sweep``.
+   * - S1
+     - A supply sweep with mismatch goes from an fs read at 0.6 V with three
+       stable points (data A, middle M, data B) to the monostable read at
+       0.2 V. On the way, B can vanish together with its unstable neighbour
+       before A does, which leaves A, an unstable crossing and M. With two
+       stable crossings left, the routine takes M for a data state and prints
+       a positive SNM where 0 is right. The worst-case curve jumps up and the
+       fitted minimum supply can come out too low. No stored case has this
+       shape.
+     - Every SNM-based figure at low supply (study, DRV).
+     - To be built with the SNM routine. Both data states of each sample are
+       followed down from 1.2 V, and the SNM is 0 once either has vanished.
+       The brute-force search applies the same rule.
+     - Open, step 2. A butterfly with only A and M, in both curve orders, in
+       tests/cases. Key ``study:snm_brute_force``, whose reason names this
+       case.
+
+Minor points
+------------
+
+The minor points of the review stand as follows.
+
+- Every ngspice and xschem run of the project sets ``PDK=ihp-sg13g2``,
+  because this machine sets ``PDK=sky130A``. Done.
+- ngspice reads a ``.spiceinit`` written by the project, with the kit's OSDI
+  files by absolute path. Open, with the first bench in step 2.
+- xschem needs an existing HOME folder. Done. ``make setup`` and the netlist
+  rule make ``$HOME/.xschem``, and xschem runs with ``set undo_type memory``.
+- Under ``.option seed`` a ``reset`` keeps the mismatch sample, while under
+  ``set rndseed`` a new one is drawn. The study runner states which it uses.
+  Open, with the runner in step 5.
+- Both sweeps of a butterfly force the same instance. Open, with the hold and
+  read benches in step 2.
+- Every supply and well of a bench follows ``{vdd}``. Open, with each bench
+  from step 2 on.
+- The march count, the smallest split and the retention current each get a
+  second simulation or a hand calculation. Open, with the benches in step 9.
+- The peer configuration stays out of CI's signoff runs. Open, with the peer
+  in step 10.
+
+The plan's convention of no ``m=`` on a subcircuit of the project's own
+(section 10) is also held.

@@ -1,0 +1,52 @@
+# snip-cell
+
+snip-cell is a Python library of layout primitives written on klayout.db for IHP SG13G2, with the SRAM blocks
+drawn from them and a margin study that tells how far a 6T cell can lower its supply before it loses data. It is
+built for always-on sensor chips that run on microwatts at 1.2 V.
+
+The library draws sg13_lv_nmos and sg13_lv_pmos fingers with shared diffusion (`mos`), mirrored pairs
+(`mirrored_pair`) and substrate and n-well tie rows (`tap_row`) under the kit's ordinary logic rules. Layer
+numbers and rule values are read from the kit's own files at run time. The blocks so far are the 6T bitcell
+`bitcell6t` and its tap and strap cell `tapstrap`. Both are row cells: the bitlines BL and BLB, the VDD and VSS
+rails (Metal2) and the n-well stripe run along x, and the wordline WL (Metal3) runs along y. The layout
+generators take the device sizes from the xschem schematics in `xschem/`.
+
+| cell | size (um) | ports |
+|---|---|---|
+| bitcell6t | 1.23 x 3.59 | BL BLB WL VDD VSS |
+| tapstrap | 1.23 x 3.59 | BL BLB VDD VSS |
+
+Both sizes come from `make views` (`snip-cell views`); the site `snipcell_sram` has the same size.
+
+## Setting up
+
+The two commands are:
+
+```
+make          # the main job: views, then sign-off
+make test     # the tests: pytest, the tap cell's LVS stand-in, then sign-off
+```
+
+`make setup` (run by both) makes `.venv` with the package and its test extras. The flow needs the IHP SG13G2 kit
+under `PDK_ROOT` (default `/opt/pdk`), xschem, KLayout and Magic, and the sign-off command `signoff`.
+
+## Sign-off
+
+`signoff` is a tool the project needs: `signoff run signoff/bitcell.toml` judges the bitcell and the tap cell
+(DRC, LVS, extraction, LEF and the specification rows). Only a run whose last line is `SIGNOFF PASS` is signed
+off. A run that ends in `SIGNOFF OPEN` has every failing item on the list `signoff/pending`, which CI prints and
+which names everything of the specification that is not built or not met yet.
+
+The limits are locked: `signoff/*.limits.toml` are exact copies of the project's locked files and are never
+edited here.
+
+## Layout
+
+```
+snipcell/          the library: tech/, primitives/, blocks/, geometry.py, lef.py, schematic.py, cli.py
+xschem/            schematics and symbols, xschemrc, netlists.mk
+rules/             the kit's LVS deck on a tap row (tap_lvs.py, taprow.cdl)
+signoff/           sign-off configuration, locked limits, pending
+tests/             pytest; cases/ holds inputs the project writes
+doc/               design_review.rst
+```
