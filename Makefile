@@ -11,7 +11,7 @@ ABSTRACTS := build/lef/bitcell6t.lef build/lef/tapstrap.lef build/lef/snipcell_s
 # The project's own runs name their kit, since this machine's PDK names another.
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views layouts signoff rules test clean
+.PHONY: all setup views layouts abstracts signoff rules test clean
 all: views signoff
 
 # SETUP
@@ -31,6 +31,11 @@ views: layouts netlists
 layouts: $(LAYOUTS) $(ABSTRACTS)
 $(LAYOUTS) $(ABSTRACTS) &: $(GENERATOR) | setup
 	$(PYTHON) -m snipcell.cli views --out build
+
+# The committed abstracts in lef/ must equal the built ones; signoff's check rebuilt compares them.
+abstracts: layouts
+	mkdir -p lef
+	cp $(ABSTRACTS) lef/
 
 # CHECKS
 rules: views

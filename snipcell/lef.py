@@ -42,7 +42,7 @@ def macro(canvas, site_name, width, height, ports):
 
 
 def document(*parts):
-    return "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n" + "\n".join(parts) + "\nEND LIBRARY\n"
+    return "# Written by snip-cell views (snipcell/lef.py) from the layout generators; not edited by hand.\nVERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n" + "\n".join(parts) + "\nEND LIBRARY\n"
 
 
 def _boxes(region):

@@ -16,7 +16,17 @@ generators take the device sizes from the xschem schematics in `xschem/`.
 | bitcell6t | 1.23 x 3.59 | BL BLB WL VDD VSS |
 | tapstrap | 1.23 x 3.59 | BL BLB VDD VSS |
 
-Both sizes come from `make views` (`snip-cell views`); the site `snipcell_sram` has the same size.
+The bitcell is the thin cell turned on its side. The lower half holds one diffusion strip with the BL contact,
+the access device PG1, node q, the pull-down PD1 and a VSS contact, with the pull-up PU1 above it in the n-well
+stripe; the upper half is the same drawing turned by 180 degrees. The contacts on the cell's sides (bitlines,
+VDD, VSS) straddle the edge, so that mirrored neighbours share them, and the wordline's poly contacts straddle
+the top and bottom edges. The n-well and pSD of a shared edge contact are drawn by the neighbour, a bitcell or
+the tap cell, so the bitcell is never placed alone. The storage nets carry the text labels q and qb on Metal1.
+
+The tap cell ties the n-well stripe to VDD and the substrate to VSS under the rails, and passes BL and BLB
+through. Both cells share the site `snipcell_sram` of their size. `make views` writes the layouts to
+`build/gds`, the abstracts to `build/lef` and the netlists to `build/netlists`; the abstracts are also kept in
+`lef/` (`make abstracts`), and sign-off checks that they equal the built ones.
 
 ## Setting up
 
@@ -45,7 +55,8 @@ edited here.
 ```
 snipcell/          the library: tech/, primitives/, blocks/, geometry.py, lef.py, schematic.py, cli.py
 xschem/            schematics and symbols, xschemrc, netlists.mk
-rules/             the kit's LVS deck on a tap row (tap_lvs.py, taprow.cdl)
+lef/               the committed abstracts and the site
+rules/             the kit's LVS deck on a tap row (tap_lvs.py, taprow.cdl), run by make rules
 signoff/           sign-off configuration, locked limits, pending
 tests/             pytest; cases/ holds inputs the project writes
 doc/               design_review.rst
