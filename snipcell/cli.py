@@ -21,7 +21,7 @@ def write_gds(canvas, path):
     layout.write(str(path))
 
 
-def tap_row_check(cells, path):
+def tap_row_layout(cells, path):
     """tapstrap, bitcell6t and a mirrored tapstrap in a row, labelled at the top, for the kit's LVS deck."""
     layout = db.Layout()
     layout.dbu = cells["bitcell6t"].layout.dbu
@@ -56,7 +56,7 @@ def views(out, schematic):
         text = lef.macro(canvas, SITE, canvas.plan.width, canvas.plan.height, PORTS[name])
         (out / "lef" / f"{name}.lef").write_text(lef.document(text))
         print(f"{name}: {canvas.plan.width:g} x {canvas.plan.height:g} um, {out}/gds/{name}.gds, {out}/lef/{name}.lef")
-    tap_row_check(cells, out / "gds" / "taprow.gds")
+    tap_row_layout(cells, out / "gds" / "taprow.gds")
 
 
 def main(argv=None):

@@ -40,10 +40,6 @@ class Canvas:
         self.nets.setdefault(net, []).append(Pin(layer, box))
         return box
 
-    def polygon(self, layer, points):
-        dbu = self.tech.dbu
-        self.cell.shapes(self.index(layer)).insert(db.Polygon([db.Point(dbu(x), dbu(y)) for x, y in points]))
-
     def label(self, layer, text, x, y):
         dbu = self.tech.dbu
         self.cell.shapes(self.index(f"{layer}.text")).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
