@@ -100,6 +100,15 @@ class Plan:
             raise ValueError(f"the VDD rail at {self.vdd_rail} comes within {wide} um of the bitline at {self.bl_rail} (Mn.b, Mn.e)")
 
 
+    def rails(self):
+        """(net, (bottom, top)) of every Metal2 track along the row, bottom to top."""
+        def flipped(track):
+            return round(self.height - track[1], 6), round(self.height - track[0], 6)
+
+        return [("VSS", self.vss_rail), ("BL", self.bl_rail), ("VDD", self.vdd_rail),
+                ("BLB", flipped(self.bl_rail)), ("VSS", flipped(self.vss_rail))]
+
+
 def _even(kit, value):
     return round(kit.up(value / 2) * 2, 6)
 
@@ -240,9 +249,7 @@ def _draw_stripes(cell, plan):
     cell.box("pSD", 0, plan.implant[0], width, plan.implant[1])
 
     # METAL2 RAILS AND BITLINES
-    for net, (bottom, top) in (("VSS", plan.vss_rail), ("BL", plan.bl_rail), ("VDD", plan.vdd_rail),
-                               ("BLB", (height - plan.bl_rail[1], height - plan.bl_rail[0])),
-                               ("VSS", (height - plan.vss_rail[1], height - plan.vss_rail[0]))):
+    for net, (bottom, top) in plan.rails():
         cell.pin(net, "Metal2", (0.0, round(bottom, 6), width, round(top, 6)))
 
     # WORDLINE

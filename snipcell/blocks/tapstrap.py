@@ -34,7 +34,7 @@ def draw(size=None, kit=None):
     margin = rule("pSD_c1")
     cell.box("pSD", left - margin, 0, width - left + margin, top + margin)
     cell.box("pSD", left - margin, round(height - top - margin, 6), width - left + margin, height)
-    for tie, rail in zip(ties, [plan.vss_rail, (height - plan.vss_rail[1], height - plan.vss_rail[0])]):
+    for tie, rail in zip(ties, [track for net, track in plan.rails() if net == "VSS"]):
         _strap_to_rail(cell, plan, "VSS", tie.box, rail)
 
     # N-WELL TIE, under the VDD rail
@@ -50,9 +50,7 @@ def draw(size=None, kit=None):
     cell.box("pSD", round(width - reach, 6), plan.implant[0], width, plan.implant[1])
 
     # RAILS AND BITLINES PASS THROUGH
-    for net, (low, high) in (("VSS", plan.vss_rail), ("BL", plan.bl_rail), ("VDD", plan.vdd_rail),
-                             ("BLB", (height - plan.bl_rail[1], height - plan.bl_rail[0])),
-                             ("VSS", (height - plan.vss_rail[1], height - plan.vss_rail[0]))):
+    for net, (low, high) in plan.rails():
         cell.pin(net, "Metal2", (0.0, round(low, 6), width, round(high, 6)))
     cell.box("prBoundary", 0, 0, width, height)
     cell.plan = plan
