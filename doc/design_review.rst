@@ -41,8 +41,10 @@ and sections named in the rows are sections of the same document.
 
        Open as a tool limit: LVS of tapstrap, since signoff's analog LVS
        refuses a cell whose schematic holds no device
-       (``bitcell:lvs:tapstrap``). The kit's KLayout LVS deck on tapstrap,
-       run by ``make rules``, stands in.
+       (``bitcell:lvs:tapstrap``). The kit's KLayout LVS deck extracts an
+       empty netlist from such a cell too, so it stands in on a row of
+       tapstrap, bitcell6t and tapstrap (``make rules``), where the
+       transistors' bodies must reach VDD and VSS through the tap cell.
    * - R2
      - Taking the largest square in each lobe misreads real butterflies. A
        hold at tt and 1.2 V gives regions of 22 nV, 477 mV, 477 mV and 22 nV.
