@@ -99,7 +99,6 @@ class Plan:
         if self.vdd_rail[0] - self.bl_rail[1] < wide - 1e-9:
             raise ValueError(f"the VDD rail at {self.vdd_rail} comes within {wide} um of the bitline at {self.bl_rail} (Mn.b, Mn.e)")
 
-
     def rails(self):
         """(net, (bottom, top)) of every Metal2 track along the row, bottom to top."""
         def flipped(track):
