@@ -1,0 +1,63 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi")
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+ERROR = re.compile(r"^\s*(error|fatal)\b", re.I | re.M)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / KIT
+    if not root.is_dir():
+        raise SpiceError(f"the kit {KIT} is not installed under {root.parent}")
+    return root
+
+
+def spiceinit():
+    """.spiceinit for a run folder: one thread, the kit's OSDI models by absolute path."""
+    lines = ["set num_threads=1", "set ngbehavior=hsa"]
+    for name in OSDI:
+        path = kit_root() / "libs.tech/ngspice/osdi" / name
+        if not path.is_file():
+            raise SpiceError(f"the kit's compiled model {path} is missing")
+        lines.append(f"osdi '{path}'")
+    return "\n".join(lines) + "\n"
+
+
+def models(corner, mismatch=False):
+    """The .lib line of the kit's low-voltage MOS models at a process corner."""
+    if corner not in CORNERS:
+        raise SpiceError(f"no process corner '{corner}'; the kit's corners are {', '.join(CORNERS)}")
+    library = kit_root() / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    suffix = "_mismatch" if mismatch else ""
+    return f".lib {library} mos_{corner}{suffix}\n"
+
+
+def run(deck, folder):
+    """Run a deck in batch mode in its own folder; ngspice's output, or SpiceError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exited with {done.returncode} in {folder}; see run.log")
+    found = ERROR.search(output)
+    if found:
+        line = output[found.start():].splitlines()[0].strip()
+        raise SpiceError(f"ngspice reported '{line}' in {folder}")
+    return output
