@@ -4,7 +4,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-GENERATOR := $(wildcard snipcell/*.py snipcell/*/*.py) xschem/bitcell6t.sch
+GENERATOR := $(filter-out snipcell/spice.py snipcell/measure/%,$(wildcard snipcell/*.py snipcell/*/*.py)) xschem/bitcell6t.sch
 LAYOUTS := build/gds/bitcell6t.gds build/gds/tapstrap.gds build/gds/taprow.gds
 ABSTRACTS := build/lef/bitcell6t.lef build/lef/tapstrap.lef build/lef/snipcell_sram.lef
 

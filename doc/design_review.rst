@@ -58,9 +58,17 @@ and sections named in the rows are sections of the same document.
        lobe, and 0 with fewer than two stable crossings. The bench prints the
        count of stable points, and the brute-force search finds its own lobes
        (section 6).
-     - Open, step 2. The three curve pairs in tests/cases (477 mV, 0 and
-       102 mV expected), each in both curve orders. Key
-       ``study:snm_brute_force``.
+     - ``snipcell.measure.snm``, with tests/test_snm.py against the
+       brute-force search in tests/brute_snm.py, in both curve orders. The
+       stored butterflies in tests/cases/snm give 477 mV (hold, tt, 1.2 V),
+       500 mV (hold, ss, 1.2 V), 0 (fs read, 0.2 V) and 102 mV (fs read,
+       0.6 V, three stable points), and the two searches agree within 1 mV.
+
+       The ss hold came from the first sign-off run, which read 0 at ss.
+       There the node held high sits a few hundred nV above the supply, so
+       one data state lies outside the swept square. The routine and the
+       brute-force search now carry each curve on flat past the ends of
+       its sweep.
    * - R3
      - A latch with no nodeset settles at q = qb = 0.55 V and draws 8.7 uA
        (tt) to 18 uA (ff), 12 to 71 times the 256 nA allowed for the whole
@@ -171,9 +179,12 @@ and sections named in the rows are sections of the same document.
      - To be built with the SNM routine. Both data states of each sample are
        followed down from 1.2 V, and the SNM is 0 once either has vanished.
        The brute-force search applies the same rule.
-     - Open, step 2. A butterfly with only A and M, in both curve orders, in
-       tests/cases. Key ``study:snm_brute_force``, whose reason names this
-       case.
+     - tests/test_snm.py, on tests/cases/snm/read_fs_lost_state in both
+       curve orders: an fs read with a 6 mV gate offset on one pull-down,
+       followed from 1.2 V in 10 mV steps, loses its q-low state and that
+       state's unstable neighbour between 0.24 and 0.23 V. The followed SNM
+       at 0.23 V is 0, where the lone butterfly reads 3.4 mV. The
+       brute-force search follows the states on its own and also gives 0.
 
 Minor points
 ------------
@@ -183,16 +194,18 @@ The minor points of the review stand as follows.
 - Every ngspice and xschem run of the project sets ``PDK=ihp-sg13g2``,
   because this machine sets ``PDK=sky130A``. Done.
 - ngspice reads a ``.spiceinit`` written by the project, with the kit's OSDI
-  files by absolute path. Open, with the first bench in step 2.
+  files by absolute path. Done in ``snipcell.spice`` for the project's own
+  runs. signoff writes its own set-up for the runs it makes.
 - xschem needs an existing HOME folder. Done. ``make setup`` and the netlist
   rule make ``$HOME/.xschem``, and xschem runs with ``set undo_type memory``.
 - Under ``.option seed`` a ``reset`` keeps the mismatch sample, while under
   ``set rndseed`` a new one is drawn. The study runner states which it uses.
   Open, with the runner in step 5.
-- Both sweeps of a butterfly force the same instance. Open, with the hold and
-  read benches in step 2.
-- Every supply and well of a bench follows ``{vdd}``. Open, with each bench
-  from step 2 on.
+- Both sweeps of a butterfly force the same instance. Done in the hold and
+  read benches (``xdut``), and checked by tests/test_benches.py.
+- Every supply and well of a bench follows ``{vdd}``. Done in the hold and
+  read benches and checked by tests/test_benches.py. Open for the later
+  benches.
 - The march count, the smallest split and the retention current each get a
   second simulation or a hand calculation. Open, with the benches in step 9.
 - The peer configuration stays out of CI's signoff runs. Open, with the peer

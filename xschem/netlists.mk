@@ -3,12 +3,16 @@ NETLIST_SOURCE := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 NETLIST_DIR ?= build/netlists
 NETLIST_CELLS := bitcell6t tapstrap
 NETLISTS := $(NETLIST_CELLS:%=$(NETLIST_DIR)/%.spice) $(NETLIST_CELLS:%=$(NETLIST_DIR)/lvs/%.cdl)
+BENCH_DIR ?= build/benches
+BENCHES := hold read
+BENCH_DECKS := $(BENCHES:%=$(BENCH_DIR)/%.sp)
 XSCHEM ?= xschem
 
-.PHONY: netlists
-netlists: $(NETLISTS)
+.PHONY: netlists benches
+netlists: $(NETLISTS) $(BENCH_DECKS)
+benches: $(BENCH_DECKS)
 
-# $(1) is more Tcl for xschem.
+# $(1) is more Tcl for xschem, $(2) the check of its output.
 # Undo is kept in memory because xschem runs started together fail at random
 # with the default undo on disk. The .sym file sets the order of the .subckt
 # ports. xschem exits with 0 even when a symbol is missing, so the output is
@@ -19,18 +23,24 @@ define xschem_netlist
 	@mkdir -p $(@D) $(HOME)/.xschem
 	PDK=ihp-sg13g2 PDK_ROOT='$(PDK_ROOT)' $(XSCHEM) -n -s -q -x \
 	  --rcfile $(NETLIST_SOURCE)/xschemrc \
-	  --tcl 'set undo_type memory; set top_is_subckt 1$(1)' \
+	  --tcl 'set undo_type memory; $(1)' \
 	  -o $(@D) -N $(@F).tmp $< || { rm -f $@.tmp; exit 1; }
-	@if ! grep -q '^\.subckt $* ' $@.tmp || ! grep -q '^\.ends' $@.tmp \
-	    || grep -q 'IS MISSING' $@.tmp; then \
-	  echo "$@: xschem wrote no complete .subckt $*" >&2; rm -f $@.tmp; exit 1; \
+	@if grep -q 'IS MISSING' $@.tmp || ! { $(2); }; then \
+	  echo "$@: xschem wrote an incomplete netlist" >&2; rm -f $@.tmp; exit 1; \
 	fi
 	@mv $@.tmp $@
 endef
 
+cell_complete = grep -q '^\.subckt $* ' $@.tmp && grep -q '^\.ends' $@.tmp
+bench_complete = grep -q '^xdut ' $@.tmp && grep -q '^\.endc' $@.tmp && grep -q '^\.end$$' $@.tmp
+
 $(NETLIST_DIR)/%.spice: $(NETLIST_SOURCE)/%.sch $(NETLIST_SOURCE)/%.sym $(NETLIST_SOURCE)/xschemrc
-	$(call xschem_netlist,)
+	$(call xschem_netlist,set top_is_subckt 1,$(cell_complete))
 
 # The kit's KLayout LVS deck reads MOS devices as M lines, which xschem writes in LVS mode.
 $(NETLIST_DIR)/lvs/%.cdl: $(NETLIST_SOURCE)/%.sch $(NETLIST_SOURCE)/%.sym $(NETLIST_SOURCE)/xschemrc
-	$(call xschem_netlist,; set lvs_netlist 1)
+	$(call xschem_netlist,set top_is_subckt 1; set lvs_netlist 1,$(cell_complete))
+
+# A bench is a whole deck, so its top level is no .subckt.
+$(BENCH_DIR)/%.sp: $(NETLIST_SOURCE)/tb_%.sch $(NETLIST_SOURCE)/bitcell6t.sch $(NETLIST_SOURCE)/bitcell6t.sym $(NETLIST_SOURCE)/xschemrc
+	$(call xschem_netlist,set top_is_subckt 0,$(bench_complete))

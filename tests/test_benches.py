@@ -1,0 +1,79 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from snipcell import spice
+from snipcell.measure import snm
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "build" / "benches"
+
+
+def deck(name):
+    path = BENCHES / f"{name}.sp"
+    assert path.is_file(), f"{path} is missing; make views netlists the benches"
+    return path.read_text()
+
+
+def elements(text):
+    """Top-level element lines by name, up to the first .subckt."""
+    top = text.split("\n.subckt", 1)[0]
+    lines = [line.split() for line in top.splitlines() if line and line[0].isalpha()]
+    return {fields[0].lower(): fields[1:] for fields in lines}
+
+
+# NETLISTED DECKS
+
+@pytest.mark.parametrize("name, wordline", [("hold", "0"), ("read", "{vdd}")])
+def test_bench_drives_one_cell_from_vdd(name, wordline):
+    found = elements(deck(name))
+
+    assert found["xdut"] == ["bl", "blb", "wl", "vdd", "GND", "bitcell6t"]
+    assert [key for key in found if key.startswith("x")] == ["xdut"]
+    for source, net in [("vsup", "vdd"), ("vbl", "bl"), ("vblb", "blb")]:
+        assert found[source] == [net, "GND", "{vdd}"]
+    assert found["vwl"] == ["wl", "GND", wordline]
+    assert found["rq"][:2] == ["force", "xdut.q"]
+    assert found["rqb"][:2] == ["force", "xdut.qb"]
+
+
+@pytest.mark.parametrize("name", ["hold", "read"])
+def test_bench_writes_both_sweeps(name):
+    text = deck(name)
+
+    assert ".csparam low={vdd}" in text
+    assert re.search(r"^\s*wrdata sweep_q_\$&k v\(xdut\.q\) v\(xdut\.qb\) v\(vdd\)$", text, re.M)
+    assert re.search(r"^\s*wrdata sweep_qb_\$&k v\(xdut\.q\) v\(xdut\.qb\) v\(vdd\)$", text, re.M)
+    assert not re.search(r"^\.(lib|include|param)\b", text, re.M | re.I)
+
+
+# BENCH AGAINST THE CASE DECKS
+# The benches run on the schematic netlist with the kit's models, and their post script
+# must read what the separate deck of tests/cases/snm/make_cases.py gave.
+
+def bench_run(name, corner, supply, folder):
+    body = deck(name).split("\n", 1)[1]
+    text = f"* {name} bench at {corner}, {supply} V\n{spice.models(corner)}.param vdd={supply}\n{body}"
+    spice.run(text, folder)
+    return snm.follow(snm.read_walk(folder))
+
+
+@pytest.mark.parametrize("name, corner, supply, case, butterflies", [
+    ("hold", "tt", 1.2, "hold_tt_1v2", 1),
+    ("read", "fs", 0.6, "read_fs_0v6", 31),
+])
+def test_bench_matches_case_deck(name, corner, supply, case, butterflies, tmp_path, capsys):
+    results = bench_run(name, corner, supply, tmp_path)
+    expected = snm.follow(snm.read_walk(ROOT / "tests" / "cases" / "snm" / case))[-1]
+
+    assert len(results) == butterflies
+    assert results[0].supply == pytest.approx(1.2, abs=1e-6)
+    assert results[-1].supply == pytest.approx(supply, abs=1e-6)
+    assert results[-1].snm == pytest.approx(expected.snm, abs=0.002)
+    assert results[-1].stable_points == expected.stable_points
+
+    assert snm.main([str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["snm_mv"]) == pytest.approx(results[-1].snm * 1000, abs=0.01)
+    assert int(printed["stable_points"]) == expected.stable_points
