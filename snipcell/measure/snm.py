@@ -99,7 +99,7 @@ def _extended(curve):
 
 
 def _rotated(curve, forced_is_q):
-    forced, response = _extended(curve)
+    forced, response = curve
     q, qb = (forced, response) if forced_is_q else (response, forced)
     u = (q - qb) / ROOT2
     v = (q + qb) / ROOT2
@@ -110,59 +110,69 @@ def _rotated(curve, forced_is_q):
     return u, v
 
 
-def _gap(butterfly):
-    """Merged u grid and v(first) - v(second) on it, over the span both curves cover."""
-    u1, v1 = _rotated(butterfly.first, True)
-    u2, v2 = _rotated(butterfly.second, False)
-    low, high = max(u1[0], u2[0]), min(u1[-1], u2[-1])
-    if high <= low:
-        raise MeasureError("the two curves do not overlap")
-    grid = np.union1d(u1, u2)
-    grid = grid[(grid >= low) & (grid <= high)]
-    grid = np.union1d(grid, [low, high])
-    return grid, np.interp(grid, u1, v1) - np.interp(grid, u2, v2)
-
-
 def _slope(x, y, at):
     index = int(np.clip(np.searchsorted(x, at, side="right") - 1, 0, x.size - 2))
     return (y[index + 1] - y[index]) / (x[index + 1] - x[index])
 
 
-def crossings(butterfly):
-    """Every crossing of the two curves, in order of rising q - qb, with its loop gain."""
-    grid, gap = _gap(butterfly)
-    points = []
+@dataclasses.dataclass(frozen=True)
+class _Frame:
+    """A butterfly on the rotated axes: the merged u grid over the span both curves
+    cover, v(first) - v(second) on it, and the crossings."""
+    grid: np.ndarray
+    gap: np.ndarray
+    points: tuple
+
+
+def _frame(butterfly):
+    first, second = _extended(butterfly.first), _extended(butterfly.second)
+    u1, v1 = _rotated(first, True)
+    u2, v2 = _rotated(second, False)
+    low, high = max(u1[0], u2[0]), min(u1[-1], u2[-1])
+    if high <= low:
+        raise MeasureError("the two curves do not overlap")
+    grid = np.union1d(u1, u2)
+    grid = np.union1d(grid[(grid >= low) & (grid <= high)], [low, high])
+    gap = np.interp(grid, u1, v1) - np.interp(grid, u2, v2)
+
+    places = []
     for index in range(grid.size - 1):
         a, b = gap[index], gap[index + 1]
         if a == 0.0:
-            points.append(grid[index])
+            places.append(grid[index])
         elif a * b < 0:
-            points.append(grid[index] + (grid[index + 1] - grid[index]) * a / (a - b))
+            places.append(grid[index] + (grid[index + 1] - grid[index]) * a / (a - b))
     if gap[-1] == 0.0:
-        points.append(grid[-1])
+        places.append(grid[-1])
 
-    found = []
-    u1, v1 = _rotated(butterfly.first, True)
-    for u in points:
-        if found and u - found[-1].u < TOUCH:
+    points = []
+    for u in places:
+        if points and u - points[-1].u < TOUCH:
             continue
         v = float(np.interp(u, u1, v1))
         q, qb = (u + v) / ROOT2, (v - u) / ROOT2
-        gain = _slope(*_extended(butterfly.first), q) * _slope(*_extended(butterfly.second), qb)
-        found.append(Crossing(float(q), float(qb), float(gain), bool(gain < 1.0)))
-    return tuple(found)
+        gain = _slope(*first, q) * _slope(*second, qb)
+        points.append(Crossing(float(q), float(qb), float(gain), bool(gain < 1.0)))
+    return _Frame(grid, gap, tuple(points))
 
 
-def _lobe(grid, gap, start, end):
-    inside = (grid >= start) & (grid <= end)
+def crossings(butterfly):
+    """Every crossing of the two curves, in order of rising q - qb, with its loop gain."""
+    return _frame(butterfly).points
+
+
+def _lobe(frame, start, end):
+    inside = (frame.grid >= start) & (frame.grid <= end)
     if not np.any(inside):
         return 0.0
-    return float(np.max(np.abs(gap[inside])) / ROOT2)
+    return float(np.max(np.abs(frame.gap[inside])) / ROOT2)
 
 
-def measure(butterfly, data=None):
+def measure(butterfly, data=None, frame=None):
     """SNM of one butterfly; data gives the indices of the data states when they are known."""
-    points = crossings(butterfly)
+    if frame is None:
+        frame = _frame(butterfly)
+    points = frame.points
     stable = [index for index, point in enumerate(points) if point.stable]
     if data is None:
         data = (stable[0], stable[-1]) if len(stable) >= 2 else ()
@@ -172,9 +182,8 @@ def measure(butterfly, data=None):
     low, high = data
     if not (0 <= low < high < len(points)) or not (points[low].stable and points[high].stable):
         raise MeasureError(f"data states {data} are not two stable crossings of {len(points)}")
-    grid, gap = _gap(butterfly)
-    lobes = (_lobe(grid, gap, points[low].u, points[low + 1].u),
-             _lobe(grid, gap, points[high - 1].u, points[high].u))
+    lobes = (_lobe(frame, points[low].u, points[low + 1].u),
+             _lobe(frame, points[high - 1].u, points[high].u))
     return Result(min(lobes), len(stable), points, (low, high), lobes, butterfly.supply)
 
 
@@ -226,17 +235,17 @@ def follow(butterflies):
     results = [measure(butterflies[0])]
     data = results[0].data
     for previous, butterfly in zip(results, butterflies[1:]):
-        points = crossings(butterfly)
+        frame = _frame(butterfly)
         if data:
-            matched = _align(previous.crossings, points, previous.supply, butterfly.supply)
+            matched = _align(previous.crossings, frame.points, previous.supply, butterfly.supply)
             data = tuple(matched.get(index) for index in data)
             if None in data:
                 data = ()
         if data:
-            results.append(measure(butterfly, data))
+            results.append(measure(butterfly, data, frame))
         else:
-            stable = sum(point.stable for point in points)
-            results.append(Result(0.0, stable, points, (), (0.0, 0.0), butterfly.supply))
+            stable = sum(point.stable for point in frame.points)
+            results.append(Result(0.0, stable, frame.points, (), (0.0, 0.0), butterfly.supply))
     return results
 
 
