@@ -3,10 +3,12 @@ import re
 import subprocess
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from snipcell.tech.sg13g2 import KIT, TechError, kit_root as _kit_root
+
 OSDI = ("psp103.osdi", "psp103_nqs.osdi")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-ERROR = re.compile(r"^\s*(error|fatal)\b", re.I | re.M)
+# ngspice only warns when a control line names a vector that does not exist.
+ERROR = re.compile(r"^\s*(error|fatal)\b|^warning from checkvalid\b", re.I | re.M)
 
 
 class SpiceError(RuntimeError):
@@ -14,10 +16,10 @@ class SpiceError(RuntimeError):
 
 
 def kit_root():
-    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / KIT
-    if not root.is_dir():
-        raise SpiceError(f"the kit {KIT} is not installed under {root.parent}")
-    return root
+    try:
+        return _kit_root()
+    except TechError as error:
+        raise SpiceError(str(error)) from None
 
 
 def spiceinit():

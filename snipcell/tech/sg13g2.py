@@ -17,17 +17,22 @@ class TechError(ValueError):
     pass
 
 
+def kit_root(kit=KIT, pdk_root=None):
+    """The kit's folder under PDK_ROOT (default /opt/pdk); TechError when it is not installed."""
+    root = Path(pdk_root or os.environ.get("PDK_ROOT") or "/opt/pdk")
+    if not (root / kit).is_dir():
+        raise TechError(f"the kit {kit} is not installed under {root}")
+    return root / kit
+
+
 class Tech:
     """Layers and rule values of one kit, as its own files give them."""
 
     def __init__(self, kit=KIT, pdk_root=None):
-        root = Path(pdk_root or os.environ.get("PDK_ROOT") or "/opt/pdk")
         self.kit = kit
-        self.root = root / kit
         if kit != KIT:
             raise TechError(f"no layer or rule source for the kit '{kit}': snipcell.tech knows only {KIT}")
-        if not self.root.is_dir():
-            raise TechError(f"the kit {kit} is not installed under {root}")
+        self.root = kit_root(kit, pdk_root)
         self.layers = _read_layers(self.root / LAYER_PROPERTIES)
         self.rules = _read_rules(self.root / RULE_TABLE)
         kit_grid = self.rules.get("grid")
