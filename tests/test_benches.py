@@ -1,19 +1,10 @@
 import re
-from pathlib import Path
 
 import pytest
 
-from snipcell import spice
+import benchrun
+from benchrun import ROOT, deck
 from snipcell.measure import snm
-
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "build" / "benches"
-
-
-def deck(name):
-    path = BENCHES / f"{name}.sp"
-    assert path.is_file(), f"{path} is missing; make views netlists the benches"
-    return path.read_text()
 
 
 def elements(text):
@@ -53,9 +44,7 @@ def test_bench_writes_both_sweeps(name):
 # must read what the separate deck of tests/cases/snm/make_cases.py gave.
 
 def bench_run(name, corner, supply, folder):
-    body = deck(name).split("\n", 1)[1]
-    text = f"* {name} bench at {corner}, {supply} V\n{spice.models(corner)}.param vdd={supply}\n{body}"
-    spice.run(text, folder)
+    benchrun.run(name, folder, corner, supply)
     return snm.follow(snm.read_walk(folder))
 
 

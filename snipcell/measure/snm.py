@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from snipcell.measure import wrdata
+from snipcell.measure.wrdata import MeasureError
+
 ROOT2 = math.sqrt(2.0)
 HEADER = ("v(xdut.q)", "v(xdut.qb)", "v(vdd)")
 SWEEP_FILE = re.compile(r"sweep_(q|qb)_(\d+)$")
@@ -21,10 +24,6 @@ TOUCH = 1e-9
 # rotated axis divided by the supply. A data state that moves by less than twice this
 # between steps is taken to be the same state.
 BIRTH_COST = 0.25
-
-
-class MeasureError(ValueError):
-    pass
 
 
 @dataclasses.dataclass(frozen=True)
@@ -253,30 +252,7 @@ def follow(butterflies):
 
 def read_sweep(path):
     """(q, qb, vdd) columns of one wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read the sweep ({error.strerror})") from None
-    lines = [line for line in lines if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: the sweep is empty")
-    names = tuple(lines[0].split())
-    if names[1:] != HEADER:
-        raise MeasureError(f"{path}: the header names {' '.join(names)}, not a scale and {' '.join(HEADER)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: a value is not a number") from None
-        if len(values) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(values)} values where the header names {len(names)}")
-        rows.append(values[1:])
-    table = np.array(rows)
-    if table.shape[0] < 3:
-        raise MeasureError(f"{path}: {table.shape[0]} points are too few for a sweep")
+    table = wrdata.read(path, HEADER)
     return table[:, 0], table[:, 1], table[:, 2]
 
 
