@@ -39,6 +39,23 @@ def test_bench_writes_both_sweeps(name):
     assert not re.search(r"^\.(lib|include|param)\b", text, re.M | re.I)
 
 
+def test_write_bench_drives_the_cell_to_write_a_0():
+    text = deck("write")
+    found = elements(text)
+
+    assert found["xdut"] == ["bl", "blb", "wl", "vdd", "GND", "bitcell6t"]
+    assert [key for key in found if key.startswith("x")] == ["xdut"]
+    assert found["vsup"] == ["vdd", "GND", "{vdd}"]
+    assert found["vbl"] == ["bl", "GND", "0"]
+    assert found["vblb"] == ["blb", "GND", "{vdd}"]
+    assert found["vwl"] == ["wl", "GND", "0"]
+    assert re.search(r"^\.nodeset v\(xdut\.q\)=\{vdd\} v\(xdut\.qb\)=0$", text, re.M)
+    assert re.search(r"^\s*let high = 1\.5 \* top$", text, re.M)
+    assert re.search(r"^\s*dc vwl 0 \$&high \$&increment$", text, re.M)
+    assert re.search(r"^\s*wrdata sweep_write v\(wl\) v\(xdut\.q\) v\(xdut\.qb\) v\(vdd\)$", text, re.M)
+    assert not re.search(r"^\.(lib|include|param)\b", text, re.M | re.I)
+
+
 # BENCH AGAINST THE CASE DECKS
 # The benches run on the schematic netlist with the kit's models, and their post script
 # must read what the separate deck of tests/cases/snm/make_cases.py gave.

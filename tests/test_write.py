@@ -1,0 +1,157 @@
+import numpy as np
+import pytest
+
+import benchrun
+from snipcell.measure import write, wrdata
+from snipcell.measure.wrdata import MeasureError
+
+SUPPLY = 1.2
+POINTS = 1501  # 0 to 1.5 VDD in VDD/1000 steps, as the bench sweeps
+
+
+def sweep(flip=None, supply=SUPPLY, points=POINTS, equal_at=None):
+    """A made-up write sweep: q at VDD and qb at 0 until point FLIP, swapped from there."""
+    wl = np.linspace(0, write.TOP * supply, points)
+    q = np.full(points, supply)
+    qb = np.zeros(points)
+    if flip is not None:
+        q[flip:], qb[flip:] = 0.0, supply
+    if equal_at is not None:
+        q[equal_at] = qb[equal_at] = supply / 2
+    return wl, q, qb, np.full(points, supply)
+
+
+def save(folder, columns):
+    lines = [" ".join(("v-sweep",) + write.HEADER)]
+    lines += [" ".join(f"{value:.9e}" for value in (row[0],) + tuple(row)) for row in zip(*columns)]
+    (folder / write.SWEEP).write_text("\n".join(lines) + "\n")
+    return folder
+
+
+# THE MARGIN, BY HAND
+
+def test_margin_is_vdd_minus_the_first_wordline_point_past_the_flip(tmp_path, capsys):
+    save(tmp_path, sweep(flip=700))
+    wl_at_flip = 700 * write.TOP * SUPPLY / (POINTS - 1)  # 0.84 V
+
+    result = write.read(tmp_path)
+    assert result.flip_wl == pytest.approx(wl_at_flip, abs=1e-9)
+    assert result.margin == pytest.approx(SUPPLY - 0.84, abs=1e-9)
+    assert write.main([str(tmp_path)]) == 0
+    assert capsys.readouterr().out == "margin_mv = 360.000\nflip_wl_mv = 840.000\n"
+
+
+def test_the_first_point_below_is_the_flip():
+    wl, q, qb, vdd = sweep(flip=900)
+    q, qb = q.copy(), qb.copy()
+    q[700], qb[700] = 0.0, SUPPLY  # a lone point below, earlier in the sweep
+    assert write.margin(wl, q, qb, vdd).flip_wl == pytest.approx(wl[700], abs=1e-12)
+    assert write.margin(*sweep(flip=900)).flip_wl == pytest.approx(wl[900], abs=1e-12)
+
+
+def test_a_flip_at_the_top_of_the_sweep_is_a_number():
+    result = write.margin(*sweep(flip=POINTS - 1))
+    assert result.margin == pytest.approx(SUPPLY - 1.5 * SUPPLY, abs=1e-9)
+
+
+@pytest.mark.parametrize("columns, message", [
+    (sweep(), "does not flip"),
+    (sweep(equal_at=POINTS - 1), "does not flip"),  # q equal to qb is not below it
+    (sweep(flip=0), "does not start holding q = VDD"),
+    (sweep(flip=10, equal_at=0), "does not start holding q = VDD"),
+])
+def test_no_flip_in_the_range_is_a_failed_measure(columns, message):
+    with pytest.raises(MeasureError, match=message):
+        write.margin(*columns)
+
+
+def test_sweep_ends_just_short_of_the_top_fails():
+    wl, q, qb, vdd = sweep(flip=700)
+    write.margin(wl, q, qb, vdd)
+    short = wl.copy()
+    short[-1] -= 2e-6
+    with pytest.raises(MeasureError, match="not from 0 to 1.5 VDD"):
+        write.margin(short, q, qb, vdd)
+    late = wl.copy()
+    late[0] = 2e-6
+    with pytest.raises(MeasureError, match="not from 0 to 1.5 VDD"):
+        write.margin(late, q, qb, vdd)
+
+
+def test_moving_supply_fails():
+    wl, q, qb, vdd = sweep(flip=700)
+    vdd = vdd.copy()
+    vdd[5] += 2e-6
+    with pytest.raises(MeasureError, match="supply"):
+        write.margin(wl, q, qb, vdd)
+
+
+def test_falling_wordline_fails():
+    wl, q, qb, vdd = sweep(flip=700)
+    wl = wl.copy()
+    wl[3], wl[4] = wl[4], wl[3]
+    with pytest.raises(MeasureError, match="does not rise"):
+        write.margin(wl, q, qb, vdd)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(), "cannot read"),
+    (lambda path: path.write_text(""), "empty"),
+    (lambda path: path.write_text(path.read_text().replace("v(wl)", "v(bl)")), "header"),
+    (lambda path: path.write_text(path.read_text() + "1 2 x 4 1.2\n"), "not a number"),
+    (lambda path: path.write_text(path.read_text() + "1 2 nan 4 1.2\n"), "not a number"),
+    (lambda path: path.write_text(path.read_text() + "1 2 3 4\n"), "values where the header names"),
+])
+def test_missing_or_garbled_sweep_fails(tmp_path, capsys, damage, message):
+    save(tmp_path, sweep(flip=700))
+    damage(tmp_path / write.SWEEP)
+    with pytest.raises(MeasureError, match=message):
+        write.read(tmp_path)
+    assert write.main([str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_no_folder_given_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert write.main([]) == 2
+    assert capsys.readouterr().out == ""
+
+
+# THE SECOND SIMULATION
+# Two transients hold the wordline 10 mV above and 10 mV below the flip voltage that the
+# bench's DC sweep gave, from the same start (q = VDD). The cell must flip in the first
+# and hold in the second.
+
+TRANSIENT = """.ic v(xdut.q)={vdd} v(xdut.qb)=0
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 10p 100n
+wrdata tran_write v(xdut.q) v(xdut.qb)
+.endc
+.end
+"""
+
+
+def transient(folder, corner, level):
+    body = benchrun.deck("write").split("\n.subckt", 1)
+    top = body[0].split("**** begin user architecture code")[0]
+    top = top.replace("vwl wl GND 0", f"vwl wl GND pwl(0 0 1n 0 1.1n {level:.6f})")
+    assert f"pwl(0 0 1n 0 1.1n {level:.6f})" in top
+    text = top + TRANSIENT.replace(".end\n", "") + "\n.subckt" + body[1]
+    benchrun.run("write", folder, corner, body=text)
+    q, qb = wrdata.read(folder / "tran_write", ("v(xdut.q)", "v(xdut.qb)"), least=10).T
+    return q[-1], qb[-1]
+
+
+@pytest.mark.parametrize("corner", ["sf", "fs"])
+def test_transients_either_side_of_the_flip_agree(tmp_path, corner):
+    benchrun.run("write", tmp_path / "dc", corner)
+    result = write.read(tmp_path / "dc")
+    assert 0 < result.flip_wl < 1.5 * SUPPLY
+
+    q, qb = transient(tmp_path / "above", corner, result.flip_wl + 0.010)
+    assert q < 0.1 * SUPPLY and qb > 0.9 * SUPPLY, "the cell holds 10 mV above the flip voltage"
+    q, qb = transient(tmp_path / "below", corner, result.flip_wl - 0.010)
+    assert q > qb, "the cell flips 10 mV below the flip voltage"
