@@ -56,6 +56,29 @@ def test_write_bench_drives_the_cell_to_write_a_0():
     assert not re.search(r"^\.(lib|include|param)\b", text, re.M | re.I)
 
 
+def test_drv_bench_forces_both_curves_on_one_grid():
+    text = deck("drv")
+    found = elements(text)
+
+    assert found["xdut"] == ["bl", "blb", "wl", "vdd", "GND", "bitcell6t"]
+    assert [key for key in found if key.startswith("x")] == ["xdut"]
+    for source, net in [("vsup", "vdd"), ("vbl", "bl"), ("vblb", "blb")]:
+        assert found[source] == [net, "GND", "{vdd}"]
+    assert found["vwl"] == ["wl", "GND", "0"]
+    # q = diff + qb through rq, and qb = q - diff through rqb
+    assert found["eq"] == ["fq", "diff", "xdut.qb", "GND", "1"]
+    assert found["eneg"] == ["neg", "GND", "diff", "GND", "-1"]
+    assert found["eqb"] == ["fqb", "neg", "xdut.q", "GND", "1"]
+    assert found["rq"][:2] == ["fq", "xdut.q"]
+    assert found["rqb"][:2] == ["fqb", "xdut.qb"]
+    for line in ["let target = 0.02", "let top = 1.2", "let bottom = 0.05", "let resolution = 0.001",
+                 "alterparam vdd = $&supply", "reset"]:
+        assert re.search(rf"^\s*{re.escape(line)}$", text, re.M), line
+    assert len(re.findall(r"^\s*dc vdiff -\$&span \$&span \$&increment$", text, re.M)) == 2
+    assert not re.search(r"^\s*set rndseed", text, re.M)
+    assert not re.search(r"^\.(lib|include|param|option)\b", text, re.M | re.I)
+
+
 # BENCH AGAINST THE CASE DECKS
 # The benches run on the schematic netlist with the kit's models, and their post script
 # must read what the separate deck of tests/cases/snm/make_cases.py gave.
