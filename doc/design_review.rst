@@ -141,9 +141,16 @@ and sections named in the rows are sections of the same document.
      - Bisection on the supply to 1 mV inside one run, from a bracket whose
        two ends are checked first, in about 12 evaluations instead of 106
        (section 6).
-     - Open, step 3. On three samples the bisection must match the stepped
-       search within 2 mV (a test on a small count), and the run time is
-       recorded. Key ``bitcell:spec`` (retention_voltage row).
+     - tests/test_drv.py, on the schematic netlist: on three mismatch
+       samples (tt seed 1, sf seed 2, fs seed 3) the bench's bisection gave
+       131.98, 129.18 and 239.23 mV, and a stepped search on the hold bench's
+       circuit (20 mV steps from 1.2 V, then 1 mV steps) 132, 130 and
+       240 mV, within 2 mV. The hold bench run at the first sample's DRV
+       gave 20.22 mV, where the bisection's last step reads 20.22 mV.
+       Run time, from ``signoff run signoff/bitcell.toml`` on 2026-12-25 on
+       8 cores: 13 evaluations a run, 2.2 s of ngspice a run on average (1.5
+       to 2.8 s), the 200 runs of retention_voltage 64 s of wall time, the
+       specification step 78 s. ``make test`` prints the sign-off's time.
    * - R9
      - Step 2 as first planned (four benches, the SNM routine, a sizing study
        of at least 27 candidates with DRV, two faults) is days of work, not
@@ -185,6 +192,18 @@ and sections named in the rows are sections of the same document.
        state's unstable neighbour between 0.24 and 0.23 V. The followed SNM
        at 0.23 V is 0, where the lone butterfly reads 3.4 mV. The
        brute-force search follows the states on its own and also gives 0.
+
+       Open for the DRV. The DRV bench bisects, so it takes lone
+       butterflies and follows no state. Its post script fails a run in
+       which an evaluated butterfly has more than two stable crossings
+       (tests/test_drv.py, a made-up butterfly with three), and no run of
+       the 200 in ``signoff run`` on 2026-12-25 failed so. An S1 shape met
+       only between two evaluations is not seen: below it the lone
+       butterfly's two stable crossings are the kept data state and M, and
+       the bisection reads their lobe. On three samples the stepped search
+       of tests/test_drv.py, which follows the states, agrees with the
+       bisection within 2 mV; it was not run on the 200 samples of the
+       sign-off.
 
 Minor points
 ------------

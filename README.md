@@ -66,17 +66,43 @@ crossing inward, and the SNM is the largest square of the smaller lobe. Fewer th
 past the ends of its sweep, because a node held a few hundred nV beyond a rail puts a data state just outside
 the swept square.
 
+The write testbench (`xschem/tb_write.sch`, `build/benches/write.sp`) starts the cell at q = VDD with a nodeset,
+holds BL at 0 and BLB at VDD, and sweeps the wordline from 0 to 1.5 VDD in steps of VDD/1000. The post script
+`python -m snipcell.measure.write` takes the first point at which q is below qb as the flip and prints
+`margin_mv`, VDD minus the wordline voltage there (so the margin errs low by at most one step, 1.2 mV at 1.2 V),
+and `flip_wl_mv`. A sweep in which the cell never flips is a failed measure. In tests/test_write.py two
+transients, with the wordline held 10 mV above and 10 mV below the flip voltage at sf and at fs, flip and hold.
+
+The data-retention testbench (`xschem/tb_drv.sch`, `build/benches/drv.sp`) runs one mismatch sample in one
+ngspice run. It takes the hold butterfly (WL at 0, both bitlines at VDD) at 1.2 V and at 0.05 V first, and
+then bisects on the supply, with `alterparam` and `reset` (the sample is kept under `.option seed`), until the
+supply at which the hold SNM falls to 20 mV lies within 1 mV: 13 butterflies a run. Both curves are taken
+on one grid of q - qb: a swept source and two controlled sources force q = (q - qb) + qb, then qb =
+q - (q - qb). The deck finds the SNM of each butterfly in its control script, and the post script
+`python -m snipcell.measure.drv` measures each butterfly again with the SNM routine. It fails the run when the
+two disagree by more than 0.01 mV, when the bracket's ends do not hold the 20 mV crossing, when a butterfly
+has more than two stable crossings (a lone butterfly does not tell which are the data states), when a supply
+of the run reads under 20 mV above one that holds it, or when the bisection stopped wider than 1 mV. It prints `drv_mv`, the lowest
+supply of the run whose hold SNM is at least 20 mV. In tests/test_drv.py the bisection agrees with a stepped
+search on three samples within 2 mV, and the hold bench run at one sample's DRV gives 20 mV within the
+bisection's last step.
+
 The rows measured so far, from `signoff run signoff/bitcell.toml` on 2026-12-25 (extracted netlist, 27 C,
-corners tt, ss, ff, sf and fs of cornerMOSlv):
+corners tt, ss, ff, sf and fs of cornerMOSlv, 8 cores):
 
 | row | limit | worst | at |
 |---|---|---|---|
 | hold_snm | at least 250 mV | 452.3 mV | ff |
 | read_snm | at least 120 mV | 218.6 mV | fs |
+| write_margin | at least 200 mV | 324.0 mV | sf |
 | read_snm_sigma_over_mean | at most 0.1666 | 0.0435 (mean 234.9 mV, sigma 10.2 mV) | tt, 40 samples |
+| retention_voltage | at most 500 mV | 249.3 mV | fs, sample 38 of 40 |
 | read_snm_0v6 (stretch) | at least 60 mV | 101.7 mV | fs, 0.6 V |
 
-The write margin and the data-retention voltage are not measured yet and stay in `signoff/pending`.
+The DRV over the 40 samples at each corner (same run), least, mean and greatest in mV: tt 114.0, 134.7, 171.9;
+ss 117.4, 137.7, 175.2; ff 109.0, 123.7, 153.3; sf 112.9, 140.6, 185.9; fs 176.3, 205.5, 249.3. The 200 DRV
+runs took 64 s of wall time on 8 cores, 2.2 s of ngspice a run on average (1.5 to 2.8 s), and the whole
+specification step 78 s.
 
 ## Layout
 
@@ -87,6 +113,7 @@ xschem/            schematics, symbols and testbenches (tb_*.sch), xschemrc, net
 lef/               the committed abstracts and the site
 rules/             the kit's LVS deck on a tap row (tap_lvs.py, taprow.cdl), run by make rules
 signoff/           sign-off configuration, locked limits, pending
-tests/             pytest; cases/ holds inputs the project writes, brute_snm.py the tests' own SNM search
+tests/             pytest; cases/ holds inputs the project writes, brute_snm.py the tests' own SNM search,
+                   benchrun.py runs the netlisted benches on the schematic netlist
 doc/               design_review.rst
 ```
