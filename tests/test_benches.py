@@ -16,15 +16,30 @@ def elements(text):
 
 # NETLISTED DECKS
 
-@pytest.mark.parametrize("name, wordline", [("hold", "0"), ("read", "{vdd}")])
-def test_bench_drives_one_cell_from_vdd(name, wordline):
-    found = elements(deck(name))
+@pytest.mark.parametrize("name, bitline, bitline_bar, wordline", [
+    ("hold", "{vdd}", "{vdd}", "0"),
+    ("read", "{vdd}", "{vdd}", "{vdd}"),
+    ("write", "0", "{vdd}", "0"),
+    ("drv", "{vdd}", "{vdd}", "0"),
+])
+def test_bench_drives_one_cell_from_vdd(name, bitline, bitline_bar, wordline):
+    text = deck(name)
+    found = elements(text)
 
     assert found["xdut"] == ["bl", "blb", "wl", "vdd", "GND", "bitcell6t"]
     assert [key for key in found if key.startswith("x")] == ["xdut"]
-    for source, net in [("vsup", "vdd"), ("vbl", "bl"), ("vblb", "blb")]:
-        assert found[source] == [net, "GND", "{vdd}"]
+    assert found["vsup"] == ["vdd", "GND", "{vdd}"]
+    assert found["vbl"] == ["bl", "GND", bitline]
+    assert found["vblb"] == ["blb", "GND", bitline_bar]
     assert found["vwl"] == ["wl", "GND", wordline]
+    # signoff supplies the models, the seed and the supply
+    assert not re.search(r"^\.(lib|include|param|option)\b", text, re.M | re.I)
+    assert not re.search(r"^\s*set rndseed", text, re.M)
+
+
+@pytest.mark.parametrize("name", ["hold", "read"])
+def test_butterfly_forces_one_node_at_a_time(name):
+    found = elements(deck(name))
     assert found["rq"][:2] == ["force", "xdut.q"]
     assert found["rqb"][:2] == ["force", "xdut.qb"]
 
@@ -36,35 +51,21 @@ def test_bench_writes_both_sweeps(name):
     assert ".csparam low={vdd}" in text
     assert re.search(r"^\s*wrdata sweep_q_\$&k v\(xdut\.q\) v\(xdut\.qb\) v\(vdd\)$", text, re.M)
     assert re.search(r"^\s*wrdata sweep_qb_\$&k v\(xdut\.q\) v\(xdut\.qb\) v\(vdd\)$", text, re.M)
-    assert not re.search(r"^\.(lib|include|param)\b", text, re.M | re.I)
 
 
-def test_write_bench_drives_the_cell_to_write_a_0():
+def test_write_bench_sweeps_the_wordline_from_q_high():
     text = deck("write")
-    found = elements(text)
 
-    assert found["xdut"] == ["bl", "blb", "wl", "vdd", "GND", "bitcell6t"]
-    assert [key for key in found if key.startswith("x")] == ["xdut"]
-    assert found["vsup"] == ["vdd", "GND", "{vdd}"]
-    assert found["vbl"] == ["bl", "GND", "0"]
-    assert found["vblb"] == ["blb", "GND", "{vdd}"]
-    assert found["vwl"] == ["wl", "GND", "0"]
     assert re.search(r"^\.nodeset v\(xdut\.q\)=\{vdd\} v\(xdut\.qb\)=0$", text, re.M)
     assert re.search(r"^\s*let high = 1\.5 \* top$", text, re.M)
     assert re.search(r"^\s*dc vwl 0 \$&high \$&increment$", text, re.M)
     assert re.search(r"^\s*wrdata sweep_write v\(wl\) v\(xdut\.q\) v\(xdut\.qb\) v\(vdd\)$", text, re.M)
-    assert not re.search(r"^\.(lib|include|param)\b", text, re.M | re.I)
 
 
 def test_drv_bench_forces_both_curves_on_one_grid():
     text = deck("drv")
     found = elements(text)
 
-    assert found["xdut"] == ["bl", "blb", "wl", "vdd", "GND", "bitcell6t"]
-    assert [key for key in found if key.startswith("x")] == ["xdut"]
-    for source, net in [("vsup", "vdd"), ("vbl", "bl"), ("vblb", "blb")]:
-        assert found[source] == [net, "GND", "{vdd}"]
-    assert found["vwl"] == ["wl", "GND", "0"]
     # q = diff + qb through rq, and qb = q - diff through rqb
     assert found["eq"] == ["fq", "diff", "xdut.qb", "GND", "1"]
     assert found["eneg"] == ["neg", "GND", "diff", "GND", "-1"]
@@ -75,8 +76,6 @@ def test_drv_bench_forces_both_curves_on_one_grid():
                  "alterparam vdd = $&supply", "reset"]:
         assert re.search(rf"^\s*{re.escape(line)}$", text, re.M), line
     assert len(re.findall(r"^\s*dc vdiff -\$&span \$&span \$&increment$", text, re.M)) == 2
-    assert not re.search(r"^\s*set rndseed", text, re.M)
-    assert not re.search(r"^\.(lib|include|param|option)\b", text, re.M | re.I)
 
 
 # BENCH AGAINST THE CASE DECKS

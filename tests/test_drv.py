@@ -7,7 +7,7 @@ import pytest
 
 import benchrun
 from snipcell.measure import drv, snm
-from snipcell.measure.wrdata import MeasureError
+from snipcell.measure.post import MeasureError
 
 ROOT2 = math.sqrt(2.0)
 STEPS_PER_SUPPLY = 200  # the bench's grid of q - qb: steps of VDD/200 from -1.02 VDD to 1.02 VDD
@@ -264,56 +264,30 @@ def test_missing_folder_fails(tmp_path, capsys, monkeypatch):
 # THE BENCH AGAINST A STEPPED SEARCH
 # On three mismatch samples, the bench's bisection must give the DRV of a stepped search
 # within 2 mV. The stepped search takes the hold bench's circuit (q forced from 0 to VDD,
-# then qb) with 400-point sweeps, walks down from 1.2 V in 10 mV steps and follows the data
-# states with snipcell.measure.snm, and then steps by 1 mV through the last 10 mV above the
-# first supply under 20 mV. It shares neither the grid, nor the forcing, nor the SNM code
-# with the bench's deck. The hold bench itself is then run at the reported DRV.
+# then qb) with 400-point sweeps, walks down from 1.2 V in 20 mV steps (as the hold bench
+# does) and follows the data states with snipcell.measure.snm, and then steps by 1 mV
+# through the last 20 mV above the first supply under 20 mV. It shares neither the grid,
+# nor the forcing, nor the SNM code with the bench's deck. The hold bench itself is then
+# run at the first sample's DRV.
 
 SAMPLES = [("tt", 1), ("sf", 2), ("fs", 3)]
 
-STEPPED = """.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-let supply = {start}
-let k = 0
-while k < {count}
-  alterparam vdd = $&supply
-  reset
-  let increment = supply / 400
-  alter rq = 1m
-  alter rqb = 1e15
-  dc vforce 0 $&supply $&increment
-  wrdata sweep_q_$&k v(xdut.q) v(xdut.qb) v(vdd)
-  alter rq = 1e15
-  alter rqb = 1m
-  dc vforce 0 $&supply $&increment
-  wrdata sweep_qb_$&k v(xdut.q) v(xdut.qb) v(vdd)
-  destroy all
-  setplot const
-  let k = k + 1
-  let supply = {start} - k * {step}
-end
-.endc
-"""
 
-
-def walk(folder, corner, seed, start, step, count):
-    """Hold SNM at start, start - step, ... (count supplies), with the data states followed."""
-    text = benchrun.deck("hold")
-    before, rest = text.split(".control", 1)
-    after = rest.split(".endc", 1)[1]
-    control = STEPPED.format(start=f"{start:.4f}", step=f"{step:.4f}", count=count)
-    benchrun.run("hold", folder, corner, supply=start, seed=seed, body=before + control + after)
+def walk(folder, corner, seed, high, low, step):
+    """Hold SNM at high, high - step, ... down to low, with the data states followed."""
+    before, rest = benchrun.deck("hold").split(".control", 1)
+    after = rest.split(".endc\n", 1)[1]
+    control = benchrun.walk_control(f"{high:.4f}", f"{step:.4f}", 400)
+    benchrun.run("hold", folder, corner, supply=round(low, 4), seed=seed, body=before + control + after)
     return [(result.supply, result.snm) for result in snm.follow(snm.read_walk(folder))]
 
 
 def stepped_drv(folder, corner, seed):
-    coarse = walk(folder / "coarse", corner, seed, drv.TOP, 0.02, 58)
+    coarse = walk(folder / "coarse", corner, seed, drv.TOP, 0.06, 0.02)
     below = next(index for index, (_, value) in enumerate(coarse) if value < drv.TARGET)
     top = coarse[below - 1][0]
     assert all(value >= drv.TARGET for _, value in coarse[:below])
-    fine = walk(folder / "fine", corner, seed, top - 0.001, 0.001, 19)
+    fine = walk(folder / "fine", corner, seed, top - 0.001, top - 0.019, 0.001)
     lowest = top
     for supply, value in fine:
         if value < drv.TARGET:

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 import benchrun
-from snipcell.measure import write, wrdata
-from snipcell.measure.wrdata import MeasureError
+from snipcell.measure import post, write
+from snipcell.measure.post import MeasureError
 
 SUPPLY = 1.2
 POINTS = 1501  # 0 to 1.5 VDD in VDD/1000 steps, as the bench sweeps
@@ -141,7 +141,7 @@ def transient(folder, corner, level):
     assert f"pwl(0 0 1n 0 1.1n {level:.6f})" in top
     text = top + TRANSIENT.replace(".end\n", "") + "\n.subckt" + body[1]
     benchrun.run("write", folder, corner, body=text)
-    q, qb = wrdata.read(folder / "tran_write", ("v(xdut.q)", "v(xdut.qb)"), least=10).T
+    q, qb = post.table(folder / "tran_write", ("v(xdut.q)", "v(xdut.qb)"), least=10).T
     return q[-1], qb[-1]
 
 

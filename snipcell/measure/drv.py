@@ -19,14 +19,13 @@ reads FOLDER (or $SIGNOFF_DIR) and prints drv_mv, snm_at_drv_mv and steps; it ex
 on a failed measure.
 """
 import dataclasses
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from snipcell.measure import snm, wrdata
-from snipcell.measure.wrdata import MeasureError
+from snipcell.measure import post, snm
+from snipcell.measure.post import MeasureError
 
 STEPS = "drv_steps"
 STEPS_HEADER = ("k", "supply_v", "snm_mv", "stable")
@@ -89,7 +88,7 @@ def butterfly(folder, k):
     supply = None
     for node in ("q", "qb"):
         path = Path(folder) / f"drv_{node}_{k}"
-        q, qb, vdd = wrdata.read(path, CURVE_HEADER).T
+        q, qb, vdd = post.table(path, CURVE_HEADER).T
         if supply is None:
             supply = float(vdd[0])
         if supply <= 0 or np.any(np.abs(vdd - supply) > SUPPLY_SLACK):
@@ -152,21 +151,13 @@ def measure(folder):
     return Result(lowest.supply, highest.supply, lowest.snm, tuple(steps))
 
 
+def figures(result):
+    return [("drv_mv", f"{result.drv * 1e3:.3f}"), ("snm_at_drv_mv", f"{result.snm_at_drv * 1e3:.3f}"),
+            ("steps", len(result.steps))]
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("drv: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        result = measure(folder)
-    except MeasureError as error:
-        print(f"drv: {error}", file=sys.stderr)
-        return 1
-    print(f"drv_mv = {result.drv * 1e3:.3f}")
-    print(f"snm_at_drv_mv = {result.snm_at_drv * 1e3:.3f}")
-    print(f"steps = {len(result.steps)}")
-    return 0
+    return post.main("drv", measure, figures, argv)
 
 
 if __name__ == "__main__":

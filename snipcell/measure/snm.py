@@ -1,14 +1,13 @@
 import dataclasses
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from snipcell.measure import wrdata
-from snipcell.measure.wrdata import MeasureError
+from snipcell.measure import post
+from snipcell.measure.post import MeasureError
 
 ROOT2 = math.sqrt(2.0)
 HEADER = ("v(xdut.q)", "v(xdut.qb)", "v(vdd)")
@@ -252,7 +251,7 @@ def follow(butterflies):
 
 def read_sweep(path):
     """(q, qb, vdd) columns of one wrdata file written with wr_singlescale and wr_vecnames."""
-    table = wrdata.read(path, HEADER)
+    table = post.table(path, HEADER)
     return table[:, 0], table[:, 1], table[:, 2]
 
 
@@ -293,20 +292,13 @@ def read_walk(folder):
     return butterflies
 
 
+def figures(results):
+    result = results[-1]
+    return [("snm_mv", f"{result.snm * 1e3:.3f}"), ("stable_points", result.stable_points)]
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("snm: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        result = follow(read_walk(folder))[-1]
-    except MeasureError as error:
-        print(f"snm: {error}", file=sys.stderr)
-        return 1
-    print(f"snm_mv = {result.snm * 1e3:.3f}")
-    print(f"stable_points = {result.stable_points}")
-    return 0
+    return post.main("snm", lambda folder: follow(read_walk(folder)), figures, argv)
 
 
 if __name__ == "__main__":

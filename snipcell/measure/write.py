@@ -12,14 +12,13 @@ reads FOLDER/sweep_write (or $SIGNOFF_DIR/sweep_write) and prints margin_mv and
 flip_wl_mv; it exits 1 on a failed measure.
 """
 import dataclasses
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from snipcell.measure import wrdata
-from snipcell.measure.wrdata import MeasureError
+from snipcell.measure import post
+from snipcell.measure.post import MeasureError
 
 HEADER = ("v(wl)", "v(xdut.q)", "v(xdut.qb)", "v(vdd)")
 SWEEP = "sweep_write"
@@ -59,24 +58,16 @@ def margin(wl, q, qb, vdd):
 
 
 def read(folder):
-    table = wrdata.read(Path(folder) / SWEEP, HEADER)
+    table = post.table(Path(folder) / SWEEP, HEADER)
     return margin(*table.T)
 
 
+def figures(result):
+    return [("margin_mv", f"{result.margin * 1e3:.3f}"), ("flip_wl_mv", f"{result.flip_wl * 1e3:.3f}")]
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("write: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        result = read(folder)
-    except MeasureError as error:
-        print(f"write: {error}", file=sys.stderr)
-        return 1
-    print(f"margin_mv = {result.margin * 1e3:.3f}")
-    print(f"flip_wl_mv = {result.flip_wl * 1e3:.3f}")
-    return 0
+    return post.main("write", read, figures, argv)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,9 @@ from pathlib import Path
 from snipcell import spice
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent.parent))
+from benchrun import walk_control  # noqa: E402  (the tests' folder holds it)
+
 POINTS = 400  # steps of each forced sweep
 
 CELL = """\
@@ -39,35 +42,7 @@ vwl wl 0 {wordline}
 vforce force 0 0
 rq force xdut.q 1e15
 rqb force xdut.qb 1e15
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-let target = low
-let supply = {high}
-let k = 0
-while supply > target - 1e-6
-  if supply < target + {step} / 2
-    let supply = target
-  end
-  alterparam vdd = $&supply
-  reset
-  let increment = supply / {points}
-  alter rq = 1m
-  alter rqb = 1e15
-  dc vforce 0 $&supply $&increment
-  wrdata sweep_q_$&k v(xdut.q) v(xdut.qb) v(vdd)
-  alter rq = 1e15
-  alter rqb = 1m
-  dc vforce 0 $&supply $&increment
-  wrdata sweep_qb_$&k v(xdut.q) v(xdut.qb) v(vdd)
-  destroy all
-  setplot const
-  let k = k + 1
-  let supply = supply - {step}
-end
-.endc
-.end
+{control}.end
 """
 
 # name: corner, wordline, supply walk (high, low, step), MPD2 gate offset, steps kept
@@ -85,8 +60,9 @@ CASES = {
 
 def write(name, corner, wordline, walk, offset, kept):
     high, low, step = walk
-    deck = DECK.format(name=name, models=spice.models(corner), cell=CELL, low=low, high=high,
-                       step=step, offset=offset, wordline=wordline, points=POINTS)
+    control = walk_control(high, step, POINTS, digits=8)
+    deck = DECK.format(name=name, models=spice.models(corner), cell=CELL, low=low, offset=offset,
+                       wordline=wordline, control=control)
     with tempfile.TemporaryDirectory() as scratch:
         spice.run(deck, scratch)
         written = sorted(Path(scratch).glob("sweep_q_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))

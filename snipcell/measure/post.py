@@ -1,5 +1,8 @@
-"""Tables that ngspice's wrdata writes under wr_singlescale and wr_vecnames: a header line
-naming the scale and each vector, then one row of numbers a point."""
+"""What the post scripts share: the tables that ngspice's wrdata writes under
+wr_singlescale and wr_vecnames (a header line naming the scale and each vector, then one
+row of numbers a point), and the frame of a post script's command line."""
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +12,7 @@ class MeasureError(ValueError):
     """A bench's output that cannot give its figure."""
 
 
-def read(path, names, least=3):
+def table(path, names, least=3):
     """The columns named in names (the scale left out), one row a point, as an array."""
     path = Path(path)
     try:
@@ -37,3 +40,21 @@ def read(path, names, least=3):
     if len(rows) < least:
         raise MeasureError(f"{path}: {len(rows)} points are too few")
     return np.array(rows)
+
+
+def main(name, measure, figures, argv=None):
+    """Measure the run folder (argv's first entry, or $SIGNOFF_DIR) and print its figures as
+    'name = value'. Exit status 1 on a failed measure, 2 without a folder; a failed
+    measure prints no figure."""
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        lines = [f"{key} = {value}" for key, value in figures(measure(folder))]
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
