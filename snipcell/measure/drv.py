@@ -13,6 +13,10 @@ tells the data states apart), when the SNM does not fall as the supply falls, or
 the bisection stopped wider than 1 mV. The DRV is the lowest supply of the run whose
 hold SNM is at least 20 mV, so it errs high by less than 1 mV.
 
+What it cannot see: the bisection follows no data state down the supply, so a state
+lost between two of its supplies while two other stable crossings remain (case S1 of
+the design review) leaves a lone butterfly whose lobe it reads as the SNM.
+
     python -m snipcell.measure.drv [FOLDER]
 
 reads FOLDER (or $SIGNOFF_DIR) and prints drv_mv, snm_at_drv_mv and steps; it exits 1
