@@ -82,10 +82,17 @@ q - (q - qb). The deck finds the SNM of each butterfly in its control script, an
 `python -m snipcell.measure.drv` measures each butterfly again with the SNM routine. It fails the run when the
 two disagree by more than 0.01 mV, when the bracket's ends do not hold the 20 mV crossing, when a butterfly
 has more than two stable crossings (a lone butterfly does not tell which are the data states), when a supply
-of the run reads under 20 mV above one that holds it, or when the bisection stopped wider than 1 mV. It prints `drv_mv`, the lowest
-supply of the run whose hold SNM is at least 20 mV. In tests/test_drv.py the bisection agrees with a stepped
-search on three samples within 2 mV, and the hold bench run at one sample's DRV gives 20 mV within the
-bisection's last step.
+of the run reads under 20 mV above one that holds it, or when the bisection stopped wider than 1 mV. It
+prints `drv_mv`, the lowest supply of the run whose hold SNM is at least 20 mV. In tests/test_drv.py the
+bisection agrees with a stepped search on three samples within 2 mV, and the hold bench run at one sample's
+DRV gives 20 mV within the bisection's last step.
+
+A seed does not give the same sample in the tests as in sign-off. The tests run the schematic netlist, whose
+six devices come in the order PU1, PD1, PG1, PU2, PD2, PG2; sign-off runs the extracted netlist, which lists
+them in the order Magic found them, so the same draws land on other devices. At tt, seed 1, the drv bench
+gives 131.982 mV on the schematic netlist and 140.405 mV on sign-off's deck, in sign-off's run on 2026-12-25
+and again when that deck was run through `snipcell.spice.run`. Sign-off's further library lines (HV MOS,
+resistors, capacitors, HBT, diodes, with mismatch) leave the schematic figure at 131.982 mV.
 
 The rows measured so far, from `signoff run signoff/bitcell.toml` on 2026-12-25 (extracted netlist, 27 C,
 corners tt, ss, ff, sf and fs of cornerMOSlv, 8 cores):
