@@ -87,12 +87,15 @@ prints `drv_mv`, the lowest supply of the run whose hold SNM is at least 20 mV. 
 bisection agrees with a stepped search on three samples within 2 mV, and the hold bench run at one sample's
 DRV gives 20 mV within the bisection's last step.
 
-A seed does not give the same sample in the tests as in sign-off. The tests run the schematic netlist, whose
+A seed does not give the same figure in the tests as in sign-off. The tests run the schematic netlist, whose
 six devices come in the order PU1, PD1, PG1, PU2, PD2, PG2; sign-off runs the extracted netlist, which lists
-them in the order Magic found them, so the same draws land on other devices. At tt, seed 1, the drv bench
-gives 131.982 mV on the schematic netlist and 140.405 mV on sign-off's deck, in sign-off's run on 2026-12-25
-and again when that deck was run through `snipcell.spice.run`. Sign-off's further library lines (HV MOS,
-resistors, capacitors, HBT, diodes, with mismatch) leave the schematic figure at 131.982 mV.
+them in the order Magic found them, with drawn diffusion areas and perimeters and the wiring capacitance. At
+tt, seed 1, the drv bench gives 131.982 mV on the schematic netlist and 140.405 mV on sign-off's deck (in
+sign-off's run on 2026-12-25, and again when that deck was run through `snipcell.spice.run`). The extracted
+devices alone, in Magic's order but without their diffusion areas, perimeters and capacitors, give
+122.998 mV: the order moves the draws to other devices, and the drawn diffusions move the figure again.
+Sign-off's further library lines (HV MOS, resistors, capacitors, HBT, diodes, with mismatch) leave the
+schematic figure at 131.982 mV. These were single runs in a scratch folder; no test holds them.
 
 The rows measured so far, from `signoff run signoff/bitcell.toml` on 2026-12-25 (extracted netlist, 27 C,
 corners tt, ss, ff, sf and fs of cornerMOSlv, 8 cores):
