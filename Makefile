@@ -11,7 +11,7 @@ ABSTRACTS := build/lef/bitcell6t.lef build/lef/tapstrap.lef build/lef/snipcell_s
 # The project's own runs name their kit, since this machine's PDK names another.
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views layouts abstracts signoff rules test clean
+.PHONY: all setup views layouts abstracts signoff rules sizing test clean
 all: views signoff
 
 # SETUP
@@ -36,6 +36,14 @@ $(LAYOUTS) $(ABSTRACTS) &: $(GENERATOR) | setup
 abstracts: layouts
 	mkdir -p lef
 	cp $(ABSTRACTS) lef/
+
+# STUDIES, outside CI
+$(VENV)/.study: pyproject.toml | setup
+	$(VENV)/bin/pip install --quiet -e '.[study]'
+	touch $@
+
+sizing: views $(VENV)/.study
+	$(PYTHON) -m snipcell.study.sizing
 
 # CHECKS
 rules: views

@@ -4,7 +4,7 @@ NETLIST_DIR ?= build/netlists
 NETLIST_CELLS := bitcell6t tapstrap
 NETLISTS := $(NETLIST_CELLS:%=$(NETLIST_DIR)/%.spice) $(NETLIST_CELLS:%=$(NETLIST_DIR)/lvs/%.cdl)
 BENCH_DIR ?= build/benches
-BENCHES := hold read write drv
+BENCHES := hold read write drv leak
 BENCH_DECKS := $(BENCHES:%=$(BENCH_DIR)/%.sp)
 XSCHEM ?= xschem
 

@@ -10,8 +10,14 @@ of the sweep. A sweep with no flip is a failed measure, never a number.
 
 reads FOLDER/sweep_write (or $SIGNOFF_DIR/sweep_write) and prints margin_mv and
 flip_wl_mv; it exits 1 on a failed measure.
+
+The sizing study also walks the supply down from 1.2 V in 20 mV steps, sweeping the
+wordline from 0 to VDD at each step (sweep_walk_K). The walk stops at the first supply
+where the cell is not written below VDD, or where it no longer starts holding q = VDD
+with BL at 0. walk() reads such a run.
 """
 import dataclasses
+import re
 import sys
 from pathlib import Path
 
@@ -26,6 +32,11 @@ SWEEP = "sweep_write"
 TOP = 1.5
 # How far the sweep's ends and the supply may sit from where they belong, V.
 SLACK = 1e-6
+# The supply walk: its top, step and floor, V.
+WALK_TOP = 1.2
+WALK_STEP = 0.02
+WALK_FLOOR = 0.04
+WALK_FILE = re.compile(r"sweep_walk_(\d+)$")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -60,6 +71,63 @@ def margin(wl, q, qb, vdd):
 def read(folder):
     table = post.table(Path(folder) / SWEEP, HEADER)
     return margin(*table.T)
+
+
+@dataclasses.dataclass(frozen=True)
+class Walk:
+    lowest: float | None  # V, the lowest supply of the run of written steps from the top; None when the top is not written
+    ends: str  # why the walk ended: "not written" or "not held"
+    steps: tuple  # (supply, held, wordline voltage at the flip or None), down the supply
+
+
+def walk_step(wl, q, qb, vdd):
+    """(supply, held, flip wordline voltage) of one walk sweep. held is False when the cell
+    does not start at q above qb; the flip is None when q stays above qb below VDD."""
+    wl, q, qb, vdd = (np.asarray(column, dtype=float) for column in (wl, q, qb, vdd))
+    supply = float(vdd[0])
+    if supply <= 0 or np.any(np.abs(vdd - supply) > SLACK):
+        raise MeasureError("the supply is not one positive value over the sweep")
+    if abs(wl[0]) > SLACK or abs(wl[-1] - supply) > SLACK:
+        raise MeasureError(f"the wordline runs from {wl[0]:g} to {wl[-1]:g} V, not from 0 to VDD = {supply:g} V")
+    if np.any(np.diff(wl) <= 0):
+        raise MeasureError("the wordline does not rise at every step")
+    if not q[0] > qb[0]:
+        return supply, False, None
+    below = np.flatnonzero((q < qb) & (wl < supply - SLACK))
+    return supply, True, (float(wl[below[0]]) if below.size else None)
+
+
+def walk(folder):
+    """The lowest supply at which the walk still writes the cell, the walk read from FOLDER."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such run folder")
+    found = {int(match.group(1)): path for path in folder.iterdir() if (match := WALK_FILE.match(path.name))}
+    if not found:
+        raise MeasureError(f"{folder}: the walk wrote no sweep_walk_K file")
+    if sorted(found) != list(range(len(found))):
+        raise MeasureError(f"{folder}: the walk's sweeps are numbered {sorted(found)}, not 0 to {len(found) - 1}")
+
+    steps = []
+    for k in range(len(found)):
+        try:
+            supply, held, flip = walk_step(*post.table(found[k], HEADER).T)
+        except MeasureError as error:
+            raise MeasureError(f"{found[k]}: {error}") from None
+        wanted = WALK_TOP - k * WALK_STEP
+        if abs(supply - wanted) > SLACK:
+            raise MeasureError(f"{found[k]}: step {k} is at {supply:g} V, not at {wanted:g} V")
+        steps.append((supply, held, flip))
+
+    written = [held and flip is not None for _, held, flip in steps]
+    if not all(written[:-1]):
+        raise MeasureError(f"{folder}: the walk went on below a supply at which the cell was not written")
+    if written[-1]:
+        if steps[-1][0] > WALK_FLOOR + WALK_STEP / 2:
+            raise MeasureError(f"{folder}: the walk stopped at {steps[-1][0]:g} V, where the cell was still written")
+        raise MeasureError(f"{folder}: the cell is still written at the walk's floor, {WALK_FLOOR:g} V")
+    lowest = steps[-2][0] if len(steps) > 1 else None
+    return Walk(lowest, "not written" if steps[-1][1] else "not held", tuple(steps))
 
 
 def figures(result):

@@ -1,0 +1,527 @@
+"""The bitcell sizing study: every candidate of the grid through the hold, read, write,
+leak and drv benches at the five corners, its area from the layout generator, the front
+of candidates that no other beats, and the pick by the merit of doc/sizing.md.
+
+    python -m snipcell.study.sizing [--workers N] [--out build/sizing] [--doc doc]
+"""
+import argparse
+import csv
+import dataclasses
+import io
+import itertools
+import math
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from snipcell import spice
+from snipcell.blocks import bitcell6t, tapstrap
+from snipcell.blocks.bitcell6t import Size
+from snipcell.schematic import SchematicError
+from snipcell.study import runner
+from snipcell.tech import TechError
+
+ROOT = runner.ROOT
+CORNERS = spice.CORNERS
+BENCHES = ("hold", "read", "write", "leak", "drv")
+
+# GRID, w and l in um
+PULL_UP = [(w, l) for w in (0.15, 0.2, 0.3) for l in (0.13, 0.2)]
+PULL_DOWN = [(w, 0.13) for w in (0.3, 0.4, 0.5, 0.6, 0.7, 0.8)]
+ACCESS = [(w, l) for w in (0.3, 0.4) for l in (0.13, 0.2, 0.26)]
+
+LOW_SUPPLY = 0.6  # V, the read SNM's second supply
+SCREEN_SEEDS = tuple(range(1, 11))  # DRV at tt on every candidate
+FINAL_SEEDS = tuple(range(1, 41))  # DRV at every corner on the finalists
+FINALISTS = 5
+ARRAY_CELLS = 256
+
+# Each figure of the front, and whether more of it is better.
+FIGURES = {
+    "hold_mv": True,
+    "read_mv": True,
+    "read06_mv": True,
+    "write_mv": True,
+    "write_vmin_mv": False,
+    "drv_tt_mv": False,
+    "leak_na": False,
+    "area_um2": False,
+}
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Limits:
+    hold_mv: float
+    read_mv: float
+    write_mv: float
+    drv_mv: float
+    area_um2: float
+    read06_mv: float
+    read_spread: float
+    leak_na: float  # one cell's share of the array's retention current
+
+
+def limits(root=ROOT):
+    """The specification's limits, from the locked limits files."""
+    rows = {}
+    for name in ("bitcell", "array"):
+        path = Path(root) / "signoff" / f"{name}.limits.toml"
+        try:
+            document = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise SizingError(f"{path}: cannot read the limits ({error})") from None
+        rows.update({spec["name"]: spec for spec in document.get("spec", [])})
+
+    def bound(name, key):
+        try:
+            return float(rows[name][key])
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"the limits files give no {key} for {name}") from None
+
+    return Limits(hold_mv=bound("hold_snm", "min"), read_mv=bound("read_snm", "min"),
+                  write_mv=bound("write_margin", "min"), drv_mv=bound("retention_voltage", "max"),
+                  area_um2=bound("cell_area", "max"), read06_mv=bound("read_snm_0v6", "min"),
+                  read_spread=bound("read_snm_sigma_over_mean", "max"),
+                  leak_na=bound("retention_current", "max") / ARRAY_CELLS)
+
+
+# CANDIDATES
+
+def grid():
+    return [runner.cell({"pull_up": up, "pull_down": down, "access": access})
+            for up, down, access in itertools.product(PULL_UP, PULL_DOWN, ACCESS)]
+
+
+def sizes_of(cell):
+    return {role: Size(w, l) for role, w, l in cell}
+
+
+def drawn(cell, kit=None):
+    """(area in um2, None) of a cell the generator draws, or (None, the reason it refuses)."""
+    try:
+        sizes = sizes_of(cell)
+        plan = bitcell6t.draw(sizes, kit).plan
+        tapstrap.draw(sizes, kit)
+    except (ValueError, AssertionError, SchematicError, TechError) as error:
+        return None, f"{type(error).__name__}: {error}"
+    return round(plan.width * plan.height, 6), None
+
+
+def faulted(cell, fault):
+    """The cell with a planted fault: the pull-down cut to the access width, or the access length tripled."""
+    sizes = {role: (w, l) for role, w, l in cell}
+    if fault == "pull_down_cut_to_access_width":
+        sizes["pull_down"] = (sizes["access"][0], sizes["pull_down"][1])
+    elif fault == "access_length_tripled":
+        sizes["access"] = (sizes["access"][0], round(3 * sizes["access"][1], 6))
+    else:
+        raise SizingError(f"no fault '{fault}'")
+    return runner.cell(sizes)
+
+
+def screen_jobs(cell):
+    jobs = []
+    for corner in CORNERS:
+        jobs += [runner.Job("hold", cell, corner), runner.Job("read", cell, corner, LOW_SUPPLY),
+                 runner.Job("write", cell, corner), runner.Job("write_walk", cell, corner),
+                 runner.Job("leak", cell, corner),
+                 runner.Job("read", faulted(cell, "pull_down_cut_to_access_width"), corner),
+                 runner.Job("write", faulted(cell, "access_length_tripled"), corner)]
+    jobs += [runner.Job("drv", cell, "tt", seed=seed) for seed in SCREEN_SEEDS]
+    return jobs
+
+
+def final_jobs(cell):
+    jobs = [runner.Job("drv", cell, corner, seed=seed) for corner in CORNERS for seed in FINAL_SEEDS]
+    return jobs + [runner.Job("read", cell, "tt", seed=seed) for seed in FINAL_SEEDS]
+
+
+# FIGURES OF ONE CANDIDATE
+
+@dataclasses.dataclass
+class Candidate:
+    cell: tuple
+    area_um2: float | None = None
+    refused: str | None = None
+    failed: list = dataclasses.field(default_factory=list)
+    corners: dict = dataclasses.field(default_factory=dict)  # (figure, corner) -> value
+    figures: dict = dataclasses.field(default_factory=dict)  # worst figures, and the merit's
+    worst_corner: dict = dataclasses.field(default_factory=dict)
+    walk_ends: dict = dataclasses.field(default_factory=dict)  # corner -> why the write walk ended
+    drv_full_mv: float | None = None
+    drv_full_corner: str | None = None
+    read_spread: float | None = None  # read SNM sigma over mean at tt over the final seeds
+    eligible: list = dataclasses.field(default_factory=list)  # reasons it is not; empty when it is
+    front: bool = False
+    finalist: bool = False
+    pick: bool = False
+
+    @property
+    def measured(self):
+        return self.refused is None and not self.failed
+
+    def size(self, role):
+        return next((w, l) for name, w, l in self.cell if name == role)
+
+
+def _figure(results, job, name, candidate):
+    figures, reason = results[job.key]
+    if reason is not None:
+        candidate.failed.append(f"{job.key}: {reason}")
+        return None
+    return figures[name]
+
+
+def worst(values, greater_is_better):
+    """(value, corner) of the worst corner; values is {corner: value}. A missing value is the worst of all."""
+    if not values:
+        raise SizingError("no figure to take the worst of")
+    missing = [corner for corner, value in values.items() if value is None]
+    if missing:
+        return None, missing[0]
+    corner = (min if greater_is_better else max)(values, key=values.get)
+    return values[corner], corner
+
+
+def collect(candidate, results):
+    """The candidate's figures at each corner and at its worst corner, from the runs."""
+    cell = candidate.cell
+    table = {}
+    for corner in CORNERS:
+        table["hold_mv", corner] = _figure(results, runner.Job("hold", cell, corner), "snm_mv", candidate)
+        read_job = runner.Job("read", cell, corner, LOW_SUPPLY)
+        walk = _figure(results, read_job, "walk", candidate)
+        if walk is not None:
+            if abs(walk[0][0] - 1.2) > 1e-6 or abs(walk[-1][0] - LOW_SUPPLY) > 1e-6:
+                candidate.failed.append(f"{read_job.key}: the read walk runs from {walk[0][0]} to {walk[-1][0]} V")
+            table["read_mv", corner], table["read06_mv", corner] = walk[0][1], walk[-1][1]
+        else:
+            table["read_mv", corner] = table["read06_mv", corner] = None
+        table["write_mv", corner] = _figure(results, runner.Job("write", cell, corner), "margin_mv", candidate)
+        walk_job = runner.Job("write_walk", cell, corner)
+        lowest = _figure(results, walk_job, "lowest_mv", candidate)
+        table["write_vmin_mv", corner] = math.inf if lowest is None else lowest
+        if results[walk_job.key][1] is None:
+            candidate.walk_ends[corner] = results[walk_job.key][0]["ends"]
+        table["leak_na", corner] = _figure(results, runner.Job("leak", cell, corner), "current_na", candidate)
+        table["fault_read_mv", corner] = _figure(
+            results, runner.Job("read", faulted(cell, "pull_down_cut_to_access_width"), corner), "snm_mv", candidate)
+        table["fault_write_mv", corner] = _figure(
+            results, runner.Job("write", faulted(cell, "access_length_tripled"), corner), "margin_mv", candidate)
+    drv = [_figure(results, runner.Job("drv", cell, "tt", seed=seed), "drv_mv", candidate) for seed in SCREEN_SEEDS]
+    candidate.corners = table
+    if not candidate.measured:
+        return candidate
+
+    directions = dict(FIGURES, fault_read_mv=True, fault_write_mv=True)
+    for name in ("hold_mv", "read_mv", "read06_mv", "write_mv", "write_vmin_mv", "leak_na", "fault_read_mv", "fault_write_mv"):
+        value, corner = worst({corner: table[name, corner] for corner in CORNERS}, directions[name])
+        candidate.figures[name], candidate.worst_corner[name] = value, corner
+    candidate.figures["drv_tt_mv"] = max(drv)
+    candidate.figures["area_um2"] = candidate.area_um2
+    candidate.figures["v_low_mv"] = max(candidate.figures["write_vmin_mv"], candidate.figures["drv_tt_mv"])
+    return candidate
+
+
+def collect_final(candidate, results):
+    values = {}
+    jobs = final_jobs(candidate.cell)
+    for corner in CORNERS:
+        found = [_figure(results, job, "drv_mv", candidate) for job in jobs if job.kind == "drv" and job.corner == corner]
+        values[corner] = None if None in found else max(found)
+    reads = [_figure(results, job, "snm_mv", candidate) for job in jobs if job.kind == "read"]
+    if None not in reads:
+        candidate.read_spread = spread(reads)
+    value, corner = worst(values, False)
+    if value is None:
+        return candidate
+    candidate.drv_full_mv, candidate.drv_full_corner = value, corner
+    candidate.figures["v_low_mv"] = max(candidate.figures["write_vmin_mv"], value)
+    return candidate
+
+
+def spread(values):
+    """Sigma over mean, sigma with n - 1 in its denominator."""
+    if len(values) < 2:
+        raise SizingError("sigma over mean needs two values at least")
+    mean = sum(values) / len(values)
+    if mean <= 0:
+        raise SizingError(f"sigma over mean of values whose mean is {mean:g}")
+    variance = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
+    return math.sqrt(variance) / mean
+
+
+# FRONT AND PICK
+
+def beats(a, b):
+    """True when candidate a is at least as good as b on every figure of the front and better on one."""
+    better = False
+    for name, more_is_better in FIGURES.items():
+        x, y = a.figures[name], b.figures[name]
+        if x == y:
+            continue
+        if (x > y) != more_is_better:
+            return False
+        better = True
+    return better
+
+
+def front(candidates):
+    """Measured candidates that no other measured candidate beats, in the order given."""
+    measured = [candidate for candidate in candidates if candidate.measured]
+    return [a for a in measured if not any(beats(b, a) for b in measured if b is not a)]
+
+
+def shortfalls(candidate, bounds):
+    """The limits a measured candidate misses, as readable reasons; empty when it meets them all."""
+    figures = candidate.figures
+    found = []
+    for name, least in (("hold_mv", bounds.hold_mv), ("read_mv", bounds.read_mv), ("write_mv", bounds.write_mv),
+                        ("read06_mv", bounds.read06_mv)):
+        if figures[name] < least:
+            found.append(f"{name} {figures[name]:.1f} < {least:g} ({candidate.worst_corner[name]})")
+    for name, most in (("leak_na", bounds.leak_na), ("area_um2", bounds.area_um2), ("drv_tt_mv", bounds.drv_mv)):
+        if figures[name] > most:
+            where = f" ({candidate.worst_corner[name]})" if name in candidate.worst_corner else ""
+            found.append(f"{name} {figures[name]:.4g} > {most:g}{where}")
+    if candidate.drv_full_mv is not None and candidate.drv_full_mv > bounds.drv_mv:
+        found.append(f"drv_full_mv {candidate.drv_full_mv:.1f} > {bounds.drv_mv:g} ({candidate.drv_full_corner})")
+    if candidate.read_spread is not None and candidate.read_spread > bounds.read_spread:
+        found.append(f"read sigma/mean {candidate.read_spread:.4f} > {bounds.read_spread:g} (tt)")
+    if math.isinf(figures["write_vmin_mv"]):
+        found.append("not written at 1.2 V")
+    return found
+
+
+def merit(candidate):
+    """The merit's order: the lowest supply at which the cell works, then area, then leakage."""
+    figures = candidate.figures
+    return figures["v_low_mv"], figures["area_um2"], figures["leak_na"]
+
+
+def finalists(candidates, bounds, count=FINALISTS):
+    """The best front candidates by the merit among those that meet every limit."""
+    for candidate in candidates:
+        if candidate.measured:
+            candidate.eligible = shortfalls(candidate, bounds)
+    chosen = sorted((c for c in front(candidates) if not c.eligible), key=merit)[:count]
+    for candidate in candidates:
+        candidate.front = False
+    for candidate in front(candidates):
+        candidate.front = True
+    for candidate in chosen:
+        candidate.finalist = True
+    return chosen
+
+
+def pick(chosen, bounds):
+    """The finalist that is best by the merit once its full DRV is in; None when none meets every limit."""
+    good = []
+    for candidate in chosen:
+        if not candidate.measured:
+            continue
+        candidate.eligible = shortfalls(candidate, bounds)
+        if not candidate.eligible:
+            good.append(candidate)
+    if not good:
+        return None
+    best = min(good, key=merit)
+    best.pick = True
+    return best
+
+
+# OUTPUT
+
+def label(cell):
+    return " / ".join(f"{w:g}/{l:g}" for _, w, l in cell)
+
+
+def columns():
+    names = ["pull_up_w", "pull_up_l", "pull_down_w", "pull_down_l", "access_w", "access_l", "area_um2", "refused", "failed"]
+    for name in ("hold_mv", "read_mv", "read06_mv", "write_mv", "write_vmin_mv", "leak_na", "fault_read_mv", "fault_write_mv"):
+        names += [f"{name}_{corner}" for corner in CORNERS] + [name, f"{name}_corner"]
+        if name == "write_vmin_mv":
+            names.append("write_walk_ends")
+    return names + ["drv_tt_mv", "drv_full_mv", "drv_full_corner", "read_sigma_over_mean", "v_low_mv", "misses", "front", "finalist", "pick"]
+
+
+def _number(value, digits):
+    if value is None:
+        return ""
+    if math.isinf(value):
+        return "none"
+    return f"{value:.{digits}f}"
+
+
+def row(candidate):
+    values = {}
+    for role, w, l in candidate.cell:
+        values[f"{role}_w"], values[f"{role}_l"] = f"{w:g}", f"{l:g}"
+    values["area_um2"] = _number(candidate.area_um2, 4)
+    values["refused"] = candidate.refused or ""
+    values["failed"] = " | ".join(candidate.failed)
+    for (name, corner), value in candidate.corners.items():
+        values[f"{name}_{corner}"] = _number(value, 4 if name == "leak_na" else 1)
+    for name, value in candidate.figures.items():
+        if name in ("area_um2",):
+            continue
+        values[name] = _number(value, 4 if name == "leak_na" else 1)
+    for name, corner in candidate.worst_corner.items():
+        values[f"{name}_corner"] = corner
+    values["write_walk_ends"] = ", ".join(f"{corner} {why}" for corner, why in candidate.walk_ends.items())
+    values["drv_full_mv"] = _number(candidate.drv_full_mv, 1)
+    values["drv_full_corner"] = candidate.drv_full_corner or ""
+    values["read_sigma_over_mean"] = _number(candidate.read_spread, 4)
+    values["misses"] = " | ".join(candidate.eligible) if candidate.measured else ""
+    for flag in ("front", "finalist", "pick"):
+        values[flag] = "yes" if getattr(candidate, flag) else ""
+    return values
+
+
+def write_csv(candidates, path, title):
+    buffer = io.StringIO()
+    buffer.write(f"# {title}\n")
+    writer = csv.DictWriter(buffer, columns(), lineterminator="\n")
+    writer.writeheader()
+    for candidate in candidates:
+        writer.writerow(row(candidate))
+    Path(path).write_text(buffer.getvalue())
+
+
+def front_table(candidates, chosen, best, title, bounds):
+    lines = [f"<!-- {title} -->", ""]
+    lines += ["| pull-up | pull-down | access | area um2 | hold mV | read mV | read 0.6 V mV | write mV | "
+              "write Vmin mV | DRV tt mV | leak nA | misses |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for candidate in sorted((c for c in candidates if c.front), key=merit):
+        figures, corner = candidate.figures, candidate.worst_corner
+        lines.append("| " + " | ".join([
+            "{:g}/{:g}".format(*candidate.size("pull_up")), "{:g}/{:g}".format(*candidate.size("pull_down")),
+            "{:g}/{:g}".format(*candidate.size("access")), f"{figures['area_um2']:.3f}",
+            f"{figures['hold_mv']:.1f} {corner['hold_mv']}", f"{figures['read_mv']:.1f} {corner['read_mv']}",
+            f"{figures['read06_mv']:.1f} {corner['read06_mv']}", f"{figures['write_mv']:.1f} {corner['write_mv']}",
+            f"{_number(figures['write_vmin_mv'], 0)} {corner['write_vmin_mv']}", f"{figures['drv_tt_mv']:.1f}",
+            f"{figures['leak_na']:.3f} {corner['leak_na']}", "; ".join(candidate.eligible) or "none"]) + " |")
+    lines += ["", "Finalists, with the DRV over 40 samples at the five corners and the read SNM over 40 samples at tt:", "",
+              "| pull-up / pull-down / access | DRV mV | read sigma/mean | lowest supply mV | area um2 | leak nA | misses |",
+              "|---|---|---|---|---|---|---|"]
+    for candidate in chosen:
+        figures = candidate.figures
+        lines.append(f"| {label(candidate.cell)} | {_number(candidate.drv_full_mv, 1)} {candidate.drv_full_corner or ''} | "
+                     f"{_number(candidate.read_spread, 4)} | "
+                     f"{figures['v_low_mv']:.1f} | {figures['area_um2']:.3f} | {figures['leak_na']:.3f} | "
+                     f"{'; '.join(candidate.eligible) or 'none'} |")
+    lines += ["", f"Pick: {label(best.cell) if best else 'none; no finalist meets every limit'}."]
+    return "\n".join(lines) + "\n"
+
+
+def plot(candidates, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    measured = [c for c in candidates if c.measured and not math.isinf(c.figures["v_low_mv"])]
+    figure, axes = pyplot.subplots(1, 2, figsize=(11, 4.5))
+    groups = [("measured", lambda c: True, "lightgrey", "o"),
+              ("front", lambda c: c.front, "tab:blue", "o"),
+              ("front, every limit met", lambda c: c.front and not c.eligible, "tab:green", "o"),
+              ("finalist", lambda c: c.finalist, "tab:orange", "s"),
+              ("pick", lambda c: c.pick, "tab:red", "*")]
+    for name, test, colour, marker in groups:
+        chosen = [c for c in measured if test(c)]
+        if not chosen:
+            continue
+        size = 140 if marker == "*" else 24
+        axes[0].scatter([c.figures["area_um2"] for c in chosen], [c.figures["v_low_mv"] for c in chosen],
+                        s=size, c=colour, marker=marker, label=name)
+        axes[1].scatter([c.figures["write_mv"] for c in chosen], [c.figures["read_mv"] for c in chosen],
+                        s=size, c=colour, marker=marker, label=name)
+    axes[0].set_xlabel("cell area (um2)")
+    axes[0].set_ylabel("lowest working supply, worst corner (mV)")
+    axes[1].set_xlabel("write margin at 1.2 V, worst corner (mV)")
+    axes[1].set_ylabel("read SNM at 1.2 V, worst corner (mV)")
+    axes[1].legend(fontsize=8)
+    figure.suptitle(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+
+
+# THE RUN
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else "unknown"
+
+
+def study(out, doc, workers=None, benches=runner.BENCHES, log=print):
+    started = time.time()
+    bounds = limits()
+    texts = {name: runner.bench_text(name, benches) for name in BENCHES}
+    candidates = []
+    for cell in grid():
+        area, reason = drawn(cell)
+        candidates.append(Candidate(cell, area, reason))
+    for candidate in candidates:
+        if candidate.refused:
+            log(f"refused {label(candidate.cell)}: {candidate.refused}")
+
+    def progress(count, total, key, reason):
+        if reason or count % 250 == 0 or count == total:
+            log(f"{count}/{total} {time.time() - started:.0f} s" + (f" failed {key}: {reason}" if reason else ""))
+
+    jobs = {job.key: job for c in candidates if not c.refused for job in screen_jobs(c.cell)}
+    workers = workers or runner.cores()
+    log(f"screen: {len(candidates)} candidates, {len(jobs)} runs on {workers} workers")
+    results = runner.run(list(jobs.values()), out, texts, workers, progress)
+    for candidate in candidates:
+        if not candidate.refused:
+            collect(candidate, results)
+
+    chosen = finalists(candidates, bounds)
+    jobs = {job.key: job for c in chosen for job in final_jobs(c.cell)}
+    log(f"finalists: {len(chosen)}, {len(jobs)} runs")
+    results = runner.run(list(jobs.values()), out, texts, workers, progress)
+    for candidate in chosen:
+        collect_final(candidate, results)
+    best = pick(chosen, bounds)
+
+    elapsed = time.time() - started
+    title = (f"generated by snipcell.study.sizing (make sizing); run of {time.strftime('%Y-%m-%d')} at commit "
+             f"{commit()}, {workers} workers, {elapsed / 60:.1f} min")
+    doc = Path(doc)
+    write_csv(candidates, doc / "sizing.csv", title)
+    (doc / "sizing_front.md").write_text(front_table(candidates, chosen, best, title, bounds))
+    plot(candidates, doc / "sizing.png", title)
+    failed = [c for c in candidates if c.failed]
+    log(f"{len(candidates)} candidates, {sum(1 for c in candidates if c.refused)} refused, {len(failed)} with a failed run, "
+        f"{sum(c.front for c in candidates)} on the front; pick {label(best.cell) if best else 'none'}; {elapsed:.0f} s")
+    return candidates, best, failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m snipcell.study.sizing")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing", help="run folders and the record of runs")
+    parser.add_argument("--doc", type=Path, default=ROOT / "doc", help="where the table, the front and the plot go")
+    parser.add_argument("--workers", type=int, default=None, help="worker processes (default: the cores this process may use)")
+    args = parser.parse_args(argv)
+    try:
+        _, best, failed = study(args.out, args.doc, args.workers)
+    except (SizingError, runner.StudyError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    if failed or best is None:
+        print(f"sizing: {len(failed)} candidates have a failed run; no pick" if best is None else
+              f"sizing: {len(failed)} candidates have a failed run", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
