@@ -4,6 +4,7 @@ at a corner (with mismatch and a fixed seed when a seed is given) and the supply
 from pathlib import Path
 
 from snipcell import spice
+from snipcell.study.runner import header
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "build" / "benches"
@@ -13,13 +14,6 @@ def deck(name):
     path = BENCHES / f"{name}.sp"
     assert path.is_file(), f"{path} is missing; make views netlists the benches"
     return path.read_text()
-
-
-def header(title, corner, supply, seed=None):
-    text = f"* {title} at {corner}, {supply} V\n{spice.models(corner, mismatch=seed is not None)}"
-    if seed is not None:
-        text += f".option seed={seed}\n"
-    return text + f".param vdd={supply}\n"
 
 
 def run(name, folder, corner, supply=1.2, seed=None, body=None):

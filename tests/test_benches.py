@@ -5,6 +5,7 @@ import pytest
 import benchrun
 from benchrun import ROOT, deck
 from snipcell.measure import snm
+from snipcell.study import runner
 
 
 def elements(text):
@@ -21,6 +22,7 @@ def elements(text):
     ("read", "{vdd}", "{vdd}", "{vdd}"),
     ("write", "0", "{vdd}", "0"),
     ("drv", "{vdd}", "{vdd}", "0"),
+    ("leak", "{vdd}", "{vdd}", "0"),
 ])
 def test_bench_drives_one_cell_from_vdd(name, bitline, bitline_bar, wordline):
     text = deck(name)
@@ -62,6 +64,14 @@ def test_write_bench_sweeps_the_wordline_from_q_high():
     assert re.search(r"^\s*wrdata sweep_write v\(wl\) v\(xdut\.q\) v\(xdut\.qb\) v\(vdd\)$", text, re.M)
 
 
+def test_leak_bench_starts_from_q_high_and_sums_every_source():
+    text = deck("leak")
+
+    assert re.search(r"^\.nodeset v\(xdut\.q\)=\{vdd\} v\(xdut\.qb\)=0$", text, re.M)
+    assert re.search(r"^let current_na = -1e9 \* \(i\(vsup\) \+ i\(vbl\) \+ i\(vblb\) \+ i\(vwl\)\)$", text, re.M)
+    assert [key for key in elements(text) if key.startswith("v")] == ["vsup", "vbl", "vblb", "vwl"]
+
+
 def test_drv_bench_forces_both_curves_on_one_grid():
     text = deck("drv")
     found = elements(text)
@@ -79,11 +89,15 @@ def test_drv_bench_forces_both_curves_on_one_grid():
 
 
 # BENCH AGAINST THE CASE DECKS
-# The benches run on the schematic netlist with the kit's models, and their post script
-# must read what the separate deck of tests/cases/snm/make_cases.py gave.
+# The benches run on the schematic netlist, at the sizes of the cases' cell, with the
+# kit's models, and their post script must read what the separate deck of
+# tests/cases/snm/make_cases.py gave.
+
+CASE_CELL = runner.cell({"pull_up": (0.15, 0.13), "pull_down": (0.5, 0.13), "access": (0.3, 0.13)})
+
 
 def bench_run(name, corner, supply, folder):
-    benchrun.run(name, folder, corner, supply)
+    benchrun.run(name, folder, corner, supply, body=runner.sized(deck(name), CASE_CELL))
     return snm.follow(snm.read_walk(folder))
 
 

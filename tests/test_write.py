@@ -155,3 +155,93 @@ def test_transients_either_side_of_the_flip_agree(tmp_path, corner):
     assert q < 0.1 * SUPPLY and qb > 0.9 * SUPPLY, "the cell holds 10 mV above the flip voltage"
     q, qb = transient(tmp_path / "below", corner, result.flip_wl - 0.010)
     assert q > qb, "the cell flips 10 mV below the flip voltage"
+
+
+# THE SUPPLY WALK
+
+WALK_POINTS = 251  # 0 to VDD in VDD/250 steps, as the study's walk sweeps
+
+
+def walk_sweep(supply, flip=None, held=True):
+    """One walk step: q at VDD and qb at 0 until point FLIP, swapped from there."""
+    wl = np.linspace(0, supply, WALK_POINTS)
+    q, qb = np.full(WALK_POINTS, supply), np.zeros(WALK_POINTS)
+    if not held:
+        q, qb = qb.copy(), q.copy()
+    elif flip is not None:
+        q[flip:], qb[flip:] = 0.0, supply
+    return wl, q, qb, np.full(WALK_POINTS, supply)
+
+
+def save_walk(folder, steps):
+    for k, columns in enumerate(steps):
+        lines = [" ".join(("v-sweep",) + write.HEADER)]
+        lines += [" ".join(f"{value:.9e}" for value in (row[0],) + tuple(row)) for row in zip(*columns)]
+        (folder / f"sweep_walk_{k}").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def supplies(count):
+    return [round(write.WALK_TOP - k * write.WALK_STEP, 6) for k in range(count)]
+
+
+def test_walk_ends_at_the_first_supply_not_written(tmp_path):
+    steps = [walk_sweep(supply, flip=200) for supply in supplies(5)] + [walk_sweep(supplies(6)[-1], flip=None)]
+    result = write.walk(save_walk(tmp_path, steps))
+    assert result.lowest == pytest.approx(1.12, abs=1e-9)
+    assert result.ends == "not written"
+    assert len(result.steps) == 6
+
+
+def test_walk_ends_where_the_cell_no_longer_holds(tmp_path):
+    steps = [walk_sweep(supply, flip=200) for supply in supplies(3)] + [walk_sweep(supplies(4)[-1], held=False)]
+    result = write.walk(save_walk(tmp_path, steps))
+    assert result.lowest == pytest.approx(1.16, abs=1e-9)
+    assert result.ends == "not held"
+
+
+def test_flip_one_step_under_vdd_is_written_and_at_vdd_is_not(tmp_path):
+    last = WALK_POINTS - 1
+    (tmp_path / "under").mkdir()
+    (tmp_path / "top").mkdir()
+    result = write.walk(save_walk(tmp_path / "under", [walk_sweep(1.2, flip=last - 1), walk_sweep(1.18, flip=last)]))
+    assert result.lowest == pytest.approx(1.2, abs=1e-9)
+    result = write.walk(save_walk(tmp_path / "top", [walk_sweep(1.2, flip=last)]))
+    assert result.lowest is None and result.ends == "not written"
+
+
+@pytest.mark.parametrize("steps, message", [
+    ([walk_sweep(1.2, flip=100), walk_sweep(1.18), walk_sweep(1.16, flip=100), walk_sweep(1.14)], "went on below"),
+    ([walk_sweep(1.2, flip=100), walk_sweep(1.18, flip=100)], "still written"),
+    ([walk_sweep(1.2, flip=100), walk_sweep(1.16)], "not at 1.18 V"),
+    ([walk_sweep(1.18, flip=100), walk_sweep(1.16)], "not at 1.2 V"),
+])
+def test_walk_out_of_order_fails(tmp_path, steps, message):
+    with pytest.raises(MeasureError, match=message):
+        write.walk(save_walk(tmp_path, steps))
+
+
+def test_walk_still_written_at_its_floor_fails(tmp_path):
+    count = round((write.WALK_TOP - write.WALK_FLOOR) / write.WALK_STEP) + 1
+    steps = [walk_sweep(supply, flip=100) for supply in supplies(count)]
+    with pytest.raises(MeasureError, match="floor"):
+        write.walk(save_walk(tmp_path, steps))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "sweep_walk_1").unlink(), "numbered"),
+    (lambda folder: [path.unlink() for path in folder.iterdir()], "no sweep_walk_K"),
+    (lambda folder: (folder / "sweep_walk_0").write_text("v-sweep v(wl) v(xdut.q)\n1 2 3\n"), "header"),
+    (lambda folder: (folder / "sweep_walk_1").write_text((folder / "sweep_walk_1").read_text() + "1 2 x 4 1.2\n"),
+     "not a number"),
+])
+def test_missing_or_garbled_walk_fails(tmp_path, damage, message):
+    save_walk(tmp_path, [walk_sweep(1.2, flip=100), walk_sweep(1.18, flip=100), walk_sweep(1.16)])
+    damage(tmp_path)
+    with pytest.raises(MeasureError, match=message):
+        write.walk(tmp_path)
+
+
+def test_walk_without_a_folder_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such run folder"):
+        write.walk(tmp_path / "absent")

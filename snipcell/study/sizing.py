@@ -157,7 +157,7 @@ class Candidate:
     drv_full_mv: float | None = None
     drv_full_corner: str | None = None
     read_spread: float | None = None  # read SNM sigma over mean at tt over the final seeds
-    eligible: list = dataclasses.field(default_factory=list)  # reasons it is not; empty when it is
+    misses: list = dataclasses.field(default_factory=list)  # the limits it misses, as reasons
     front: bool = False
     finalist: bool = False
     pick: bool = False
@@ -171,6 +171,9 @@ class Candidate:
 
 
 def _figure(results, job, name, candidate):
+    if job.key not in results:
+        candidate.failed.append(f"{job.key}: no result")
+        return None
     figures, reason = results[job.key]
     if reason is not None:
         candidate.failed.append(f"{job.key}: {reason}")
@@ -309,8 +312,8 @@ def finalists(candidates, bounds, count=FINALISTS):
     """The best front candidates by the merit among those that meet every limit."""
     for candidate in candidates:
         if candidate.measured:
-            candidate.eligible = shortfalls(candidate, bounds)
-    chosen = sorted((c for c in front(candidates) if not c.eligible), key=merit)[:count]
+            candidate.misses = shortfalls(candidate, bounds)
+    chosen = sorted((c for c in front(candidates) if not c.misses), key=merit)[:count]
     for candidate in candidates:
         candidate.front = False
     for candidate in front(candidates):
@@ -326,8 +329,8 @@ def pick(chosen, bounds):
     for candidate in chosen:
         if not candidate.measured:
             continue
-        candidate.eligible = shortfalls(candidate, bounds)
-        if not candidate.eligible:
+        candidate.misses = shortfalls(candidate, bounds)
+        if not candidate.misses:
             good.append(candidate)
     if not good:
         return None
@@ -378,7 +381,7 @@ def row(candidate):
     values["drv_full_mv"] = _number(candidate.drv_full_mv, 1)
     values["drv_full_corner"] = candidate.drv_full_corner or ""
     values["read_sigma_over_mean"] = _number(candidate.read_spread, 4)
-    values["misses"] = " | ".join(candidate.eligible) if candidate.measured else ""
+    values["misses"] = " | ".join(candidate.misses) if candidate.measured else ""
     for flag in ("front", "finalist", "pick"):
         values[flag] = "yes" if getattr(candidate, flag) else ""
     return values
@@ -394,31 +397,89 @@ def write_csv(candidates, path, title):
     Path(path).write_text(buffer.getvalue())
 
 
-def front_table(candidates, chosen, best, title, bounds):
-    lines = [f"<!-- {title} -->", ""]
-    lines += ["| pull-up | pull-down | access | area um2 | hold mV | read mV | read 0.6 V mV | write mV | "
-              "write Vmin mV | DRV tt mV | leak nA | misses |",
+MARKER = "<!-- Everything below is written by snipcell.study.sizing (make sizing). -->"
+FAULT_LIMITS = {"pull_down_cut_to_access_width": ("fault_read_mv", "read_mv", "read SNM"),
+                "access_length_tripled": ("fault_write_mv", "write_mv", "write margin")}
+
+
+def _sizes(candidate):
+    return ["{:g}/{:g}".format(*candidate.size(role)) for role in ("pull_up", "pull_down", "access")]
+
+
+def results(candidates, chosen, best, title, bounds):
+    """The generated part of doc/sizing.md: the run, the front, the finalists, the pick and the faults."""
+    measured = [c for c in candidates if c.measured]
+    refused = [c for c in candidates if c.refused]
+    failed = [c for c in candidates if c.failed]
+    on_front = sorted((c for c in candidates if c.front), key=merit)
+    eligible = [c for c in on_front if not c.misses]
+    lines = [MARKER, "", "## Results", "", f"Run: {title}.", "",
+             f"Of {len(candidates)} candidates, {len(measured)} were measured, {len(refused)} were refused by the "
+             f"layout generator and {len(failed)} have a failed run. {len(on_front)} are on the front, and "
+             f"{len(eligible)} of those meet every limit. The table `doc/sizing.csv` holds every figure of every "
+             "candidate at every corner.", ""]
+    for candidate in refused:
+        lines.append(f"- refused {label(candidate.cell)}: {candidate.refused}")
+    for candidate in failed:
+        lines.append(f"- failed {label(candidate.cell)}: {candidate.failed[0]}")
+    if refused or failed:
+        lines.append("")
+
+    lines += ["![The front](sizing.png)", "",
+              "### Front candidates that meet every limit", "",
+              "Worst corner of each figure, sizes w/l in um, ordered by the merit.", "",
+              "| pull-up | pull-down | access | area um2 | hold mV | read mV | read 0.6 V mV | write mV | "
+              "write Vmin mV | DRV tt mV | leak nA | working supply mV |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for candidate in sorted((c for c in candidates if c.front), key=merit):
+    for candidate in eligible:
         figures, corner = candidate.figures, candidate.worst_corner
-        lines.append("| " + " | ".join([
-            "{:g}/{:g}".format(*candidate.size("pull_up")), "{:g}/{:g}".format(*candidate.size("pull_down")),
-            "{:g}/{:g}".format(*candidate.size("access")), f"{figures['area_um2']:.3f}",
-            f"{figures['hold_mv']:.1f} {corner['hold_mv']}", f"{figures['read_mv']:.1f} {corner['read_mv']}",
-            f"{figures['read06_mv']:.1f} {corner['read06_mv']}", f"{figures['write_mv']:.1f} {corner['write_mv']}",
+        lines.append("| " + " | ".join(_sizes(candidate) + [
+            f"{figures['area_um2']:.3f}", f"{figures['hold_mv']:.1f} {corner['hold_mv']}",
+            f"{figures['read_mv']:.1f} {corner['read_mv']}", f"{figures['read06_mv']:.1f} {corner['read06_mv']}",
+            f"{figures['write_mv']:.1f} {corner['write_mv']}",
             f"{_number(figures['write_vmin_mv'], 0)} {corner['write_vmin_mv']}", f"{figures['drv_tt_mv']:.1f}",
-            f"{figures['leak_na']:.3f} {corner['leak_na']}", "; ".join(candidate.eligible) or "none"]) + " |")
-    lines += ["", "Finalists, with the DRV over 40 samples at the five corners and the read SNM over 40 samples at tt:", "",
-              "| pull-up / pull-down / access | DRV mV | read sigma/mean | lowest supply mV | area um2 | leak nA | misses |",
+            f"{figures['leak_na']:.3f} {corner['leak_na']}", f"{figures['v_low_mv']:.1f}"]) + " |")
+
+    lines += ["", "### Finalists", "",
+              "DRV over 40 samples at each of the five corners, read SNM sigma over mean over 40 samples at tt, "
+              "and the working supply taken again with that DRV.", "",
+              "| pull-up / pull-down / access | DRV mV | read sigma/mean | working supply mV | area um2 | leak nA | misses |",
               "|---|---|---|---|---|---|---|"]
     for candidate in chosen:
         figures = candidate.figures
         lines.append(f"| {label(candidate.cell)} | {_number(candidate.drv_full_mv, 1)} {candidate.drv_full_corner or ''} | "
-                     f"{_number(candidate.read_spread, 4)} | "
-                     f"{figures['v_low_mv']:.1f} | {figures['area_um2']:.3f} | {figures['leak_na']:.3f} | "
-                     f"{'; '.join(candidate.eligible) or 'none'} |")
-    lines += ["", f"Pick: {label(best.cell) if best else 'none; no finalist meets every limit'}."]
+                     f"{_number(candidate.read_spread, 4)} | {figures['v_low_mv']:.1f} | {figures['area_um2']:.3f} | "
+                     f"{figures['leak_na']:.3f} | {'; '.join(candidate.misses) or 'none'} |")
+    lines += ["", f"Pick: {label(best.cell) if best else 'none, no finalist meets every limit'}.", ""]
+
+    lines += ["### Faults on the candidates", "",
+              "Each fault is applied to every measured candidate (schematic, 1.2 V, five corners).", ""]
+    for fault, (name, sound, what) in FAULT_LIMITS.items():
+        least = getattr(bounds, sound)
+        caught = [c for c in measured if c.figures[name] < least]
+        lines.append(f"- {fault}: the faulty {what} falls under {least:g} mV on {len(caught)} of {len(measured)} "
+                     f"candidates.")
+        if best is not None:
+            lines.append(f"  On the pick it is {best.figures[name]:.1f} mV ({best.worst_corner[name]}).")
+        for candidate in sorted((c for c in caught if c.front and not c.misses), key=merit)[:3]:
+            lines.append(f"  Caught on the front candidate {label(candidate.cell)}: {candidate.figures[name]:.1f} mV "
+                         f"({candidate.worst_corner[name]}), working supply {candidate.figures['v_low_mv']:.1f} mV, "
+                         f"area {candidate.figures['area_um2']:.3f} um2.")
+        for candidate in sorted((c for c in caught if c.misses), key=merit)[:3]:
+            lines.append(f"  Caught on {label(candidate.cell)}, which misses {'; '.join(candidate.misses)}: "
+                         f"{candidate.figures[name]:.1f} mV ({candidate.worst_corner[name]}).")
     return "\n".join(lines) + "\n"
+
+
+def write_results(path, text):
+    """Replace what follows the marker in doc/sizing.md; the text above it is kept."""
+    path = Path(path)
+    try:
+        document = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read the document ({error.strerror})") from None
+    head = document.split(MARKER, 1)[0].rstrip("\n")
+    path.write_text(head + "\n\n" + text)
 
 
 def plot(candidates, path, title):
@@ -430,7 +491,7 @@ def plot(candidates, path, title):
     figure, axes = pyplot.subplots(1, 2, figsize=(11, 4.5))
     groups = [("measured", lambda c: True, "lightgrey", "o"),
               ("front", lambda c: c.front, "tab:blue", "o"),
-              ("front, every limit met", lambda c: c.front and not c.eligible, "tab:green", "o"),
+              ("front, every limit met", lambda c: c.front and not c.misses, "tab:green", "o"),
               ("finalist", lambda c: c.finalist, "tab:orange", "s"),
               ("pick", lambda c: c.pick, "tab:red", "*")]
     for name, test, colour, marker in groups:
@@ -472,7 +533,10 @@ def study(out, doc, workers=None, benches=runner.BENCHES, log=print):
         if candidate.refused:
             log(f"refused {label(candidate.cell)}: {candidate.refused}")
 
+    ran = []
+
     def progress(count, total, key, reason):
+        ran.append(key)
         if reason or count % 250 == 0 or count == total:
             log(f"{count}/{total} {time.time() - started:.0f} s" + (f" failed {key}: {reason}" if reason else ""))
 
@@ -493,11 +557,13 @@ def study(out, doc, workers=None, benches=runner.BENCHES, log=print):
     best = pick(chosen, bounds)
 
     elapsed = time.time() - started
-    title = (f"generated by snipcell.study.sizing (make sizing); run of {time.strftime('%Y-%m-%d')} at commit "
-             f"{commit()}, {workers} workers, {elapsed / 60:.1f} min")
+    total = len({job.key for c in candidates if not c.refused for job in screen_jobs(c.cell)} | set(jobs))
+    title = (f"generated by snipcell.study.sizing (make sizing) on {time.strftime('%Y-%m-%d')} at commit {commit()}; "
+             f"{len(ran)} of its {total} bench runs were made in this call, on {workers} workers in "
+             f"{elapsed / 60:.1f} min, and the rest were read from the record of earlier calls")
     doc = Path(doc)
     write_csv(candidates, doc / "sizing.csv", title)
-    (doc / "sizing_front.md").write_text(front_table(candidates, chosen, best, title, bounds))
+    write_results(doc / "sizing.md", results(candidates, chosen, best, title, bounds))
     plot(candidates, doc / "sizing.png", title)
     failed = [c for c in candidates if c.failed]
     log(f"{len(candidates)} candidates, {sum(1 for c in candidates if c.refused)} refused, {len(failed)} with a failed run, "

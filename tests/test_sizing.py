@@ -1,0 +1,271 @@
+import json
+import math
+
+import pytest
+
+from snipcell.study import runner, sizing
+from snipcell.study.sizing import Candidate, SizingError
+
+TODAY = runner.cell({"pull_up": (0.15, 0.13), "pull_down": (0.5, 0.13), "access": (0.3, 0.13)})
+BOUNDS = sizing.limits()
+GOOD = dict(hold_mv=400.0, read_mv=200.0, read06_mv=100.0, write_mv=300.0, write_vmin_mv=440.0,
+            drv_tt_mv=150.0, leak_na=0.2, area_um2=4.5)
+
+
+def candidate(w=0.5, drv_full=None, spread=None, **figures):
+    """A measured candidate with made-up figures, all at tt."""
+    values = dict(GOOD, **figures)
+    cell = runner.cell({"pull_up": (0.15, 0.13), "pull_down": (w, 0.13), "access": (0.3, 0.13)})
+    made = Candidate(cell, values["area_um2"])
+    made.figures = dict(values, v_low_mv=max(values["write_vmin_mv"], values["drv_tt_mv"] if drv_full is None else drv_full))
+    made.worst_corner = {name: "tt" for name in values if name not in ("drv_tt_mv", "area_um2")}
+    made.drv_full_mv, made.read_spread = drv_full, spread
+    made.drv_full_corner = None if drv_full is None else "fs"
+    return made
+
+
+# LIMITS
+
+def test_limits_come_from_the_specification():
+    assert BOUNDS == sizing.Limits(hold_mv=250, read_mv=120, write_mv=200, drv_mv=500, area_um2=6, read06_mv=60,
+                                   read_spread=0.1666, leak_na=1.0)
+
+
+def test_missing_or_garbled_limits_fail(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    with pytest.raises(SizingError, match="cannot read the limits"):
+        sizing.limits(tmp_path)
+    (tmp_path / "signoff" / "bitcell.limits.toml").write_text("[[spec]]\nname = 'hold_snm'\nmin = \n")
+    with pytest.raises(SizingError, match="cannot read the limits"):
+        sizing.limits(tmp_path)
+    (tmp_path / "signoff" / "bitcell.limits.toml").write_text("[[spec]]\nname = 'hold_snm'\nmin = 250\n")
+    (tmp_path / "signoff" / "array.limits.toml").write_text("[[spec]]\nname = 'retention_current'\nmax = 256\n")
+    with pytest.raises(SizingError, match="no min for read_snm"):
+        sizing.limits(tmp_path)
+
+
+@pytest.mark.parametrize("figures, miss", [
+    (dict(hold_mv=249.9), "hold_mv"),
+    (dict(read_mv=119.9), "read_mv"),
+    (dict(write_mv=199.9), "write_mv"),
+    (dict(read06_mv=59.9), "read06_mv"),
+    (dict(leak_na=1.001), "leak_na"),
+    (dict(area_um2=6.001), "area_um2"),
+    (dict(drv_tt_mv=500.1), "drv_tt_mv"),
+    (dict(drv_full=500.1), "drv_full_mv"),
+    (dict(spread=0.1667), "read sigma/mean"),
+    (dict(write_vmin_mv=math.inf), "not written at 1.2 V"),
+])
+def test_a_candidate_just_past_a_limit_misses_it(figures, miss):
+    found = sizing.shortfalls(candidate(**figures), BOUNDS)
+    assert len(found) == 1 and found[0].startswith(miss)
+
+
+def test_a_candidate_at_every_limit_meets_them():
+    at = candidate(hold_mv=250, read_mv=120, write_mv=200, read06_mv=60, leak_na=1.0, area_um2=6, drv_tt_mv=500,
+                   drv_full=500, spread=0.1666)
+    assert sizing.shortfalls(at, BOUNDS) == []
+
+
+# WORST CORNER
+
+@pytest.mark.parametrize("values, greater_is_better, wanted", [
+    ({"tt": 300.0, "sf": 250.0}, True, (250.0, "sf")),
+    ({"sf": 250.0, "tt": 300.0}, True, (250.0, "sf")),
+    ({"tt": 0.2, "ff": 0.9}, False, (0.9, "ff")),
+    ({"ff": 0.9, "tt": 0.2}, False, (0.9, "ff")),
+    ({"tt": 300.0, "fs": None}, True, (None, "fs")),
+])
+def test_worst_corner(values, greater_is_better, wanted):
+    assert sizing.worst(values, greater_is_better) == wanted
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(SizingError):
+        sizing.worst({}, True)
+
+
+# FRONT
+
+@pytest.mark.parametrize("name", list(sizing.FIGURES))
+def test_better_on_one_figure_beats_in_both_orders(name):
+    plain = candidate(w=0.4)
+    better = candidate(w=0.5)
+    step = 1.0 if sizing.FIGURES[name] else -0.01
+    better.figures[name] = plain.figures[name] + step
+    assert sizing.beats(better, plain) and not sizing.beats(plain, better)
+    assert sizing.front([plain, better]) == [better]
+    assert sizing.front([better, plain]) == [better]
+
+
+def test_a_trade_keeps_both_on_the_front_in_both_orders():
+    small = candidate(w=0.4, area_um2=4.0, write_vmin_mv=460.0)
+    low = candidate(w=0.5, area_um2=5.0, write_vmin_mv=420.0)
+    assert sizing.front([small, low]) == [small, low]
+    assert sizing.front([low, small]) == [low, small]
+
+
+def test_equal_candidates_both_stay():
+    first, second = candidate(w=0.4), candidate(w=0.5)
+    assert sizing.front([first, second]) == [first, second]
+
+
+def test_unmeasured_candidates_are_never_on_the_front():
+    failed = candidate(w=0.4, hold_mv=999.0)
+    failed.failed.append("hold_tt: ngspice exited with 1")
+    refused = Candidate(runner.cell({"pull_up": (0.1, 0.13), "pull_down": (0.5, 0.13), "access": (0.3, 0.13)}),
+                        refused="ValueError: w = 0.1 um is under the kit's least Activ width")
+    plain = candidate(w=0.5)
+    assert sizing.front([failed, refused, plain]) == [plain]
+
+
+# PICK
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("better, worse", [
+    (dict(write_vmin_mv=420.0, area_um2=5.0), dict(write_vmin_mv=440.0, area_um2=4.0)),
+    (dict(write_vmin_mv=400.0, drv_full=420.0), dict(write_vmin_mv=400.0, drv_full=430.0)),
+    (dict(area_um2=4.0, leak_na=0.5), dict(area_um2=4.5, leak_na=0.1)),
+    (dict(leak_na=0.1), dict(leak_na=0.2)),
+])
+def test_pick_by_merit_in_both_orders(reverse, better, worse):
+    chosen = [candidate(w=0.4, **better), candidate(w=0.5, **worse)]
+    if reverse:
+        chosen.reverse()
+    best = sizing.pick(chosen, BOUNDS)
+    assert best.size("pull_down") == (0.4, 0.13) and best.pick
+    assert sum(c.pick for c in chosen) == 1
+
+
+def test_a_finalist_whose_full_drv_misses_is_not_picked():
+    lowest = candidate(w=0.4, write_vmin_mv=400.0, drv_full=500.1)
+    other = candidate(w=0.5, write_vmin_mv=460.0, drv_full=300.0)
+    assert sizing.pick([lowest, other], BOUNDS) is other
+    assert lowest.misses == ["drv_full_mv 500.1 > 500 (fs)"]
+    assert sizing.pick([lowest], BOUNDS) is None
+
+
+def test_finalists_are_the_best_eligible_front_candidates():
+    pool = [candidate(w=0.3 + 0.1 * k, write_vmin_mv=400.0 + 20 * k, area_um2=4.0 - 0.1 * k) for k in range(7)]
+    pool.append(candidate(w=1.0, write_vmin_mv=300.0, hold_mv=249.0, area_um2=3.0))  # best supply, misses hold
+    chosen = sizing.finalists(pool, BOUNDS, count=5)
+    assert [c.figures["write_vmin_mv"] for c in chosen] == [400.0, 420.0, 440.0, 460.0, 480.0]
+    assert all(c.front for c in pool) and not pool[-1].finalist
+
+
+# FIGURES FROM THE RUNS
+
+def results_for(cell, value, reason=None, skip=None):
+    """Made-up results of every screen job of a cell: each figure from value(job)."""
+    found = {}
+    for job in sizing.screen_jobs(cell):
+        if job.key == skip:
+            continue
+        figures = value(job)
+        found[job.key] = (None, reason) if reason and job.kind == "write" else (figures, None)
+    return found
+
+
+def made_up(job):
+    shift = {"tt": 0.0, "ss": 10.0, "ff": -10.0, "sf": 20.0, "fs": -20.0}[job.corner]
+    if job.kind == "hold":
+        return {"snm_mv": 450.0 + shift}
+    if job.kind == "read":
+        return {"snm_mv": 200.0 + shift, "walk": [[1.2, 200.0 + shift], [0.6, 100.0 - shift]]}
+    if job.kind == "write":
+        return {"margin_mv": 300.0 + shift}
+    if job.kind == "write_walk":
+        return {"lowest_mv": 400.0 + shift, "ends": "not written"}
+    if job.kind == "leak":
+        return {"current_na": 0.1 + shift / 100}
+    return {"drv_mv": 100.0 + job.seed}
+
+
+def test_collect_takes_the_worst_corner_of_each_figure():
+    found = sizing.collect(Candidate(TODAY, 4.4157), results_for(TODAY, made_up))
+    assert found.measured
+    figures, corner = found.figures, found.worst_corner
+    assert (figures["hold_mv"], corner["hold_mv"]) == (430.0, "fs")
+    assert (figures["read06_mv"], corner["read06_mv"]) == (80.0, "sf")
+    assert (figures["write_vmin_mv"], corner["write_vmin_mv"]) == (420.0, "sf")
+    assert (figures["leak_na"], corner["leak_na"]) == (pytest.approx(0.3), "sf")
+    assert figures["drv_tt_mv"] == 100.0 + max(sizing.SCREEN_SEEDS)
+    assert figures["v_low_mv"] == 420.0
+
+
+def test_a_failed_or_missing_run_leaves_the_candidate_unmeasured():
+    failed = sizing.collect(Candidate(TODAY, 4.4157), results_for(TODAY, made_up, reason="ngspice exited with 1"))
+    assert not failed.measured and any("ngspice exited with 1" in reason for reason in failed.failed)
+    missing = sizing.screen_jobs(TODAY)[0].key
+    lost = sizing.collect(Candidate(TODAY, 4.4157), results_for(TODAY, made_up, skip=missing))
+    assert not lost.measured and any("no result" in reason for reason in lost.failed)
+
+
+def test_a_read_walk_that_does_not_reach_0v6_fails():
+    def short(job):
+        figures = made_up(job)
+        if job.kind == "read" and job.supply == sizing.LOW_SUPPLY:
+            figures["walk"] = figures["walk"][:1]
+        return figures
+
+    found = sizing.collect(Candidate(TODAY, 4.4157), results_for(TODAY, short))
+    assert not found.measured and "the read walk runs from 1.2 to 1.2 V" in found.failed[0]
+
+
+def test_spread():
+    assert sizing.spread([1.0, 3.0]) == pytest.approx(math.sqrt(2.0) / 2.0)
+    with pytest.raises(SizingError):
+        sizing.spread([1.0])
+    with pytest.raises(SizingError):
+        sizing.spread([-1.0, 0.5])
+
+
+# REFUSED SIZES AND THE TABLE
+
+def test_the_generator_refuses_a_size_with_its_reason():
+    area, reason = sizing.drawn(runner.cell({"pull_up": (0.1, 0.13), "pull_down": (0.5, 0.13), "access": (0.3, 0.13)}))
+    assert area is None and "least Activ width" in reason
+    assert sizing.drawn(TODAY) == (pytest.approx(1.23 * 3.59), None)
+
+
+def test_every_grid_candidate_has_a_line_in_the_table(tmp_path):
+    refused = Candidate(runner.cell({"pull_up": (0.1, 0.13), "pull_down": (0.5, 0.13), "access": (0.3, 0.13)}),
+                        refused="ValueError: w = 0.1 um is under the kit's least Activ width Act.a = 0.15 um")
+    found = sizing.collect(Candidate(TODAY, 4.4157), results_for(TODAY, made_up))
+    sizing.write_csv([refused, found], tmp_path / "sizing.csv", "generated by a test")
+    lines = (tmp_path / "sizing.csv").read_text().splitlines()
+    assert lines[0] == "# generated by a test"
+    assert len(lines) == 4
+    assert "least Activ width" in lines[2]
+    assert len(sizing.grid()) == 216
+
+
+def test_the_faults_edit_one_size_each():
+    cut = dict((role, (w, l)) for role, w, l in sizing.faulted(TODAY, "pull_down_cut_to_access_width"))
+    assert cut == {"pull_up": (0.15, 0.13), "pull_down": (0.3, 0.13), "access": (0.3, 0.13)}
+    tripled = dict((role, (w, l)) for role, w, l in sizing.faulted(TODAY, "access_length_tripled"))
+    assert tripled == {"pull_up": (0.15, 0.13), "pull_down": (0.5, 0.13), "access": (0.3, 0.39)}
+    with pytest.raises(SizingError):
+        sizing.faulted(TODAY, "nokit")
+
+
+def test_results_replace_only_the_generated_part(tmp_path):
+    path = tmp_path / "sizing.md"
+    path.write_text(f"# Bitcell sizing\n\nMerit text.\n\n{sizing.MARKER}\n\nold results\n")
+    sizing.write_results(path, f"{sizing.MARKER}\n\nnew results\n")
+    assert path.read_text() == f"# Bitcell sizing\n\nMerit text.\n\n{sizing.MARKER}\n\nnew results\n"
+    with pytest.raises(SizingError, match="cannot read"):
+        sizing.write_results(tmp_path / "absent.md", "text")
+
+
+def test_results_name_the_pick_and_the_faults_caught():
+    best = candidate(w=0.4, fault_read_mv=200.0, fault_write_mv=150.0)
+    other = candidate(w=0.5, write_vmin_mv=460.0, fault_read_mv=100.0, fault_write_mv=300.0)
+    best.front = other.front = True
+    best.pick = True
+    text = sizing.results([best, other], [best], best, "a run", BOUNDS)
+    assert "Pick: 0.15/0.13 / 0.4/0.13 / 0.3/0.13." in text
+    assert "pull_down_cut_to_access_width: the faulty read SNM falls under 120 mV on 1 of 2 candidates." in text
+    assert "Caught on the front candidate 0.15/0.13 / 0.5/0.13 / 0.3/0.13: 100.0 mV" in text
+    assert "access_length_tripled: the faulty write margin falls under 200 mV on 1 of 2 candidates." in text
+    assert "On the pick it is 150.0 mV (tt)." in text
