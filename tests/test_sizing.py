@@ -263,7 +263,7 @@ def test_results_name_the_pick_and_the_faults_caught():
     other = candidate(w=0.5, write_vmin_mv=460.0, fault_read_mv=100.0, fault_write_mv=300.0)
     best.front = other.front = True
     best.pick = True
-    text = sizing.results([best, other], [best], best, "a run", BOUNDS)
+    text = sizing.results_section([best, other], [best], best, "a run", BOUNDS)
     assert "Pick: 0.15/0.13 / 0.4/0.13 / 0.3/0.13." in text
     assert "pull_down_cut_to_access_width: the faulty read SNM falls under 120 mV on 1 of 2 candidates." in text
     assert "Caught on the front candidate 0.15/0.13 / 0.5/0.13 / 0.3/0.13: 100.0 mV" in text

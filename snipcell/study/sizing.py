@@ -406,7 +406,7 @@ def _sizes(candidate):
     return ["{:g}/{:g}".format(*candidate.size(role)) for role in ("pull_up", "pull_down", "access")]
 
 
-def results(candidates, chosen, best, title, bounds):
+def results_section(candidates, chosen, best, title, bounds):
     """The generated part of doc/sizing.md: the run, the front, the finalists, the pick and the faults."""
     measured = [c for c in candidates if c.measured]
     refused = [c for c in candidates if c.refused]
@@ -563,7 +563,7 @@ def study(out, doc, workers=None, benches=runner.BENCHES, log=print):
              f"{elapsed / 60:.1f} min, and the rest were read from the record of earlier calls")
     doc = Path(doc)
     write_csv(candidates, doc / "sizing.csv", title)
-    write_results(doc / "sizing.md", results(candidates, chosen, best, title, bounds))
+    write_results(doc / "sizing.md", results_section(candidates, chosen, best, title, bounds))
     plot(candidates, doc / "sizing.png", title)
     failed = [c for c in candidates if c.failed]
     log(f"{len(candidates)} candidates, {sum(1 for c in candidates if c.refused)} refused, {len(failed)} with a failed run, "
