@@ -14,9 +14,9 @@ NM = 1000  # database units per um
 
 def test_sizes():
     assert bitcell6t.sizes(SCHEMATIC) == {
-        "pull_up": Size(0.15, 0.13),
-        "pull_down": Size(0.5, 0.13),
-        "access": Size(0.3, 0.13),
+        "pull_up": Size(0.3, 0.2),
+        "pull_down": Size(0.8, 0.13),
+        "access": Size(0.3, 0.2),
     }
 
 
@@ -53,5 +53,5 @@ def test_pull_up_gates_in_implant(cell):
     inside, outside = gates.inside(cell.region("pSD")), gates.outside(cell.region("pSD"))
     pull_ups = [device for device in read_devices(SCHEMATIC).values() if device.model == "sg13_lv_pmos"]
     assert channels(inside) == sorted((round(device.w * NM), round(device.l * NM)) for device in pull_ups)
-    assert {width for width, _ in channels(inside)} == {150}
+    assert {width for width, _ in channels(inside)} == {300}
     assert outside.count() == 4

@@ -12,12 +12,12 @@ def test_bitcell_sizes():
     devices = read_devices(ROOT / "xschem" / "bitcell6t.sch")
     sizes = {name: (device.model, device.w, device.l, device.ng) for name, device in devices.items()}
     assert sizes == {
-        "MPU1": ("sg13_lv_pmos", 0.15, 0.13, 1),
-        "MPD1": ("sg13_lv_nmos", 0.5, 0.13, 1),
-        "MPG1": ("sg13_lv_nmos", 0.3, 0.13, 1),
-        "MPU2": ("sg13_lv_pmos", 0.15, 0.13, 1),
-        "MPD2": ("sg13_lv_nmos", 0.5, 0.13, 1),
-        "MPG2": ("sg13_lv_nmos", 0.3, 0.13, 1),
+        "MPU1": ("sg13_lv_pmos", 0.3, 0.2, 1),
+        "MPD1": ("sg13_lv_nmos", 0.8, 0.13, 1),
+        "MPG1": ("sg13_lv_nmos", 0.3, 0.2, 1),
+        "MPU2": ("sg13_lv_pmos", 0.3, 0.2, 1),
+        "MPD2": ("sg13_lv_nmos", 0.8, 0.13, 1),
+        "MPG2": ("sg13_lv_nmos", 0.3, 0.2, 1),
     }
 
 

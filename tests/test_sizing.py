@@ -17,7 +17,9 @@ def candidate(w=0.5, drv_full=None, spread=None, **figures):
     values = dict(GOOD, **figures)
     cell = runner.cell({"pull_up": (0.15, 0.13), "pull_down": (w, 0.13), "access": (0.3, 0.13)})
     made = Candidate(cell, values["area_um2"])
-    made.figures = dict(values, v_low_mv=max(values["write_vmin_mv"], values["drv_tt_mv"] if drv_full is None else drv_full))
+    made.figures = dict(values, v_low_mv=max(values["write_vmin_mv"], values["drv_tt_mv"]))
+    if drv_full is not None:
+        made.final_v_low_mv = max(values["write_vmin_mv"], drv_full)
     made.worst_corner = {name: "tt" for name in values if name not in ("drv_tt_mv", "area_um2")}
     made.drv_full_mv, made.read_spread = drv_full, spread
     made.drv_full_corner = None if drv_full is None else "fs"
@@ -268,4 +270,10 @@ def test_results_name_the_pick_and_the_faults_caught():
     assert "pull_down_cut_to_access_width: the faulty read SNM falls under 120 mV on 1 of 2 candidates." in text
     assert "Caught on the front candidate 0.15/0.13 / 0.5/0.13 / 0.3/0.13: 100.0 mV" in text
     assert "access_length_tripled: the faulty write margin falls under 200 mV on 1 of 2 candidates." in text
-    assert "On the pick it is 150.0 mV (tt)." in text
+    assert "On the pick it is 150.0 mV (tt); the pick's working supply at the screen is 440.0 mV" in text
+
+
+def test_a_missing_write_walk_leaves_the_candidate_unmeasured():
+    walk = runner.Job("write_walk", TODAY, "sf").key
+    lost = sizing.collect(Candidate(TODAY, 4.4157), results_for(TODAY, made_up, skip=walk))
+    assert not lost.measured and f"{walk}: no result" in lost.failed

@@ -34,7 +34,7 @@ ACCESS = [(w, l) for w in (0.3, 0.4) for l in (0.13, 0.2, 0.26)]
 
 LOW_SUPPLY = 0.6  # V, the read SNM's second supply
 SCREEN_SEEDS = tuple(range(1, 11))  # DRV at tt on every candidate
-FINAL_SEEDS = tuple(range(1, 41))  # DRV at every corner on the finalists
+FINAL_SEEDS = tuple(range(1, 41))  # DRV at every corner and read SNM at tt, on the finalists
 FINALISTS = 5
 ARRAY_CELLS = 256
 
@@ -157,6 +157,7 @@ class Candidate:
     drv_full_mv: float | None = None
     drv_full_corner: str | None = None
     read_spread: float | None = None  # read SNM sigma over mean at tt over the final seeds
+    final_v_low_mv: float | None = None  # the working supply with the full DRV
     misses: list = dataclasses.field(default_factory=list)  # the limits it misses, as reasons
     front: bool = False
     finalist: bool = False
@@ -178,7 +179,7 @@ def _figure(results, job, name, candidate):
     if reason is not None:
         candidate.failed.append(f"{job.key}: {reason}")
         return None
-    return figures[name]
+    return figures if name is None else figures[name]
 
 
 def worst(values, greater_is_better):
@@ -208,10 +209,12 @@ def collect(candidate, results):
             table["read_mv", corner] = table["read06_mv", corner] = None
         table["write_mv", corner] = _figure(results, runner.Job("write", cell, corner), "margin_mv", candidate)
         walk_job = runner.Job("write_walk", cell, corner)
-        lowest = _figure(results, walk_job, "lowest_mv", candidate)
-        table["write_vmin_mv", corner] = math.inf if lowest is None else lowest
-        if results[walk_job.key][1] is None:
-            candidate.walk_ends[corner] = results[walk_job.key][0]["ends"]
+        found = _figure(results, walk_job, None, candidate)
+        if found is None:
+            table["write_vmin_mv", corner] = None
+        else:
+            table["write_vmin_mv", corner] = math.inf if found["lowest_mv"] is None else found["lowest_mv"]
+            candidate.walk_ends[corner] = found["ends"]
         table["leak_na", corner] = _figure(results, runner.Job("leak", cell, corner), "current_na", candidate)
         table["fault_read_mv", corner] = _figure(
             results, runner.Job("read", faulted(cell, "pull_down_cut_to_access_width"), corner), "snm_mv", candidate)
@@ -245,7 +248,7 @@ def collect_final(candidate, results):
     if value is None:
         return candidate
     candidate.drv_full_mv, candidate.drv_full_corner = value, corner
-    candidate.figures["v_low_mv"] = max(candidate.figures["write_vmin_mv"], value)
+    candidate.final_v_low_mv = max(candidate.figures["write_vmin_mv"], value)
     return candidate
 
 
@@ -303,7 +306,15 @@ def shortfalls(candidate, bounds):
 
 
 def merit(candidate):
-    """The merit's order: the lowest supply at which the cell works, then area, then leakage."""
+    """The merit's order: the lowest supply at which the cell works (with the full DRV once it
+    is in), then area, then leakage."""
+    figures = candidate.figures
+    supply = figures["v_low_mv"] if candidate.final_v_low_mv is None else candidate.final_v_low_mv
+    return supply, figures["area_um2"], figures["leak_na"]
+
+
+def screened(candidate):
+    """The merit's order at the screen, with the DRV at tt."""
     figures = candidate.figures
     return figures["v_low_mv"], figures["area_um2"], figures["leak_na"]
 
@@ -313,7 +324,7 @@ def finalists(candidates, bounds, count=FINALISTS):
     for candidate in candidates:
         if candidate.measured:
             candidate.misses = shortfalls(candidate, bounds)
-    chosen = sorted((c for c in front(candidates) if not c.misses), key=merit)[:count]
+    chosen = sorted((c for c in front(candidates) if not c.misses), key=screened)[:count]
     for candidate in candidates:
         candidate.front = False
     for candidate in front(candidates):
@@ -351,7 +362,7 @@ def columns():
         names += [f"{name}_{corner}" for corner in CORNERS] + [name, f"{name}_corner"]
         if name == "write_vmin_mv":
             names.append("write_walk_ends")
-    return names + ["drv_tt_mv", "drv_full_mv", "drv_full_corner", "read_sigma_over_mean", "v_low_mv", "misses", "front", "finalist", "pick"]
+    return names + ["drv_tt_mv", "drv_full_mv", "drv_full_corner", "read_sigma_over_mean", "v_low_mv", "final_v_low_mv", "misses", "front", "finalist", "pick"]
 
 
 def _number(value, digits):
@@ -372,7 +383,7 @@ def row(candidate):
     for (name, corner), value in candidate.corners.items():
         values[f"{name}_{corner}"] = _number(value, 4 if name == "leak_na" else 1)
     for name, value in candidate.figures.items():
-        if name in ("area_um2",):
+        if name == "area_um2":
             continue
         values[name] = _number(value, 4 if name == "leak_na" else 1)
     for name, corner in candidate.worst_corner.items():
@@ -381,6 +392,7 @@ def row(candidate):
     values["drv_full_mv"] = _number(candidate.drv_full_mv, 1)
     values["drv_full_corner"] = candidate.drv_full_corner or ""
     values["read_sigma_over_mean"] = _number(candidate.read_spread, 4)
+    values["final_v_low_mv"] = _number(candidate.final_v_low_mv, 1)
     values["misses"] = " | ".join(candidate.misses) if candidate.measured else ""
     for flag in ("front", "finalist", "pick"):
         values[flag] = "yes" if getattr(candidate, flag) else ""
@@ -397,6 +409,7 @@ def write_csv(candidates, path, title):
     Path(path).write_text(buffer.getvalue())
 
 
+SHOWN = 20  # front candidates listed in the document
 MARKER = "<!-- Everything below is written by snipcell.study.sizing (make sizing). -->"
 FAULT_LIMITS = {"pull_down_cut_to_access_width": ("fault_read_mv", "read_mv", "read SNM"),
                 "access_length_tripled": ("fault_write_mv", "write_mv", "write margin")}
@@ -411,7 +424,7 @@ def results_section(candidates, chosen, best, title, bounds):
     measured = [c for c in candidates if c.measured]
     refused = [c for c in candidates if c.refused]
     failed = [c for c in candidates if c.failed]
-    on_front = sorted((c for c in candidates if c.front), key=merit)
+    on_front = sorted((c for c in candidates if c.front), key=screened)
     eligible = [c for c in on_front if not c.misses]
     lines = [MARKER, "", "## Results", "", f"Run: {title}.", "",
              f"Of {len(candidates)} candidates, {len(measured)} were measured, {len(refused)} were refused by the "
@@ -427,11 +440,12 @@ def results_section(candidates, chosen, best, title, bounds):
 
     lines += ["![The front](sizing.png)", "",
               "### Front candidates that meet every limit", "",
-              "Worst corner of each figure, sizes w/l in um, ordered by the merit.", "",
+              f"The best {min(SHOWN, len(eligible))} by the merit at the screen (the working supply with the DRV at "
+              "tt). Worst corner of each figure, sizes w/l in um.", "",
               "| pull-up | pull-down | access | area um2 | hold mV | read mV | read 0.6 V mV | write mV | "
               "write Vmin mV | DRV tt mV | leak nA | working supply mV |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for candidate in eligible:
+    for candidate in eligible[:SHOWN]:
         figures, corner = candidate.figures, candidate.worst_corner
         lines.append("| " + " | ".join(_sizes(candidate) + [
             f"{figures['area_um2']:.3f}", f"{figures['hold_mv']:.1f} {corner['hold_mv']}",
@@ -448,7 +462,7 @@ def results_section(candidates, chosen, best, title, bounds):
     for candidate in chosen:
         figures = candidate.figures
         lines.append(f"| {label(candidate.cell)} | {_number(candidate.drv_full_mv, 1)} {candidate.drv_full_corner or ''} | "
-                     f"{_number(candidate.read_spread, 4)} | {figures['v_low_mv']:.1f} | {figures['area_um2']:.3f} | "
+                     f"{_number(candidate.read_spread, 4)} | {_number(candidate.final_v_low_mv, 1)} | {figures['area_um2']:.3f} | "
                      f"{figures['leak_na']:.3f} | {'; '.join(candidate.misses) or 'none'} |")
     lines += ["", f"Pick: {label(best.cell) if best else 'none, no finalist meets every limit'}.", ""]
 
@@ -460,12 +474,15 @@ def results_section(candidates, chosen, best, title, bounds):
         lines.append(f"- {fault}: the faulty {what} falls under {least:g} mV on {len(caught)} of {len(measured)} "
                      f"candidates.")
         if best is not None:
-            lines.append(f"  On the pick it is {best.figures[name]:.1f} mV ({best.worst_corner[name]}).")
-        for candidate in sorted((c for c in caught if c.front and not c.misses), key=merit)[:3]:
+            lines.append(f"  On the pick it is {best.figures[name]:.1f} mV ({best.worst_corner[name]}); the pick's "
+                         f"working supply at the screen is {best.figures['v_low_mv']:.1f} mV, its {what} "
+                         f"{best.figures[sound]:.1f} mV, its area {best.figures['area_um2']:.3f} um2.")
+        for candidate in sorted((c for c in caught if c.front and not c.misses), key=screened)[:3]:
             lines.append(f"  Caught on the front candidate {label(candidate.cell)}: {candidate.figures[name]:.1f} mV "
-                         f"({candidate.worst_corner[name]}), working supply {candidate.figures['v_low_mv']:.1f} mV, "
+                         f"({candidate.worst_corner[name]}), working supply at the screen "
+                         f"{candidate.figures['v_low_mv']:.1f} mV, {what} {candidate.figures[sound]:.1f} mV, "
                          f"area {candidate.figures['area_um2']:.3f} um2.")
-        for candidate in sorted((c for c in caught if c.misses), key=merit)[:3]:
+        for candidate in sorted((c for c in caught if c.misses), key=screened)[:3]:
             lines.append(f"  Caught on {label(candidate.cell)}, which misses {'; '.join(candidate.misses)}: "
                          f"{candidate.figures[name]:.1f} mV ({candidate.worst_corner[name]}).")
     return "\n".join(lines) + "\n"
@@ -508,7 +525,7 @@ def plot(candidates, path, title):
     axes[1].set_xlabel("write margin at 1.2 V, worst corner (mV)")
     axes[1].set_ylabel("read SNM at 1.2 V, worst corner (mV)")
     axes[1].legend(fontsize=8)
-    figure.suptitle(title, fontsize=8)
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     pyplot.close(figure)
@@ -564,7 +581,7 @@ def study(out, doc, workers=None, benches=runner.BENCHES, log=print):
     doc = Path(doc)
     write_csv(candidates, doc / "sizing.csv", title)
     write_results(doc / "sizing.md", results_section(candidates, chosen, best, title, bounds))
-    plot(candidates, doc / "sizing.png", title)
+    plot(candidates, doc / "sizing.png", f"snipcell.study.sizing, {time.strftime('%Y-%m-%d')}, commit {commit()}")
     failed = [c for c in candidates if c.failed]
     log(f"{len(candidates)} candidates, {sum(1 for c in candidates if c.refused)} refused, {len(failed)} with a failed run, "
         f"{sum(c.front for c in candidates)} on the front; pick {label(best.cell) if best else 'none'}; {elapsed:.0f} s")
