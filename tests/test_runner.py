@@ -109,22 +109,35 @@ def test_a_run_started_again_skips_the_jobs_done(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(runner, "run_job", fake(calls))
     jobs = [Job("hold", CELL, corner) for corner in ("tt", "ss")]
-    texts = {"hold": "deck"}
+    texts = {"hold": benchrun.deck("hold")}
     runner.run(jobs, tmp_path, texts, workers=1)
     assert len(calls) == 2
     runner.run(jobs + [Job("hold", CELL, "ff")], tmp_path, texts, workers=1)
     assert len(calls) == 3
-    runner.run(jobs, tmp_path, {"hold": "another deck"}, workers=1)
+    runner.run(jobs, tmp_path, {"hold": texts["hold"].replace("vforce force GND 0", "vforce force GND 0\n* changed")},
+               workers=1)
     assert len(calls) == 5
+
+
+def test_other_bitcell_sizes_in_the_netlisted_bench_do_not_run_a_job_again(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(runner, "run_job", fake(calls))
+    jobs = [Job("hold", CELL, "tt")]
+    text = benchrun.deck("hold")
+    other = runner.sized(text, runner.cell({"pull_up": (0.15, 0.13), "pull_down": (0.5, 0.13), "access": (0.3, 0.13)}))
+    runner.run(jobs, tmp_path, {"hold": text}, workers=1)
+    runner.run(jobs, tmp_path, {"hold": other}, workers=1)
+    assert len(calls) == 1
 
 
 def test_a_failed_job_runs_again(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(runner, "run_job", fake(calls))
     job = Job("hold", CELL, "tt")
-    stamp = runner.fingerprint({"hold": "deck"})
-    (tmp_path / "jobs.jsonl").write_text(json.dumps({"key": job.key, "figures": None, "reason": "crash", "benches": stamp}) + "\n")
-    assert runner.run([job], tmp_path, {"hold": "deck"}, workers=1) == {job.key: ({"snm_mv": 1.0}, None)}
+    texts = {"hold": benchrun.deck("hold")}
+    made = runner.digest(runner.deck(job, texts))
+    (tmp_path / "jobs.jsonl").write_text(json.dumps({"key": job.key, "figures": None, "reason": "crash", "deck": made}) + "\n")
+    assert runner.run([job], tmp_path, texts, workers=1) == {job.key: ({"snm_mv": 1.0}, None)}
     assert calls == [job.key]
 
 
@@ -132,9 +145,9 @@ def test_a_failed_job_runs_again(tmp_path, monkeypatch):
 def test_a_garbled_record_fails(tmp_path, line):
     (tmp_path / "jobs.jsonl").write_text(line + "\n")
     with pytest.raises(StudyError, match="not a line of the study's record"):
-        runner.run([Job("hold", CELL, "tt")], tmp_path, {"hold": "deck"}, workers=1)
+        runner.run([Job("hold", CELL, "tt")], tmp_path, {"hold": benchrun.deck("hold")}, workers=1)
 
 
 def test_two_jobs_with_one_key_fail(tmp_path):
     with pytest.raises(StudyError, match="share one key"):
-        runner.run([Job("hold", CELL, "tt"), Job("hold", CELL, "tt")], tmp_path, {"hold": "deck"}, workers=1)
+        runner.run([Job("hold", CELL, "tt"), Job("hold", CELL, "tt")], tmp_path, {"hold": benchrun.deck("hold")}, workers=1)

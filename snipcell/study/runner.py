@@ -2,7 +2,8 @@
 sizes, many at once: one run folder a job, one ngspice thread a run, the jobs shared
 among worker processes. Mismatch samples are drawn under `.option seed`, so a `reset`
 inside a run keeps the sample. Every result is appended to a JSON-lines file as it
-comes in, and a run started again skips the jobs already done."""
+comes in, with a digest of its whole deck, and a run started again skips the jobs whose
+deck has not changed."""
 import dataclasses
 import hashlib
 import json
@@ -195,11 +196,8 @@ def _worker(arguments):
 
 # THE POOL
 
-def fingerprint(texts):
-    digest = hashlib.sha256()
-    for name in sorted(texts):
-        digest.update(name.encode() + b"\0" + texts[name].encode() + b"\0")
-    return digest.hexdigest()[:16]
+def digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
 def cores():
@@ -207,26 +205,27 @@ def cores():
 
 
 def run(jobs, out, texts, workers=None, progress=None):
-    """Run every job, those already in out/jobs.jsonl from the same benches excepted.
+    """Run every job, those already in out/jobs.jsonl with the same deck excepted.
     Returns {key: (figures, reason)} for all jobs given."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     record = out / "jobs.jsonl"
-    stamp = fingerprint(texts)
+    wanted = {job.key: job for job in jobs}
+    if len(wanted) != len(jobs):
+        raise StudyError("two jobs share one key")
+    decks = {key: digest(deck(job, texts)) for key, job in wanted.items()}
+
     done = {}
     if record.exists():
         for number, line in enumerate(record.read_text().splitlines(), start=1):
             try:
                 entry = json.loads(line)
-                key, figures, reason, benches = entry["key"], entry["figures"], entry["reason"], entry["benches"]
+                key, figures, reason, made = entry["key"], entry["figures"], entry["reason"], entry["deck"]
             except (ValueError, KeyError, TypeError):
                 raise StudyError(f"{record}:{number}: not a line of the study's record") from None
-            if benches == stamp:
+            if decks.get(key) == made:
                 done[key] = (figures, reason)
 
-    wanted = {job.key: job for job in jobs}
-    if len(wanted) != len(jobs):
-        raise StudyError("two jobs share one key")
     todo = [job for key, job in wanted.items() if key not in done or done[key][1] is not None]
     workers = max(1, min(workers or cores(), len(todo) or 1))
     with record.open("a") as sink:
@@ -240,7 +239,7 @@ def run(jobs, out, texts, workers=None, progress=None):
         try:
             for count, (key, figures, reason) in enumerate(results, start=1):
                 done[key] = (figures, reason)
-                sink.write(json.dumps({"key": key, "figures": figures, "reason": reason, "benches": stamp}) + "\n")
+                sink.write(json.dumps({"key": key, "figures": figures, "reason": reason, "deck": decks[key]}) + "\n")
                 sink.flush()
                 if progress:
                     progress(count, len(todo), key, reason)
