@@ -27,7 +27,8 @@ and sections named in the rows are sections of the same document.
        alone fails the same way.
      - Blocks step 1 and every release.
      - ``bitcell6t`` and ``tapstrap`` are row cells with LEF abstracts and a
-       site of their own (``snipcell_sram``, 1.23 by 3.59 um), and
+       site of their own (``snipcell_sram``, 1.33 by 4.19 um at the
+       size chosen by the sizing study), and
        ``tapstrap`` is the library's tap (``library.tap``). BL, BLB, the VDD
        and VSS rails (Metal2) and the n-well stripe run along x, and the
        wordline (Metal3) runs along y. signoff lays tapstrap, bitcell6t,
@@ -142,15 +143,21 @@ and sections named in the rows are sections of the same document.
        two ends are checked first, in about 12 evaluations instead of 106
        (section 6).
      - tests/test_drv.py, on the schematic netlist: on three mismatch
-       samples (tt seed 1, sf seed 2, fs seed 3) the bench's bisection gave
-       131.98, 129.18 and 239.23 mV, and a stepped search on the hold bench's
-       circuit (20 mV steps from 1.2 V, then 1 mV steps) 132, 130 and
-       240 mV, within 2 mV. The hold bench run at the first sample's DRV
-       gave 20.22 mV, where the bisection's last step reads 20.22 mV.
-       Run time, from ``signoff run signoff/bitcell.toml`` on 2026-12-25 on
-       8 cores: 13 evaluations a run, 2.2 s of ngspice a run on average (1.5
-       to 2.8 s), the 200 runs of retention_voltage 64 s of wall time, the
-       specification step 78 s. ``make test`` prints the sign-off's time.
+       samples (tt seed 1, sf seed 2, fs seed 3) of the size chosen by the
+       sizing study, the bench's bisection gave 117.94, 147.71 and
+       180.84 mV, and a stepped search on the hold bench's circuit (20 mV
+       steps from 1.2 V, then 1 mV steps) 118, 148 and 181 mV, within 2 mV.
+       The hold bench run at the first sample's DRV gave 20.19 mV, where the
+       bisection's last step reads 20.19 mV (the test's cross-check, run
+       once more on its own on 2026-12-25 to print them). On the earlier
+       size the same samples gave 131.98, 129.18 and 239.23 mV against 132,
+       130 and 240 mV.
+       Run time on the earlier size, from ``signoff run
+       signoff/bitcell.toml`` on 2026-12-25 on 8 cores: 13 evaluations a
+       run, 2.2 s of ngspice a run on average (1.5 to 2.8 s), the 200 runs
+       of retention_voltage 64 s of wall time, the specification step 78 s.
+       On the chosen size the specification step took 42 s. ``make test``
+       prints the sign-off's time.
    * - R9
      - Step 2 as first planned (four benches, the SNM routine, a sizing study
        of at least 27 candidates with DRV, two faults) is days of work, not
@@ -159,9 +166,13 @@ and sections named in the rows are sections of the same document.
      - The work is cut into issues of about three hours. The sizing study
        screens at five corners with DRV at tt only, and runs the full DRV on
        the finalists (sections 7 and 11).
-     - Each issue records its flow time. For this issue, the time of signoff
-       run and of .ci/run is recorded in the issue's closing note. The
-       screened sizing study is open until step 4.
+     - The sizing study (``make sizing``, doc/sizing.md), first called on
+       2026-12-25 with 8 workers on 8 cores: 216 candidates, 8820 screen runs
+       in 1712 s with the DRV at tt over 10 samples, then 1150 runs of the
+       DRV over 40 samples at five corners and the read SNM over 40 samples
+       for the five finalists in 147 s. ``signoff run
+       signoff/bitcell.toml`` on the pick is printed with its time by
+       ``make test`` in CI.
    * - R10
      - The study runner kept every ngspice plot, so memory grew by 87 MB a
        sample (8.7 GB for 100). The default study took about 17 minutes on
@@ -218,8 +229,8 @@ The minor points of the review stand as follows.
 - xschem needs an existing HOME folder. Done. ``make setup`` and the netlist
   rule make ``$HOME/.xschem``, and xschem runs with ``set undo_type memory``.
 - Under ``.option seed`` a ``reset`` keeps the mismatch sample, while under
-  ``set rndseed`` a new one is drawn. The study runner states which it uses.
-  Open, with the runner in step 5.
+  ``set rndseed`` a new one is drawn. The study runner
+  (``snipcell.study.runner``) draws under ``.option seed`` and says so.
 - Both sweeps of a butterfly force the same instance. Done in the hold and
   read benches (``xdut``), and checked by tests/test_benches.py.
 - Every supply and well of a bench follows ``{vdd}``. Done in the hold and

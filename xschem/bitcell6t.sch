@@ -39,8 +39,8 @@ N 60 80 80 80 {lab=q}
 N -120 -20 60 -20 {lab=q}
 N -60 20 120 20 {lab=qb}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -80 0 1 {name=MPU1
-l=0.13u
-w=0.15u
+l=0.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -48,14 +48,14 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 80 0 1 {name=MPD1
 l=0.13u
-w=0.5u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 -20 1 0 {name=MPG1
-l=0.13u
+l=0.2u
 w=0.3u
 ng=1
 m=1
@@ -63,8 +63,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -80 0 0 {name=MPU2
-l=0.13u
-w=0.15u
+l=0.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -72,14 +72,14 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 80 0 0 {name=MPD2
 l=0.13u
-w=0.5u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -20 3 1 {name=MPG2
-l=0.13u
+l=0.2u
 w=0.3u
 ng=1
 m=1

@@ -9,12 +9,13 @@ The library draws sg13_lv_nmos and sg13_lv_pmos fingers with shared diffusion (`
 numbers and rule values are read from the kit's own files at run time. The blocks so far are the 6T bitcell
 `bitcell6t` and its tap and strap cell `tapstrap`. Both are row cells: the bitlines BL and BLB, the VDD and VSS
 rails (Metal2) and the n-well stripe run along x, and the wordline WL (Metal3) runs along y. The layout
-generators take the device sizes from the xschem schematics in `xschem/`.
+generators take the device sizes from the xschem schematics in `xschem/`. The bitcell's sizes (pull-up
+0.3/0.2 um, pull-down 0.8/0.13 um, access 0.3/0.2 um) come from the sizing study in `doc/sizing.md`.
 
 | cell | size (um) | ports |
 |---|---|---|
-| bitcell6t | 1.23 x 3.59 | BL BLB WL VDD VSS |
-| tapstrap | 1.23 x 3.59 | BL BLB VDD VSS |
+| bitcell6t | 1.33 x 4.19 | BL BLB WL VDD VSS |
+| tapstrap | 1.33 x 4.19 | BL BLB VDD VSS |
 
 The bitcell is the thin cell turned on its side. The lower half holds one diffusion strip with the BL contact,
 the access device PG1, node q, the pull-down PD1 and a VSS contact, with the pull-up PU1 above it in the n-well
@@ -49,6 +50,12 @@ which names everything of the specification that is not built or not met yet.
 
 The limits are locked: `signoff/*.limits.toml` are exact copies of the project's locked files and are never
 edited here.
+
+The bitcell's two planted faults are `[[fault]]` entries of `signoff/bitcell.toml`: the pull-down cut to the
+access width must fail `spec:read_snm`, and the access length tripled must fail `spec:write_margin`. Each is a
+patch on `xschem/bitcell6t.sch` under `tests/faults/` (written by `tests/faults/make_patches.py` from the
+schematic's sizes), and `make views` builds the faulty layout and netlist from it. Neither is caught on the
+chosen size; both stay open in `signoff/pending` with their figures.
 
 ## Benches
 
@@ -89,41 +96,64 @@ DRV gives 20 mV within the bisection's last step.
 
 A seed does not give the same figure in the tests as in sign-off. The tests run the schematic netlist, whose
 six devices come in the order PU1, PD1, PG1, PU2, PD2, PG2; sign-off runs the extracted netlist, which lists
-them in the order Magic found them, with drawn diffusion areas and perimeters and the wiring capacitance. At
-tt, seed 1, the drv bench gives 131.982 mV on the schematic netlist and 140.405 mV on sign-off's deck (in
-sign-off's run on 2026-12-25, and again when that deck was run through `snipcell.spice.run`). The extracted
-devices alone, in Magic's order but without their diffusion areas, perimeters and capacitors, give
-122.998 mV: the order moves the draws to other devices, and the drawn diffusions move the figure again.
-Sign-off's further library lines (HV MOS, resistors, capacitors, HBT, diodes, with mismatch) leave the
-schematic figure at 131.982 mV. These were single runs in a scratch folder; no test holds them.
+them in the order Magic found them, with drawn diffusion areas and perimeters and the wiring capacitance. On
+the earlier cell (pull-up 0.15/0.13 um, pull-down 0.5/0.13 um, access 0.3/0.13 um) at tt, seed 1, the drv
+bench gave 131.982 mV on the schematic netlist and 140.405 mV on sign-off's deck (in sign-off's run on
+2026-12-25, and again when that deck was run through `snipcell.spice.run`). The extracted devices alone, in
+Magic's order but without their diffusion areas, perimeters and capacitors, gave 122.998 mV: the order moves
+the draws to other devices, and the drawn diffusions move the figure again. Sign-off's further library lines
+(HV MOS, resistors, capacitors, HBT, diodes, with mismatch) left the schematic figure at 131.982 mV. These were
+single runs in a scratch folder; no test holds them.
 
-The rows measured so far, from `signoff run signoff/bitcell.toml` on 2026-12-25 (extracted netlist, 27 C,
-corners tt, ss, ff, sf and fs of cornerMOSlv, 8 cores):
+The leak testbench (`xschem/tb_leak.sch`, `build/benches/leak.sp`) holds the cell at q = VDD with a nodeset,
+the wordline at 0 and both bitlines at VDD, and prints `current_na`, the current of all four sources, only
+while the cell holds its state. No row of the specification reads it; the sizing study does. In
+tests/test_leak.py the earlier cell's leakage at ff (233 pA) lies within 30% of a hand calculation from one
+nmos's and one pmos's off-current per um (174 and 450 pA/um at L = 0.13 um), scaled by the widths of the
+three devices that are off (206 pA).
+
+The rows measured so far, from `signoff run signoff/bitcell.toml` on 2026-12-25 on the chosen size
+(extracted netlist, 27 C, corners tt, ss, ff, sf and fs of cornerMOSlv, 8 cores):
 
 | row | limit | worst | at |
 |---|---|---|---|
-| hold_snm | at least 250 mV | 452.3 mV | ff |
-| read_snm | at least 120 mV | 218.6 mV | fs |
-| write_margin | at least 200 mV | 324.0 mV | sf |
-| read_snm_sigma_over_mean | at most 0.1666 | 0.0435 (mean 234.9 mV, sigma 10.2 mV) | tt, 40 samples |
-| retention_voltage | at most 500 mV | 249.3 mV | fs, sample 38 of 40 |
-| read_snm_0v6 (stretch) | at least 60 mV | 101.7 mV | fs, 0.6 V |
+| hold_snm | at least 250 mV | 436.8 mV | ff |
+| read_snm | at least 120 mV | 247.2 mV | ff |
+| write_margin | at least 200 mV | 366.0 mV | sf |
+| read_snm_sigma_over_mean | at most 0.1666 | 0.0247 (mean 264.5 mV, sigma 6.5 mV) | tt, 40 samples |
+| retention_voltage | at most 500 mV | 176.3 mV | fs, sample 30 of 40 |
+| read_snm_0v6 (stretch) | at least 60 mV | 97.8 mV | fs, 0.6 V |
+| cell_area (stretch) | at most 6 um2 | 7.319 um2, missed | the bounding box |
 
-The DRV over the 40 samples at each corner (same run), least, mean and greatest in mV: tt 114.0, 134.7, 171.9;
-ss 117.4, 137.7, 175.2; ff 109.0, 123.7, 153.3; sf 112.9, 140.6, 185.9; fs 176.3, 205.5, 249.3. The 200 DRV
-runs took 64 s of wall time on 8 cores, 2.2 s of ngspice a run on average (1.5 to 2.8 s), and the whole
-specification step 78 s.
+Sign-off judges the area row on the layout's bounding box, which takes in the shapes that the cell shares
+with its neighbours across its sides; by its outline, the pitch an array pays, the cell is 5.573 um2. The
+DRV over the 40 samples at each corner (same run), least, mean and greatest in mV: tt 109.5, 122.3, 138.7;
+ss 105.6, 118.3, 135.9; ff 112.3, 125.2, 142.1; sf 132.5, 151.0, 171.9; fs 135.9, 158.3, 176.3. The
+specification step took 42 s, and the whole run 46 s of wall time.
+
+## Sizing study
+
+`make sizing` (outside CI) runs `snipcell.study.sizing`: every candidate of a grid of device sizes through the
+hold, read, write, leak and drv benches on schematic netlists at the five corners, with its area from the
+layout generator. `snipcell.study.runner` builds each deck from the netlisted bench with the candidate's
+sizes, runs one ngspice process (one thread) a job in a folder of its own, shares the jobs among worker
+processes (one a core by default), and keeps a record of every result in `build/sizing/jobs.jsonl`, so that
+a call started again runs only what is missing. Mismatch samples are drawn under `.option seed`. The study
+writes `doc/sizing.csv` (every figure of every candidate), the front and the pick into `doc/sizing.md`, and
+the plot `doc/sizing.png`. Its merit, its first run's time and the faults on every candidate are in
+`doc/sizing.md`.
 
 ## Layout
 
 ```
-snipcell/          the library: tech/, primitives/, blocks/, measure/, geometry.py, lef.py, schematic.py,
-                   spice.py (the project's own ngspice runs), cli.py
+snipcell/          the library: tech/, primitives/, blocks/, measure/, study/ (the runner and the sizing
+                   study), geometry.py, lef.py, schematic.py, spice.py (the project's own ngspice runs), cli.py
 xschem/            schematics, symbols and testbenches (tb_*.sch), xschemrc, netlists.mk
 lef/               the committed abstracts and the site
 rules/             the kit's LVS deck on a tap row (tap_lvs.py, taprow.cdl), run by make rules
 signoff/           sign-off configuration, locked limits, pending
-tests/             pytest; cases/ holds inputs the project writes, brute_snm.py the tests' own SNM search,
-                   benchrun.py runs the netlisted benches on the schematic netlist
-doc/               design_review.rst
+tests/             pytest; cases/ holds inputs the project writes, faults/ the planted faults' patches,
+                   brute_snm.py the tests' own SNM search, benchrun.py runs the netlisted benches on the
+                   schematic netlist
+doc/               design_review.rst, sizing.md with sizing.csv and sizing.png
 ```

@@ -66,3 +66,151 @@ then to the lower leakage. Planted faults play no part in the merit.
 
 The limits are read from the specification's limits files, so the study never holds a
 copy of a limit.
+
+## The run
+
+The study's first call (`make sizing` on 2026-12-25, 8 workers on 8 cores) made all
+9970 bench runs: the 8820 screen runs of the 216 candidates took 1712 s, and the 1150
+further runs of the five finalists 147 s, 31 minutes in all. Its record of runs
+(`build/sizing/jobs.jsonl`) let the later calls, which wrote the results below, read
+every figure without running a bench again. No size was refused and no run failed.
+One later call ran 3020 of the screen runs again, after the netlisted benches had
+changed to the pick's sizes (which the runner replaces) and before its record could
+tell such a change apart; all 3020 figures came out equal to the first call's.
+
+Every figure of the study comes from schematic netlists at 27 C. Extraction and the
+sign-off's own mismatch draws come in only for the pick, in `signoff run`.
+
+## The pick
+
+The pick is pull-up 0.3/0.2 um, pull-down 0.8/0.13 um and access 0.3/0.2 um. It is in
+`xschem/bitcell6t.sch`, and the layout and abstracts are drawn from it (1.33 by 4.19 um,
+5.573 um2 by its outline, against 1.23 by 3.59 um and 4.416 um2 before).
+
+`signoff run signoff/bitcell.toml` on the pick (2026-12-25, extracted netlist, 27 C, 8
+cores) passed drc, lvs of bitcell6t, pex, lef and every binding row:
+
+| row | limit | pick | at | earlier size |
+|---|---|---|---|---|
+| hold_snm | at least 250 mV | 436.8 mV | ff | 452.3 mV |
+| read_snm | at least 120 mV | 247.2 mV | ff | 218.6 mV |
+| write_margin | at least 200 mV | 366.0 mV | sf | 324.0 mV |
+| read_snm_sigma_over_mean | at most 0.1666 | 0.0247 | tt, 40 samples | 0.0435 |
+| retention_voltage | at most 500 mV | 176.3 mV | fs, sample 30 | 249.3 mV |
+| read_snm_0v6 (stretch) | at least 60 mV | 97.8 mV | fs | 101.7 mV |
+| cell_area (stretch) | at most 6 um2 | 7.319 um2, missed | bounding box | |
+
+The sign-off prints the cell's area as 5.5727 um2 from its outline, but it judges the
+stretch row on the layout's bounding box, which takes in the shapes that pass the
+cell's sides by up to 0.15 um (the shared edge contacts and the wordline's ends).
+Neighbours in a row or an array share those shapes, so the study counts the outline,
+which is the pitch that an array pays. By the bounding box the pick misses the stretch row, which
+gates nothing. The earlier cell's bounding box was 1.53 by 3.89 um, 5.95 um2.
+
+## Reading the results
+
+- All 216 candidates are on the front. With eight figures, each change of size trades
+  at least one figure against another (a wider pull-down buys read SNM and pays hold
+  SNM and area; a stronger pull-up buys read SNM and pays write margin), and the DRV
+  at tt, a worst of 10 samples, differs between close sizes by a few mV. The front
+  alone therefore does not narrow the choice; the merit does.
+- The lowest write supply falls into two groups. With a 0.13 um access device, 71 of
+  the 72 candidates are limited by the write at sf, at 280 to 480 mV (the other one,
+  0.15/0.13, 0.3, 0.4/0.13, reaches 180 mV). With a 0.2 or 0.26 um access device the
+  cell is written down to 140 to 220 mV at every corner, and every walk ends because
+  the cell no longer holds q = VDD against BL at 0, not because the write fails. This
+  suggests that the longer access device is the stronger one at low supply, as the
+  kit's halo implants would make it; the devices were not run alone to show it.
+- The five finalists lie within 8 mV of each other on the full DRV (180.8 to
+  188.7 mV), and the pick wins by 0.6 mV at 0.266 um2 more area than the next. The
+  sign-off's own 200 draws put the pick's DRV at 176.3 mV, 4.5 mV from the study's, so
+  the merit as written breaks a tie that the draws do not resolve. We keep the merit
+  because it was fixed before the run. A band of one supply step (20 mV) for ties would
+  have picked the smallest finalist, 0.3/0.2, 0.6, 0.3/0.2 (188.7 mV, 5.041 um2).
+- The sign-off and the study draw different samples from the same seeds, because the
+  extracted netlist lists its devices in another order (README, Benches).
+
+## Faults
+
+Both planted faults are `[[fault]]` entries of `signoff/bitcell.toml`, each a patch on
+`xschem/bitcell6t.sch` under `tests/faults/` that `make views` turns into a faulty layout
+and netlist. Neither is caught on the pick, and both stay open in `signoff/pending`
+with their figures and attempts.
+
+| fault | row | faulty cell in the sign-off's fault run | limit |
+|---|---|---|---|
+| pull_down_cut_to_access_width (0.8 to 0.3 um) | read_snm | 171.9 mV at ff | at least 120 mV |
+| access_length_tripled (0.2 to 0.6 um) | write_margin | 247.2 mV at sf | at least 200 mV |
+
+The study applied both faults to every candidate (results below). The pull-down cut is
+caught by none of the 216: a pull-down as wide as the access device and no longer than
+it still reads 148 mV or more. The tripled access length is caught by 27 candidates,
+most of them with a 0.26 um access device, and among the 0.2 um ones only with the short
+0.3/0.13 pull-up. The best of those by the merit works down to 148.8 mV at the screen,
+against 140.0 mV for the pick, with a write margin of 306.0 mV against 366.0 mV. The
+merit does not count faults, so the pick stands.
+
+<!-- Everything below is written by snipcell.study.sizing (make sizing). -->
+
+## Results
+
+Run: generated by snipcell.study.sizing (make sizing) on 2026-12-25 at commit 95c136c; 0 of its 9970 bench runs were made in this call, on 8 workers in 0.0 min, and the rest were read from the record of earlier calls.
+
+Of 216 candidates, 216 were measured, 0 were refused by the layout generator and 0 have a failed run. 216 are on the front, and 196 of those meet every limit. The table `doc/sizing.csv` holds every figure of every candidate at every corner.
+
+![The front](sizing.png)
+
+### Front candidates that meet every limit
+
+The best 20 by the merit at the screen (the working supply with the DRV at tt). Worst corner of each figure, sizes w/l in um.
+
+| pull-up | pull-down | access | area um2 | hold mV | read mV | read 0.6 V mV | write mV | write Vmin mV | DRV tt mV | leak nA | working supply mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.3/0.2 | 0.6/0.13 | 0.3/0.2 | 5.041 | 446.5 ff | 225.3 ff | 91.5 fs | 376.8 sf | 140 fs | 138.7 | 0.363 ff | 140.0 |
+| 0.3/0.2 | 0.7/0.13 | 0.3/0.2 | 5.307 | 441.5 ff | 237.2 ff | 94.8 fs | 370.8 sf | 140 fs | 138.2 | 0.396 ff | 140.0 |
+| 0.3/0.2 | 0.7/0.13 | 0.4/0.2 | 5.307 | 441.5 ff | 208.3 ff | 87.7 fs | 428.4 sf | 140 fs | 139.8 | 0.432 ff | 140.0 |
+| 0.3/0.2 | 0.8/0.13 | 0.3/0.2 | 5.573 | 436.8 ff | 247.1 ff | 97.8 fs | 366.0 sf | 140 fs | 138.2 | 0.429 ff | 140.0 |
+| 0.3/0.2 | 0.8/0.13 | 0.4/0.2 | 5.573 | 436.8 ff | 219.0 ff | 90.6 fs | 423.6 sf | 140 fs | 139.3 | 0.465 ff | 140.0 |
+| 0.3/0.2 | 0.6/0.13 | 0.4/0.2 | 5.041 | 446.5 ff | 195.7 ff | 84.4 fs | 432.0 sf | 140 fs | 140.4 | 0.399 ff | 140.4 |
+| 0.3/0.2 | 0.5/0.13 | 0.3/0.2 | 4.775 | 451.7 ff | 210.8 ff | 87.8 fs | 384.0 sf | 140 fs | 142.7 | 0.332 ff | 142.7 |
+| 0.3/0.2 | 0.5/0.13 | 0.4/0.2 | 4.775 | 451.7 ff | 180.8 ff | 80.8 fs | 438.0 sf | 140 fs | 144.3 | 0.367 ff | 144.3 |
+| 0.3/0.13 | 0.5/0.13 | 0.3/0.2 | 4.667 | 456.3 ff | 220.3 fs | 80.9 fs | 306.0 sf | 140 sf | 148.8 | 0.468 ff | 148.8 |
+| 0.3/0.2 | 0.4/0.13 | 0.3/0.2 | 4.509 | 456.7 ff | 193.1 ff | 83.7 fs | 391.2 sf | 140 fs | 149.4 | 0.301 ff | 149.4 |
+| 0.3/0.2 | 0.4/0.13 | 0.4/0.2 | 4.509 | 456.7 ff | 163.0 ff | 76.9 fs | 444.0 sf | 140 fs | 151.1 | 0.337 ff | 151.1 |
+| 0.3/0.13 | 0.4/0.13 | 0.3/0.2 | 4.407 | 459.5 ff | 201.8 fs | 76.7 fs | 316.8 sf | 140 sf | 156.7 | 0.437 ff | 156.7 |
+| 0.3/0.13 | 0.4/0.13 | 0.4/0.2 | 4.204 | 459.5 ff | 171.7 fs | 69.7 fs | 379.2 sf | 160 fs | 157.8 | 0.473 ff | 160.0 |
+| 0.2/0.2 | 0.3/0.13 | 0.3/0.2 | 4.336 | 455.6 ff | 159.6 ff | 73.4 fs | 450.0 sf | 160 fs | 156.1 | 0.260 ff | 160.0 |
+| 0.15/0.2 | 0.3/0.13 | 0.3/0.2 | 4.336 | 452.7 ff | 157.0 ff | 70.9 fs | 465.6 sf | 160 fs | 153.9 | 0.261 ff | 160.0 |
+| 0.3/0.13 | 0.5/0.13 | 0.4/0.2 | 4.452 | 456.3 ff | 190.3 fs | 73.8 fs | 370.8 sf | 160 fs | 150.0 | 0.503 ff | 160.0 |
+| 0.2/0.2 | 0.4/0.13 | 0.3/0.2 | 4.509 | 450.1 ff | 181.3 ff | 77.6 fs | 442.8 sf | 160 fs | 147.1 | 0.289 ff | 160.0 |
+| 0.15/0.2 | 0.4/0.13 | 0.3/0.2 | 4.509 | 447.1 ff | 178.5 ff | 75.2 fs | 459.6 sf | 160 fs | 152.2 | 0.289 ff | 160.0 |
+| 0.2/0.2 | 0.3/0.13 | 0.4/0.2 | 4.509 | 455.6 ff | 129.5 ff | 66.6 fs | 495.6 sf | 160 fs | 157.8 | 0.296 ff | 160.0 |
+| 0.2/0.2 | 0.4/0.13 | 0.4/0.2 | 4.509 | 450.1 ff | 150.8 ff | 70.6 fs | 489.6 sf | 160 fs | 149.4 | 0.324 ff | 160.0 |
+
+### Finalists
+
+DRV over 40 samples at each of the five corners, read SNM sigma over mean over 40 samples at tt, and the working supply taken again with that DRV.
+
+| pull-up / pull-down / access | DRV mV | read sigma/mean | working supply mV | area um2 | leak nA | misses |
+|---|---|---|---|---|---|---|
+| 0.3/0.2 / 0.6/0.13 / 0.3/0.2 | 188.7 sf | 0.0313 | 188.7 | 5.041 | 0.363 | none |
+| 0.3/0.2 / 0.7/0.13 / 0.3/0.2 | 181.4 sf | 0.0275 | 181.4 | 5.307 | 0.396 | none |
+| 0.3/0.2 / 0.7/0.13 / 0.4/0.2 | 181.4 sf | 0.0305 | 181.4 | 5.307 | 0.432 | none |
+| 0.3/0.2 / 0.8/0.13 / 0.3/0.2 | 180.8 fs | 0.0246 | 180.8 | 5.573 | 0.429 | none |
+| 0.3/0.2 / 0.8/0.13 / 0.4/0.2 | 182.0 fs | 0.0272 | 182.0 | 5.573 | 0.465 | none |
+
+Pick: 0.3/0.2 / 0.8/0.13 / 0.3/0.2.
+
+### Faults on the candidates
+
+Each fault is applied to every measured candidate (schematic, 1.2 V, five corners).
+
+- pull_down_cut_to_access_width: the faulty read SNM falls under 120 mV on 0 of 216 candidates.
+  On the pick it is 171.8 mV (ff); the pick's working supply at the screen is 140.0 mV, its read SNM 247.1 mV, its area 5.573 um2.
+- access_length_tripled: the faulty write margin falls under 200 mV on 27 of 216 candidates.
+  On the pick it is 247.2 mV (sf); the pick's working supply at the screen is 140.0 mV, its write margin 366.0 mV, its area 5.573 um2.
+  Caught on the front candidate 0.3/0.13 / 0.5/0.13 / 0.3/0.2: 159.6 mV (sf), working supply at the screen 148.8 mV, write margin 306.0 mV, area 4.667 um2.
+  Caught on the front candidate 0.3/0.13 / 0.4/0.13 / 0.3/0.2: 182.4 mV (sf), working supply at the screen 156.7 mV, write margin 316.8 mV, area 4.407 um2.
+  Caught on the front candidate 0.3/0.13 / 0.6/0.13 / 0.3/0.2: 140.4 mV (sf), working supply at the screen 160.0 mV, write margin 295.2 mV, area 4.927 um2.
+  Caught on 0.2/0.13 / 0.4/0.13 / 0.3/0.26, which misses read06_mv 59.4 < 60 (fs): 193.2 mV (sf).
+  Caught on 0.15/0.13 / 0.4/0.13 / 0.3/0.26, which misses read06_mv 57.4 < 60 (fs): 190.8 mV (sf).
