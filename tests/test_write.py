@@ -4,6 +4,7 @@ import pytest
 import benchrun
 from snipcell.measure import post, write
 from snipcell.measure.post import MeasureError
+from snipcell.study import runner
 
 SUPPLY = 1.2
 POINTS = 1501  # 0 to 1.5 VDD in VDD/1000 steps, as the bench sweeps
@@ -245,3 +246,31 @@ def test_missing_or_garbled_walk_fails(tmp_path, damage, message):
 def test_walk_without_a_folder_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such run folder"):
         write.walk(tmp_path / "absent")
+
+
+# THE WALK AGAINST THE BENCH
+# The write bench, with its finer sweep to 1.5 VDD, is run at the walk's lowest supply and
+# one step below. It must write the cell at the first, and at the second either give no
+# margin above one step of the walk's sweep (a write limit) or find the cell not holding.
+
+@pytest.mark.parametrize("sizes, corner, ends", [
+    ({"pull_up": (0.15, 0.13), "pull_down": (0.5, 0.13), "access": (0.3, 0.13)}, "sf", "not written"),
+    ({"pull_up": (0.3, 0.2), "pull_down": (0.8, 0.13), "access": (0.3, 0.2)}, "fs", "not held"),
+])
+def test_walk_agrees_with_the_write_bench(tmp_path, sizes, corner, ends):
+    cell = runner.cell(sizes)
+    text = benchrun.deck("write")
+    key, figures, reason = runner.run_job(runner.Job("write_walk", cell, corner), {"write": text}, tmp_path / "walk")
+    assert reason is None, reason
+    assert figures["ends"] == ends
+    lowest = figures["lowest_mv"] / 1e3
+
+    benchrun.run("write", tmp_path / "at", corner, lowest, body=runner.sized(text, cell))
+    assert write.read(tmp_path / "at").margin > 0
+    below = round(lowest - write.WALK_STEP, 6)
+    benchrun.run("write", tmp_path / "below", corner, below, body=runner.sized(text, cell))
+    if ends == "not written":
+        assert write.read(tmp_path / "below").margin < below / runner.WALK_POINTS
+    else:
+        with pytest.raises(MeasureError, match="does not start holding q = VDD"):
+            write.read(tmp_path / "below")

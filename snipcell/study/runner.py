@@ -20,7 +20,6 @@ from snipcell.measure.post import MeasureError
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "build" / "benches"
 NAMES = {"pull_up": ("XMPU1", "XMPU2"), "pull_down": ("XMPD1", "XMPD2"), "access": ("XMPG1", "XMPG2")}
-KINDS = ("hold", "read", "write", "write_walk", "leak", "drv")
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 # The write bench's control replaced: the supply walks down from the top in fixed steps,

@@ -33,7 +33,10 @@ The lowest write supply comes from a walk of the write bench. At each supply the
 wordline is swept from 0 to VDD in steps of VDD/250, with BL at 0, and the supply
 counts as written when q falls below qb at a wordline point under VDD. The walk stops
 at the first supply where the cell is not written, or where it no longer starts
-holding q = VDD. The figure is the lowest supply of the written run from 1.2 V.
+holding q = VDD. The figure is the lowest supply of the written run from 1.2 V. In
+tests/test_write.py the write bench itself, with its finer sweep, writes the cell at
+the walk's lowest supply and not one step below, on the earlier cell at sf (440 mV, a
+write limit) and on the pick at fs (140 mV, where the cell stops holding).
 
 The leakage is the current of every source of the leak bench (supply, both bitlines
 precharged to VDD, wordline at 0) while the cell holds q = VDD.
