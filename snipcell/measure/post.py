@@ -42,6 +42,27 @@ def table(path, names, least=3):
     return np.array(rows)
 
 
+def numbered(folder, pattern, what):
+    """The files of FOLDER whose names match PATTERN, keyed by the match's groups, the last
+    group a step number (as int). The steps must run 0, 1, 2 ... without a gap. Returns the
+    files and the count of steps."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such run folder")
+    found = {}
+    for path in folder.iterdir():
+        match = pattern.match(path.name)
+        if match:
+            *names, step = match.groups()
+            found[(*names, int(step))] = path
+    steps = sorted({key[-1] for key in found})
+    if not steps:
+        raise MeasureError(f"{folder}: the bench wrote no {what} file")
+    if steps != list(range(len(steps))):
+        raise MeasureError(f"{folder}: the sweeps are numbered {steps}, not 0 to {len(steps) - 1}")
+    return found, len(steps)
+
+
 def main(name, measure, figures, argv=None):
     """Measure the run folder (argv's first entry, or $SIGNOFF_DIR) and print its figures as
     'name = value'. Exit status 1 on a failed measure, 2 without a folder; a failed

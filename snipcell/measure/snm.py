@@ -2,7 +2,6 @@ import dataclasses
 import math
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -257,19 +256,8 @@ def read_sweep(path):
 
 def read_walk(folder):
     """The butterflies a bench wrote, sweep_q_K and sweep_qb_K for K = 0, 1, ... down the supply."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise MeasureError(f"{folder}: no such run folder")
-    found = {}
-    for path in folder.iterdir():
-        match = SWEEP_FILE.match(path.name)
-        if match:
-            found[match.group(1), int(match.group(2))] = path
-    steps = sorted({step for _, step in found})
-    if not steps:
-        raise MeasureError(f"{folder}: the bench wrote no sweep_q_K or sweep_qb_K file")
-    if steps != list(range(len(steps))):
-        raise MeasureError(f"{folder}: the sweeps are numbered {steps}, not 0 to {len(steps) - 1}")
+    found, count = post.numbered(folder, SWEEP_FILE, "sweep_q_K or sweep_qb_K")
+    steps = range(count)
 
     butterflies = []
     for step in steps:

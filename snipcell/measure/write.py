@@ -46,19 +46,26 @@ class Result:
     supply: float  # V
 
 
-def margin(wl, q, qb, vdd):
-    """Write margin of one sweep; MeasureError when the sweep cannot give one."""
+def _sweep(wl, q, qb, vdd, top):
+    """The columns as arrays and the supply, once the sweep is one of the wordline from 0 to
+    top times the supply at a steady supply."""
     wl, q, qb, vdd = (np.asarray(column, dtype=float) for column in (wl, q, qb, vdd))
     if not (wl.shape == q.shape == qb.shape == vdd.shape) or wl.ndim != 1 or wl.size < 3:
         raise MeasureError("the sweep needs at least three points of wl, q, qb and vdd")
     supply = float(vdd[0])
     if supply <= 0 or np.any(np.abs(vdd - supply) > SLACK):
         raise MeasureError("the supply is not one positive value over the sweep")
-    if abs(wl[0]) > SLACK or abs(wl[-1] - TOP * supply) > SLACK:
+    if abs(wl[0]) > SLACK or abs(wl[-1] - top * supply) > SLACK:
         raise MeasureError(f"the wordline runs from {wl[0]:g} to {wl[-1]:g} V, "
-                           f"not from 0 to {TOP:g} VDD = {TOP * supply:g} V")
+                           f"not from 0 to {top:g} VDD = {top * supply:g} V")
     if np.any(np.diff(wl) <= 0):
         raise MeasureError("the wordline does not rise at every step")
+    return wl, q, qb, supply
+
+
+def margin(wl, q, qb, vdd):
+    """Write margin of one sweep; MeasureError when the sweep cannot give one."""
+    wl, q, qb, supply = _sweep(wl, q, qb, vdd, TOP)
     if not q[0] > qb[0]:
         raise MeasureError(f"the cell does not start holding q = VDD (q {q[0]:g} V, qb {qb[0]:g} V)")
     below = np.flatnonzero(q < qb)
@@ -83,14 +90,7 @@ class Walk:
 def walk_step(wl, q, qb, vdd):
     """(supply, held, flip wordline voltage) of one walk sweep. held is False when the cell
     does not start at q above qb; the flip is None when q stays above qb below VDD."""
-    wl, q, qb, vdd = (np.asarray(column, dtype=float) for column in (wl, q, qb, vdd))
-    supply = float(vdd[0])
-    if supply <= 0 or np.any(np.abs(vdd - supply) > SLACK):
-        raise MeasureError("the supply is not one positive value over the sweep")
-    if abs(wl[0]) > SLACK or abs(wl[-1] - supply) > SLACK:
-        raise MeasureError(f"the wordline runs from {wl[0]:g} to {wl[-1]:g} V, not from 0 to VDD = {supply:g} V")
-    if np.any(np.diff(wl) <= 0):
-        raise MeasureError("the wordline does not rise at every step")
+    wl, q, qb, supply = _sweep(wl, q, qb, vdd, 1.0)
     if not q[0] > qb[0]:
         return supply, False, None
     below = np.flatnonzero((q < qb) & (wl < supply - SLACK))
@@ -99,24 +99,17 @@ def walk_step(wl, q, qb, vdd):
 
 def walk(folder):
     """The lowest supply at which the walk still writes the cell, the walk read from FOLDER."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise MeasureError(f"{folder}: no such run folder")
-    found = {int(match.group(1)): path for path in folder.iterdir() if (match := WALK_FILE.match(path.name))}
-    if not found:
-        raise MeasureError(f"{folder}: the walk wrote no sweep_walk_K file")
-    if sorted(found) != list(range(len(found))):
-        raise MeasureError(f"{folder}: the walk's sweeps are numbered {sorted(found)}, not 0 to {len(found) - 1}")
-
+    found, count = post.numbered(folder, WALK_FILE, "sweep_walk_K")
     steps = []
-    for k in range(len(found)):
+    for k in range(count):
+        path = found[(k,)]
         try:
-            supply, held, flip = walk_step(*post.table(found[k], HEADER).T)
+            supply, held, flip = walk_step(*post.table(path, HEADER).T)
         except MeasureError as error:
-            raise MeasureError(f"{found[k]}: {error}") from None
+            raise MeasureError(f"{path}: {error}") from None
         wanted = WALK_TOP - k * WALK_STEP
         if abs(supply - wanted) > SLACK:
-            raise MeasureError(f"{found[k]}: step {k} is at {supply:g} V, not at {wanted:g} V")
+            raise MeasureError(f"{path}: step {k} is at {supply:g} V, not at {wanted:g} V")
         steps.append((supply, held, flip))
 
     written = [held and flip is not None for _, held, flip in steps]
