@@ -1,5 +1,6 @@
 """Writes the planted faults of the bitcell as patches on xschem/bitcell6t.sch, from the
-sizes that the schematic holds now. Run from the project root after a change of size:
+sizes that the schematic holds now and the faults as the sizing study defines them. Run
+from the project root after a change of size:
 
     .venv/bin/python tests/faults/make_patches.py
 """
@@ -11,8 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from snipcell.blocks import bitcell6t  # noqa: E402
+from snipcell.study import runner, sizing  # noqa: E402
 
 SCHEMATIC = "xschem/bitcell6t.sch"
+FAULTS = ("pull_down_cut_to_access_width", "access_length_tripled")
 
 
 def resized(text, names, key, value):
@@ -25,10 +28,10 @@ def resized(text, names, key, value):
     return text
 
 
-def patch(name, about, before, after):
+def patch(name, before, after, changes):
     lines = difflib.unified_diff(before.splitlines(keepends=True), after.splitlines(keepends=True),
                                  f"a/{SCHEMATIC}", f"b/{SCHEMATIC}", n=2)
-    header = (f"Deliberate test bug: {about}.\n"
+    header = (f"Deliberate test bug: {'; '.join(changes)}.\n"
               f"Planted by the [[fault]] entry {name} of signoff/bitcell.toml.\n"
               "Written by tests/faults/make_patches.py from the sizes of the schematic.\n")
     return header + "".join(lines)
@@ -37,19 +40,21 @@ def patch(name, about, before, after):
 def patches(root=ROOT):
     text = (root / SCHEMATIC).read_text()
     sizes = bitcell6t.sizes(root / SCHEMATIC)
-    access, pull_down = sizes["access"], sizes["pull_down"]
-    cut = resized(text, ("MPD1", "MPD2"), "w", access.w)
-    tripled = resized(text, ("MPG1", "MPG2"), "l", round(3 * access.l, 6))
-    return {
-        "pull_down_cut_to_access_width": patch(
-            "pull_down_cut_to_access_width",
-            f"the pull-down devices MPD1 and MPD2 are cut from {pull_down.w:g} um to the access width, {access.w:g} um",
-            text, cut),
-        "access_length_tripled": patch(
-            "access_length_tripled",
-            f"the access devices MPG1 and MPG2 are {3 * access.l:g} um long, three times {access.l:g} um",
-            text, tripled),
-    }
+    cell = runner.cell({role: (size.w, size.l) for role, size in sizes.items()})
+    found = {}
+    for fault in FAULTS:
+        after, changes = text, []
+        for role, w, l in sizing.faulted(cell, fault):
+            names, sound = bitcell6t.PAIRS[role], sizes[role]
+            if (w, l) == (sound.w, sound.l):
+                continue
+            after = resized(resized(after, names, "w", w), names, "l", l)
+            changes.append(f"the {role.replace('_', '-')} devices {' and '.join(names)} go from "
+                           f"{sound.w:g}/{sound.l:g} um to {w:g}/{l:g} um")
+        if not changes:
+            raise SystemExit(f"{fault} changes no size of {SCHEMATIC}")
+        found[fault] = patch(fault, text, after, changes)
+    return found
 
 
 def main():
