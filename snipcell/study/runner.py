@@ -14,12 +14,14 @@ import shutil
 from pathlib import Path
 
 from snipcell import spice
+from snipcell.blocks import bitcell6t
 from snipcell.measure import drv, snm, write
 from snipcell.measure.post import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "build" / "benches"
-NAMES = {"pull_up": ("XMPU1", "XMPU2"), "pull_down": ("XMPD1", "XMPD2"), "access": ("XMPG1", "XMPG2")}
+# The netlist names the schematic's instances with the kit symbols' spiceprefix X.
+NAMES = {role: tuple(f"X{name}" for name in names) for role, names in bitcell6t.PAIRS.items()}
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 # The write bench's control replaced: the supply walks down from the top in fixed steps,
