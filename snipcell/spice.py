@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import subprocess
@@ -42,16 +43,35 @@ def models(corner, mismatch=False):
     return f".lib {library} mos_{corner}{suffix}\n"
 
 
-def run(deck, folder):
-    """Run a deck in batch mode in its own folder; ngspice's output, or SpiceError."""
+@dataclasses.dataclass(frozen=True)
+class Run:
+    output: str
+    peak_kib: int | None  # the ngspice process's peak resident memory, when it was measured
+
+
+# The rusage that wait4 gives a child of this process also counts the Python process it
+# was forked from, which is larger than ngspice, so GNU time measures ngspice instead.
+TIME = "/usr/bin/time"
+PEAK = re.compile(r"^peak_kib (\d+)$", re.M)
+
+
+def execute(deck, folder, files=None, peak=False):
+    """Run a deck in batch mode in its own folder, with FILES ({name: text}) written beside
+    it, and with its peak memory measured when PEAK is set; a Run, or SpiceError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
     (folder / "run.sp").write_text(deck)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    command = ["ngspice", "-b", "run.sp"]
+    if peak:
+        if not os.access(TIME, os.X_OK):
+            raise SpiceError(f"{TIME} (GNU time) is not installed; it measures ngspice's peak memory")
+        command = [TIME, "-f", "peak_kib %M", "-o", "peak", *command]
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True)
+        done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
     output = done.stdout + done.stderr
@@ -62,4 +82,14 @@ def run(deck, folder):
     if found:
         line = output[found.start():].splitlines()[0].strip()
         raise SpiceError(f"ngspice reported '{line}' in {folder}")
-    return output
+    if not peak:
+        return Run(output, None)
+    measured = PEAK.findall((folder / "peak").read_text()) if (folder / "peak").is_file() else []
+    if len(measured) != 1:
+        raise SpiceError(f"GNU time left no peak memory in {folder}/peak")
+    return Run(output, int(measured[0]))
+
+
+def run(deck, folder):
+    """Run a deck in batch mode in its own folder; ngspice's output, or SpiceError."""
+    return execute(deck, folder).output

@@ -1,27 +1,3 @@
-"""Data-retention voltage (DRV) from the drv bench's bisection.
-
-The drv bench takes the hold butterfly of one mismatch sample at the two ends of the
-bracket, 1.2 V and 0.05 V, and then bisects on the supply until the supply at which the
-hold SNM falls to 20 mV lies within 1 mV. At each step it writes both curves
-(drv_q_K, drv_qb_K) and a line of drv_steps with the supply, the SNM it found and its
-count of stable crossings.
-
-This script measures every butterfly again with snipcell.measure.snm, and fails when
-the deck and the routine disagree, when the bracket's ends do not hold the 20 mV
-crossing, when a butterfly has more than two stable crossings (no lone butterfly then
-tells the data states apart), when the SNM does not fall as the supply falls, or when
-the bisection stopped wider than 1 mV. The DRV is the lowest supply of the run whose
-hold SNM is at least 20 mV, so it errs high by less than 1 mV.
-
-What it cannot see: the bisection follows no data state down the supply, so a state
-lost between two of its supplies while two other stable crossings remain (case S1 of
-the design review) leaves a lone butterfly whose lobe it reads as the SNM.
-
-    python -m snipcell.measure.drv [FOLDER]
-
-reads FOLDER (or $SIGNOFF_DIR) and prints drv_mv, snm_at_drv_mv and steps; it exits 1
-on a failed measure.
-"""
 import dataclasses
 import sys
 from pathlib import Path

@@ -1,21 +1,3 @@
-"""Write margin from the write bench's wordline sweep.
-
-The cell starts at q = VDD with BL at 0 and BLB at VDD, and the wordline is swept up
-from 0 to 1.5 VDD. The flip is the first point of the sweep at which q is below qb,
-and the write margin is VDD minus the wordline voltage there. The first point past the
-flip is taken, not a point between the two, so the margin errs low by at most one step
-of the sweep. A sweep with no flip is a failed measure, never a number.
-
-    python -m snipcell.measure.write [FOLDER]
-
-reads FOLDER/sweep_write (or $SIGNOFF_DIR/sweep_write) and prints margin_mv and
-flip_wl_mv; it exits 1 on a failed measure.
-
-The sizing study also walks the supply down from 1.2 V in 20 mV steps, sweeping the
-wordline from 0 to VDD at each step (sweep_walk_K). The walk stops at the first supply
-where the cell is not written below VDD, or where it no longer starts holding q = VDD
-with BL at 0. walk() reads such a run.
-"""
 import dataclasses
 import re
 import sys
@@ -73,6 +55,21 @@ def margin(wl, q, qb, vdd):
         raise MeasureError(f"the cell does not flip with the wordline up to {wl[-1]:g} V")
     flip = float(wl[below[0]])
     return Result(supply - flip, flip, supply)
+
+
+def study_margin(wl, q, qb, vdd, top=1.0):
+    """Write margin of one sweep of the wordline from 0 to top times VDD, for the margin
+    study, which counts a sample that fails as 0: a cell that does not start holding
+    q = VDD has lost its state, and one that does not flip with the wordline at or below
+    VDD cannot be written."""
+    wl, q, qb, supply = _sweep(wl, q, qb, vdd, top)
+    if not q[0] > qb[0]:
+        return Result(0.0, float("nan"), supply)
+    below = np.flatnonzero(q < qb)
+    if below.size == 0:
+        return Result(0.0, float("nan"), supply)
+    flip = float(wl[below[0]])
+    return Result(max(0.0, supply - flip), flip, supply)
 
 
 def read(folder):

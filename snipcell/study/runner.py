@@ -1,9 +1,3 @@
-"""Runs the project's netlisted benches on schematic netlists of a bitcell at any device
-sizes, many at once: one run folder a job, one ngspice thread a run, the jobs shared
-among worker processes. Mismatch samples are drawn under `.option seed`, so a `reset`
-inside a run keeps the sample. Every result is appended to a JSON-lines file as it
-comes in, with a digest of its whole deck, and a run started again skips the jobs whose
-deck has not changed."""
 import dataclasses
 import hashlib
 import json
@@ -116,6 +110,8 @@ def sized(text, sizes):
     return text[:start] + body + text[end:]
 
 
+# Mismatch is drawn under .option seed, which ngspice applies again at every reset, so an
+# alterparam and reset inside a run keep the sample.
 def header(title, corner, supply, seed=None):
     text = f"* {title} at {corner}, {supply:g} V\n{spice.models(corner, mismatch=seed is not None)}"
     if seed is not None:
@@ -192,7 +188,8 @@ def run_job(job, texts, work):
 
 
 def _worker(arguments):
-    return run_job(*arguments)
+    execute, *rest = arguments
+    return execute(*rest)
 
 
 # THE POOL
@@ -205,16 +202,20 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def run(jobs, out, texts, workers=None, progress=None):
+def run(jobs, out, texts, workers=None, progress=None, build=None, execute=None):
     """Run every job, those already in out/jobs.jsonl with the same deck excepted.
-    Returns {key: (figures, reason)} for all jobs given."""
+    Returns {key: (figures, reason)} for all jobs given. build(job, texts) gives the text
+    whose digest marks a job done (default deck), and execute(job, texts, work) runs it
+    (default run_job); both must be module-level functions, so that the pool can send them."""
+    build = build or deck
+    execute = execute or run_job
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     record = out / "jobs.jsonl"
     wanted = {job.key: job for job in jobs}
     if len(wanted) != len(jobs):
         raise StudyError("two jobs share one key")
-    decks = {key: digest(deck(job, texts)) for key, job in wanted.items()}
+    decks = {key: digest(build(job, texts)) for key, job in wanted.items()}
 
     done = {}
     if record.exists():
@@ -230,7 +231,7 @@ def run(jobs, out, texts, workers=None, progress=None):
     todo = [job for key, job in wanted.items() if key not in done or done[key][1] is not None]
     workers = max(1, min(workers or cores(), len(todo) or 1))
     with record.open("a") as sink:
-        arguments = [(job, texts, out / "work") for job in todo]
+        arguments = [(execute, job, texts, out / "work") for job in todo]
         if workers == 1:
             results = map(_worker, arguments)
             pool = None
