@@ -11,7 +11,7 @@ ABSTRACTS := build/lef/bitcell6t.lef build/lef/tapstrap.lef build/lef/snipcell_s
 # The project's own runs name their kit, since this machine's PDK names another.
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views layouts abstracts signoff rules sizing test clean
+.PHONY: all setup views layouts abstracts extracted signoff rules sizing study study-bench test clean
 all: views signoff
 
 # SETUP
@@ -37,6 +37,12 @@ abstracts: layouts
 	mkdir -p lef
 	cp $(ABSTRACTS) lef/
 
+# The study and the tests simulate the bitcell as signoff extracts it.
+EXTRACTED := build/extracted/bitcell6t.spice
+extracted: $(EXTRACTED)
+$(EXTRACTED): $(LAYOUTS) build/netlists/bitcell6t.spice build/netlists/tapstrap.spice
+	$(SIGNOFF) extract signoff/bitcell.toml bitcell6t
+
 # STUDIES, outside CI
 $(VENV)/.study: pyproject.toml | setup
 	$(VENV)/bin/pip install --quiet -e '.[study]'
@@ -44,6 +50,17 @@ $(VENV)/.study: pyproject.toml | setup
 
 sizing: views $(VENV)/.study
 	$(PYTHON) -m snipcell.study.sizing
+
+# fs is the pick's worst corner in the sizing study (its DRV and lowest write supply).
+STUDY_CORNERS ?= tt fs
+STUDY_SAMPLES ?= 100
+STUDY_SEED ?= 1
+study: views $(EXTRACTED) $(VENV)/.study
+	$(call timed,sweep,$(PYTHON) -m snipcell.study.sweep --corners $(STUDY_CORNERS) --samples $(STUDY_SAMPLES) --seed $(STUDY_SEED))
+	$(PYTHON) -m snipcell.study.report $(foreach corner,$(STUDY_CORNERS),build/study/$(corner)-n$(STUDY_SAMPLES)-seed$(STUDY_SEED))
+
+study-bench: views $(EXTRACTED) | setup
+	$(PYTHON) -m snipcell.study.benchmark
 
 # CHECKS
 rules: views
@@ -58,7 +75,7 @@ define timed
 	  echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-test: setup views
+test: setup views $(EXTRACTED)
 	$(call timed,pytest,$(PYTHON) -m pytest -q)
 	$(call timed,rules,$(MAKE) --no-print-directory rules)
 	$(call timed,signoff bitcell,$(SIGNOFF) run signoff/bitcell.toml)

@@ -1,0 +1,160 @@
+import dataclasses
+import warnings
+
+import numpy as np
+from scipy import optimize, stats
+
+
+class FitError(ValueError):
+    pass
+
+
+# LOW-END RULE
+# The low end of a worst-case curve is the first LOW_END supplies above the highest supply
+# at which the curve is at 0, or above none when no point is at 0 (the line is then
+# carried below the grid). A value at or below ZERO is at 0. Fewer than LEAST points
+# above 0 give no line. A curve that levels off at its low end (the write margin does, once
+# the cell is too weak to fight the bitline) gives a line whose zero lies at or below 0 V,
+# and so no minimum supply.
+LOW_END = 4
+LEAST = 3
+ZERO = 0.0  # mV
+CONFIDENCE = 0.95
+
+# Starting points of the two-phase fit (alpha, beta, c, delta, epsilon); the best of
+# those that converge is kept, because one start alone lands in a side minimum on some curves.
+STARTS = ((0.2, 1.0, 1.0, 1.0, 2.0), (0.5, 2.0, 1.0, 1.0, 1.0), (0.1, 1.0, 2.0, 1.0, 4.0),
+          (1.0, 1.0, 1.0, 1.0, 1.0), (0.3, 0.5, 0.5, 1.0, 0.5))
+TWO_PHASE = ("alpha", "beta", "c", "delta", "epsilon")
+
+
+@dataclasses.dataclass(frozen=True)
+class Coefficient:
+    name: str
+    value: float
+    lower: float
+    upper: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Fit:
+    coefficients: tuple  # Coefficient, in the model's order
+    supplies: tuple  # V, the points fitted
+    rms_mv: float  # residual
+    below_grid: bool = False  # v0 lies below the curve's lowest supply
+
+    def __getitem__(self, name):
+        for coefficient in self.coefficients:
+            if coefficient.name == name:
+                return coefficient
+        raise KeyError(name)
+
+
+def _curve(supplies, values):
+    supplies = np.asarray(supplies, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if supplies.ndim != 1 or supplies.shape != values.shape or supplies.size == 0:
+        raise FitError("a curve needs two equal, non-empty lists of supplies and values")
+    if not (np.all(np.isfinite(supplies)) and np.all(np.isfinite(values))):
+        raise FitError("a curve holds a value that is not a number")
+    order = np.argsort(supplies)
+    supplies, values = supplies[order], values[order]
+    if np.any(np.diff(supplies) <= 0):
+        raise FitError("two points of the curve share one supply")
+    return supplies, values
+
+
+def low_end(supplies, values):
+    """The supplies and values (mV) of the curve's low end, lowest supply first."""
+    supplies, values = _curve(supplies, values)
+    zero = np.flatnonzero(values <= ZERO)
+    start = zero[-1] + 1 if zero.size else 0
+    above = np.arange(start, supplies.size)
+    if above.size < LEAST:
+        raise FitError(f"{above.size} points lie above 0 past the last one at 0; a line needs {LEAST}")
+    chosen = above[:LOW_END]
+    return supplies[chosen], values[chosen]
+
+
+def _bounds(values, covariance, count):
+    freedom = count - len(values)
+    if freedom < 1:
+        raise FitError(f"{count} points leave no degree of freedom for {len(values)} coefficients")
+    spread = stats.t.ppf(0.5 + CONFIDENCE / 2, freedom) * np.sqrt(np.abs(np.diag(covariance)))
+    return values - spread, values + spread
+
+
+def _line(supplies, values_v):
+    slope, intercept = np.polyfit(supplies, values_v, 1)
+    if not slope > 0:
+        raise FitError(f"the line through {supplies.size} points does not rise with the supply "
+                       f"(slope {slope:.4g}), so it crosses no zero below them")
+    start = (slope, -intercept / slope)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", optimize.OptimizeWarning)
+        found, covariance = optimize.curve_fit(lambda v, rho, v0: rho * (v - v0), supplies, values_v, p0=start)
+    lower, upper = _bounds(found, covariance, supplies.size)
+    residual = values_v - found[0] * (supplies - found[1])
+    coefficients = tuple(Coefficient(name, float(value), float(low), float(high))
+                         for name, value, low, high in zip(("rho", "v0"), found, lower, upper))
+    return Fit(coefficients, tuple(float(v) for v in supplies), float(np.sqrt(np.mean(residual ** 2)) * 1e3))
+
+
+def minimum_supply(supplies, values):
+    """v0 of a worst-case curve (supplies in V, values in mV): the zero of a line fitted to
+    its low end, with the 95% interval of the fit."""
+    low, high = low_end(supplies, values)
+    fitted = _line(low, high / 1e3)
+    if not fitted["v0"].value > 0:
+        raise FitError(f"the line through the low end from {low[0]:g} V reaches 0 at {fitted['v0'].value * 1e3:.1f} mV, "
+                       "so the curve levels off and gives no minimum supply")
+    return dataclasses.replace(fitted, below_grid=bool(fitted["v0"].value < min(supplies)))
+
+
+def two_phase_model(v, v0, alpha, beta, c, delta, epsilon):
+    x = np.clip(np.asarray(v, dtype=float) - v0, 0.0, None)
+    return alpha * x ** beta + c * x ** delta * np.exp(-epsilon * np.asarray(v, dtype=float))
+
+
+def two_phase(supplies, values, v0):
+    """The two-phase SNM model alpha (V-v0)^beta + c (V-v0)^delta exp(-epsilon V), in V,
+    fitted to the points above v0 with v0 held."""
+    supplies, values = _curve(supplies, values)
+    above = supplies > v0
+    x, y = supplies[above], values[above] / 1e3
+    if x.size < len(TWO_PHASE) + 1:
+        raise FitError(f"{x.size} points above v0 = {v0:.4f} V are too few for the two-phase model")
+
+    def model(v, *coefficients):
+        return two_phase_model(v, v0, *coefficients)
+
+    best = None
+    for start in STARTS:
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                found, covariance = optimize.curve_fit(model, x, y, p0=start, maxfev=20000)
+        except (RuntimeError, ValueError):
+            continue
+        residual = y - model(x, *found)
+        if not np.all(np.isfinite(residual)):
+            continue
+        error = float(np.sum(residual ** 2))
+        if best is None or error < best[0]:
+            best = (error, found, covariance)
+    if best is None:
+        raise FitError("the two-phase model converged from none of its starting points")
+    error, found, covariance = best
+    lower, upper = _bounds(found, covariance, x.size)
+    coefficients = tuple(Coefficient(name, float(value), float(low), float(high))
+                         for name, value, low, high in zip(TWO_PHASE, found, lower, upper))
+    return Fit(coefficients, tuple(float(v) for v in x), float(np.sqrt(error / x.size) * 1e3))
+
+
+def write_model(supplies, values):
+    """The linear write-margin model rho (V - v0), fitted to every point above 0."""
+    supplies, values = _curve(supplies, values)
+    above = values > ZERO
+    if np.count_nonzero(above) < LEAST:
+        raise FitError(f"{np.count_nonzero(above)} points lie above 0; a line needs {LEAST}")
+    return _line(supplies[above], values[above] / 1e3)

@@ -39,7 +39,8 @@ make test     # the tests: pytest, the tap cell's LVS stand-in, then sign-off
 ```
 
 `make setup` (run by both) makes `.venv` with the package and its test extras. The flow needs the IHP SG13G2 kit
-under `PDK_ROOT` (default `/opt/pdk`), xschem, KLayout and Magic, and the sign-off command `signoff`.
+under `PDK_ROOT` (default `/opt/pdk`), xschem, KLayout, Magic, ngspice, GNU time (`/usr/bin/time`, which measures
+the peak memory of the study's ngspice runs) and patch, and the sign-off command `signoff`.
 
 ## Sign-off
 
@@ -90,9 +91,11 @@ q - (q - qb). The deck finds the SNM of each butterfly in its control script, an
 two disagree by more than 0.01 mV, when the bracket's ends do not hold the 20 mV crossing, when a butterfly
 has more than two stable crossings (a lone butterfly does not tell which are the data states), when a supply
 of the run reads under 20 mV above one that holds it, or when the bisection stopped wider than 1 mV. It
-prints `drv_mv`, the lowest supply of the run whose hold SNM is at least 20 mV. In tests/test_drv.py the
-bisection agrees with a stepped search on three samples within 2 mV, and the hold bench run at one sample's
-DRV gives 20 mV within the bisection's last step.
+prints `drv_mv`, the lowest supply of the run whose hold SNM is at least 20 mV, so the DRV errs high by less
+than 1 mV. In tests/test_drv.py the bisection agrees with a stepped search on three samples within 2 mV, and the
+hold bench run at one sample's DRV gives 20 mV within the bisection's last step. The bisection follows no data
+state down the supply, so a state lost between two of its supplies while two other stable crossings remain
+(case S1 of doc/design_review.rst) leaves a lone butterfly whose lobe it reads as the SNM.
 
 A seed does not give the same figure in the tests as in sign-off. The tests run the schematic netlist, whose
 six devices come in the order PU1, PD1, PG1, PU2, PD2, PG2; sign-off runs the extracted netlist, which lists
@@ -143,11 +146,37 @@ writes `doc/sizing.csv` (every figure of every candidate), the front and the pic
 the plot `doc/sizing.png`. Its merit, its first run's time and the faults on every candidate are in
 `doc/sizing.md`.
 
+## Margin study
+
+`make study` (outside CI) takes hold SNM, read SNM and write margin of the extracted bitcell at 52 supplies from
+1.2 V down to 0.18 V, over 100 mismatch samples at tt and at fs, fits the minimum supply and the margin study's
+models to the worst-case curves, and writes `doc/study.md`, whose method and results are there. It needs
+`build/extracted/bitcell6t.spice`, which `make extracted` writes with `signoff extract`.
+
+`snipcell.study.sweep` runs the samples in batches of ten, one ngspice process (one thread) a batch in a folder of
+its own, the batches shared among worker processes (one a core), and keeps every result in
+`build/study/jobs.jsonl` as the sizing study's runner does. A batch deck sources each sample from a file of its
+own that sets `.option seed`; ngspice draws the sample as it reads the file and again, equal, at every `reset`, so
+the walk down the supply keeps the sample. A `setseed` before `source` draws the same first sample but a new one at
+the first `reset`, which is why it is not used. After each supply the deck runs `destroy all`, after each sample
+`remcirc`, and it saves only the forced and probed nets. Each batch's peak memory is measured by GNU time, because
+the rusage of a child of the Python process also counts the process it was forked from. One CSV a corner,
+`build/study/CORNER-nN-seedS/sweep.csv`, holds the mean, sigma, worst (with its seed) and the count at 0 of each
+figure at each supply; its first line names the run, the seed, N and the corner. `python -m snipcell.study.report`
+fits and plots those tables. The fitter (`snipcell.study.fit`) raises an error on a curve with fewer than three
+points above 0 past its last 0, on a low end that does not rise, and on a run table that is missing or garbled.
+
+In tests/test_sweep.py a batch of ten samples at 12 supplies peaks within 20% of a one-sample batch, and the same
+batch with `destroy all` and `remcirc` taken out (a patch in tests/cases/study applied to a copy) peaks more than
+20% higher. `make study-bench` runs 12 supplies x 10 samples of each figure batched and as one process a sample,
+one after the other on one core, checks that both give the same figures, and prints the ratio of their times.
+
 ## Layout
 
 ```
-snipcell/          the library: tech/, primitives/, blocks/, measure/, study/ (the runner and the sizing
-                   study), geometry.py, lef.py, schematic.py, spice.py (the project's own ngspice runs), cli.py
+snipcell/          the library: tech/, primitives/, blocks/, measure/, study/ (the runner, the sizing study,
+                   the supply sweep, its fitter and report), geometry.py, lef.py, schematic.py, spice.py (the
+                   project's own ngspice runs), cli.py
 xschem/            schematics, symbols and testbenches (tb_*.sch), xschemrc, netlists.mk
 lef/               the committed abstracts and the site
 rules/             the kit's LVS deck on a tap row (tap_lvs.py, taprow.cdl), run by make rules
@@ -155,5 +184,6 @@ signoff/           sign-off configuration, locked limits, pending
 tests/             pytest; cases/ holds inputs the project writes, faults/ the planted faults' patches,
                    brute_snm.py the tests' own SNM search, benchrun.py runs the netlisted benches on the
                    schematic netlist
-doc/               design_review.rst, sizing.md with sizing.csv and sizing.png
+doc/               design_review.rst, sizing.md with sizing.csv and sizing.png, study.md with its run tables
+                   and plots
 ```
