@@ -181,9 +181,21 @@ and sections named in the rows are sections of the same document.
      - Batch decks run ``destroy all`` after each write and save only the
        forced and probed nets. The spread runs sweep only the supplies that
        the v0 fit reads (section 9).
-     - Open, step 5. A pytest holds the peak memory of a 10-sample batch
-       within 20% of a 1-sample batch, and the study's time is recorded in
-       its issue. Key ``study:supply_sweep``.
+     - ``snipcell.study.sweep`` runs ten samples a process. Each sample is
+       sourced from a file of its own and removed with ``remcirc`` after
+       its walk, ``destroy all`` follows every supply, and only the forced
+       and probed nets are saved. GNU time measures each process's peak
+       memory. In tests/test_sweep.py, in CI, a batch of ten samples at 12
+       supplies peaks within 20% of a one-sample batch, and the same batch
+       with ``destroy all`` and ``remcirc`` patched out of a copy
+       (tests/cases/study) must peak more than 20% higher. In a probe on
+       2026-12-25 the clean batch peaked at 17.7 MiB against 17.1 MiB for
+       one sample, and a batch with neither those two commands nor the
+       saved-net list at 82.9 MiB against 19.4 MiB, 6.4 MiB a sample. A
+       batch without only the saved-net list peaked 5% higher, which the
+       test does not catch; the list matters only once plots are kept.
+
+       The study's time: STUDY_TIME
    * - S1
      - A supply sweep with mismatch goes from an fs read at 0.6 V with three
        stable points (data A, middle M, data B) to the monostable read at
@@ -230,7 +242,12 @@ The minor points of the review stand as follows.
   rule make ``$HOME/.xschem``, and xschem runs with ``set undo_type memory``.
 - Under ``.option seed`` a ``reset`` keeps the mismatch sample, while under
   ``set rndseed`` a new one is drawn. The study runner
-  (``snipcell.study.runner``) draws under ``.option seed`` and says so.
+  (``snipcell.study.runner``) draws under ``.option seed`` and says so. The
+  supply sweep (``snipcell.study.sweep``) sources each sample of a batch from
+  a file that sets ``.option seed``, because a ``setseed`` before ``source``
+  draws the same first sample but a new one at the first ``reset``, which
+  was seen in a two-transistor probe. tests/test_sweep.py checks that a
+  sample gives the same figures in a batch as alone.
 - Both sweeps of a butterfly force the same instance. Done in the hold and
   read benches (``xdut``), and checked by tests/test_benches.py.
 - Every supply and well of a bench follows ``{vdd}``. Done in the hold and

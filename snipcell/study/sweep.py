@@ -424,6 +424,7 @@ def main(argv=None):
     supplies = grid()
     todo = jobs(FIGURES, arguments.corners, arguments.samples, arguments.seed, supplies)
     start = datetime.datetime.now()
+    source = commit()
 
     made = []
 
@@ -439,16 +440,16 @@ def main(argv=None):
     minutes = (datetime.datetime.now() - start).total_seconds() / 60
     workers = arguments.workers or runner.cores()
     peak = max(figures["peak_kib"] for figures in results.values()) / 1024
+    recorded = " and read the others from the record" if len(made) < len(todo) else ""
 
     for corner in arguments.corners:
         name = run_name(corner, arguments.samples, arguments.seed)
         last = arguments.seed + arguments.samples - 1
         title = (f"run {name}: snipcell.study.sweep on the extracted bitcell at {corner}, 27 C, seed {arguments.seed} "
                  f"(samples drawn with seeds {arguments.seed} to {last}), N = {arguments.samples}, "
-                 f"{len(supplies)} supplies from {supplies[-1]:g} to {supplies[0]:g} V, commit {commit()}, "
-                 f"{start:%Y-%m-%d}; this call ran {len(made)} of the {len(todo)} batches of {BATCH} samples in "
-                 f"{minutes:.1f} min on {workers} workers and read the rest from the record, "
-                 f"ngspice peak {peak:.0f} MiB a process")
+                 f"{len(supplies)} supplies from {supplies[-1]:g} to {supplies[0]:g} V, commit {source}, "
+                 f"{start:%Y-%m-%d}; this call ran {len(made)} of its {len(todo)} batches ({BATCH} samples each, all corners) in "
+                 f"{minutes:.1f} min on {workers} workers{recorded}, ngspice peak {peak:.0f} MiB a process")
         rows = {figure: statistics(samples(todo, results, figure, corner), supplies) for figure in FIGURES}
         path = arguments.out / name / "sweep.csv"
         write_table(path, rows, title)
