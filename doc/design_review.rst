@@ -195,7 +195,13 @@ and sections named in the rows are sections of the same document.
        batch without only the saved-net list peaked 5% higher, which the
        test does not catch; the list matters only once plots are kept.
 
-       The study's time: STUDY_TIME
+       The study's time: ``make study`` on 2026-12-25 (runs tt-n100-seed1
+       and fs-n100-seed1, doc/study.md) swept 100 samples at 52 supplies at
+       tt and fs in 593 s (9.9 min) on 8 workers on 8 cores, within the 15
+       minutes allowed, and its ngspice processes peaked at 18 MiB each. A
+       first call the same day, with other work on the machine, took
+       10.3 min. The threshold spread, which the fix also covers, is not
+       built yet (``study:threshold_spread``).
    * - S1
      - A supply sweep with mismatch goes from an fs read at 0.6 V with three
        stable points (data A, middle M, data B) to the monostable read at

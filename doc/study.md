@@ -24,8 +24,9 @@ batch.
 A sample that loses a data state on the way down reads 0, as does a cell that is not written
 with the wordline at VDD or that no longer starts holding q = VDD. Such a sample is counted,
 not dropped as a failed run. The SNM sweeps take 500 steps where the sign-off benches take
-1000; on one sample at fs this moved the hold SNM by at most 0.04 mV between 0.18 and 1.2 V.
-The write margin errs low by at most one step (2.4 mV at 1.2 V, 0.36 mV at 0.18 V).
+1000; in a probe of one sample at fs at six supplies from 0.18 to 1.2 V (not kept) this moved
+the hold SNM by at most 0.04 mV. The write margin errs low by at most one step (2.4 mV at
+1.2 V, 0.36 mV at 0.18 V).
 
 Per supply and figure the run table gives the mean, the sigma, the worst sample with its seed,
 and the count of samples at 0.
@@ -88,8 +89,8 @@ gate-series sources (margin study, section 4), and runs past one machine.
 
 ## Results
 
-- `doc/study_tt.csv`: run tt-n100-seed1: snipcell.study.sweep on the extracted bitcell at tt, 27 C, seed 1 (samples drawn with seeds 1 to 100), N = 100, 52 supplies from 0.18 to 1.2 V, commit 65a4d05-dirty, 2026-12-25; this call ran 60 of the 60 batches of 10 samples in 10.3 min on 8 workers and read the rest from the record, ngspice peak 18 MiB a process.
-- `doc/study_fs.csv`: run fs-n100-seed1: snipcell.study.sweep on the extracted bitcell at fs, 27 C, seed 1 (samples drawn with seeds 1 to 100), N = 100, 52 supplies from 0.18 to 1.2 V, commit 65a4d05-dirty, 2026-12-25; this call ran 60 of the 60 batches of 10 samples in 10.3 min on 8 workers and read the rest from the record, ngspice peak 18 MiB a process.
+- `doc/study_tt.csv`: run tt-n100-seed1: snipcell.study.sweep on the extracted bitcell at tt, 27 C, seed 1 (samples drawn with seeds 1 to 100), N = 100, 52 supplies from 0.18 to 1.2 V, commit e5c1541, 2026-12-25; this call ran 60 of its 60 batches (10 samples each, all corners) in 9.9 min on 8 workers, ngspice peak 18 MiB a process.
+- `doc/study_fs.csv`: run fs-n100-seed1: snipcell.study.sweep on the extracted bitcell at fs, 27 C, seed 1 (samples drawn with seeds 1 to 100), N = 100, 52 supplies from 0.18 to 1.2 V, commit e5c1541, 2026-12-25; this call ran 60 of its 60 batches (10 samples each, all corners) in 9.9 min on 8 workers, ngspice peak 18 MiB a process.
 
 At tt the read SNM sets the minimum supply of the worst of 100 samples, 275.2 mV.
 At fs the read SNM sets the minimum supply of the worst of 100 samples, 385.0 mV.
