@@ -77,9 +77,9 @@ The figures here are those of the runs tt-n100-seed1 and fs-n100-seed1 in the se
   has 5.2 (hold) and 1.7 (read), and at tt the read curve's second phase is not resolved (the
   bounds of c span 0).
 - At 1.2 V the sweep agrees with the sign-off benches. At tt the mean read SNM is 263.5 mV with
-  a sigma of 7.1 mV over 100 samples, where `signoff run signoff/bitcell.toml` (CI at commit
-  f91b812, 2026-12-25) gave 264.5 and 6.5 mV over its 40 samples. The mean write margin is
-  421.2 mV, equal to the sign-off's nominal figure at tt.
+  a sigma of 7.1 mV over 100 samples, where `signoff run signoff/bitcell.toml` (CI on a clean
+  clone of commit 63c844d, 2026-12-25) gave 264.5 and 6.5 mV over its 40 samples. The mean
+  write margin is 421.2 mV, equal to the sign-off's nominal figure at tt in the same run.
 - The fitted read v0 at tt agrees with a second simulation within 2 mV (last subsection below).
 
 Not run so far: the corners ss, ff and sf, any temperature but 27 C, the threshold spread by
