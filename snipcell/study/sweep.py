@@ -4,7 +4,6 @@ import datetime
 import math
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np
 from snipcell import spice
 from snipcell.measure import post, snm, write
 from snipcell.measure.post import MeasureError
-from snipcell.study import runner
+from snipcell.study import fit, runner
 from snipcell.study.runner import StudyError
 
 ROOT = runner.ROOT
@@ -311,17 +310,8 @@ def statistics(values, supplies):
         worst = int(np.argmin(column))
         rows.append({"supply_v": supply, "mean_mv": float(column.mean()), "sigma_mv": float(column.std(ddof=1)),
                      "worst_mv": float(column[worst]), "worst_seed": seeds[worst],
-                     "at_zero": int(np.count_nonzero(column <= 0.0)), "samples": len(seeds)})
+                     "at_zero": int(np.count_nonzero(column <= fit.ZERO)), "samples": len(seeds)})
     return rows
-
-
-def commit():
-    """The checkout's commit, marked -dirty when the tree holds changes."""
-    try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        return "unknown"
-    return done.stdout.strip() or "unknown"
 
 
 def run_name(corner, samples, seed):
@@ -424,7 +414,7 @@ def main(argv=None):
     supplies = grid()
     todo = jobs(FIGURES, arguments.corners, arguments.samples, arguments.seed, supplies)
     start = datetime.datetime.now()
-    source = commit()
+    source = runner.commit()
 
     made = []
 
