@@ -79,18 +79,18 @@ def extracted(path=EXTRACTED):
     return cell
 
 
-def circuit(bench, cell, corner, figure):
+def circuit(bench, cell, corner, figure, mismatch=True, params=""):
     """The bench's circuit without its control, the extracted cell in place of the
-    schematic's, the kit's models with mismatch at the corner, and only the forced and
-    probed nets saved."""
+    schematic's, the kit's models at the corner (with mismatch unless told otherwise),
+    the .param lines of PARAMS, and only the forced and probed nets saved."""
     body = bench.split("\n", 1)[1]
     body, controls = re.subn(r"^\.control\b.*?^\.endc\b[^\n]*\n?", "", body, flags=re.M | re.S)
     body = re.sub(r"^\.csparam\b[^\n]*\n", "", body, flags=re.M)
     body, cells = re.subn(r"^\.subckt bitcell6t .*?^\.ends\b[^\n]*$", lambda _: cell, body, flags=re.M | re.S)
     if controls != 1 or cells != 1:
         raise StudyError(f"the {figure} bench holds {controls} control blocks and {cells} bitcells, not 1 and 1")
-    return (f"* {figure} bench, extracted bitcell, {corner}\n{spice.models(corner, mismatch=True)}"
-            f".param vdd={TOP:g}\n.save {SAVED[figure]}\n{body}")
+    return (f"* {figure} bench, extracted bitcell, {corner}\n{spice.models(corner, mismatch=mismatch)}"
+            f".param vdd={TOP:g}\n{params}.save {SAVED[figure]}\n{body}")
 
 
 # Each sample is a file of its own with its .option seed, sourced in turn. ngspice draws
