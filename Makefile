@@ -11,7 +11,7 @@ ABSTRACTS := build/lef/bitcell6t.lef build/lef/tapstrap.lef build/lef/snipcell_s
 # The project's own runs name their kit, since this machine's PDK names another.
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views layouts abstracts extracted signoff rules sizing study study-bench test clean
+.PHONY: all setup views layouts abstracts extracted signoff rules sizing study study-bench spread test clean
 all: views signoff
 
 # SETUP
@@ -61,6 +61,12 @@ study: views $(EXTRACTED) $(VENV)/.study
 
 study-bench: views $(EXTRACTED) | setup
 	$(PYTHON) -m snipcell.study.benchmark
+
+# Threshold spread by gate-series sources at nominal tt; the run prints its own benchmark line.
+SPREAD_SAMPLES ?= 100
+spread: views $(EXTRACTED) $(VENV)/.study
+	$(call timed,spread,$(PYTHON) -m snipcell.study.spread --samples $(SPREAD_SAMPLES))
+	$(PYTHON) -m snipcell.study.spread_report build/study/spread-tt-n$(SPREAD_SAMPLES)
 
 # CHECKS
 rules: views

@@ -158,3 +158,111 @@ def write_model(supplies, values):
     if np.count_nonzero(above) < LEAST:
         raise FitError(f"{np.count_nonzero(above)} points lie above 0; a line needs {LEAST}")
     return _line(supplies[above], values[above] / 1e3)
+
+
+# THRESHOLD SPREAD
+# v0 against chi = 3 sigma of the threshold (margin study, section 4, equation 5), the
+# surface T(vcc, chi) of its equation 9 with the v0(chi) line held, and the plane of its
+# equation 11. Supply, chi, v0 and the figures are in volts, as in the study's tables.
+SURFACE = ("alpha", "beta", "c", "delta", "epsilon")
+SURFACE_STARTS = ((0.05, 1.0, 1.0, 1.0, 2.0), (0.1, 1.5, 0.5, 1.0, 1.0), (0.02, 1.0, 2.0, 2.0, 4.0),
+                  (0.2, 1.0, 1.0, 1.0, 1.0), (0.05, 0.8, -0.5, 2.0, 0.5))
+
+
+def _linear(x, y, names):
+    x, y = _curve(x, y)
+    if x.size < LEAST:
+        raise FitError(f"{x.size} points are too few for a line; it needs {LEAST}")
+    slope, intercept = np.polyfit(x, y, 1)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", optimize.OptimizeWarning)
+        found, covariance = optimize.curve_fit(lambda v, a, b: a * v + b, x, y, p0=(slope, intercept))
+    lower, upper = _bounds(found, covariance, x.size)
+    residual = y - (found[0] * x + found[1])
+    coefficients = tuple(Coefficient(name, float(value), float(low), float(high))
+                         for name, value, low, high in zip(names, found, lower, upper))
+    return Fit(coefficients, tuple(float(v) for v in x), float(np.sqrt(np.mean(residual ** 2)) * 1e3))
+
+
+def v0_line(chis, v0s):
+    """v0(chi) = c1 chi + c2 through the levels' v0, chi and v0 in V."""
+    return _linear(chis, v0s, ("c1", "c2"))
+
+
+def surface_model(vcc, chi, c1, c2, alpha, beta, c, delta, epsilon):
+    vcc = np.asarray(vcc, dtype=float)
+    v0 = c1 * np.asarray(chi, dtype=float) + c2
+    x = np.clip(vcc - v0, 0.0, None)
+    return alpha / v0 * (x ** beta + c * np.exp(-epsilon * vcc) * x ** delta)
+
+
+def _points(vcc, chi, values):
+    vcc, chi, values = (np.asarray(item, dtype=float).ravel() for item in (vcc, chi, values))
+    if not (vcc.size == chi.size == values.size) or vcc.size == 0:
+        raise FitError("a surface needs three equal, non-empty lists of supplies, chis and values")
+    if not (np.all(np.isfinite(vcc)) and np.all(np.isfinite(chi)) and np.all(np.isfinite(values))):
+        raise FitError("a surface point holds a value that is not a number")
+    return vcc, chi, values
+
+
+def surface(vcc, chi, values, line):
+    """T(vcc, chi) of equation 9 with c1 and c2 of LINE held, fitted to the points above
+    v0(chi); values in mV."""
+    vcc, chi, values = _points(vcc, chi, values)
+    c1, c2 = line["c1"].value, line["c2"].value
+    above = vcc > c1 * chi + c2
+    x, z, y = vcc[above], chi[above], values[above] / 1e3
+    if x.size < len(SURFACE) + 1:
+        raise FitError(f"{x.size} points above v0(chi) are too few for the surface")
+
+    def model(data, *coefficients):
+        return surface_model(data[0], data[1], c1, c2, *coefficients)
+
+    best = None
+    for start in SURFACE_STARTS:
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                found, covariance = optimize.curve_fit(model, (x, z), y, p0=start, maxfev=40000)
+        except (RuntimeError, ValueError):
+            continue
+        residual = y - model((x, z), *found)
+        if not np.all(np.isfinite(residual)):
+            continue
+        error = float(np.sum(residual ** 2))
+        if best is None or error < best[0]:
+            best = (error, found, covariance)
+    if best is None:
+        raise FitError("the surface converged from none of its starting points")
+    error, found, covariance = best
+    lower, upper = _bounds(found, covariance, x.size)
+    coefficients = tuple(Coefficient(name, float(value), float(low), float(high))
+                         for name, value, low, high in zip(SURFACE, found, lower, upper))
+    return Fit(coefficients, tuple(float(v) for v in x), float(np.sqrt(error / x.size) * 1e3))
+
+
+def plane(vcc, chi, values):
+    """T(vcc, chi) = a vcc + b chi + c (equation 11) through every point above 0; values in mV."""
+    vcc, chi, values = _points(vcc, chi, values)
+    above = values > ZERO
+    if np.count_nonzero(above) < 4:
+        raise FitError(f"{np.count_nonzero(above)} points lie above 0; a plane needs 4")
+    x, z, y = vcc[above], chi[above], values[above] / 1e3
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", optimize.OptimizeWarning)
+        found, covariance = optimize.curve_fit(lambda data, a, b, c: a * data[0] + b * data[1] + c, (x, z), y,
+                                               p0=np.linalg.lstsq(np.column_stack([x, z, np.ones_like(x)]), y,
+                                                                  rcond=None)[0])
+    lower, upper = _bounds(found, covariance, x.size)
+    residual = y - (found[0] * x + found[1] * z + found[2])
+    coefficients = tuple(Coefficient(name, float(value), float(low), float(high))
+                         for name, value, low, high in zip(("a", "b", "c"), found, lower, upper))
+    return Fit(coefficients, tuple(float(v) for v in x), float(np.sqrt(np.mean(residual ** 2)) * 1e3))
+
+
+def plane_zero(found):
+    """The line where the plane reaches 0 (equation 12): (c1, c2) of v0 = c1 chi + c2."""
+    a, b, c = (found[name].value for name in ("a", "b", "c"))
+    if not a > 0:
+        raise FitError(f"the plane does not rise with the supply (a = {a:.4g}), so it reaches 0 at no supply")
+    return -b / a, -c / a

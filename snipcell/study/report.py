@@ -12,6 +12,9 @@ from snipcell.study.runner import StudyError
 ROOT = sweep.ROOT
 DOC = ROOT / "doc"
 MARKER = "<!-- Everything below is written by snipcell.study.report (make study). -->"
+# The spread's results follow the study's, under a marker of their own, and stay as they are
+# when the study's results are written again.
+SPREAD_MARKER = "<!-- Everything below is written by snipcell.study.spread_report (make spread). -->"
 NAMES = {"hold": "hold SNM", "read": "read SNM", "write": "write margin"}
 
 # The margin study's Tables 3.1, 3.2 and 3.3: name, value and 95% bounds, SNM and supply in V
@@ -200,7 +203,9 @@ def write_document(text, path):
     current = path.read_text() if path.exists() else ""
     if MARKER not in current:
         raise StudyError(f"{path} has no line '{MARKER}' to write the results under")
-    path.write_text(current[:current.index(MARKER)] + text)
+    start = current.index(MARKER)
+    kept = current[current.index(SPREAD_MARKER, start):] if SPREAD_MARKER in current[start:] else ""
+    path.write_text(current[:start] + text + ("\n" + kept if kept else ""))
 
 
 def main(argv=None):

@@ -3,8 +3,10 @@ import dataclasses
 import datetime
 import math
 import re
+import resource
 import shutil
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -25,8 +27,8 @@ SAMPLES = 100
 DEVICES = ("MPU1", "MPD1", "MPG1", "MPU2", "MPD2", "MPG2")  # the schematic's names, in a row's order
 
 # KIT-MATCHED LAW
-# Threshold sigma of the kit's mismatch models as A / sqrt(W L) (../shared/architecture.md
-# section 12), each device at its own sigma.
+# Threshold sigma of the kit's mismatch models as A / sqrt(W L) ("snip-cell: architecture",
+# section 12; the kit's delvto_mm of sg13_lv_nmos and sg13_lv_pmos), each device at its own sigma.
 PELGROM = {"nmos": 3.9, "pmos": 2.2}  # mV um
 KIT_SEED = 7
 
@@ -60,6 +62,118 @@ def kit_law(sizes):
         kind, w, l = sizes[name]
         sigmas.append(round(PELGROM[kind] / math.sqrt(w * l), 4))
     return Law("kit", tuple(sigmas), KIT_SEED)
+
+
+# THE KIT'S OWN THRESHOLD SPREAD
+# Each device size of the cell alone under the kit's mismatch models at Vds = 50 mV: the
+# gate voltage at a constant current of 100 nA x W/L (near threshold) and of 1 nA x W/L
+# (below it, where the cell's v0 lies), on log current, and the current at Vgs = 1.2 V,
+# over fixed-seed samples, one file a sample under .option seed as in the sweep.
+DEVICE_DECK = """\
+* {name}: sg13_lv_{kind} w={w:g}u l={l:g}u alone, the kit's mismatch at {corner}
+{models}X1 d g s s sg13_lv_{kind} w={w:g}u l={l:g}u
+vd d 0 {vd}
+vg g 0 0
+vs s 0 {vs}
+"""
+CONSTANTS = {"near": 100e-9, "below": 1e-9}  # A, times W/L
+LINEAR = 0.05  # V, drain to source
+
+
+def device_deck(name, kind, w, l, seeds):
+    """(control, files) of one device size over the seeds: the gate swept 0 to 1.2 V from its source."""
+    if kind == "nmos":
+        circuit = DEVICE_DECK.format(name=name, kind=kind, w=w, l=l, corner=CORNER, vd=LINEAR, vs=0,
+                                     models=spice.models(CORNER, mismatch=True))
+        sweep_line = "dc vg 0 1.2 0.002"
+    else:
+        circuit = DEVICE_DECK.format(name=name, kind=kind, w=w, l=l, corner=CORNER, vd=1.2 - LINEAR, vs=1.2,
+                                     models=spice.models(CORNER, mismatch=True))
+        sweep_line = "dc vg 1.2 0 -0.002"
+    files = {"circuit.cir": circuit + ".end\n"}
+    lines = [f"* {name} over seeds {seeds[0]} to {seeds[-1]}", ".control", "set wr_singlescale", "option numdgt=9"]
+    for seed in seeds:
+        files[f"sample_{seed}.cir"] = sweep.sample_file(seed)
+        lines += [f"source sample_{seed}.cir", sweep_line, f"wrdata device_{seed} i(vd)", "destroy all", "remcirc"]
+    return "\n".join(lines + [".endc", ".end", ""]), files
+
+
+def threshold(gate, current, w, l, kind, constant):
+    """Gate-to-source voltage (V, a magnitude) at a constant current times W/L, on log current."""
+    gate, current = np.asarray(gate, dtype=float), np.abs(np.asarray(current, dtype=float))
+    overdrive = gate if kind == "nmos" else 1.2 - gate
+    order = np.argsort(overdrive)
+    overdrive, current = overdrive[order], current[order]
+    target = constant * w / l
+    if not (current[0] < target < current[-1]) or np.any(np.diff(current) <= 0):
+        raise MeasureError(f"the current does not rise through {target:.3g} A over the sweep")
+    return float(np.interp(np.log(target), np.log(current), overdrive))
+
+
+def kit_devices(cell_sizes, samples, seed, work):
+    """{device kind and size: {"sigma_vt_mv", "pelgrom_mv", "sigma_current", "samples"}} of the
+    cell's three device sizes under the kit's mismatch."""
+    found = {}
+    for name in ("MPD1", "MPG1", "MPU1"):
+        kind, w, l = cell_sizes[name]
+        seeds = tuple(range(seed, seed + samples))
+        folder = Path(work) / f"device_{name}"
+        if folder.exists():
+            shutil.rmtree(folder)
+        control, files = device_deck(name, kind, w, l, seeds)
+        try:
+            spice.execute(control, folder, files)
+        except spice.SpiceError as error:
+            raise StudyError(str(error)) from None
+        thresholds, currents = {key: [] for key in CONSTANTS}, []
+        for each in seeds:
+            try:
+                table = np.loadtxt(folder / f"device_{each}")
+            except (OSError, ValueError):
+                raise StudyError(f"{folder}/device_{each} is missing or garbled") from None
+            if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] != 601:
+                raise StudyError(f"{folder}/device_{each} is not a 601-point sweep of one current")
+            try:
+                for key, constant in CONSTANTS.items():
+                    thresholds[key].append(threshold(table[:, 0], table[:, 1], w, l, kind, constant))
+            except MeasureError as error:
+                raise StudyError(f"{folder}/device_{each}: {error}") from None
+            currents.append(abs(table[-1, 1]))
+        shutil.rmtree(folder)
+        found[name[:3]] = {"kind": kind, "w": w, "l": l, "samples": samples,
+                           **{f"sigma_vt_{key}_mv": float(np.std(values, ddof=1) * 1e3)
+                              for key, values in thresholds.items()},
+                           "pelgrom_mv": PELGROM[kind] / math.sqrt(w * l),
+                           "sigma_current": float(np.std(currents, ddof=1) / np.mean(currents))}
+    return found
+
+
+# The kit's mismatch against the kit law at one supply, over many samples: the worst of 100
+# samples is one draw, so the two laws are compared on their spread at a supply just above
+# the kit sweep's read v0 (0.275 V at tt), where every sample is above 0.
+COMPARE = ("read", 0.3, 1000)  # figure, supply V, samples
+
+
+def compare(texts, laws, out, workers=None, progress=None, figure=COMPARE[0], supply=COMPARE[1],
+            samples=COMPARE[2], batch=50):
+    """{name: (mean, sigma, 1% quantile, worst, worst sample) mV} of the figure at one supply
+    under the kit's mismatch (seeds 1 to SAMPLES, the sweep's draws) and under each law."""
+    mismatch = [sweep.Job(figure, CORNER, tuple(range(start, min(start + batch, samples + 1))), (supply,))
+                for start in range(1, samples + 1, batch)]
+    found = {"kit mismatch": finished(runner.run(mismatch, out, texts, workers, progress, build=sweep.build,
+                                                 execute=sweep.run_job))}
+    for law in laws:
+        jobs = batches(figure, law.name, law.draws(samples), (supply,), "window", batch=batch)
+        found[law.name] = finished(runner.run(jobs, out, texts, workers, progress, build=build, execute=run_job))
+    summary = {}
+    for name, results in found.items():
+        values = [(figures["values"][index][0], int(index)) for figures in results.values()
+                  for index in figures["values"]]
+        column = np.array([value for value, _ in values])
+        worst = min(values)
+        summary[name] = (float(column.mean()), float(column.std(ddof=1)), float(np.quantile(column, 0.01)),
+                         worst[0], worst[1])
+    return summary
 
 
 # NETLIST EDIT
@@ -131,7 +245,7 @@ def sizes(cell):
 
 # A probe takes each supply on its own in coarse sweeps; a window and a full sweep walk
 # down the supplies in the sweep's steps, data states followed.
-PARTS = {"probe": 100, "window": sweep.POINTS, "full": sweep.POINTS}  # steps a sweep
+PARTS = {"probe": 50, "window": sweep.POINTS, "full": sweep.POINTS}  # steps a sweep
 
 
 @dataclasses.dataclass(frozen=True)
@@ -236,15 +350,16 @@ def build(job, texts):
 # FIT WINDOW
 # A level's fit reads the supplies just above the zero of its worst sample. That zero is
 # found first, by bisection on the 20 mV grid carried down to 0.02 V: every sample is taken
-# at each probed supply on its own, in coarse sweeps, and the worst decides. The grid
-# supply at which the worst reads 0, and the WINDOW supplies above it, are then walked
-# down in the sweep's full steps, data states followed from the window's top; a sample
-# that loses a state there reads 0 and is counted, not dropped. A worst sample above 0 at
-# 0.02 V has no zero in the grid: its window is the grid's foot, and the fitter's rule for
-# a curve above 0 everywhere applies. A worst sample at 0 at 1.2 V has no window, and its
-# level gets no v0 of that figure.
+# at each probed supply on its own, in coarse sweeps, and the worst decides. The WINDOW grid
+# supplies above the highest one at which the worst reads 0 are then walked down in the
+# sweep's full steps, data states followed from the window's top, and the fitter's low-end
+# rule picks its points there. A sample that loses a state in the window reads 0 and is
+# counted, not dropped. A worst sample above 0 at 0.02 V has no zero in the grid: its window
+# is the grid's foot, and the fitter's rule for a curve above 0 everywhere applies. A worst
+# sample at 0 at 1.2 V has no window, and its level gets no v0 of that figure.
 EXTENDED = sweep.grid(floor=sweep.STEP)
-WINDOW = 5  # supplies swept above the zero
+WINDOW = 5  # supplies swept above the zero: the fit's four and one to spare
+PROBE_BATCH = 25  # samples a probe's process
 
 
 @dataclasses.dataclass
@@ -282,9 +397,9 @@ class Search:
     def window(self):
         """The supplies the fit reads, from the top down; () when there are none."""
         if self.outcome == "zero":
-            return EXTENDED[max(0, self.zero - WINDOW):self.zero + 1]
+            return EXTENDED[max(0, self.zero - WINDOW):self.zero]
         if self.outcome == "none in range":
-            return EXTENDED[-(WINDOW + 1):]
+            return EXTENDED[-WINDOW:]
         if self.outcome == "zero at the top":
             return ()
         raise StudyError(f"the search of {self.figure} at {self.law.name} has not ended")
@@ -321,7 +436,8 @@ def search(searches, samples, out, texts, workers=None, progress=None):
             indices = item.next()
             if indices:
                 supplies = tuple(EXTENDED[index] for index in indices)
-                todo.append((item, indices, batches(item.figure, item.law.name, draws[item.law.name], supplies, "probe")))
+                todo.append((item, indices, batches(item.figure, item.law.name, draws[item.law.name], supplies, "probe",
+                                                    batch=PROBE_BATCH)))
         if not todo:
             return jobs, found
         part = [job for _, _, batch in todo for job in batch]
@@ -334,20 +450,30 @@ def search(searches, samples, out, texts, workers=None, progress=None):
 
 
 def run(laws, figures, samples, full, out, texts, workers=None, progress=None):
-    """Search, windows and full sweeps of every law; (searches, jobs, results)."""
+    """Search, windows and full sweeps of every law; (searches, jobs, results, minutes of each stage)."""
+    clock = [time.perf_counter()]
+    minutes = {}
+
+    def lap(stage):
+        now = time.perf_counter()
+        minutes[stage] = (now - clock[0]) / 60
+        clock[0] = now
+
     searches = [Search(law, figure) for law in laws for figure in figures]
     probes, found = search(searches, samples, out, texts, workers, progress)
-    jobs = []
+    lap("search")
+    windows = []
     for item in searches:
         supplies = item.window()
         if supplies:
-            jobs += batches(item.figure, item.law.name, item.law.draws(samples), supplies, "window")
-    for law in laws:
-        if law.name in full:
-            jobs += [job for figure in figures
-                     for job in batches(figure, law.name, law.draws(samples), sweep.grid(), "full")]
-    found.update(finished(runner.run(jobs, out, texts, workers, progress, build=build, execute=run_job)))
-    return searches, probes + jobs, found
+            windows += batches(item.figure, item.law.name, item.law.draws(samples), supplies, "window")
+    found.update(finished(runner.run(windows, out, texts, workers, progress, build=build, execute=run_job)))
+    lap("windows")
+    sweeps = [job for law in laws if law.name in full for figure in figures
+              for job in batches(figure, law.name, law.draws(samples), sweep.grid(), "full")]
+    found.update(finished(runner.run(sweeps, out, texts, workers, progress, build=build, execute=run_job)))
+    lap("full sweeps")
+    return searches, probes + windows + sweeps, found, minutes
 
 
 # RUN TABLES
@@ -470,6 +596,61 @@ def write_samples(path, laws, samples, title):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+DEVICES_COLUMNS = ("device", "kind", "w_um", "l_um", "samples", "pelgrom_mv", "sigma_vt_near_mv",
+                   "sigma_vt_below_mv", "sigma_current")
+COMPARE_COLUMNS = ("law", "figure", "supply_v", "samples", "mean_mv", "sigma_mv", "q01_mv", "worst_mv", "worst_sample")
+DEVICE_SAMPLES = 200
+
+
+def write_kit(folder, devices, compared, title, samples=COMPARE[2]):
+    """devices.csv, the kit's threshold sigma of each device size, and compare.csv, the
+    figure at one supply under the kit's mismatch and under the laws."""
+    lines = [f"# {title}", ",".join(DEVICES_COLUMNS)]
+    for name, entry in devices.items():
+        lines.append(",".join([name, entry["kind"], f"{entry['w']:g}", f"{entry['l']:g}", str(entry["samples"]),
+                               f"{entry['pelgrom_mv']:.4f}", f"{entry['sigma_vt_near_mv']:.4f}",
+                               f"{entry['sigma_vt_below_mv']:.4f}", f"{entry['sigma_current']:.6f}"]))
+    (Path(folder) / "devices.csv").write_text("\n".join(lines) + "\n")
+    figure, supply, _ = COMPARE
+    lines = [f"# {title}", ",".join(COMPARE_COLUMNS)]
+    for name, (mean, sigma, quantile, worst, index) in compared.items():
+        lines.append(",".join([name, figure, f"{supply:g}", str(samples), f"{mean:.4f}", f"{sigma:.4f}",
+                               f"{quantile:.4f}", f"{worst:.4f}", str(index)]))
+    (Path(folder) / "compare.csv").write_text("\n".join(lines) + "\n")
+
+
+def _rows(path, columns, kinds):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise StudyError(f"{path}: cannot read the table ({error.strerror})") from None
+    if len(lines) < 3 or not lines[0].startswith("# run ") or tuple(lines[1].split(",")) != columns:
+        raise StudyError(f"{path}: not a table with a run's title, the header {','.join(columns)} and rows")
+    found = {}
+    for number, line in enumerate(lines[2:], start=3):
+        fields = line.split(",")
+        try:
+            if len(fields) != len(columns):
+                raise ValueError
+            values = [kind(field) for kind, field in zip(kinds, fields)]
+        except ValueError:
+            raise StudyError(f"{path}:{number}: not a row of {len(columns)} fields of the header's kinds") from None
+        if not all(math.isfinite(value) for value in values if isinstance(value, float)):
+            raise StudyError(f"{path}:{number}: a value is not a number")
+        found[values[0]] = dict(zip(columns[1:], values[1:]))
+    return found
+
+
+def read_kit(folder):
+    """(devices, compared) as write_kit wrote them; StudyError when either is missing or garbled."""
+    devices = _rows(Path(folder) / "devices.csv", DEVICES_COLUMNS, (str, str, float, float, int, float, float, float, float))
+    compared = _rows(Path(folder) / "compare.csv", COMPARE_COLUMNS, (str, str, float, int, float, float, float, float, int))
+    if "kit mismatch" not in compared:
+        raise StudyError(f"{folder}/compare.csv holds no row of the kit mismatch")
+    return devices, compared
+
+
 # COMMAND LINE
 
 def run_name(samples):
@@ -502,6 +683,8 @@ def main(argv=None):
     parser.add_argument("--full", nargs="*", type=int, default=list(FULL), help="levels swept over the whole grid")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--no-kit", action="store_true", help="leave out the kit-matched law and its level")
+    parser.add_argument("--device-samples", type=int, default=DEVICE_SAMPLES, help="kit mismatch samples a device")
+    parser.add_argument("--compare-samples", type=int, default=COMPARE[2], help="samples a law at one supply")
     parser.add_argument("--workers", type=int, default=None, help="default: one a core")
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--alone", nargs=2, metavar=("LAW", "SAMPLE"), help="run one sample alone, e.g. chi150 46")
@@ -528,25 +711,38 @@ def main(argv=None):
                 print(f"[{count}/{total}] {key}" + (f" failed: {reason}" if reason else ""), flush=True)
 
         full = {f"chi{chi}" for chi in arguments.full}
-        searches, jobs, results = run(laws, FIGURES, arguments.samples, full, arguments.out / run_name(arguments.samples),
-                                      texts, arguments.workers, progress)
+        folder = arguments.out / run_name(arguments.samples)
+        searches, jobs, results, minutes = run(laws, FIGURES, arguments.samples, full, folder, texts,
+                                               arguments.workers, progress)
         found = rows(laws, jobs, results)
+        if not arguments.no_kit:
+            clock = time.perf_counter()
+            devices = kit_devices(sizes(texts["cell"]), arguments.device_samples, 1, folder / "work")
+            compared = compare(texts, [kit, matched], folder, arguments.workers, progress,
+                               samples=arguments.compare_samples)
+            minutes["kit comparison"] = (time.perf_counter() - clock) / 60
     except StudyError as error:
         print(f"spread: {error}", file=sys.stderr)
         return 1
-    minutes = (datetime.datetime.now() - start).total_seconds() / 60
     workers = arguments.workers or runner.cores()
     peak = max(results[job.key]["peak_kib"] for job in jobs) / 1024
+    parent = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
+    child = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
     name = run_name(arguments.samples)
     seeds = ", ".join(f"{law.name} {law.seed}" for law in laws)
+    stages = ", ".join(f"{stage} {value:.1f} min" for stage, value in minutes.items())
     title = (f"run {name}: snipcell.study.spread on the extracted bitcell, nominal {CORNER} models, 27 C, "
-             f"N = {arguments.samples}, numpy seeds {seeds}, full sweeps at {', '.join(sorted(full))}, commit {source}, "
-             f"{start:%Y-%m-%d}; this call ran {len(made)} batches ({sweep.BATCH} samples each) in {minutes:.1f} min "
-             f"on {workers} workers, ngspice peak {peak:.0f} MiB a process")
-    folder = arguments.out / name
+             f"N = {arguments.samples}, numpy seeds {seeds}, full sweeps at {', '.join(sorted(full)) or 'none'}, "
+             f"commit {source}, {start:%Y-%m-%d}; this call ran {len(made)} batches on {workers} workers "
+             f"({runner.cores()} cores): {stages}; ngspice peak {peak:.0f} MiB a process")
+    print(f"benchmark: {stages}; {len(made)} batches run on {workers} workers ({runner.cores()} cores); "
+          f"peak memory: ngspice {peak:.0f} MiB a process (GNU time), this Python process {parent:.0f} MiB, "
+          f"its largest child {child:.0f} MiB (getrusage)")
     write_table(folder / "spread.csv", found, title)
     write_samples(folder / "samples.csv", laws, arguments.samples, title)
-    print(f"wrote {folder / 'spread.csv'} and {folder / 'samples.csv'}")
+    if not arguments.no_kit:
+        write_kit(folder, devices, compared, title, arguments.compare_samples)
+    print(f"wrote spread.csv, samples.csv, devices.csv and compare.csv in {folder}")
     return 0
 
 

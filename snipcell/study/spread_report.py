@@ -1,0 +1,399 @@
+import argparse
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from snipcell.study import fit, report, spread, sweep
+from snipcell.study.fit import FitError
+from snipcell.study.runner import StudyError
+
+DOC = report.DOC
+MARKER = report.SPREAD_MARKER
+NAMES = report.NAMES
+
+# The margin study's Tables 4.1 to 4.3: v0(chi) = c1 chi + c2, chi and v0 in V
+STUDY_LINES = {
+    "hold": (("c1", 0.6706, 0.5849, 0.7563), ("c2", 0.1114, 0.1036, 0.1192)),
+    "read": (("c1", 1.194, 0.9462, 1.443), ("c2", 0.1845, 0.1618, 0.2071)),
+    "write": (("c1", 1.911, 1.767, 2.055), ("c2", 0.05059, 0.03748, 0.06371)),
+}
+STUDY_LINE_NAMES = {"hold": "Table 4.1", "read": "Table 4.2", "write": "Table 4.3"}
+# Its Tables 4.4 and 4.5: the surface of its equation 9
+STUDY_SURFACES = {
+    "hold": (("alpha", 4.022, -339.20, 347.3), ("beta", 1.268, 0.6038, 1.931), ("c", -4.100, -347.20, 339.0),
+             ("delta", 1.289, 0.1068, 2.471), ("epsilon", 0.02928, -2.4910, 2.550)),
+    "read": (("alpha", 0.08462, 0.005679, 0.1636), ("beta", 1.034, 0.7458, 1.322), ("c", -1.030, -5.6370, 3.577),
+             ("delta", 2.915, -0.02683, 5.858), ("epsilon", 2.790, -2.8480, 8.429)),
+}
+STUDY_SURFACE_NAMES = {"hold": "Table 4.4", "read": "Table 4.5"}
+ERROR_LIMIT = 10.0  # mV: the study's contour keeps its error under this while chi stays under 0.1 V (section 4.2)
+
+
+# FITS
+
+def grid_levels(table):
+    """The spread levels of the run that lie on the study's grid, by rising chi."""
+    found = [law for law in table.laws() if law.startswith("chi") and int(law[3:]) in spread.LEVELS]
+    return sorted(found, key=lambda law: int(law[3:]))
+
+
+def minimum_supplies(table):
+    """{(law, figure): Fit, or the reason there is none} from each window's worst curve."""
+    found = {}
+    for law in table.laws():
+        for figure in sweep.FIGURES:
+            if (law, figure, "window") not in table.curves:
+                supplies, worst = table.curve(law, figure, "probe")
+                found[law, figure] = (f"the worst sample reads 0 at {supplies[0]:g} V" if worst[0] <= fit.ZERO
+                                      else "no window was swept")
+                continue
+            try:
+                found[law, figure] = fit.minimum_supply(*table.curve(law, figure, "window"))
+            except FitError as error:
+                found[law, figure] = str(error)
+    return found
+
+
+def lines(table, v0s):
+    """{figure: Fit of v0(chi), or the reason there is none} over the grid levels."""
+    found = {}
+    for figure in sweep.FIGURES:
+        points = [(table.chis[law] / 1e3, v0s[law, figure]["v0"].value) for law in grid_levels(table)
+                  if isinstance(v0s[law, figure], fit.Fit)]
+        try:
+            found[figure] = fit.v0_line(*zip(*points)) if points else "no level gives a v0"
+        except FitError as error:
+            found[figure] = f"{len(points)} levels give a v0: {error}"
+    return found
+
+
+def surface_points(table, figure):
+    """(supply V, chi V, worst mV) of every grid level: the full sweep where there is one,
+    and the window's supplies that it lacks."""
+    vcc, chi, values = [], [], []
+    for law in grid_levels(table):
+        merged = {}
+        for part in ("window", "full"):
+            if (law, figure, part) in table.curves:
+                merged.update(zip(*table.curve(law, figure, part)))
+        for supply, value in sorted(merged.items()):
+            vcc.append(supply)
+            chi.append(table.chis[law] / 1e3)
+            values.append(value)
+    return np.array(vcc), np.array(chi), np.array(values)
+
+
+def surfaces(table, found_lines):
+    """{figure: {"fit": Fit or reason, "error": mV at each point or None, "points": ...}}."""
+    found = {}
+    for figure in sweep.FIGURES:
+        vcc, chi, values = surface_points(table, figure)
+        entry = {"points": (vcc, chi, values), "error": None}
+        try:
+            if figure == "write":
+                entry["fit"] = fit.plane(vcc, chi, values)
+                a, b, c = (entry["fit"][name].value for name in "abc")
+                entry["error"] = (a * vcc + b * chi + c) * 1e3 - values
+                entry["zero"] = fit.plane_zero(entry["fit"])
+            elif isinstance(found_lines[figure], fit.Fit):
+                line = found_lines[figure]
+                entry["fit"] = fit.surface(vcc, chi, values, line)
+                model = fit.surface_model(vcc, chi, line["c1"].value, line["c2"].value,
+                                          *(entry["fit"][name].value for name in fit.SURFACE))
+                entry["error"] = model * 1e3 - values
+            else:
+                entry["fit"] = f"no v0(chi) line to hold: {found_lines[figure]}"
+        except FitError as error:
+            entry["fit"] = str(error)
+            entry.pop("zero", None)
+        found[figure] = entry
+    return found
+
+
+def over_limit(entry, limit=ERROR_LIMIT):
+    """Where the model misses by more than LIMIT: {chi mV: [supply V, ...]}."""
+    if entry["error"] is None:
+        return {}
+    vcc, chi, _ = entry["points"]
+    found = {}
+    for supply, level, error in zip(vcc, chi, entry["error"]):
+        if abs(error) > limit:
+            found.setdefault(round(level * 1e3, 3), []).append(float(supply))
+    return found
+
+
+# KIT-MATCHED COMPARISON
+
+def kit_comparison(table, v0s, study_table, kit_tables):
+    """v0 of the kit law, of the level nearest its chi and of the kit's own mismatch sweep,
+    with the kit's device spread and the comparison at one supply (kit_tables, or None
+    when the run holds no kit law)."""
+    kit = table.chis.get("kit")
+    if kit is None:
+        return {"chi": None}
+    if kit_tables is None:
+        raise StudyError(f"run {table.name} holds a kit law but no devices.csv and compare.csv")
+    base = report.fits(study_table)
+    matched = f"chi{round(kit)}"
+    rows = [(figure, v0s.get(("kit", figure)), v0s.get((matched, figure)), base[figure]["v0"])
+            for figure in sweep.FIGURES]
+    devices, compared = kit_tables
+    return {"chi": kit, "matched": matched, "rows": rows, "base": study_table, "devices": devices,
+            "compared": compared}
+
+
+def _kit_lines(kit, found_lines):
+    if kit["chi"] is None:
+        return ["Not run: the run holds no kit law."]
+    name = kit["base"].title.split(":")[0][4:]
+    out = [f"The kit law draws each device's threshold shift with the sigma of the kit's mismatch at its size "
+           f"(3.9 mV um / sqrt(WL) for nmos, 2.2 for pmos); 3 sigma as an rms over the six devices is "
+           f"{kit['chi']:.1f} mV, and {kit['matched']} draws every device with that rms sigma. The kit's own "
+           f"mismatch sweep is run {name} (`doc/study_tt.csv`, the section above).", "",
+           "Each device size alone under the kit's mismatch (`mos_tt_mismatch`, Vds = 50 mV): the sigma of the "
+           "gate voltage at a constant current of 100 nA x W/L and of 1 nA x W/L, and the spread of the current "
+           "at Vgs = 1.2 V.", "",
+           "| device | size um | samples | kit formula sigma mV | near threshold mV | below threshold mV | "
+           "current sigma at 1.2 V |", "|---|---|---|---|---|---|---|"]
+    for device, entry in kit["devices"].items():
+        out.append(f"| {device} | {entry['kind']} {entry['w_um']:g}/{entry['l_um']:g} | {entry['samples']} | "
+                   f"{entry['pelgrom_mv']:.2f} | {entry['sigma_vt_near_mv']:.2f} | {entry['sigma_vt_below_mv']:.2f} | "
+                   f"{entry['sigma_current'] * 100:.2f}% |")
+    out += ["", "v0 of the worst of the run's samples, mV (95% interval):", "",
+            f"| figure | kit law | {kit['matched']} | v0(chi) line at {kit['chi']:.1f} mV | kit mismatch sweep (tt) |",
+            "|---|---|---|---|---|"]
+    for figure, law, matched, base in kit["rows"]:
+        line = found_lines[figure]
+        at = _mv(line["c1"].value * kit["chi"] / 1e3 + line["c2"].value) if isinstance(line, fit.Fit) else "none"
+        out.append(f"| {NAMES[figure]} | {_v0(law)} | {_v0(matched)} | {at} | {_v0(base)} |")
+    first = next(iter(kit["compared"].values()))
+    out += ["", f"The {NAMES[first['figure']]} at {first['supply_v']:g} V over {first['samples']} samples of each law "
+            "(the kit's mismatch with seeds 1 to N, the laws with their own draws):", "",
+            "| law | mean mV | sigma mV | 1% quantile mV | worst mV | worst sample |", "|---|---|---|---|---|---|"]
+    for name, row in kit["compared"].items():
+        out.append(f"| {name} | {row['mean_mv']:.2f} | {row['sigma_mv']:.2f} | {row['q01_mv']:.2f} | "
+                   f"{row['worst_mv']:.2f} | {row['worst_sample']} |")
+    return out
+
+
+# PLOTS
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    return pyplot
+
+
+def plot_v0(table, v0s, found_lines, path):
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.2))
+    chis = np.linspace(0.0, 0.16, 50)
+    for name, colour in zip(sweep.FIGURES, ("tab:blue", "tab:orange", "tab:green")):
+        points = [(table.chis[law], v0s[law, name]["v0"]) for law in grid_levels(table)
+                  if isinstance(v0s[law, name], fit.Fit)]
+        if points:
+            x = np.array([chi for chi, _ in points])
+            y = np.array([v0.value for _, v0 in points]) * 1e3
+            low = y - np.array([v0.lower for _, v0 in points]) * 1e3
+            high = np.array([v0.upper for _, v0 in points]) * 1e3 - y
+            axes.errorbar(x, y, yerr=[low, high], color=colour, marker="o", markersize=3, linestyle="none",
+                          label=f"{NAMES[name]}, worst of {table.samples}")
+        if isinstance(found_lines[name], fit.Fit):
+            c1, c2 = found_lines[name]["c1"].value, found_lines[name]["c2"].value
+            axes.plot(chis * 1e3, (c1 * chis + c2) * 1e3, color=colour, linewidth=1)
+        study = dict((row[0], row[1]) for row in STUDY_LINES[name])
+        axes.plot(chis * 1e3, (study["c1"] * chis + study["c2"]) * 1e3, color=colour, linestyle=":", linewidth=1,
+                  label=f"margin study, {STUDY_LINE_NAMES[name]}")
+    axes.set_xlabel("chi = 3 sigma of the threshold (mV)")
+    axes.set_ylabel("v0 (mV)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title("Minimum supply against threshold spread, gate-series sources", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+def plot_curves(table, path):
+    pyplot = _pyplot()
+    figure, panels = pyplot.subplots(1, 3, figsize=(11, 3.6))
+    full = [law for law in grid_levels(table) if (law, "hold", "full") in table.curves]
+    for axes, name in zip(panels, sweep.FIGURES):
+        for law, colour in zip(full, ("tab:blue", "tab:orange", "tab:red", "tab:green")):
+            supplies, worst = table.curve(law, name, "full")
+            _, mean = table.curve(law, name, "full", "mean_mv")
+            axes.plot(supplies, mean, color=colour, linewidth=1, label=f"chi {table.chis[law]:g} mV mean")
+            axes.plot(supplies, worst, color=colour, linestyle="none", marker="o", markersize=2,
+                      label=f"chi {table.chis[law]:g} mV worst")
+        axes.set_xlabel("supply (V)")
+        axes.set_ylabel(f"{NAMES[name]} (mV)")
+        axes.set_ylim(bottom=0)
+        axes.grid(alpha=0.3)
+        axes.set_title(report._capital(NAMES[name]), fontsize=10)
+    panels[0].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+def plot_errors(found, path):
+    pyplot = _pyplot()
+    figure, panels = pyplot.subplots(1, 3, figsize=(11, 3.6))
+    for axes, name in zip(panels, sweep.FIGURES):
+        entry = found[name]
+        vcc, chi, _ = entry["points"]
+        if entry["error"] is None:
+            axes.text(0.5, 0.5, "no fit", ha="center", transform=axes.transAxes)
+        else:
+            error = np.abs(entry["error"])
+            steps = np.arange(0, max(25.0, error.max()) + 2.5, 2.5)
+            if np.unique(chi).size >= 2:
+                shading = axes.tricontourf(vcc, chi * 1e3, error, levels=steps, cmap="viridis")
+                if error.max() > ERROR_LIMIT:
+                    axes.tricontour(vcc, chi * 1e3, error, levels=[ERROR_LIMIT], colors="white", linewidths=1)
+                axes.plot(vcc, chi * 1e3, "k.", markersize=1.5)
+            else:
+                shading = axes.scatter(vcc, chi * 1e3, c=error, cmap="viridis", vmin=0, vmax=steps[-1], s=12)
+            figure.colorbar(shading, ax=axes, label="|model - worst| (mV)")
+        model = "plane (equation 11)" if name == "write" else "surface (equation 9)"
+        axes.set_title(f"{report._capital(NAMES[name])}: {model}", fontsize=9)
+        axes.set_xlabel("supply (V)")
+        axes.set_ylabel("chi (mV)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+# DOCUMENT
+
+def _mv(value):
+    return f"{value * 1e3:.1f}"
+
+
+def _v0(found):
+    if isinstance(found, fit.Fit):
+        return f"{_mv(found['v0'].value)} ({_mv(found['v0'].lower)} to {_mv(found['v0'].upper)})"
+    return "none"
+
+
+def section(table, v0s, found_lines, found_surfaces, kit):
+    out = [MARKER, "", "## Threshold spread: results", "",
+           f"- `doc/spread.csv`: {table.title}.", ""]
+
+    out += ["### v0 at each level", "",
+            "v0 of the worst sample's window, mV, with the 95% interval of its low-end line. "
+            "A level without one gives the reason below the table.", "",
+            "| chi mV | hold SNM | read SNM | write margin |", "|---|---|---|---|"]
+    reasons = []
+    for law in grid_levels(table) + [law for law in table.laws() if law not in grid_levels(table)]:
+        label = f"{table.chis[law]:.1f} (kit law)" if law == "kit" else f"{table.chis[law]:g}"
+        out.append(f"| {label} | " + " | ".join(_v0(v0s[law, figure]) for figure in sweep.FIGURES) + " |")
+        reasons += [f"{law} {NAMES[figure]}: {v0s[law, figure]}" for figure in sweep.FIGURES
+                    if not isinstance(v0s[law, figure], fit.Fit)]
+    if reasons:
+        out += [""] + [f"- {reason}" for reason in reasons]
+
+    out += ["", "### v0 against chi", "", "![v0 against chi](spread_v0.png)", "",
+            "| figure | c1 | 95% bounds | c2 V | 95% bounds | line rms mV | levels | margin study | its c1 | its c2 V |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    for figure in sweep.FIGURES:
+        study = {row[0]: row[1:] for row in STUDY_LINES[figure]}
+        theirs = (f"{STUDY_LINE_NAMES[figure]} | {study['c1'][0]:.4g} ({study['c1'][1]:.4g} to {study['c1'][2]:.4g}) | "
+                  f"{study['c2'][0]:.4g} ({study['c2'][1]:.4g} to {study['c2'][2]:.4g})")
+        line = found_lines[figure]
+        if isinstance(line, fit.Fit):
+            c1, c2 = line["c1"], line["c2"]
+            out.append(f"| {NAMES[figure]} | {c1.value:.4g} | {c1.lower:.4g} to {c1.upper:.4g} | {c2.value:.4g} | "
+                       f"{c2.lower:.4g} to {c2.upper:.4g} | {line.rms_mv:.2f} | {len(line.supplies)} | {theirs} |")
+        else:
+            out.append(f"| {NAMES[figure]} | none | {line} | | | | | {theirs} |")
+
+    out += ["", "### Curves at three levels", "", "![curves at three levels](spread_curves.png)", "",
+            "### Surface and plane fits", "", "![error of the fits](spread_error.png)", ""]
+    for figure in ("hold", "read"):
+        entry = found_surfaces[figure]
+        study = {row[0]: row[1:] for row in STUDY_SURFACES[figure]}
+        out += [f"{report._capital(NAMES[figure])}, equation 9 with c1 and c2 of its v0(chi) line held:", "",
+                f"| coefficient | value | 95% bounds | margin study, {STUDY_SURFACE_NAMES[figure]} | its 95% bounds |",
+                "|---|---|---|---|---|"]
+        for name in fit.SURFACE:
+            value, lower, upper = study[name]
+            ours = (f"{entry['fit'][name].value:.4g} | {entry['fit'][name].lower:.4g} to {entry['fit'][name].upper:.4g}"
+                    if isinstance(entry["fit"], fit.Fit) else "none | ")
+            out.append(f"| {name} | {ours} | {value:.4g} | {lower:.4g} to {upper:.4g} |")
+        out += [""] + _error_lines(figure, entry) + [""]
+    entry = found_surfaces["write"]
+    out += ["Write margin, the plane a vcc + b chi + c of equation 11 through every point above 0:", ""]
+    if isinstance(entry["fit"], fit.Fit):
+        out += ["| coefficient | value | 95% bounds |", "|---|---|---|"]
+        for name in "abc":
+            coefficient = entry["fit"][name]
+            out.append(f"| {name} | {coefficient.value:.4g} | {coefficient.lower:.4g} to {coefficient.upper:.4g} |")
+        out.append("")
+        if "zero" in entry:
+            c1, c2 = entry["zero"]
+            out.append(f"Its zero (equation 12) is v0 = {c1:.4g} chi {'+' if c2 >= 0 else '-'} {abs(c2):.4g} V.")
+    else:
+        out.append(f"No plane: {entry['fit']}.")
+    out += [""] + _error_lines("write", entry)
+
+    out += ["", "### The kit's own mismatch against gate-series sources", ""] + _kit_lines(kit, found_lines)
+    return "\n".join(out) + "\n"
+
+
+def _error_lines(figure, entry):
+    if entry["error"] is None:
+        return [f"No error map: {entry['fit']}."]
+    error = np.abs(entry["error"])
+    where = over_limit(entry)
+    vcc, _, _ = entry["points"]
+    lines = [f"Error over its {vcc.size} points (every point of the grid levels, those below v0(chi) included, "
+             f"where the model is 0): rms {np.sqrt(np.mean(error ** 2)):.2f} mV, largest {error.max():.2f} mV."]
+    if where:
+        spans = "; ".join(f"chi {chi:g} mV at {min(supplies):g} to {max(supplies):g} V ({len(supplies)} points)"
+                          for chi, supplies in sorted(where.items()))
+        lines.append(f"It passes {ERROR_LIMIT:g} mV at {spans}.")
+    else:
+        lines.append(f"It stays within {ERROR_LIMIT:g} mV at every point.")
+    return lines
+
+
+def write_document(text, path):
+    path = Path(path)
+    current = path.read_text() if path.exists() else ""
+    if MARKER not in current:
+        raise StudyError(f"{path} has no line '{MARKER}' to write the results under")
+    path.write_text(current[:current.index(MARKER)] + text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m snipcell.study.spread_report",
+                                     description="Fits and plots of a spread run, written into doc/study.md.")
+    parser.add_argument("run", type=Path, help="the run folder under build/study")
+    parser.add_argument("--doc", type=Path, default=DOC)
+    arguments = parser.parse_args(argv)
+    try:
+        table = spread.read_table(arguments.run / "spread.csv")
+        study_table = sweep.read_table(arguments.doc / "study_tt.csv")
+        v0s = minimum_supplies(table)
+        found_lines = lines(table, v0s)
+        found_surfaces = surfaces(table, found_lines)
+        kit_tables = spread.read_kit(arguments.run) if "kit" in table.chis else None
+        kit = kit_comparison(table, v0s, study_table, kit_tables)
+    except (StudyError, FitError) as error:
+        print(f"spread report: {error}", file=sys.stderr)
+        return 1
+    shutil.copyfile(arguments.run / "spread.csv", arguments.doc / "spread.csv")
+    plot_v0(table, v0s, found_lines, arguments.doc / "spread_v0.png")
+    plot_curves(table, arguments.doc / "spread_curves.png")
+    plot_errors(found_surfaces, arguments.doc / "spread_error.png")
+    write_document(section(table, v0s, found_lines, found_surfaces, kit), arguments.doc / "study.md")
+    print(f"wrote {arguments.doc / 'study.md'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

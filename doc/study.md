@@ -1,11 +1,12 @@
 # Margin study: how far the bitcell can lower its supply
 
 We repeat the method of the margin study "Optimization of SRAM Circuits for Dynamic Voltage
-Scalable Applications in 7nm FinFET Technology" (sections 1.4, 2 and 3) on our own cell, as
-signoff extracts it (`build/extracted/bitcell6t.spice`), with the kit's own mismatch models.
-Where that study draws a threshold shift for each FinFET from a source in series with its
-gate, we draw every mismatch parameter of the kit (threshold, mobility, width and length)
-under `.option seed`.
+Scalable Applications in 7nm FinFET Technology" (sections 1.4 and 2 to 4) on our own cell, as
+signoff extracts it (`build/extracted/bitcell6t.spice`). That study varies the threshold of
+each FinFET alone, at an absolute variation of 3 sigma (its section 4). The supply sweep below
+draws every mismatch parameter of the kit instead (threshold, mobility, width and length) under
+`.option seed`. The threshold spread further below moves each threshold alone, by a voltage
+source in series with each gate, over the study's range of 3 sigma.
 
 ## Sweep
 
@@ -152,3 +153,5 @@ Residual rms of the model over its points: tt 16.03 mV, fs 17.56 mV.
 ### The fitted v0 against a second simulation
 
 The worst read SNM sample at 0.28 V, the low end's first point (tt), is drawn with seed 91. Walked down the supply as the sweep walks it, and bisected in 8 runs to within 1 mV, it keeps a read SNM above 0 down to 275.6 mV and reads 0 at 275.0 mV. The fitted v0 is 275.2 mV, +0.4 mV away, which is within the 2 mV asked for.
+
+<!-- Everything below is written by snipcell.study.spread_report (make spread). -->
