@@ -1,9 +1,10 @@
 Design review
 =============
 
-This table holds the findings R1 to R10 of "Design review of the first plan"
-and one case from a second review of the plan (S1, from the issue "Cases from
-a second review of the plan", in which nothing was simulated). Each row gives
+This table holds the findings R1 to R10 of "Design review of the first plan",
+one case from a second review of the plan (S1, from the issue "Cases from
+a second review of the plan", in which nothing was simulated), and finding T3
+of the same document's section "Review of steps 6 to 9 on the chosen cell". Each row gives
 the failing case with its figures, its severity, the fix or the reason for
 none, and the test or run that covers it. A row whose cover is not built yet
 is marked open, with the step that brings it and its key in signoff/pending.
@@ -200,8 +201,8 @@ and sections named in the rows are sections of the same document.
        tt and fs in 593 s (9.9 min) on 8 workers on 8 cores, within the 15
        minutes allowed, and its ngspice processes peaked at 18 MiB each. A
        first call the same day, with other work on the machine, took
-       10.3 min. The threshold spread, which the fix also covers, is not
-       built yet (``study:threshold_spread``).
+       10.3 min. The threshold spread, which the fix also covers, sweeps
+       only its fit windows (row T3).
    * - S1
      - A supply sweep with mismatch goes from an fs read at 0.6 V with three
        stable points (data A, middle M, data B) to the monostable read at
@@ -233,6 +234,41 @@ and sections named in the rows are sections of the same document.
        of tests/test_drv.py, which follows the states, agrees with the
        bisection within 2 mV; it was not run on the 200 samples of the
        sign-off.
+
+   * - T3
+     - The worst-case curves do not reach zero inside 0.18 to 1.2 V at the
+       kit's mismatch (hold 12.2 mV at 0.122 V, write 24.3 mV at 0.18 V on
+       the reviewer's runs). With gate-series spread the read v0 moves from
+       about 0.156 V (3 sigma 20 mV) to 0.548 V (150 mV), and at 150 mV 5 of
+       100 samples hold no q = VDD state at 0.18 V, where the write post
+       script stopped with an error. One window for every spread needs 0.16
+       to 0.62 V, about 22 minutes on 8 cores.
+     - The minimum supply and v0 against spread undefined or pure
+       extrapolation; the study's time.
+     - ``snipcell.study.spread`` finds the zero of each level's worst sample
+       first, by bisection on the 20 mV grid carried down to 0.02 V, with
+       every sample taken alone in coarse probes. It then walks the five
+       grid supplies above that zero in full steps, and the fitter's
+       low-end rule reads them. A worst sample above 0 at 0.02 V has no
+       zero in range: its window is the grid's foot, and the fitter's rule
+       for a curve above 0 everywhere applies. A worst sample at 0 at 1.2 V
+       gets no window and no v0. A sample that loses its data state, or is
+       not written, reads 0 and is counted. The 0.18 to 1.2 V tables stay
+       for the base sweep and for the full sweeps at 20, 50 and 150 mV.
+     - tests/test_spread.py in CI: the bisection ends at the highest grid
+       supply at 0 for six made-up zeros from 0.02 to 1.18 V, within eight
+       probes; a worst sample above 0 at the foot gets the foot as its
+       window; one at 0 at the top gets none. Two samples of chi = 150 mV at
+       0.18 V, one that no longer holds q = VDD and one that is not written,
+       both read 0 and fail no run. A level with two points above 0 gives no
+       v0. The run: ``make spread`` on 2026-12-25, run spread-tt-n100
+       (commit 35abba4, doc/study.md), 14 levels and two kit-matched laws of
+       100 samples. The search took 2.8 min and the windows 7.6 min on
+       8 workers on 8 cores, 10.4 min against an aim of 10; with the full
+       sweeps (14.0 min) and the kit comparison (4.2 min) the run took
+       28.6 min. The read v0 is 176 mV at 20 mV and 513 mV at 150 mV. At
+       150 mV and 0.18 V, 9 of 100 samples hold no q = VDD state in the
+       write bench and 5 are not written.
 
 Minor points
 ------------

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from snipcell import spice
+from snipcell.measure.post import MeasureError
 from snipcell.study import fit, spread, sweep
 from snipcell.study.fit import FitError
 from snipcell.study.runner import StudyError
@@ -254,6 +255,16 @@ def test_the_surface_recovers_its_own_coefficients():
     assert found["beta"].value == pytest.approx(truth[1], rel=0.02)
 
 
+def test_the_weighted_surface_recovers_its_own_coefficients():
+    line = fit.v0_line([0.02, 0.08, 0.15], [0.16, 0.16 + 0.06 * 2.9, 0.16 + 0.13 * 2.9])
+    truth = (0.5, -0.2, 1.0, 0.5, 2.0, 2.5)
+    vcc, chi = np.meshgrid(np.arange(0.18, 1.201, 0.02), np.arange(0.02, 0.151, 0.01))
+    values = fit.weighted_model(vcc, chi, line["c1"].value, line["c2"].value, *truth) * 1e3
+    found = fit.surface(vcc, chi, values, line, weighted=True)
+    assert found.rms_mv < 0.05
+    assert [found[name].value for name in ("p0", "p1", "beta")] == pytest.approx(truth[:3], rel=0.02, abs=0.005)
+
+
 def test_the_plane_and_its_zero_line_have_the_right_sense():
     vcc, chi = np.meshgrid(np.arange(0.18, 1.201, 0.02), np.arange(0.02, 0.151, 0.01))
     values = (0.4 * vcc - 0.8 * chi - 0.02) * 1e3
@@ -436,3 +447,94 @@ def test_the_study_s_results_are_written_again_with_the_spread_s_kept(tmp_path):
     path.write_text("# Study\n")
     with pytest.raises(StudyError, match="no line"):
         spread_report.write_document("text", path)
+
+
+def test_a_sample_that_loses_its_state_or_is_not_written_counts_0_and_fails_no_run(tmp_path, texts):
+    # chi = 150 mV at 0.18 V: sample 7 no longer holds q = VDD with BL at 0 and the wordline
+    # off, and sample 6 holds it but does not flip with the wordline at VDD (found in a
+    # probe of the 100 samples of the level, 2026-12-25)
+    from snipcell.measure import post, write
+    law = spread.level(150)
+    draws = law.draws(8)
+    rows = tuple((index, tuple(round(float(v), 4) for v in draws[index])) for index in (6, 7))
+    job = spread.Job("write", law.name, rows, (0.18,), "window")
+    for index in (6, 7):
+        (tmp_path / f"s{index}").mkdir()
+    spice.execute(spread.deck(job, texts), tmp_path)
+    assert spread.measure(job, tmp_path) == {"6": [0.0], "7": [0.0]}
+    lost = post.table(tmp_path / "s7" / "sweep_write_0", write.HEADER)
+    held = post.table(tmp_path / "s6" / "sweep_write_0", write.HEADER)
+    assert lost[0, 1] < lost[0, 2]
+    assert held[0, 1] > held[0, 2] and not np.any(held[:, 1] < held[:, 2])
+    assert spread.run_job(job, texts, tmp_path / "pool")[2] is None
+
+
+# THE KIT'S OWN SPREAD
+
+def curve(shift, kind="nmos"):
+    """A made-up drain current, exponential below 0.45 V of gate-source voltage, moved by shift."""
+    overdrive = np.linspace(0, 1.2, 601)
+    current = 1e-7 * np.exp((overdrive - 0.45 - shift) / 0.04) / (1 + np.exp((overdrive - 0.45 - shift) / 0.04)) * 10
+    gate = overdrive if kind == "nmos" else 1.2 - overdrive
+    return gate, current
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_the_threshold_moves_with_the_curve_in_both_senses(kind):
+    for constant in spread.CONSTANTS.values():
+        base = spread.threshold(*curve(0.0, kind), 0.3, 0.2, kind, constant)
+        assert spread.threshold(*curve(0.03, kind), 0.3, 0.2, kind, constant) - base == pytest.approx(0.03, abs=1e-4)
+        assert spread.threshold(*curve(-0.03, kind), 0.3, 0.2, kind, constant) - base == pytest.approx(-0.03, abs=1e-4)
+
+
+def test_a_current_that_never_reaches_the_constant_or_does_not_rise_fails():
+    gate, current = curve(0.0)
+    with pytest.raises(MeasureError, match="does not rise through"):
+        spread.threshold(gate, current * 1e-6, 0.3, 0.2, "nmos", 1e-9)
+    with pytest.raises(MeasureError, match="does not rise through"):
+        spread.threshold(gate, current[::-1], 0.3, 0.2, "nmos", 1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_comparison_picks_the_worst_sample_in_both_orders(order):
+    parts = [("a", {"values": {"0": [30.0], "1": [12.0]}}), ("b", {"values": {"2": [11.5], "3": [40.0]}})][::order]
+    mean, sigma, quantile, worst, index = spread.summary(dict(parts))
+    assert (worst, index) == (11.5, 2)
+    assert mean == pytest.approx(23.375) and sigma == pytest.approx(np.std([30, 12, 11.5, 40], ddof=1))
+    with pytest.raises(StudyError, match="two samples"):
+        spread.summary({"a": {"values": {"0": [1.0]}}})
+
+
+def kit_folder(tmp_path):
+    devices = {"MPD": {"kind": "nmos", "w": 0.8, "l": 0.13, "samples": 200, "pelgrom_mv": 12.09,
+                       "sigma_vt_near_mv": 11.9, "sigma_vt_below_mv": 11.8, "sigma_current": 0.02}}
+    compared = {"kit mismatch": (33.4, 7.5, 13.7, 5.0, 91), "kit": (34.3, 7.2, 15.7, 6.6, 872)}
+    spread.write_kit(tmp_path, devices, compared, "run spread-tt-n100: a test, N = 100,", samples=1000)
+    return tmp_path
+
+
+def test_the_kit_tables_are_read_back(tmp_path):
+    devices, compared = spread.read_kit(kit_folder(tmp_path))
+    assert devices["MPD"]["w_um"] == 0.8 and devices["MPD"]["sigma_vt_near_mv"] == 11.9
+    assert compared["kit mismatch"]["worst_sample"] == 91 and compared["kit"]["samples"] == 1000
+
+
+@pytest.mark.parametrize("name, damage, message", [
+    ("devices.csv", lambda text: text.replace(",11.9000,", ",x,"), "kinds"),
+    ("devices.csv", lambda text: text.replace(",11.9000,", ",nan,"), "not a number"),
+    ("compare.csv", lambda text: text.replace("kit mismatch,", "other,"), "no row of the kit mismatch"),
+    ("compare.csv", lambda text: text.replace("law,figure", "law;figure"), "header"),
+    ("compare.csv", lambda text: "\n".join(text.splitlines()[:2]), "not a table"),
+])
+def test_a_garbled_kit_table_fails(tmp_path, name, damage, message):
+    folder = kit_folder(tmp_path)
+    (folder / name).write_text(damage((folder / name).read_text()))
+    with pytest.raises(StudyError, match=message):
+        spread.read_kit(folder)
+
+
+def test_a_missing_kit_table_fails(tmp_path):
+    folder = kit_folder(tmp_path)
+    (folder / "devices.csv").unlink()
+    with pytest.raises(StudyError, match="cannot read"):
+        spread.read_kit(folder)

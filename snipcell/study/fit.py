@@ -165,8 +165,15 @@ def write_model(supplies, values):
 # surface T(vcc, chi) of its equation 9 with the v0(chi) line held, and the plane of its
 # equation 11. Supply, chi, v0 and the figures are in volts, as in the study's tables.
 SURFACE = ("alpha", "beta", "c", "delta", "epsilon")
+# Equation 10 with a weight linear in chi, w = p0 + p1 chi, in place of alpha / v0(chi)
+WEIGHTED = ("p0", "p1", "beta", "c", "delta", "epsilon")
+# Starting points of the surfaces: five fixed ones, and 40 drawn once with numpy seed 0
+# within the ranges below; the best of those that converge is kept.
 SURFACE_STARTS = ((0.05, 1.0, 1.0, 1.0, 2.0), (0.1, 1.5, 0.5, 1.0, 1.0), (0.02, 1.0, 2.0, 2.0, 4.0),
                   (0.2, 1.0, 1.0, 1.0, 1.0), (0.05, 0.8, -0.5, 2.0, 0.5))
+STARTS_DRAWN = 40
+START_RANGES = {"alpha": (0.01, 0.3), "p0": (0.1, 1.0), "p1": (-2.0, 2.0), "beta": (0.3, 3.0), "c": (-2.0, 5.0),
+                "delta": (0.3, 4.0), "epsilon": (0.0, 8.0)}
 
 
 def _linear(x, y, names):
@@ -190,10 +197,18 @@ def v0_line(chis, v0s):
 
 
 def surface_model(vcc, chi, c1, c2, alpha, beta, c, delta, epsilon):
+    """Equation 9: alpha / v0(chi) [(vcc - v0)^beta + c exp(-epsilon vcc) (vcc - v0)^delta]."""
     vcc = np.asarray(vcc, dtype=float)
     v0 = c1 * np.asarray(chi, dtype=float) + c2
     x = np.clip(vcc - v0, 0.0, None)
     return alpha / v0 * (x ** beta + c * np.exp(-epsilon * vcc) * x ** delta)
+
+
+def weighted_model(vcc, chi, c1, c2, p0, p1, beta, c, delta, epsilon):
+    """Equation 10 with w(chi) = p0 + p1 chi."""
+    vcc, chi = np.asarray(vcc, dtype=float), np.asarray(chi, dtype=float)
+    x = np.clip(vcc - (c1 * chi + c2), 0.0, None)
+    return (p0 + p1 * chi) * (x ** beta + c * np.exp(-epsilon * vcc) * x ** delta)
 
 
 def _points(vcc, chi, values):
@@ -205,21 +220,29 @@ def _points(vcc, chi, values):
     return vcc, chi, values
 
 
-def surface(vcc, chi, values, line):
-    """T(vcc, chi) of equation 9 with c1 and c2 of LINE held, fitted to the points above
-    v0(chi); values in mV."""
+def _starts(names):
+    drawn = np.random.default_rng(0).uniform([START_RANGES[name][0] for name in names],
+                                             [START_RANGES[name][1] for name in names], (STARTS_DRAWN, len(names)))
+    fixed = [start if names == SURFACE else (start[0] * 5, 0.0) + start[1:] for start in SURFACE_STARTS]
+    return [tuple(start) for start in fixed] + [tuple(start) for start in drawn]
+
+
+def surface(vcc, chi, values, line, weighted=False):
+    """T(vcc, chi) of equation 9 (or of equation 10 with a linear weight) with c1 and c2 of
+    LINE held, fitted to the points above v0(chi); values in mV."""
     vcc, chi, values = _points(vcc, chi, values)
     c1, c2 = line["c1"].value, line["c2"].value
+    names, shape = (WEIGHTED, weighted_model) if weighted else (SURFACE, surface_model)
     above = vcc > c1 * chi + c2
     x, z, y = vcc[above], chi[above], values[above] / 1e3
-    if x.size < len(SURFACE) + 1:
+    if x.size < len(names) + 1:
         raise FitError(f"{x.size} points above v0(chi) are too few for the surface")
 
     def model(data, *coefficients):
-        return surface_model(data[0], data[1], c1, c2, *coefficients)
+        return shape(data[0], data[1], c1, c2, *coefficients)
 
     best = None
-    for start in SURFACE_STARTS:
+    for start in _starts(names):
         try:
             with warnings.catch_warnings():
                 warnings.simplefilter("ignore")
@@ -237,7 +260,7 @@ def surface(vcc, chi, values, line):
     error, found, covariance = best
     lower, upper = _bounds(found, covariance, x.size)
     coefficients = tuple(Coefficient(name, float(value), float(low), float(high))
-                         for name, value, low, high in zip(SURFACE, found, lower, upper))
+                         for name, value, low, high in zip(names, found, lower, upper))
     return Fit(coefficients, tuple(float(v) for v in x), float(np.sqrt(error / x.size) * 1e3))
 
 

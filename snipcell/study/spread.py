@@ -165,15 +165,18 @@ def compare(texts, laws, out, workers=None, progress=None, figure=COMPARE[0], su
     for law in laws:
         jobs = batches(figure, law.name, law.draws(samples), (supply,), "window", batch=batch)
         found[law.name] = finished(runner.run(jobs, out, texts, workers, progress, build=build, execute=run_job))
-    summary = {}
-    for name, results in found.items():
-        values = [(figures["values"][index][0], int(index)) for figures in results.values()
-                  for index in figures["values"]]
-        column = np.array([value for value, _ in values])
-        worst = min(values)
-        summary[name] = (float(column.mean()), float(column.std(ddof=1)), float(np.quantile(column, 0.01)),
-                         worst[0], worst[1])
-    return summary
+    return {name: summary(results) for name, results in found.items()}
+
+
+def summary(results):
+    """(mean, sigma, 1% quantile, worst, worst sample) of the first value of every sample of
+    the batches' results."""
+    values = [(figures["values"][index][0], int(index)) for figures in results.values() for index in figures["values"]]
+    if len(values) < 2:
+        raise StudyError("a sigma needs at least two samples")
+    column = np.array([value for value, _ in values])
+    worst = min(values)
+    return float(column.mean()), float(column.std(ddof=1)), float(np.quantile(column, 0.01)), worst[0], worst[1]
 
 
 # NETLIST EDIT

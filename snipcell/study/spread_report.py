@@ -85,30 +85,39 @@ def surface_points(table, figure):
     return np.array(vcc), np.array(chi), np.array(values)
 
 
+SURFACES = ("hold", "read", "write", "hold weighted", "read weighted")
+TITLES = {"hold": "hold SNM, equation 9", "read": "read SNM, equation 9", "write": "write margin, plane",
+          "hold weighted": "hold SNM, equation 10", "read weighted": "read SNM, equation 10"}
+
+
 def surfaces(table, found_lines):
-    """{figure: {"fit": Fit or reason, "error": mV at each point or None, "points": ...}}."""
+    """{name of SURFACES: {"fit": Fit or reason, "error": mV at each point or None, "points": ...}}:
+    equation 9 and equation 10 with a linear weight for the hold and read SNM, the plane of
+    equation 11 for the write margin."""
     found = {}
-    for figure in sweep.FIGURES:
+    for name in SURFACES:
+        figure, weighted = name.split()[0], name.endswith("weighted")
         vcc, chi, values = surface_points(table, figure)
         entry = {"points": (vcc, chi, values), "error": None}
         try:
             if figure == "write":
                 entry["fit"] = fit.plane(vcc, chi, values)
-                a, b, c = (entry["fit"][name].value for name in "abc")
+                a, b, c = (entry["fit"][coefficient].value for coefficient in "abc")
                 entry["error"] = (a * vcc + b * chi + c) * 1e3 - values
                 entry["zero"] = fit.plane_zero(entry["fit"])
             elif isinstance(found_lines[figure], fit.Fit):
                 line = found_lines[figure]
-                entry["fit"] = fit.surface(vcc, chi, values, line)
-                model = fit.surface_model(vcc, chi, line["c1"].value, line["c2"].value,
-                                          *(entry["fit"][name].value for name in fit.SURFACE))
+                entry["fit"] = fit.surface(vcc, chi, values, line, weighted=weighted)
+                shape, names = (fit.weighted_model, fit.WEIGHTED) if weighted else (fit.surface_model, fit.SURFACE)
+                model = shape(vcc, chi, line["c1"].value, line["c2"].value,
+                              *(entry["fit"][coefficient].value for coefficient in names))
                 entry["error"] = model * 1e3 - values
             else:
                 entry["fit"] = f"no v0(chi) line to hold: {found_lines[figure]}"
         except FitError as error:
             entry["fit"] = str(error)
             entry.pop("zero", None)
-        found[figure] = entry
+        found[name] = entry
     return found
 
 
@@ -239,10 +248,12 @@ def plot_curves(table, path):
     pyplot.close(figure)
 
 
-def plot_errors(found, path):
+def plot_errors(found, path, v0s=None, table=None, found_lines=None):
+    """Error maps of the five surfaces, and the write margin's v0 of each level beside the
+    plane's zero line (equation 12) and the v0(chi) line."""
     pyplot = _pyplot()
-    figure, panels = pyplot.subplots(1, 3, figsize=(11, 3.6))
-    for axes, name in zip(panels, sweep.FIGURES):
+    figure, panels = pyplot.subplots(2, 3, figsize=(12, 7))
+    for axes, name in zip(panels.ravel(), ("hold", "read", "write", "hold weighted", "read weighted")):
         entry = found[name]
         vcc, chi, _ = entry["points"]
         if entry["error"] is None:
@@ -258,10 +269,28 @@ def plot_errors(found, path):
             else:
                 shading = axes.scatter(vcc, chi * 1e3, c=error, cmap="viridis", vmin=0, vmax=steps[-1], s=12)
             figure.colorbar(shading, ax=axes, label="|model - worst| (mV)")
-        model = "plane (equation 11)" if name == "write" else "surface (equation 9)"
-        axes.set_title(f"{report._capital(NAMES[name])}: {model}", fontsize=9)
+        axes.set_title(report._capital(TITLES[name]), fontsize=9)
         axes.set_xlabel("supply (V)")
         axes.set_ylabel("chi (mV)")
+    axes = panels[1, 2]
+    chis = np.linspace(0.0, 0.16, 50)
+    if table is not None:
+        points = [(table.chis[law], v0s[law, "write"]["v0"].value * 1e3) for law in grid_levels(table)
+                  if isinstance(v0s[law, "write"], fit.Fit)]
+        if points:
+            axes.plot(*zip(*points), "o", color="tab:green", markersize=3, label="v0 of each level")
+        if isinstance(found_lines["write"], fit.Fit):
+            c1, c2 = found_lines["write"]["c1"].value, found_lines["write"]["c2"].value
+            axes.plot(chis * 1e3, (c1 * chis + c2) * 1e3, color="tab:green", linewidth=1, label="v0(chi) line")
+    if "zero" in found["write"]:
+        c1, c2 = found["write"]["zero"]
+        axes.plot(chis * 1e3, (c1 * chis + c2) * 1e3, color="black", linestyle="--", linewidth=1,
+                  label="zero of the plane (equation 12)")
+    axes.set_xlabel("chi (mV)")
+    axes.set_ylabel("write margin v0 (mV)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title("Write margin: v0 against chi", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
@@ -314,17 +343,26 @@ def section(table, v0s, found_lines, found_surfaces, kit):
     out += ["", "### Curves at three levels", "", "![curves at three levels](spread_curves.png)", "",
             "### Surface and plane fits", "", "![error of the fits](spread_error.png)", ""]
     for figure in ("hold", "read"):
-        entry = found_surfaces[figure]
+        entry, weighted = found_surfaces[figure], found_surfaces[f"{figure} weighted"]
         study = {row[0]: row[1:] for row in STUDY_SURFACES[figure]}
-        out += [f"{report._capital(NAMES[figure])}, equation 9 with c1 and c2 of its v0(chi) line held:", "",
-                f"| coefficient | value | 95% bounds | margin study, {STUDY_SURFACE_NAMES[figure]} | its 95% bounds |",
-                "|---|---|---|---|---|"]
-        for name in fit.SURFACE:
-            value, lower, upper = study[name]
-            ours = (f"{entry['fit'][name].value:.4g} | {entry['fit'][name].lower:.4g} to {entry['fit'][name].upper:.4g}"
-                    if isinstance(entry["fit"], fit.Fit) else "none | ")
-            out.append(f"| {name} | {ours} | {value:.4g} | {lower:.4g} to {upper:.4g} |")
-        out += [""] + _error_lines(figure, entry) + [""]
+        out += [f"{report._capital(NAMES[figure])}, with c1 and c2 of its v0(chi) line held: equation 9, its weight "
+                "alpha / v0(chi), beside the margin study; and equation 10 with the weight p0 + p1 chi.", "",
+                f"| coefficient | equation 9 | 95% bounds | margin study, {STUDY_SURFACE_NAMES[figure]} | its 95% bounds "
+                "| equation 10 | 95% bounds |", "|---|---|---|---|---|---|---|"]
+        for name in ("alpha", "p0", "p1") + fit.SURFACE[1:]:
+            cells = []
+            for found_fit, names in ((entry["fit"], fit.SURFACE), (None, ()), (weighted["fit"], fit.WEIGHTED)):
+                if names == ():
+                    cells.append(f"{study[name][0]:.4g} | {study[name][1]:.4g} to {study[name][2]:.4g}"
+                                 if name in study else " | ")
+                elif isinstance(found_fit, fit.Fit) and name in names:
+                    cells.append(f"{found_fit[name].value:.4g} | {found_fit[name].lower:.4g} to "
+                                 f"{found_fit[name].upper:.4g}")
+                else:
+                    cells.append(" | ")
+            out.append(f"| {name} | " + " | ".join(cells) + " |")
+        out += ["", "Equation 9: " + " ".join(_error_lines(figure, entry)),
+                "", "Equation 10: " + " ".join(_error_lines(figure, weighted)), ""]
     entry = found_surfaces["write"]
     out += ["Write margin, the plane a vcc + b chi + c of equation 11 through every point above 0:", ""]
     if isinstance(entry["fit"], fit.Fit):
@@ -353,12 +391,17 @@ def _error_lines(figure, entry):
     lines = [f"Error over its {vcc.size} points (every point of the grid levels, those below v0(chi) included, "
              f"where the model is 0): rms {np.sqrt(np.mean(error ** 2)):.2f} mV, largest {error.max():.2f} mV."]
     if where:
-        spans = "; ".join(f"chi {chi:g} mV at {min(supplies):g} to {max(supplies):g} V ({len(supplies)} points)"
-                          for chi, supplies in sorted(where.items()))
+        spans = "; ".join(f"chi {chi:g} mV at {_span(supplies)}" for chi, supplies in sorted(where.items()))
         lines.append(f"It passes {ERROR_LIMIT:g} mV at {spans}.")
     else:
         lines.append(f"It stays within {ERROR_LIMIT:g} mV at every point.")
     return lines
+
+
+def _span(supplies):
+    if len(supplies) == 1:
+        return f"{supplies[0]:g} V (1 point)"
+    return f"{min(supplies):g} to {max(supplies):g} V ({len(supplies)} points)"
 
 
 def write_document(text, path):
@@ -389,7 +432,7 @@ def main(argv=None):
     shutil.copyfile(arguments.run / "spread.csv", arguments.doc / "spread.csv")
     plot_v0(table, v0s, found_lines, arguments.doc / "spread_v0.png")
     plot_curves(table, arguments.doc / "spread_curves.png")
-    plot_errors(found_surfaces, arguments.doc / "spread_error.png")
+    plot_errors(found_surfaces, arguments.doc / "spread_error.png", v0s, table, found_lines)
     write_document(section(table, v0s, found_lines, found_surfaces, kit), arguments.doc / "study.md")
     print(f"wrote {arguments.doc / 'study.md'}")
     return 0

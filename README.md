@@ -169,6 +169,23 @@ figure at each supply; its first line names the run, the seed, N and the corner.
 fits and plots those tables. The fitter (`snipcell.study.fit`) raises an error on a curve with fewer than three
 points above 0 past its last 0, on a low end that does not rise, and on a run table that is missing or garbled.
 
+`make spread` (outside CI) takes the same three figures with threshold spread by gate-series sources instead of the
+kit's mismatch (margin study, section 4): one voltage source in series with each gate of the extracted bitcell,
+nominal tt models, chi = 3 sigma from 20 to 150 mV in 10 mV steps, 100 samples a level drawn by numpy with the
+level's chi in mV as seed. For each level and figure `snipcell.study.spread` finds the zero of the worst sample by
+bisection on the 20 mV grid carried down to 0.02 V, in coarse probes of every sample, then walks the five supplies
+above it in full steps. It fits v0 there with the sweep's fitter, and sweeps 0.18 to 1.2 V in full at 20, 50 and
+150 mV for the plots. It also runs a law with each device's sigma from the kit's mismatch, each device size alone
+under the kit's mismatch, and the read SNM at 0.3 V over 1,000 samples of the kit's mismatch and of that law.
+`python -m snipcell.study.spread_report` fits v0(chi), the surfaces of the study's equations 9 and 10 and the
+plane of its equation 11, and writes the last section of `doc/study.md` with `doc/spread.csv` and three plots. The
+run prints a benchmark line (each stage's time, the workers and cores, and peak memory). In run spread-tt-n100 of
+2026-12-25 (commit 35abba4, 8 workers on 8 cores) the search and windows took 10.4 min, against an aim of 10
+minutes. With the full sweeps and the kit comparison the run took 28.6 min, and each ngspice process peaked at
+17 MiB. The read v0 rose from 176 mV at chi = 20 mV to 513 mV at 150 mV, with
+v0 = 3.10 chi + 0.111 V. The write margin gave no v0 at four levels, and its line through the other ten misses
+them by 69 mV rms. These unmet parts have no locked row, so they are listed here and in `doc/study.md`.
+
 In tests/test_sweep.py a batch of ten samples at 12 supplies peaks within 20% of a one-sample batch, and the same
 batch with `destroy all` and `remcirc` taken out (a patch in tests/cases/study applied to a copy) peaks more than
 20% higher. `make study-bench` runs 12 supplies x 10 samples of each figure batched and as one process a sample,
@@ -178,8 +195,8 @@ one after the other on one core, checks that both give the same figures, and pri
 
 ```
 snipcell/          the library: tech/, primitives/, blocks/, measure/, study/ (the runner, the sizing study,
-                   the supply sweep, its fitter and report), geometry.py, lef.py, schematic.py, spice.py (the
-                   project's own ngspice runs), cli.py
+                   the supply sweep, its fitter and report, the threshold spread and its report),
+                   geometry.py, lef.py, schematic.py, spice.py (the project's own ngspice runs), cli.py
 xschem/            schematics, symbols and testbenches (tb_*.sch), xschemrc, netlists.mk
 lef/               the committed abstracts and the site
 rules/             the kit's LVS deck on a tap row (tap_lvs.py, taprow.cdl), run by make rules
@@ -188,5 +205,5 @@ tests/             pytest; cases/ holds inputs the project writes, faults/ the p
                    brute_snm.py the tests' own SNM search, benchrun.py runs the netlisted benches on the
                    schematic netlist
 doc/               design_review.rst, sizing.md with sizing.csv and sizing.png, study.md with its run tables
-                   and plots
+                   (study_tt.csv, study_fs.csv, spread.csv) and plots
 ```

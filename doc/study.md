@@ -83,8 +83,140 @@ The figures here are those of the runs tt-n100-seed1 and fs-n100-seed1 in the se
   write margin is 421.2 mV, equal to the sign-off's nominal figure at tt in the same run.
 - The fitted read v0 at tt agrees with a second simulation within 2 mV (last subsection below).
 
-Not run so far: the corners ss, ff and sf, any temperature but 27 C, the threshold spread by
-gate-series sources (margin study, section 4), and runs past one machine.
+## Threshold spread
+
+`make spread` runs `snipcell.study.spread` and then `snipcell.study.spread_report`, which
+writes the second generated section at the end of this document, `doc/spread.csv` and the
+plots `doc/spread_v0.png`, `doc/spread_curves.png` and `doc/spread_error.png`.
+
+The extracted cell gets one voltage source in series with each of its six gates. A threshold
+shift dvt (a change of the threshold's magnitude) is a source of -dvt at an nmos and +dvt at
+a pmos, so dvt > 0 makes either device weaker. The kit's nominal tt models are used, without
+its mismatch. At each level, chi = 3 sigma runs from 20 to 150 mV in 10 mV steps, and the
+six shifts of each of N = 100 samples are drawn from a normal law with sigma = chi / 3. The
+draws are numpy's (`default_rng`) with one seed a level, equal to chi in mV, and row i of
+the draws is sample i. `build/study/spread-tt-n100/samples.csv` holds each sample's six
+values, and `python -m snipcell.study.spread --alone chi150 7 --supplies 0.2 0.18` runs
+one sample again on its own. In CI, tests/test_spread.py checks the sampler (a seed gives
+the same draws, and the sigma of 10,000 draws lies within 2% of chi / 3). It checks the
+netlist edit (one source at every transistor, with a name of its own, and a clear error
+for a cell without transistors or with a garbled line). It also checks that a +30 mV source
+moves one sg13_lv_nmos's drain current, and one sg13_lv_pmos's, by 30 mV along the gate
+within 0.1 mV at two currents each, in the weakening sense, and that chi = 0 gives the
+figures of the cell without sources within 0.1 mV.
+
+Each level's fit window follows finding T3 of the design review. The zero of the worst
+sample is found first by bisection on the 20 mV grid carried down to 0.02 V. At each probed
+supply every sample is taken on its own, in coarse sweeps of 50 steps, and the worst one
+decides. The five grid supplies above the highest one at which the worst sample reads 0 are
+then walked down in the sweep's full 500 steps, with the data states followed from the
+window's top. The fitter's low-end rule picks the four lowest points above 0 there; the
+fifth point is a spare, for a sample that reads 0 in the full steps one supply above the
+coarse zero. Supplies below 0.18 V serve the fit only. Two rules cover the edge cases:
+
+- A curve with no zero in range: a worst sample above 0 at 0.02 V gets the grid's five
+  lowest supplies as its window, and the fitter's rule for a curve above 0 everywhere
+  applies. A worst sample at 0 at 1.2 V gets no window, and its level has no v0 for that
+  figure.
+- A sample that loses its data state in a window reads 0 and is counted, not dropped, and
+  so is a write that does not flip the cell with the wordline at VDD. At chi = 150 mV and
+  0.18 V, 9 of the 100 samples no longer hold q = VDD in the write bench (BL at 0, wordline
+  off), and 5 hold it but are not written (a probe of the level's 100 samples on
+  2026-12-25, not kept). tests/test_spread.py runs one of each and expects 0 from both, with
+  no failed run.
+
+The write sweep's coarse probe errs low by up to one step (supply / 50), so the probe can
+call a write margin of a few mV zero. The window then starts one supply higher and shows no
+zero. The low-end rule then fits the window's four lowest points. These are the four points
+above the true zero when the probe is one step off.
+
+v0 of each level and figure comes from the supply sweep's fitter, with its 95% interval.
+v0(chi) = c1 chi + c2 is then fitted over the 14 levels that give a v0 (margin study,
+section 4, equation 5), and the report sets it beside the study's Tables 4.1 to 4.3. The
+surface of the study's equation 9 is fitted to the worst hold and read SNM of every level,
+with c1 and c2 of that figure's line held, beside its Tables 4.4 and 4.5. The write margin
+gets the plane of equation 11, and its zero line (equation 12) is set against the v0(chi)
+line. The study's Tables 4.6 and 4.7 repeat the numbers of its Tables 4.4 and 4.5 in the
+text we have, so nothing stands beside the plane. The surface points are the full sweeps
+at chi = 20, 50 and 150 mV and the windows of every level. The error plots fill the space
+between the measured points by a triangulation of those points, so at high supply between
+the three full sweeps the colour is an interpolation, not a measurement.
+
+The run also holds a kit law: each device's shift is drawn with the sigma of the kit's own
+mismatch at its size (3.9 mV um / sqrt(WL) for nmos and 2.2 for pmos, the kit's delvto_mm),
+with numpy seed 7. It also holds a level at the chi of that law's rms sigma (chi38, seed 38).
+Their v0 are compared with the kit-mismatch sweep above at tt. The kit's mismatch also varies
+mobility, width and length. Each device size is therefore also run alone under it (200
+samples), and the read SNM is taken at one supply over 1,000 samples of the kit's mismatch
+and of each law.
+
+## Reading the spread
+
+The figures here are those of run spread-tt-n100 (commit 35abba4, 2026-12-25) in the last
+section below.
+
+- The read SNM sets the minimum supply at every level. Its worst sample reaches 0 at 176 mV
+  at chi = 20 mV and at 513 mV at 150 mV (595 mV at 140 mV), close to the 0.156 and 0.548 V
+  of finding T3. The line v0 = c1 chi + c2 has c1 = 3.10 (2.53 to 3.68) and c2 = 0.111 V
+  (0.056 to 0.165), against c1 = 1.194 and c2 = 0.1845 V in the margin study's Table 4.2.
+  Our read v0 thus rises about 2.6 times as fast with the spread as the FinFET cell's.
+  The hold v0 runs from 92 to 232 mV, with c1 = 1.18 (0.97 to 1.40) and c2 = 0.057 V,
+  against 0.67 and 0.111 V in Table 4.1.
+- The levels scatter about their lines by 14 mV rms (hold) and 37 mV rms (read). Each level
+  has its own seed, and its v0 follows one sample, the worst of 100. For instance, the read
+  v0 is 532 mV at chi = 110 mV and 457 mV at 120 mV. The 95% interval of a level's v0 is
+  the interval of its low-end line. It does not cover the draw of that worst sample, so it
+  is far narrower than the scatter.
+- The write margin gives no v0 at chi = 20, 30, 40 and 70 mV. There the worst sample's
+  margin levels off at 20 to 50 mV below about 0.3 V, and the low-end line reaches 0 below
+  0 V. The other ten levels give a v0 from 30 to 475 mV, where the worst sample reads 0
+  just below the window, because it no longer holds q = VDD with BL at 0 or is not written.
+  At chi = 150 mV and 0.18 V, 9 samples are of the first kind and 5 of the second. Which
+  kind sets the zero in each level's window was not looked at. The line through those ten
+  levels misses them by 69 mV rms, so it describes the write poorly. The
+  zero of the plane of equation 11, v0 = 2.03 chi + 0.092 V, lies near the margin study's
+  Table 4.3 (1.911 chi + 0.0506 V). The plane itself misses the points by 25 mV rms,
+  because of the plateau at low supply.
+- Equation 9 does not describe this cell: with each figure's v0 line held it misses by
+  35 mV rms (hold) and 21 mV rms (read). Its weight alpha / v0(chi) makes the SNM at a
+  given V - v0 fall 2.9-fold from chi = 20 to 150 mV, while the worst hold SNM at 1.2 V
+  falls only from 448 to 355 mV. The fit ends with c near -1, delta near beta and epsilon
+  near 0, so the two terms nearly cancel and alpha's bounds run past +-2e5. The margin study's
+  Table 4.4 shows the same pair (alpha = 4.0 and c = -4.1, both with bounds of about
+  +-340). Equation 10 with a weight linear in chi (the study's general form) fits within
+  5.9 mV rms (hold) and 7.1 mV rms (read). It passes 10 mV in the hold near v0 at
+  chi = 90, 130 and 140 mV and at one point (chi = 50 mV, 1.2 V). In the read it passes
+  10 mV between 0.48 and 0.68 V at chi = 90 to 140 mV and from 0.56 to 1.2 V at 150 mV.
+- The kit's own mismatch against the sources: the read v0 of the kit law is 209.6 mV, that
+  of chi38 213.2 mV, the read line gives 228.6 mV at 38 mV, and the kit-mismatch sweep at tt
+  gives 275.2 mV. Alone, each device under the kit's mismatch has a threshold sigma 2 to 4%
+  below the kit's formula (11.87, 15.33 and 8.65 mV against 12.09, 15.92 and 8.98 mV over
+  200 samples, whose sampling error is about 5%). It is the same below threshold, so the
+  kit's mismatch acts on these devices as a threshold shift of the formula's size. At
+  0.3 V over 1,000 samples the read SNM has a sigma of 7.53 mV under the kit's mismatch,
+  7.23 mV under the kit law and 6.82 mV at chi38. The means are 33.4, 34.3 and 33.8 mV,
+  and the 1% quantiles 13.7, 15.7 and 16.4 mV. The worst of those 1,000 kit-mismatch
+  samples is seed 91, at 5.0 mV. Seed 91 is also the worst of the sweep's 100 samples and
+  sets its v0. The worst of the kit law's 100 samples in the run table reads 18.6 mV at
+  0.3 V. Near v0 the read SNM grows by about 0.2 mV a mV of supply, so those 13.5 mV come
+  to about 65 mV of v0. The 66 mV gap between 275.2 and 209.6 mV is therefore mostly
+  that one draw. The rest of the gap is small: 4% of sigma, 2 mV at the 1% quantile and
+  0.8 mV of mean. It comes from what the sources leave out, namely the kit's mismatch of
+  mobility, width and length. Nothing was tuned to close the gap.
+- Time on 8 workers on 8 cores: the search 2.8 min and the windows 7.6 min, 10.4 min in
+  all for the 16 laws, against an aim of 10 minutes. The full sweeps took 14.0 min and the
+  kit comparison 4.2 min, and the whole `make spread` 1716 s. ngspice peaked at 17 MiB a
+  process (GNU time), the Python process at 191 MiB and its largest child at 188 MiB
+  (getrusage).
+
+A first run of the same code with 100-step probes, windows of six supplies that held the
+zero, and probes of ten samples a process is the trial run (build/study/spread-trial-1,
+commit af34a5d, not kept in doc). It took 29.5 min in all, with other work on the machine.
+Its hold and read v0 are those above, and its write v0 differ by up to 10.3 mV.
+
+Not run so far: the corners ss, ff and sf, any temperature but 27 C, the threshold spread at
+any corner but tt, more than 100 samples a level, full sweeps at levels other than 20, 50 and
+150 mV, and runs past one machine.
 
 <!-- Everything below is written by snipcell.study.report (make study). -->
 
@@ -155,3 +287,128 @@ Residual rms of the model over its points: tt 16.03 mV, fs 17.56 mV.
 The worst read SNM sample at 0.28 V, the low end's first point (tt), is drawn with seed 91. Walked down the supply as the sweep walks it, and bisected in 8 runs to within 1 mV, it keeps a read SNM above 0 down to 275.6 mV and reads 0 at 275.0 mV. The fitted v0 is 275.2 mV, +0.4 mV away, which is within the 2 mV asked for.
 
 <!-- Everything below is written by snipcell.study.spread_report (make spread). -->
+
+## Threshold spread: results
+
+- `doc/spread.csv`: run spread-tt-n100: snipcell.study.spread on the extracted bitcell, nominal tt models, 27 C, N = 100, numpy seeds chi20 20, chi30 30, chi40 40, chi50 50, chi60 60, chi70 70, chi80 80, chi90 90, chi100 100, chi110 110, chi120 120, chi130 130, chi140 140, chi150 150, kit 7, chi38 38, full sweeps at chi150, chi20, chi50, commit 35abba4, 2026-12-25; this call ran 1970 batches on 8 workers (8 cores): search 2.8 min, windows 7.6 min, full sweeps 14.0 min, kit comparison 4.2 min; ngspice peak 17 MiB a process.
+
+### v0 at each level
+
+v0 of the worst sample's window, mV, with the 95% interval of its low-end line. A level without one gives the reason below the table.
+
+| chi mV | hold SNM | read SNM | write margin |
+|---|---|---|---|
+| 20 | 92.1 (91.0 to 93.2) | 176.2 (175.5 to 176.9) | none |
+| 30 | 96.7 (95.8 to 97.5) | 199.0 (197.6 to 200.4) | none |
+| 40 | 103.1 (102.8 to 103.4) | 248.7 (248.3 to 249.2) | none |
+| 50 | 109.1 (108.8 to 109.3) | 242.5 (242.4 to 242.6) | 30.4 (-11.0 to 71.8) |
+| 60 | 117.1 (116.7 to 117.6) | 261.6 (261.1 to 262.2) | 73.4 (59.5 to 87.4) |
+| 70 | 151.2 (151.1 to 151.2) | 309.8 (309.3 to 310.2) | none |
+| 80 | 150.3 (149.8 to 150.8) | 361.2 (360.5 to 361.9) | 134.5 (112.0 to 157.0) |
+| 90 | 143.0 (140.4 to 145.5) | 419.4 (417.1 to 421.7) | 296.0 (289.9 to 302.1) |
+| 100 | 187.7 (187.2 to 188.3) | 453.4 (450.7 to 456.0) | 381.1 (373.7 to 388.6) |
+| 110 | 186.6 (185.8 to 187.5) | 532.2 (530.4 to 533.9) | 388.5 (381.6 to 395.3) |
+| 120 | 196.8 (196.7 to 196.9) | 456.9 (454.7 to 459.1) | 268.1 (252.7 to 283.4) |
+| 130 | 186.9 (186.8 to 187.0) | 476.6 (473.9 to 479.2) | 474.8 (468.1 to 481.6) |
+| 140 | 255.1 (254.6 to 255.7) | 594.7 (594.3 to 595.1) | 444.6 (434.2 to 455.0) |
+| 150 | 231.9 (231.7 to 232.2) | 512.8 (510.9 to 514.7) | 396.6 (380.2 to 413.0) |
+| 38.0 (kit law) | 98.3 (97.4 to 99.3) | 209.6 (209.5 to 209.7) | none |
+| 38 | 101.1 (100.8 to 101.3) | 213.2 (212.9 to 213.5) | none |
+
+- chi20 write margin: the line through the low end from 0.12 V reaches 0 at -1454.8 mV, so the curve levels off and gives no minimum supply
+- chi30 write margin: the line through the low end from 0.12 V reaches 0 at -411.0 mV, so the curve levels off and gives no minimum supply
+- chi40 write margin: the line through the low end from 0.12 V reaches 0 at -503.1 mV, so the curve levels off and gives no minimum supply
+- chi70 write margin: the line through the low end from 0.16 V reaches 0 at -80.4 mV, so the curve levels off and gives no minimum supply
+- kit write margin: the line through the low end from 0.12 V reaches 0 at -1846.3 mV, so the curve levels off and gives no minimum supply
+- chi38 write margin: the line through the low end from 0.12 V reaches 0 at -298.2 mV, so the curve levels off and gives no minimum supply
+
+### v0 against chi
+
+![v0 against chi](spread_v0.png)
+
+| figure | c1 | 95% bounds | c2 V | 95% bounds | line rms mV | levels | margin study | its c1 | its c2 V |
+|---|---|---|---|---|---|---|---|---|---|
+| hold SNM | 1.182 | 0.9673 to 1.398 | 0.05718 | 0.03694 to 0.07742 | 13.79 | 14 | Table 4.1 | 0.6706 (0.5849 to 0.7563) | 0.1114 (0.1036 to 0.1192) |
+| read SNM | 3.104 | 2.525 to 3.682 | 0.1108 | 0.05639 to 0.1652 | 37.08 | 14 | Table 4.2 | 1.194 (0.9462 to 1.443) | 0.1845 (0.1618 to 0.2071) |
+| write margin | 4.229 | 2.455 to 6.003 | -0.1468 | -0.3379 to 0.04433 | 68.83 | 10 | Table 4.3 | 1.911 (1.767 to 2.055) | 0.05059 (0.03748 to 0.06371) |
+
+### Curves at three levels
+
+![curves at three levels](spread_curves.png)
+
+### Surface and plane fits
+
+![error of the fits](spread_error.png)
+
+Hold SNM, with c1 and c2 of its v0(chi) line held: equation 9, its weight alpha / v0(chi), beside the margin study; and equation 10 with the weight p0 + p1 chi.
+
+| coefficient | equation 9 | 95% bounds | margin study, Table 4.4 | its 95% bounds | equation 10 | 95% bounds |
+|---|---|---|---|---|---|---|
+| alpha | 786.2 | -2.05e+05 to 2.066e+05 | 4.022 | -339.2 to 347.3 |  |  |
+| p0 |  |  |  |  | 0.5113 | 0.4636 to 0.5591 |
+| p1 |  |  |  |  | -0.2038 | -0.2766 to -0.1309 |
+| beta | 2.473 | 2.357 to 2.59 | 1.268 | 0.6038 to 1.931 | 0.9812 | 0.936 to 1.026 |
+| c | -1.001 | -1.152 to -0.8491 | -4.1 | -347.2 to 339 | -0.01065 | -0.0347 to 0.01339 |
+| delta | 2.474 | 2.319 to 2.629 | 1.289 | 0.1068 to 2.471 | 0.4415 | -0.4177 to 1.301 |
+| epsilon | 0.0005727 | -0.1493 to 0.1505 | 0.02928 | -2.491 to 2.55 | -2.564 | -4.229 to -0.8977 |
+
+Equation 9: Error over its 218 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 35.27 mV, largest 77.35 mV. It passes 10 mV at chi 20 mV at 0.14 to 1.2 V (46 points); chi 30 mV at 0.14 to 0.18 V (3 points); chi 40 mV at 0.14 to 0.2 V (4 points); chi 50 mV at 0.14 to 1.2 V (39 points); chi 60 mV at 0.14 to 0.2 V (4 points); chi 70 mV at 0.18 to 0.24 V (4 points); chi 80 mV at 0.18 to 0.24 V (4 points); chi 90 mV at 0.18 to 0.24 V (4 points); chi 100 mV at 0.22 to 0.28 V (4 points); chi 110 mV at 0.22 to 0.28 V (4 points); chi 120 mV at 0.22 to 0.28 V (4 points); chi 130 mV at 0.22 to 0.28 V (4 points); chi 140 mV at 0.3 to 0.34 V (3 points); chi 150 mV at 0.26 to 1.2 V (45 points).
+
+Equation 10: Error over its 218 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 5.91 mV, largest 14.44 mV. It passes 10 mV at chi 50 mV at 1.2 V (1 point); chi 90 mV at 0.18 to 0.24 V (4 points); chi 130 mV at 0.22 to 0.28 V (4 points); chi 140 mV at 0.26 to 0.34 V (5 points).
+
+Read SNM, with c1 and c2 of its v0(chi) line held: equation 9, its weight alpha / v0(chi), beside the margin study; and equation 10 with the weight p0 + p1 chi.
+
+| coefficient | equation 9 | 95% bounds | margin study, Table 4.5 | its 95% bounds | equation 10 | 95% bounds |
+|---|---|---|---|---|---|---|
+| alpha | 1194 | -2.475e+05 to 2.499e+05 | 0.08462 | 0.005679 to 0.1636 |  |  |
+| p0 |  |  |  |  | 0.2654 | 0.2253 to 0.3056 |
+| p1 |  |  |  |  | 0.1724 | -0.03861 to 0.3834 |
+| beta | 2.061 | 1.925 to 2.197 | 1.034 | 0.7458 to 1.322 | 0.7957 | 0.6172 to 0.9741 |
+| c | -1 | -1.084 to -0.9172 | -1.03 | -5.637 to 3.577 | -1.049 | -1.949 to -0.1493 |
+| delta | 2.061 | 1.912 to 2.21 | 2.915 | -0.02683 to 5.858 | 0.6949 | 0.3681 to 1.022 |
+| epsilon | 0.0003747 | -0.07769 to 0.07844 | 2.79 | -2.848 to 8.429 | 2.531 | 0.003293 to 5.059 |
+
+Equation 9: Error over its 211 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 20.94 mV, largest 46.74 mV. It passes 10 mV at chi 20 mV at 0.28 to 1.2 V (39 points); chi 50 mV at 0.88 to 1.2 V (10 points); chi 60 mV at 0.32 to 0.36 V (3 points); chi 120 mV at 0.5 to 0.54 V (3 points); chi 130 mV at 0.52 to 0.56 V (3 points); chi 150 mV at 0.56 to 1.2 V (33 points).
+
+Equation 10: Error over its 211 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 7.05 mV, largest 24.64 mV. It passes 10 mV at chi 90 mV at 0.48 to 0.5 V (2 points); chi 100 mV at 0.48 to 0.54 V (4 points); chi 110 mV at 0.54 to 0.62 V (5 points); chi 140 mV at 0.6 to 0.68 V (5 points); chi 150 mV at 0.56 to 1.2 V (15 points).
+
+Write margin, the plane a vcc + b chi + c of equation 11 through every point above 0:
+
+| coefficient | value | 95% bounds |
+|---|---|---|
+| a | 0.3501 | 0.3399 to 0.3604 |
+| b | -0.7098 | -0.7751 to -0.6446 |
+| c | -0.03225 | -0.04021 to -0.02428 |
+
+Its zero (equation 12) is v0 = 2.027 chi + 0.0921 V.
+
+Error over its 216 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 24.84 mV, largest 75.70 mV.
+It passes 10 mV at chi 20 mV at 0.12 to 1.2 V (39 points); chi 30 mV at 0.12 to 0.2 V (5 points); chi 40 mV at 0.12 to 0.2 V (5 points); chi 50 mV at 0.14 to 1.2 V (40 points); chi 60 mV at 0.14 to 0.22 V (5 points); chi 70 mV at 0.16 to 0.24 V (5 points); chi 80 mV at 0.18 to 0.26 V (5 points); chi 90 mV at 0.34 to 0.42 V (5 points); chi 100 mV at 0.42 to 0.5 V (5 points); chi 110 mV at 0.42 to 0.5 V (5 points); chi 120 mV at 0.3 to 0.38 V (5 points); chi 130 mV at 0.52 to 0.6 V (5 points); chi 140 mV at 0.48 to 0.56 V (5 points); chi 150 mV at 0.18 to 1.2 V (27 points).
+
+### The kit's own mismatch against gate-series sources
+
+The kit law draws each device's threshold shift with the sigma of the kit's mismatch at its size (3.9 mV um / sqrt(WL) for nmos, 2.2 for pmos); 3 sigma as an rms over the six devices is 38.0 mV, and chi38 draws every device with that rms sigma. The kit's own mismatch sweep is run tt-n100-seed1 (`doc/study_tt.csv`, the section above).
+
+Each device size alone under the kit's mismatch (`mos_tt_mismatch`, Vds = 50 mV): the sigma of the gate voltage at a constant current of 100 nA x W/L and of 1 nA x W/L, and the spread of the current at Vgs = 1.2 V.
+
+| device | size um | samples | kit formula sigma mV | near threshold mV | below threshold mV | current sigma at 1.2 V |
+|---|---|---|---|---|---|---|
+| MPD | nmos 0.8/0.13 | 200 | 12.09 | 11.87 | 11.75 | 2.15% |
+| MPG | nmos 0.3/0.2 | 200 | 15.92 | 15.33 | 15.30 | 2.67% |
+| MPU | pmos 0.3/0.2 | 200 | 8.98 | 8.65 | 8.62 | 2.01% |
+
+v0 of the worst of the run's samples, mV (95% interval):
+
+| figure | kit law | chi38 | v0(chi) line at 38.0 mV | kit mismatch sweep (tt) |
+|---|---|---|---|---|
+| hold SNM | 98.3 (97.4 to 99.3) | 101.1 (100.8 to 101.3) | 102.1 | 109.0 (107.7 to 110.3) |
+| read SNM | 209.6 (209.5 to 209.7) | 213.2 (212.9 to 213.5) | 228.6 | 275.2 (274.8 to 275.6) |
+| write margin | none | none | 13.8 | none |
+
+The read SNM at 0.3 V over 1000 samples of each law (the kit's mismatch with seeds 1 to N, the laws with their own draws):
+
+| law | mean mV | sigma mV | 1% quantile mV | worst mV | worst sample |
+|---|---|---|---|---|---|
+| kit mismatch | 33.44 | 7.53 | 13.70 | 5.02 | 91 |
+| kit | 34.27 | 7.23 | 15.71 | 6.63 | 872 |
+| chi38 | 33.80 | 6.82 | 16.35 | 11.14 | 452 |
