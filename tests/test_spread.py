@@ -524,7 +524,8 @@ def test_the_kit_tables_are_read_back(tmp_path):
     ("devices.csv", lambda text: text.replace(",11.9000,", ",nan,"), "not a number"),
     ("compare.csv", lambda text: text.replace("kit mismatch,", "other,"), "no row of the kit mismatch"),
     ("compare.csv", lambda text: text.replace("law,figure", "law;figure"), "header"),
-    ("compare.csv", lambda text: "\n".join(text.splitlines()[:2]), "not a table"),
+    ("compare.csv", lambda text: text.replace("# run ", "# "), "does not name the run"),
+    ("compare.csv", lambda text: "\n".join(text.splitlines()[:2]), "too few"),
 ])
 def test_a_garbled_kit_table_fails(tmp_path, name, damage, message):
     folder = kit_folder(tmp_path)

@@ -128,27 +128,33 @@ def two_phase(supplies, values, v0):
     def model(v, *coefficients):
         return two_phase_model(v, v0, *coefficients)
 
+    return _best(model, x, y, STARTS, TWO_PHASE, x, 20000, "the two-phase model")
+
+
+def _best(model, data, y, starts, names, points, evaluations, what):
+    """The fit of MODEL to y (in V) from each start, the best of those that converge kept,
+    with the 95% bounds of its coefficients; POINTS are the supplies it names as fitted."""
     best = None
-    for start in STARTS:
+    for start in starts:
         try:
             with warnings.catch_warnings():
                 warnings.simplefilter("ignore")
-                found, covariance = optimize.curve_fit(model, x, y, p0=start, maxfev=20000)
+                found, covariance = optimize.curve_fit(model, data, y, p0=start, maxfev=evaluations)
         except (RuntimeError, ValueError):
             continue
-        residual = y - model(x, *found)
+        residual = y - model(data, *found)
         if not np.all(np.isfinite(residual)):
             continue
         error = float(np.sum(residual ** 2))
         if best is None or error < best[0]:
             best = (error, found, covariance)
     if best is None:
-        raise FitError("the two-phase model converged from none of its starting points")
+        raise FitError(f"{what} converged from none of its starting points")
     error, found, covariance = best
-    lower, upper = _bounds(found, covariance, x.size)
+    lower, upper = _bounds(found, covariance, y.size)
     coefficients = tuple(Coefficient(name, float(value), float(low), float(high))
-                         for name, value, low, high in zip(TWO_PHASE, found, lower, upper))
-    return Fit(coefficients, tuple(float(v) for v in x), float(np.sqrt(error / x.size) * 1e3))
+                         for name, value, low, high in zip(names, found, lower, upper))
+    return Fit(coefficients, tuple(float(v) for v in points), float(np.sqrt(error / y.size) * 1e3))
 
 
 def write_model(supplies, values):
@@ -241,27 +247,7 @@ def surface(vcc, chi, values, line, weighted=False):
     def model(data, *coefficients):
         return shape(data[0], data[1], c1, c2, *coefficients)
 
-    best = None
-    for start in _starts(names):
-        try:
-            with warnings.catch_warnings():
-                warnings.simplefilter("ignore")
-                found, covariance = optimize.curve_fit(model, (x, z), y, p0=start, maxfev=40000)
-        except (RuntimeError, ValueError):
-            continue
-        residual = y - model((x, z), *found)
-        if not np.all(np.isfinite(residual)):
-            continue
-        error = float(np.sum(residual ** 2))
-        if best is None or error < best[0]:
-            best = (error, found, covariance)
-    if best is None:
-        raise FitError("the surface converged from none of its starting points")
-    error, found, covariance = best
-    lower, upper = _bounds(found, covariance, x.size)
-    coefficients = tuple(Coefficient(name, float(value), float(low), float(high))
-                         for name, value, low, high in zip(names, found, lower, upper))
-    return Fit(coefficients, tuple(float(v) for v in x), float(np.sqrt(error / x.size) * 1e3))
+    return _best(model, (x, z), y, _starts(names), names, x, 40000, "the surface")
 
 
 def plane(vcc, chi, values):

@@ -552,17 +552,7 @@ class Table:
 def read_table(path):
     """A spread run table; StudyError when it is missing or garbled."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise StudyError(f"{path}: cannot read the run table ({error.strerror})") from None
-    if len(lines) < 3:
-        raise StudyError(f"{path}: the run table has {len(lines)} lines, too few for a title, a header and a row")
-    title = TITLE.match(lines[0])
-    if not title:
-        raise StudyError(f"{path}:1: the first line does not name the run and N")
-    if tuple(lines[1].split(",")) != COLUMNS:
-        raise StudyError(f"{path}:2: the header is not {','.join(COLUMNS)}")
+    lines, title = sweep.table_lines(path, TITLE, COLUMNS, "the run and N")
     name, samples = title.group(1), int(title.group(2))
     found, chis = {}, {}
     for number, line in enumerate(lines[2:], start=3):
@@ -622,14 +612,12 @@ def write_kit(folder, devices, compared, title, samples=COMPARE[2]):
     (Path(folder) / "compare.csv").write_text("\n".join(lines) + "\n")
 
 
+RUN = re.compile(r"^# run \S+: ")
+
+
 def _rows(path, columns, kinds):
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise StudyError(f"{path}: cannot read the table ({error.strerror})") from None
-    if len(lines) < 3 or not lines[0].startswith("# run ") or tuple(lines[1].split(",")) != columns:
-        raise StudyError(f"{path}: not a table with a run's title, the header {','.join(columns)} and rows")
+    lines, _ = sweep.table_lines(path, RUN, columns, "the run")
     found = {}
     for number, line in enumerate(lines[2:], start=3):
         fields = line.split(",")

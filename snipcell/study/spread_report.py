@@ -196,6 +196,12 @@ def _pyplot():
     return pyplot
 
 
+def _save(pyplot, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
 def plot_v0(table, v0s, found_lines, path):
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(figsize=(6.4, 4.2))
@@ -221,9 +227,7 @@ def plot_v0(table, v0s, found_lines, path):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     axes.set_title("Minimum supply against threshold spread, gate-series sources", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    pyplot.close(figure)
+    _save(pyplot, figure, path)
 
 
 def plot_curves(table, path):
@@ -243,9 +247,7 @@ def plot_curves(table, path):
         axes.grid(alpha=0.3)
         axes.set_title(report._capital(NAMES[name]), fontsize=10)
     panels[0].legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    pyplot.close(figure)
+    _save(pyplot, figure, path)
 
 
 def plot_errors(found, path, v0s=None, table=None, found_lines=None):
@@ -291,9 +293,7 @@ def plot_errors(found, path, v0s=None, table=None, found_lines=None):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     axes.set_title("Write margin: v0 against chi", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    pyplot.close(figure)
+    _save(pyplot, figure, path)
 
 
 # DOCUMENT

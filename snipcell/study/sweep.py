@@ -348,8 +348,10 @@ class Table:
         return np.array(self.supplies), self.rows[figure][column]
 
 
-def read_table(path):
-    """A run table written by write_table; StudyError when it is missing or garbled."""
+def table_lines(path, title, columns, names):
+    """The lines of a run table and the match of its first line with TITLE; StudyError when
+    it is missing, has no row, or its first line or header is not as written (NAMES says
+    what the first line must name)."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -357,11 +359,18 @@ def read_table(path):
         raise StudyError(f"{path}: cannot read the run table ({error.strerror})") from None
     if len(lines) < 3:
         raise StudyError(f"{path}: the run table has {len(lines)} lines, too few for a title, a header and a row")
-    title = TITLE.match(lines[0])
-    if not title:
-        raise StudyError(f"{path}:1: the first line does not name the run, corner, seed and N")
-    if tuple(lines[1].split(",")) != SUMMARY:
-        raise StudyError(f"{path}:2: the header is not {','.join(SUMMARY)}")
+    found = title.match(lines[0])
+    if not found:
+        raise StudyError(f"{path}:1: the first line does not name {names}")
+    if tuple(lines[1].split(",")) != columns:
+        raise StudyError(f"{path}:2: the header is not {','.join(columns)}")
+    return lines, found
+
+
+def read_table(path):
+    """A run table written by write_table; StudyError when it is missing or garbled."""
+    path = Path(path)
+    lines, title = table_lines(path, TITLE, SUMMARY, "the run, corner, seed and N")
 
     found = {}
     for number, line in enumerate(lines[2:], start=3):
