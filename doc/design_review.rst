@@ -268,7 +268,10 @@ and sections named in the rows are sections of the same document.
        sweeps (14.0 min) and the kit comparison (4.2 min) the run took
        28.6 min. The read v0 is 176 mV at 20 mV and 513 mV at 150 mV. At
        150 mV and 0.18 V, 9 of 100 samples hold no q = VDD state in the
-       write bench and 5 are not written.
+       write bench and 5 are not written. Its report bisects the worst
+       sample of two levels to within 1 mV: the read at 150 mV stays above 0
+       down to 0.3 mV below the fitted v0, and the hold at 20 mV down to
+       0.8 mV below it.
 
 Minor points
 ------------

@@ -187,6 +187,58 @@ def _kit_lines(kit, found_lines):
     return out
 
 
+# SECOND SIMULATION
+# The worst sample at a window's lowest supply, walked down from the window's top as the
+# window walks it, and bisected on the supply until its zero lies within RESOLUTION; the
+# fitted v0 of that level must lie within AGREE of it.
+CHECKS = (("chi150", "read"), ("chi20", "hold"))
+RESOLUTION = 0.001  # V
+AGREE = report.AGREE  # V, as for the supply sweep
+
+
+def zero_check(table, v0s, samples, texts, work, law_name, figure):
+    """A dict for the document: the sample, its bracketed zero and the level's fitted v0."""
+    v0 = v0s[law_name, figure]
+    if not isinstance(v0, fit.Fit):
+        return {"law": law_name, "figure": figure, "reason": f"the level has no v0: {v0}"}
+    supplies, worst = table.curve(law_name, figure, "window")
+    _, who = table.curve(law_name, figure, "window", "worst_sample")
+    index = int(who[-1])
+    law = spread.level(int(law_name[3:]))
+    row = (index, tuple(round(float(value), 4) for value in law.draws(samples)[index]))
+    above = tuple(float(supply) for supply in supplies)
+    runs = [0]
+
+    def value_at(supply):
+        supply = round(supply, 6)
+        walk = tuple(s for s in above if s > supply + 1e-9) + (supply,)
+        key, figures, reason = spread.run_job(spread.Job(figure, law_name, (row,), walk, "window"), texts, work)
+        if reason is not None:
+            raise StudyError(reason)
+        runs[0] += 1
+        return figures["values"][str(index)][-1]
+
+    zero = sweep.bisect(value_at, round(above[-1] - sweep.STEP, 6), above[-1], RESOLUTION)
+    return {"law": law_name, "figure": figure, "sample": index, "zero": zero, "runs": runs[0], "v0": v0["v0"]}
+
+
+def _check_lines(checks):
+    out = ["", "### The fitted v0 against a second simulation", ""]
+    for check in checks:
+        name = f"{NAMES[check['figure']]} at {check['law']}"
+        if "reason" in check:
+            out.append(f"- {name}: not run, {check['reason']}.")
+            continue
+        zero, v0 = check["zero"], check["v0"]
+        difference = zero.high - v0.value
+        out.append(f"- {name}: the worst sample at the window's lowest supply, sample {check['sample']}, walked down "
+                   f"from the window's top and bisected in {check['runs']} runs to within {RESOLUTION * 1e3:g} mV, "
+                   f"reads above 0 down to {_mv(zero.high)} mV and 0 at {_mv(zero.low)} mV. The fitted v0 is "
+                   f"{_mv(v0.value)} mV, {difference * 1e3:+.1f} mV away, "
+                   f"{'within' if abs(difference) <= AGREE else 'outside'} the {AGREE * 1e3:g} mV asked for.")
+    return out
+
+
 # PLOTS
 
 def _pyplot():
@@ -308,7 +360,7 @@ def _v0(found):
     return "none"
 
 
-def section(table, v0s, found_lines, found_surfaces, kit):
+def section(table, v0s, found_lines, found_surfaces, kit, checks=()):
     out = [MARKER, "", "## Threshold spread: results", "",
            f"- `doc/spread.csv`: {table.title}.", ""]
 
@@ -378,6 +430,7 @@ def section(table, v0s, found_lines, found_surfaces, kit):
         out.append(f"No plane: {entry['fit']}.")
     out += [""] + _error_lines("write", entry)
 
+    out += _check_lines(checks)
     out += ["", "### The kit's own mismatch against gate-series sources", ""] + _kit_lines(kit, found_lines)
     return "\n".join(out) + "\n"
 
@@ -417,6 +470,7 @@ def main(argv=None):
                                      description="Fits and plots of a spread run, written into doc/study.md.")
     parser.add_argument("run", type=Path, help="the run folder under build/study")
     parser.add_argument("--doc", type=Path, default=DOC)
+    parser.add_argument("--work", type=Path, default=sweep.OUT / "spread-check")
     arguments = parser.parse_args(argv)
     try:
         table = spread.read_table(arguments.run / "spread.csv")
@@ -426,6 +480,9 @@ def main(argv=None):
         found_surfaces = surfaces(table, found_lines)
         kit_tables = spread.read_kit(arguments.run) if "kit" in table.chis else None
         kit = kit_comparison(table, v0s, study_table, kit_tables)
+        texts = sweep.texts()
+        checks = [zero_check(table, v0s, table.samples, texts, arguments.work, law, figure)
+                  for law, figure in CHECKS if law in table.chis]
     except (StudyError, FitError) as error:
         print(f"spread report: {error}", file=sys.stderr)
         return 1
@@ -433,7 +490,7 @@ def main(argv=None):
     plot_v0(table, v0s, found_lines, arguments.doc / "spread_v0.png")
     plot_curves(table, arguments.doc / "spread_curves.png")
     plot_errors(found_surfaces, arguments.doc / "spread_error.png", v0s, table, found_lines)
-    write_document(section(table, v0s, found_lines, found_surfaces, kit), arguments.doc / "study.md")
+    write_document(section(table, v0s, found_lines, found_surfaces, kit, checks), arguments.doc / "study.md")
     print(f"wrote {arguments.doc / 'study.md'}")
     return 0
 

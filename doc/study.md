@@ -162,6 +162,10 @@ section below.
   Our read v0 thus rises about 2.6 times as fast with the spread as the FinFET cell's.
   The hold v0 runs from 92 to 232 mV, with c1 = 1.18 (0.97 to 1.40) and c2 = 0.057 V,
   against 0.67 and 0.111 V in Table 4.1.
+- A second simulation agrees with the fit. Bisected to within 1 mV, the worst read sample
+  at chi = 150 mV stays above 0 down to 0.3 mV below its level's fitted v0, and the worst
+  hold sample at chi = 20 mV down to 0.8 mV below it (the subsection "The fitted v0 against
+  a second simulation" below).
 - The levels scatter about their lines by 14 mV rms (hold) and 37 mV rms (read). Each level
   has its own seed, and its v0 follows one sample, the worst of 100. For instance, the read
   v0 is 532 mV at chi = 110 mV and 457 mV at 120 mV. The 95% interval of a level's v0 is
@@ -384,6 +388,11 @@ Its zero (equation 12) is v0 = 2.027 chi + 0.0921 V.
 
 Error over its 216 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 24.84 mV, largest 75.70 mV.
 It passes 10 mV at chi 20 mV at 0.12 to 1.2 V (39 points); chi 30 mV at 0.12 to 0.2 V (5 points); chi 40 mV at 0.12 to 0.2 V (5 points); chi 50 mV at 0.14 to 1.2 V (40 points); chi 60 mV at 0.14 to 0.22 V (5 points); chi 70 mV at 0.16 to 0.24 V (5 points); chi 80 mV at 0.18 to 0.26 V (5 points); chi 90 mV at 0.34 to 0.42 V (5 points); chi 100 mV at 0.42 to 0.5 V (5 points); chi 110 mV at 0.42 to 0.5 V (5 points); chi 120 mV at 0.3 to 0.38 V (5 points); chi 130 mV at 0.52 to 0.6 V (5 points); chi 140 mV at 0.48 to 0.56 V (5 points); chi 150 mV at 0.18 to 1.2 V (27 points).
+
+### The fitted v0 against a second simulation
+
+- read SNM at chi150: the worst sample at the window's lowest supply, sample 46, walked down from the window's top and bisected in 7 runs to within 1 mV, reads above 0 down to 512.5 mV and 0 at 511.9 mV. The fitted v0 is 512.8 mV, -0.3 mV away, within the 2 mV asked for.
+- hold SNM at chi20: the worst sample at the window's lowest supply, sample 4, walked down from the window's top and bisected in 7 runs to within 1 mV, reads above 0 down to 91.2 mV and 0 at 90.6 mV. The fitted v0 is 92.1 mV, -0.8 mV away, within the 2 mV asked for.
 
 ### The kit's own mismatch against gate-series sources
 
