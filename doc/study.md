@@ -105,7 +105,8 @@ moves one sg13_lv_nmos's drain current, and one sg13_lv_pmos's, by 30 mV along t
 within 0.1 mV at two currents each, in the weakening sense, and that chi = 0 gives the
 figures of the cell without sources within 0.1 mV.
 
-Each level's fit window follows finding T3 of the design review. The zero of the worst
+Each level's fit window follows finding T3 of "Design review of the first plan" (section
+"Review of steps 6 to 9 on the chosen cell"). The zero of the worst
 sample is found first by bisection on the 20 mV grid carried down to 0.02 V. At each probed
 supply every sample is taken on its own, in coarse sweeps of 50 steps, and the worst one
 decides. The five grid supplies above the highest one at which the worst sample reads 0 are
