@@ -294,7 +294,7 @@ def control(job):
         sweeps = sweep.WRITE_SWEEP.replace("{top}", f"{sweep.WRITE_TOP:g}")
     else:
         sweeps = sweep.SNM_SWEEPS
-    walk = sweep.WALK.replace("source sample_{seed}.cir\n", "").replace("remcirc\n", "").replace("{sweeps}", sweeps)
+    walk = sweep.STEPS.replace("{sweeps}", sweeps)
     lines = [f"* {job.figure} at {job.law}, samples {job.samples[0][0]} to {job.samples[-1][0]}", ".control",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
              f"let supplies = vector({max(2, len(job.supplies))})"]

@@ -102,8 +102,9 @@ def sample_file(seed):
     return f"* sample {seed}\n.option seed={seed}\n.include circuit.cir\n.end\n"
 
 
-WALK = """\
-source sample_{seed}.cir
+# One sample's walk down the supplies, once the sample is in; the spread sets its sample
+# with alterparam and uses this alone.
+STEPS = """\
 let k = 0
 while k < {count}
   let supply = supplies[k]
@@ -115,8 +116,8 @@ while k < {count}
   setplot const
   let k = k + 1
 end
-remcirc
 """
+WALK = "source sample_{seed}.cir\n" + STEPS + "remcirc\n"
 SNM_SWEEPS = """\
   alter rq = 1m
   alter rqb = 1e15
