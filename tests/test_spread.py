@@ -557,3 +557,23 @@ def test_the_zero_check_brackets_the_worst_sample_s_zero_within_1_mv(tmp_path, t
     none = spread_report.zero_check(table, {("chi150", "hold"): "no window was swept"}, 100, texts, tmp_path,
                                     "chi150", "hold")
     assert none["reason"] == "the level has no v0: no window was swept"
+
+
+@pytest.mark.parametrize("name", ["chi", "chi-5", "kits", "level50", "CHI50"])
+def test_a_law_name_that_is_neither_chin_nor_kit_fails(texts, name):
+    with pytest.raises(StudyError, match="no law"):
+        spread.named_law(name, texts["cell"])
+    assert spread.named_law("chi50", texts["cell"]) == spread.level(50)
+    assert spread.named_law("kit", texts["cell"]).seed == spread.KIT_SEED
+    assert spread.matched(37.964) == "chi38" and spread.matched(38.6) == "chi39"
+
+
+def test_a_sample_run_alone_takes_its_own_six_values_in_every_figure(tmp_path, texts, capsys):
+    # chi = 150 mV, sample 7 at 0.18 V reads 0 in all three figures, where the cell with no
+    # shifts reads above 0 in each, so a figure run without the sample's values shows
+    import argparse
+    arguments = argparse.Namespace(alone=["chi150", "7"], supplies=[0.18], out=tmp_path)
+    assert spread.run_alone(arguments, texts) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0].startswith("chi150 sample 7: MPU1 +36.8602 mV, MPD1 -157.3706 mV")
+    assert printed[1:] == ["hold: 0.18 V 0.000 mV", "read: 0.18 V 0.000 mV", "write: 0.18 V 0.000 mV"]

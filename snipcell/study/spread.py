@@ -55,6 +55,11 @@ def level(chi):
     return Law(f"chi{chi}", (chi / 3,) * len(DEVICES), chi)
 
 
+def matched(chi):
+    """The name of the uniform level at a law's chi (mV), rounded to a whole mV."""
+    return f"chi{round(chi)}"
+
+
 def kit_law(sizes):
     """The law with each device's sigma from the kit's mismatch, for sizes {name: (kind, w, l)} in um."""
     sigmas = []
@@ -78,6 +83,7 @@ vs s 0 {vs}
 """
 CONSTANTS = {"near": 100e-9, "below": 1e-9}  # A, times W/L
 LINEAR = 0.05  # V, drain to source
+GATE = 1.2  # V, the gate's sweep from its source
 
 
 def device_deck(name, kind, w, l, seeds):
@@ -85,11 +91,11 @@ def device_deck(name, kind, w, l, seeds):
     if kind == "nmos":
         circuit = DEVICE_DECK.format(name=name, kind=kind, w=w, l=l, corner=CORNER, vd=LINEAR, vs=0,
                                      models=spice.models(CORNER, mismatch=True))
-        sweep_line = "dc vg 0 1.2 0.002"
+        sweep_line = f"dc vg 0 {GATE:g} 0.002"
     else:
-        circuit = DEVICE_DECK.format(name=name, kind=kind, w=w, l=l, corner=CORNER, vd=1.2 - LINEAR, vs=1.2,
+        circuit = DEVICE_DECK.format(name=name, kind=kind, w=w, l=l, corner=CORNER, vd=GATE - LINEAR, vs=GATE,
                                      models=spice.models(CORNER, mismatch=True))
-        sweep_line = "dc vg 1.2 0 -0.002"
+        sweep_line = f"dc vg {GATE:g} 0 -0.002"
     files = {"circuit.cir": circuit + ".end\n"}
     lines = [f"* {name} over seeds {seeds[0]} to {seeds[-1]}", ".control", "set wr_singlescale", "option numdgt=9"]
     for seed in seeds:
@@ -101,7 +107,7 @@ def device_deck(name, kind, w, l, seeds):
 def threshold(gate, current, w, l, kind, constant):
     """Gate-to-source voltage (V, a magnitude) at a constant current times W/L, on log current."""
     gate, current = np.asarray(gate, dtype=float), np.abs(np.asarray(current, dtype=float))
-    overdrive = gate if kind == "nmos" else 1.2 - gate
+    overdrive = gate if kind == "nmos" else GATE - gate
     order = np.argsort(overdrive)
     overdrive, current = overdrive[order], current[order]
     target = constant * w / l
@@ -111,8 +117,8 @@ def threshold(gate, current, w, l, kind, constant):
 
 
 def kit_devices(cell_sizes, samples, seed, work):
-    """{device kind and size: {"sigma_vt_mv", "pelgrom_mv", "sigma_current", "samples"}} of the
-    cell's three device sizes under the kit's mismatch."""
+    """{"MPD", "MPG" or "MPU": {"kind", "w", "l", "samples", "sigma_vt_near_mv", "sigma_vt_below_mv",
+    "pelgrom_mv", "sigma_current"}} of the cell's three device sizes under the kit's mismatch."""
     found = {}
     for name in ("MPD1", "MPG1", "MPU1"):
         kind, w, l = cell_sizes[name]
@@ -648,21 +654,35 @@ def run_name(samples):
     return f"spread-{CORNER}-n{samples}"
 
 
+def named_law(name, cell):
+    """The law of a name as the run tables write it, chiN or kit; StudyError for any other."""
+    if name == "kit":
+        return kit_law(sizes(cell))
+    found = re.fullmatch(r"chi(\d+)", name)
+    if not found:
+        raise StudyError(f"no law '{name}'; a law is chiN (N in mV) or kit")
+    return level(int(found.group(1)))
+
+
 def run_alone(arguments, texts):
     """One sample of a law run on its own at the supplies given, its figures printed."""
-    law = level(int(arguments.alone[0][3:])) if arguments.alone[0].startswith("chi") else kit_law(sizes(texts["cell"]))
-    index = int(arguments.alone[1])
-    draws = law.draws(index + 1)[index:index + 1]
-    print(f"{law.name} sample {index}: " + ", ".join(f"{name} {value:+.4f} mV" for name, value in zip(DEVICES, draws[0])))
+    law = named_law(arguments.alone[0], texts["cell"])
+    try:
+        index = int(arguments.alone[1])
+    except ValueError:
+        raise StudyError(f"the sample is a whole number, not '{arguments.alone[1]}'") from None
+    if index < 0:
+        raise StudyError(f"the sample is a whole number at or above 0, not {index}")
+    values = tuple(round(float(value), 4) for value in law.draws(index + 1)[index])
+    print(f"{law.name} sample {index}: " + ", ".join(f"{name} {value:+.4f} mV" for name, value in zip(DEVICES, values)))
     for figure in FIGURES:
-        job = dataclasses.replace(batches(figure, law.name, draws, arguments.supplies, "window")[0],
-                                  samples=((index, tuple(round(float(v), 4) for v in draws[0])),))
+        job = Job(figure, law.name, ((index, values),), tuple(arguments.supplies), "window")
         key, figures, reason = run_job(job, texts, arguments.out / "alone")
         if reason:
             print(f"{figure}: {reason}", file=sys.stderr)
             return 1
-        values = figures["values"][str(index)]
-        print(f"{figure}: " + ", ".join(f"{supply:g} V {value:.3f} mV" for supply, value in zip(arguments.supplies, values)))
+        found = figures["values"][str(index)]
+        print(f"{figure}: " + ", ".join(f"{supply:g} V {value:.3f} mV" for supply, value in zip(arguments.supplies, found)))
     return 0
 
 
@@ -690,8 +710,8 @@ def main(argv=None):
         laws = [level(chi) for chi in arguments.levels]
         if not arguments.no_kit:
             kit = kit_law(sizes(texts["cell"]))
-            matched = level(round(chi_of(kit)))
-            laws += [kit] + ([matched] if matched not in laws else [])
+            twin = named_law(matched(chi_of(kit)), texts["cell"])
+            laws += [kit] + ([twin] if twin not in laws else [])
         start = datetime.datetime.now()
         source = runner.commit()
         made = []
@@ -709,7 +729,7 @@ def main(argv=None):
         if not arguments.no_kit:
             clock = time.perf_counter()
             devices = kit_devices(sizes(texts["cell"]), arguments.device_samples, 1, folder / "work")
-            compared = compare(texts, [kit, matched], folder, arguments.workers, progress,
+            compared = compare(texts, [kit, twin], folder, arguments.workers, progress,
                                samples=arguments.compare_samples)
             minutes["kit comparison"] = (time.perf_counter() - clock) / 60
     except StudyError as error:

@@ -145,18 +145,18 @@ def kit_comparison(table, v0s, study_table, kit_tables):
     if kit_tables is None:
         raise StudyError(f"run {table.name} holds a kit law but no devices.csv and compare.csv")
     base = report.fits(study_table)
-    matched = f"chi{round(kit)}"
-    rows = [(figure, v0s.get(("kit", figure)), v0s.get((matched, figure)), base[figure]["v0"])
+    twin = spread.matched(kit)
+    rows = [(figure, v0s.get(("kit", figure)), v0s.get((twin, figure)), base[figure]["v0"])
             for figure in sweep.FIGURES]
     devices, compared = kit_tables
-    return {"chi": kit, "matched": matched, "rows": rows, "base": study_table, "devices": devices,
+    return {"chi": kit, "matched": twin, "rows": rows, "base": study_table, "devices": devices,
             "compared": compared}
 
 
 def _kit_lines(kit, found_lines):
     if kit["chi"] is None:
         return ["Not run: the run holds no kit law."]
-    name = kit["base"].title.split(":")[0][4:]
+    name = kit["base"].name
     out = [f"The kit law draws each device's threshold shift with the sigma of the kit's mismatch at its size "
            f"(3.9 mV um / sqrt(WL) for nmos, 2.2 for pmos); 3 sigma as an rms over the six devices is "
            f"{kit['chi']:.1f} mV, and {kit['matched']} draws every device with that rms sigma. The kit's own "
@@ -204,7 +204,7 @@ def zero_check(table, v0s, samples, texts, work, law_name, figure):
     supplies, worst = table.curve(law_name, figure, "window")
     _, who = table.curve(law_name, figure, "window", "worst_sample")
     index = int(who[-1])
-    law = spread.level(int(law_name[3:]))
+    law = spread.named_law(law_name, texts["cell"])
     row = (index, tuple(round(float(value), 4) for value in law.draws(samples)[index]))
     above = tuple(float(supply) for supply in supplies)
     runs = [0]
