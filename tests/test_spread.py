@@ -577,3 +577,18 @@ def test_a_sample_run_alone_takes_its_own_six_values_in_every_figure(tmp_path, t
     printed = capsys.readouterr().out.splitlines()
     assert printed[0].startswith("chi150 sample 7: MPU1 +36.8602 mV, MPD1 -157.3706 mV")
     assert printed[1:] == ["hold: 0.18 V 0.000 mV", "read: 0.18 V 0.000 mV", "write: 0.18 V 0.000 mV"]
+
+
+def test_a_fitted_surface_is_evaluated_by_its_own_model():
+    line = fit.v0_line([0.02, 0.08, 0.15], [0.16, 0.16 + 0.06 * 2.9, 0.16 + 0.13 * 2.9])
+    vcc, chi = np.meshgrid(np.arange(0.18, 1.201, 0.04), np.arange(0.02, 0.151, 0.02))
+    truth = (0.5, -0.2, 1.0, 0.5, 2.0, 2.5)
+    values = fit.weighted_model(vcc, chi, line["c1"].value, line["c2"].value, *truth) * 1e3
+    found = fit.surface(vcc, chi, values, line, weighted=True)
+    assert np.allclose(fit.surface_values(found, vcc, chi, line), values, atol=0.2)
+    flat = fit.plane(vcc, chi, (0.4 * vcc - 0.8 * chi - 0.02) * 1e3)
+    assert np.allclose(fit.surface_values(flat, vcc, chi), (0.4 * vcc - 0.8 * chi - 0.02) * 1e3, atol=1e-6)
+    with pytest.raises(FitError, match="without a v0"):
+        fit.surface_values(found, vcc, chi)
+    with pytest.raises(FitError, match="no surface has"):
+        fit.surface_values(line, vcc, chi, line)

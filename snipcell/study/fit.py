@@ -90,14 +90,8 @@ def _line(supplies, values_v):
         raise FitError(f"the line through {supplies.size} points does not rise with the supply "
                        f"(slope {slope:.4g}), so it crosses no zero below them")
     start = (slope, -intercept / slope)
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore", optimize.OptimizeWarning)
-        found, covariance = optimize.curve_fit(lambda v, rho, v0: rho * (v - v0), supplies, values_v, p0=start)
-    lower, upper = _bounds(found, covariance, supplies.size)
-    residual = values_v - found[0] * (supplies - found[1])
-    coefficients = tuple(Coefficient(name, float(value), float(low), float(high))
-                         for name, value, low, high in zip(("rho", "v0"), found, lower, upper))
-    return Fit(coefficients, tuple(float(v) for v in supplies), float(np.sqrt(np.mean(residual ** 2)) * 1e3))
+    return _best(lambda v, rho, v0: rho * (v - v0), supplies, values_v, [start], ("rho", "v0"), supplies, None,
+                 "the line")
 
 
 def minimum_supply(supplies, values):
@@ -133,13 +127,15 @@ def two_phase(supplies, values, v0):
 
 def _best(model, data, y, starts, names, points, evaluations, what):
     """The fit of MODEL to y (in V) from each start, the best of those that converge kept,
-    with the 95% bounds of its coefficients; POINTS are the supplies it names as fitted."""
+    with the 95% bounds of its coefficients; POINTS are the supplies it names as fitted, and
+    EVALUATIONS caps the model's calls (None: scipy's own cap)."""
+    limit = {} if evaluations is None else {"maxfev": evaluations}
     best = None
     for start in starts:
         try:
             with warnings.catch_warnings():
                 warnings.simplefilter("ignore")
-                found, covariance = optimize.curve_fit(model, data, y, p0=start, maxfev=evaluations)
+                found, covariance = optimize.curve_fit(model, data, y, p0=start, **limit)
         except (RuntimeError, ValueError):
             continue
         residual = y - model(data, *found)
@@ -173,8 +169,9 @@ def write_model(supplies, values):
 SURFACE = ("alpha", "beta", "c", "delta", "epsilon")
 # Equation 10 with a weight linear in chi, w = p0 + p1 chi, in place of alpha / v0(chi)
 WEIGHTED = ("p0", "p1", "beta", "c", "delta", "epsilon")
-# Starting points of the surfaces: five fixed ones, and 40 drawn once with numpy seed 0
-# within the ranges below; the best of those that converge is kept.
+# Starting points of the surfaces: five fixed ones (for equation 10, alpha times 5 as p0 and
+# p1 = 0), and 40 drawn once with numpy seed 0 within the ranges below; the best of those
+# that converge is kept.
 SURFACE_STARTS = ((0.05, 1.0, 1.0, 1.0, 2.0), (0.1, 1.5, 0.5, 1.0, 1.0), (0.02, 1.0, 2.0, 2.0, 4.0),
                   (0.2, 1.0, 1.0, 1.0, 1.0), (0.05, 0.8, -0.5, 2.0, 0.5))
 STARTS_DRAWN = 40
@@ -186,15 +183,7 @@ def _linear(x, y, names):
     x, y = _curve(x, y)
     if x.size < LEAST:
         raise FitError(f"{x.size} points are too few for a line; it needs {LEAST}")
-    slope, intercept = np.polyfit(x, y, 1)
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore", optimize.OptimizeWarning)
-        found, covariance = optimize.curve_fit(lambda v, a, b: a * v + b, x, y, p0=(slope, intercept))
-    lower, upper = _bounds(found, covariance, x.size)
-    residual = y - (found[0] * x + found[1])
-    coefficients = tuple(Coefficient(name, float(value), float(low), float(high))
-                         for name, value, low, high in zip(names, found, lower, upper))
-    return Fit(coefficients, tuple(float(v) for v in x), float(np.sqrt(np.mean(residual ** 2)) * 1e3))
+    return _best(lambda v, a, b: a * v + b, x, y, [tuple(np.polyfit(x, y, 1))], names, x, None, "the line")
 
 
 def v0_line(chis, v0s):
@@ -257,16 +246,25 @@ def plane(vcc, chi, values):
     if np.count_nonzero(above) < 4:
         raise FitError(f"{np.count_nonzero(above)} points lie above 0; a plane needs 4")
     x, z, y = vcc[above], chi[above], values[above] / 1e3
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore", optimize.OptimizeWarning)
-        found, covariance = optimize.curve_fit(lambda data, a, b, c: a * data[0] + b * data[1] + c, (x, z), y,
-                                               p0=np.linalg.lstsq(np.column_stack([x, z, np.ones_like(x)]), y,
-                                                                  rcond=None)[0])
-    lower, upper = _bounds(found, covariance, x.size)
-    residual = y - (found[0] * x + found[1] * z + found[2])
-    coefficients = tuple(Coefficient(name, float(value), float(low), float(high))
-                         for name, value, low, high in zip(("a", "b", "c"), found, lower, upper))
-    return Fit(coefficients, tuple(float(v) for v in x), float(np.sqrt(np.mean(residual ** 2)) * 1e3))
+    start = tuple(np.linalg.lstsq(np.column_stack([x, z, np.ones_like(x)]), y, rcond=None)[0])
+    return _best(plane_model, (x, z), y, [start], ("a", "b", "c"), x, None, "the plane")
+
+
+def plane_model(data, a, b, c):
+    """Equation 11 at (vcc, chi) = data."""
+    return a * np.asarray(data[0], dtype=float) + b * np.asarray(data[1], dtype=float) + c
+
+
+def surface_values(found, vcc, chi, line=None):
+    """A fitted surface (equation 9 or 10, with LINE's c1 and c2) or plane at the points, mV."""
+    names = tuple(coefficient.name for coefficient in found.coefficients)
+    values = [coefficient.value for coefficient in found.coefficients]
+    if names == ("a", "b", "c"):
+        return plane_model((vcc, chi), *values) * 1e3
+    shapes = {SURFACE: surface_model, WEIGHTED: weighted_model}
+    if names not in shapes or line is None:
+        raise FitError(f"no surface has the coefficients {', '.join(names)} without a v0(chi) line")
+    return shapes[names](vcc, chi, line["c1"].value, line["c2"].value, *values) * 1e3
 
 
 def plane_zero(found):

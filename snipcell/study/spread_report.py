@@ -102,16 +102,12 @@ def surfaces(table, found_lines):
         try:
             if figure == "write":
                 entry["fit"] = fit.plane(vcc, chi, values)
-                a, b, c = (entry["fit"][coefficient].value for coefficient in "abc")
-                entry["error"] = (a * vcc + b * chi + c) * 1e3 - values
+                entry["error"] = fit.surface_values(entry["fit"], vcc, chi) - values
                 entry["zero"] = fit.plane_zero(entry["fit"])
             elif isinstance(found_lines[figure], fit.Fit):
                 line = found_lines[figure]
                 entry["fit"] = fit.surface(vcc, chi, values, line, weighted=weighted)
-                shape, names = (fit.weighted_model, fit.WEIGHTED) if weighted else (fit.surface_model, fit.SURFACE)
-                model = shape(vcc, chi, line["c1"].value, line["c2"].value,
-                              *(entry["fit"][coefficient].value for coefficient in names))
-                entry["error"] = model * 1e3 - values
+                entry["error"] = fit.surface_values(entry["fit"], vcc, chi, line) - values
             else:
                 entry["fit"] = f"no v0(chi) line to hold: {found_lines[figure]}"
         except FitError as error:
