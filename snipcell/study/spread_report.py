@@ -250,31 +250,41 @@ def _save(pyplot, figure, path):
     pyplot.close(figure)
 
 
+def _draw_v0(axes, table, v0s, found_lines, figure, colour, chis):
+    """Each grid level's v0 of the figure with its interval, and the v0(chi) line through them."""
+    points = [(table.chis[law], v0s[law, figure]["v0"]) for law in grid_levels(table)
+              if isinstance(v0s[law, figure], fit.Fit)]
+    if points:
+        x = np.array([chi for chi, _ in points])
+        y = np.array([v0.value for _, v0 in points]) * 1e3
+        low = y - np.array([v0.lower for _, v0 in points]) * 1e3
+        high = np.array([v0.upper for _, v0 in points]) * 1e3 - y
+        axes.errorbar(x, y, yerr=[low, high], color=colour, marker="o", markersize=3, linestyle="none",
+                      label=f"{NAMES[figure]}, worst of {table.samples}")
+    if isinstance(found_lines[figure], fit.Fit):
+        c1, c2 = found_lines[figure]["c1"].value, found_lines[figure]["c2"].value
+        axes.plot(chis * 1e3, (c1 * chis + c2) * 1e3, color=colour, linewidth=1, label=f"{NAMES[figure]}, v0(chi) line")
+
+
+def _dress(axes, xlabel, ylabel, title, size):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title(title, fontsize=size)
+
+
 def plot_v0(table, v0s, found_lines, path):
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(figsize=(6.4, 4.2))
     chis = np.linspace(0.0, 0.16, 50)
     for name, colour in zip(sweep.FIGURES, ("tab:blue", "tab:orange", "tab:green")):
-        points = [(table.chis[law], v0s[law, name]["v0"]) for law in grid_levels(table)
-                  if isinstance(v0s[law, name], fit.Fit)]
-        if points:
-            x = np.array([chi for chi, _ in points])
-            y = np.array([v0.value for _, v0 in points]) * 1e3
-            low = y - np.array([v0.lower for _, v0 in points]) * 1e3
-            high = np.array([v0.upper for _, v0 in points]) * 1e3 - y
-            axes.errorbar(x, y, yerr=[low, high], color=colour, marker="o", markersize=3, linestyle="none",
-                          label=f"{NAMES[name]}, worst of {table.samples}")
-        if isinstance(found_lines[name], fit.Fit):
-            c1, c2 = found_lines[name]["c1"].value, found_lines[name]["c2"].value
-            axes.plot(chis * 1e3, (c1 * chis + c2) * 1e3, color=colour, linewidth=1)
+        _draw_v0(axes, table, v0s, found_lines, name, colour, chis)
         study = dict((row[0], row[1]) for row in STUDY_LINES[name])
         axes.plot(chis * 1e3, (study["c1"] * chis + study["c2"]) * 1e3, color=colour, linestyle=":", linewidth=1,
                   label=f"margin study, {STUDY_LINE_NAMES[name]}")
-    axes.set_xlabel("chi = 3 sigma of the threshold (mV)")
-    axes.set_ylabel("v0 (mV)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    axes.set_title("Minimum supply against threshold spread, gate-series sources", fontsize=10)
+    _dress(axes, "chi = 3 sigma of the threshold (mV)", "v0 (mV)",
+           "Minimum supply against threshold spread, gate-series sources", 10)
     _save(pyplot, figure, path)
 
 
@@ -298,7 +308,7 @@ def plot_curves(table, path):
     _save(pyplot, figure, path)
 
 
-def plot_errors(found, path, v0s=None, table=None, found_lines=None):
+def plot_errors(found, path, v0s, table, found_lines):
     """Error maps of the five surfaces, and the write margin's v0 of each level beside the
     plane's zero line (equation 12) and the v0(chi) line."""
     pyplot = _pyplot()
@@ -324,23 +334,12 @@ def plot_errors(found, path, v0s=None, table=None, found_lines=None):
         axes.set_ylabel("chi (mV)")
     axes = panels[1, 2]
     chis = np.linspace(0.0, 0.16, 50)
-    if table is not None:
-        points = [(table.chis[law], v0s[law, "write"]["v0"].value * 1e3) for law in grid_levels(table)
-                  if isinstance(v0s[law, "write"], fit.Fit)]
-        if points:
-            axes.plot(*zip(*points), "o", color="tab:green", markersize=3, label="v0 of each level")
-        if isinstance(found_lines["write"], fit.Fit):
-            c1, c2 = found_lines["write"]["c1"].value, found_lines["write"]["c2"].value
-            axes.plot(chis * 1e3, (c1 * chis + c2) * 1e3, color="tab:green", linewidth=1, label="v0(chi) line")
+    _draw_v0(axes, table, v0s, found_lines, "write", "tab:green", chis)
     if "zero" in found["write"]:
         c1, c2 = found["write"]["zero"]
         axes.plot(chis * 1e3, (c1 * chis + c2) * 1e3, color="black", linestyle="--", linewidth=1,
                   label="zero of the plane (equation 12)")
-    axes.set_xlabel("chi (mV)")
-    axes.set_ylabel("write margin v0 (mV)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    axes.set_title("Write margin: v0 against chi", fontsize=9)
+    _dress(axes, "chi (mV)", "write margin v0 (mV)", "Write margin: v0 against chi", 9)
     _save(pyplot, figure, path)
 
 
@@ -437,8 +436,10 @@ def _error_lines(figure, entry):
     error = np.abs(entry["error"])
     where = over_limit(entry)
     vcc, _, _ = entry["points"]
-    lines = [f"Error over its {vcc.size} points (every point of the grid levels, those below v0(chi) included, "
-             f"where the model is 0): rms {np.sqrt(np.mean(error ** 2)):.2f} mV, largest {error.max():.2f} mV."]
+    counted = ("those at 0 included" if figure == "write"
+               else "those below v0(chi) included, where the model is 0")
+    lines = [f"Error over its {vcc.size} points (every point of the grid levels, {counted}): "
+             f"rms {np.sqrt(np.mean(error ** 2)):.2f} mV, largest {error.max():.2f} mV."]
     if where:
         spans = "; ".join(f"chi {chi:g} mV at {_span(supplies)}" for chi, supplies in sorted(where.items()))
         lines.append(f"It passes {ERROR_LIMIT:g} mV at {spans}.")

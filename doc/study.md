@@ -387,7 +387,7 @@ Write margin, the plane a vcc + b chi + c of equation 11 through every point abo
 
 Its zero (equation 12) is v0 = 2.027 chi + 0.0921 V.
 
-Error over its 216 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 24.84 mV, largest 75.70 mV.
+Error over its 216 points (every point of the grid levels, those at 0 included): rms 24.84 mV, largest 75.70 mV.
 It passes 10 mV at chi 20 mV at 0.12 to 1.2 V (39 points); chi 30 mV at 0.12 to 0.2 V (5 points); chi 40 mV at 0.12 to 0.2 V (5 points); chi 50 mV at 0.14 to 1.2 V (40 points); chi 60 mV at 0.14 to 0.22 V (5 points); chi 70 mV at 0.16 to 0.24 V (5 points); chi 80 mV at 0.18 to 0.26 V (5 points); chi 90 mV at 0.34 to 0.42 V (5 points); chi 100 mV at 0.42 to 0.5 V (5 points); chi 110 mV at 0.42 to 0.5 V (5 points); chi 120 mV at 0.3 to 0.38 V (5 points); chi 130 mV at 0.52 to 0.6 V (5 points); chi 140 mV at 0.48 to 0.56 V (5 points); chi 150 mV at 0.18 to 1.2 V (27 points).
 
 ### The fitted v0 against a second simulation
