@@ -524,14 +524,10 @@ FIGURES = sweep.FIGURES
 
 
 def write_table(path, found, title):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"# {title}", ",".join(COLUMNS)]
-    for row in found:
-        lines.append(",".join([row["law"], f"{row['chi_mv']:.3f}", row["figure"], row["part"], f"{row['supply_v']:.3f}",
-                               f"{row['mean_mv']:.4f}", f"{row['sigma_mv']:.4f}", f"{row['worst_mv']:.4f}",
-                               str(row["worst_sample"]), str(row["at_zero"]), str(row["samples"])]))
-    path.write_text("\n".join(lines) + "\n")
+    sweep.write_rows(path, title, COLUMNS, ([row["law"], f"{row['chi_mv']:.3f}", row["figure"], row["part"],
+                                             f"{row['supply_v']:.3f}", f"{row['mean_mv']:.4f}", f"{row['sigma_mv']:.4f}",
+                                             f"{row['worst_mv']:.4f}", str(row["worst_sample"]), str(row["at_zero"]),
+                                             str(row["samples"])] for row in found))
 
 
 TITLE = re.compile(r"^# run (\S+): .*, N = (\d+),")
@@ -588,11 +584,9 @@ def read_table(path):
 
 def write_samples(path, laws, samples, title):
     """Each sample's six threshold shifts, a row each, so that any sample can be run alone."""
-    lines = [f"# {title}", ",".join(["law", "seed", "sample"] + [f"dvt_{name}_mv" for name in DEVICES])]
-    for law in laws:
-        for index, row in enumerate(law.draws(samples)):
-            lines.append(",".join([law.name, str(law.seed), str(index)] + [f"{value:.4f}" for value in row]))
-    Path(path).write_text("\n".join(lines) + "\n")
+    columns = ["law", "seed", "sample"] + [f"dvt_{name}_mv" for name in DEVICES]
+    sweep.write_rows(path, title, columns, ([law.name, str(law.seed), str(index)] + [f"{value:.4f}" for value in row]
+                                            for law in laws for index, row in enumerate(law.draws(samples))))
 
 
 DEVICES_COLUMNS = ("device", "kind", "w_um", "l_um", "samples", "pelgrom_mv", "sigma_vt_near_mv",
@@ -604,18 +598,15 @@ DEVICE_SAMPLES = 200
 def write_kit(folder, devices, compared, title, samples=COMPARE[2]):
     """devices.csv, the kit's threshold sigma of each device size, and compare.csv, the
     figure at one supply under the kit's mismatch and under the laws."""
-    lines = [f"# {title}", ",".join(DEVICES_COLUMNS)]
-    for name, entry in devices.items():
-        lines.append(",".join([name, entry["kind"], f"{entry['w']:g}", f"{entry['l']:g}", str(entry["samples"]),
-                               f"{entry['pelgrom_mv']:.4f}", f"{entry['sigma_vt_near_mv']:.4f}",
-                               f"{entry['sigma_vt_below_mv']:.4f}", f"{entry['sigma_current']:.6f}"]))
-    (Path(folder) / "devices.csv").write_text("\n".join(lines) + "\n")
+    sweep.write_rows(Path(folder) / "devices.csv", title, DEVICES_COLUMNS,
+                     ([name, entry["kind"], f"{entry['w']:g}", f"{entry['l']:g}", str(entry["samples"]),
+                       f"{entry['pelgrom_mv']:.4f}", f"{entry['sigma_vt_near_mv']:.4f}",
+                       f"{entry['sigma_vt_below_mv']:.4f}", f"{entry['sigma_current']:.6f}"]
+                      for name, entry in devices.items()))
     figure, supply, _ = COMPARE
-    lines = [f"# {title}", ",".join(COMPARE_COLUMNS)]
-    for name, (mean, sigma, quantile, worst, index) in compared.items():
-        lines.append(",".join([name, figure, f"{supply:g}", str(samples), f"{mean:.4f}", f"{sigma:.4f}",
-                               f"{quantile:.4f}", f"{worst:.4f}", str(index)]))
-    (Path(folder) / "compare.csv").write_text("\n".join(lines) + "\n")
+    sweep.write_rows(Path(folder) / "compare.csv", title, COMPARE_COLUMNS,
+                     ([name, figure, f"{supply:g}", str(samples), f"{mean:.4f}", f"{sigma:.4f}", f"{quantile:.4f}",
+                       f"{worst:.4f}", str(index)] for name, (mean, sigma, quantile, worst, index) in compared.items()))
 
 
 RUN = re.compile(r"^# run \S+: ")

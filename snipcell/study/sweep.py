@@ -319,15 +319,18 @@ def run_name(corner, samples, seed):
     return f"{corner}-n{samples}-seed{seed}"
 
 
-def write_table(path, rows_by_figure, title):
+def write_rows(path, title, columns, rows):
+    """A run table: the title line, the header of COLUMNS, and each row of strings."""
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"# {title}", ",".join(SUMMARY)]
-    for figure, rows in rows_by_figure.items():
-        for row in rows:
-            lines.append(",".join([f"{row['supply_v']:.3f}", figure, f"{row['mean_mv']:.4f}", f"{row['sigma_mv']:.4f}",
-                                   f"{row['worst_mv']:.4f}", str(row["worst_seed"]), str(row["at_zero"]),
-                                   str(row["samples"])]))
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join([f"# {title}", ",".join(columns)] + [",".join(row) for row in rows]) + "\n")
+
+
+def write_table(path, rows_by_figure, title):
+    write_rows(path, title, SUMMARY, ([f"{row['supply_v']:.3f}", figure, f"{row['mean_mv']:.4f}", f"{row['sigma_mv']:.4f}",
+                                       f"{row['worst_mv']:.4f}", str(row["worst_seed"]), str(row["at_zero"]),
+                                       str(row["samples"])]
+                                      for figure, rows in rows_by_figure.items() for row in rows))
 
 
 TITLE = re.compile(r"^# run (\S+): .*? at (\w+), .*?, seed (\d+) .*?, N = (\d+),")
