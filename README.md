@@ -129,7 +129,9 @@ The rows measured so far, from `signoff run signoff/bitcell.toml` on 2026-12-25 
 | cell_area (stretch) | at most 6 um2 | 7.319 um2, missed | the bounding box |
 
 Sign-off judges the area row on the layout's bounding box, which takes in the shapes that the cell shares
-with its neighbours across its sides; by its outline, the pitch an array pays, the cell is 5.573 um2. The
+with its neighbours across its sides; by its outline, the pitch an array pays, the cell is 5.573 um2, the figure
+that signoff prints as bitcell6t.area_um2 (5.5727). The stretch row is missed and, since a stretch row fails
+nothing, has no row in signoff/pending. The
 DRV over the 40 samples at each corner (same run), least, mean and greatest in mV: tt 109.5, 122.3, 138.7;
 ss 105.6, 118.3, 135.9; ff 112.3, 125.2, 142.1; sf 132.5, 151.0, 171.9; fs 135.9, 158.3, 176.3. The
 specification step took 42 s, and the whole run 46 s of wall time.
