@@ -48,8 +48,10 @@ $(VENV)/.study: pyproject.toml | setup
 	$(VENV)/bin/pip install --quiet -e '.[study]'
 	touch $@
 
+# The grids of the sizing study (doc/sizing.md); GRID=lengths runs the second alone.
+GRID ?= widths lengths
 sizing: views $(VENV)/.study
-	$(PYTHON) -m snipcell.study.sizing
+	$(PYTHON) -m snipcell.study.sizing --grid $(GRID)
 
 # fs is the pick's worst corner in the sizing study (its DRV and lowest write supply).
 STUDY_CORNERS ?= tt fs

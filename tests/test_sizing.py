@@ -9,14 +9,15 @@ from snipcell.study.sizing import Candidate, SizingError
 TODAY = runner.cell({"pull_up": (0.15, 0.13), "pull_down": (0.5, 0.13), "access": (0.3, 0.13)})
 BOUNDS = sizing.limits()
 GOOD = dict(hold_mv=400.0, read_mv=200.0, read06_mv=100.0, write_mv=300.0, write_vmin_mv=440.0,
-            drv_tt_mv=150.0, leak_na=0.2, area_um2=4.5)
+            drv_tt_mv=150.0, leak_na=0.2, area_um2=4.5, fault_read_mv=200.0, fault_write_mv=300.0)
+READ_CAUGHT, WRITE_CAUGHT = dict(fault_read_mv=119.9), dict(fault_write_mv=199.9)
 
 
-def candidate(w=0.5, drv_full=None, spread=None, **figures):
-    """A measured candidate with made-up figures, all at tt."""
+def candidate(w=0.5, drv_full=None, spread=None, bbox=None, **figures):
+    """A measured candidate with made-up figures, all at tt; no fault caught unless told."""
     values = dict(GOOD, **figures)
     cell = runner.cell({"pull_up": (0.15, 0.13), "pull_down": (w, 0.13), "access": (0.3, 0.13)})
-    made = Candidate(cell, values["area_um2"])
+    made = Candidate(cell, values["area_um2"], bbox_um2=values["area_um2"] + 1.5 if bbox is None else bbox)
     made.figures = dict(values, v_low_mv=max(values["write_vmin_mv"], values["drv_tt_mv"]))
     if drv_full is not None:
         made.final_v_low_mv = max(values["write_vmin_mv"], drv_full)
@@ -125,13 +126,18 @@ def test_unmeasured_candidates_are_never_on_the_front():
 
 @pytest.mark.parametrize("reverse", [False, True])
 @pytest.mark.parametrize("better, worse", [
-    (dict(write_vmin_mv=420.0, area_um2=5.0), dict(write_vmin_mv=440.0, area_um2=4.0)),
-    (dict(write_vmin_mv=400.0, drv_full=420.0), dict(write_vmin_mv=400.0, drv_full=430.0)),
-    (dict(area_um2=4.0, leak_na=0.5), dict(area_um2=4.5, leak_na=0.1)),
-    (dict(leak_na=0.1), dict(leak_na=0.2)),
+    # 20 mV apart is no tie: the lower supply wins over more faults and a smaller cell
+    (dict(drv_full=400.0), dict(drv_full=420.0, bbox=4.0, leak_na=0.1, **READ_CAUGHT, **WRITE_CAUGHT)),
+    # closer than 20 mV: more faults caught first, then the bounding box, then the leakage
+    (dict(drv_full=419.9, **WRITE_CAUGHT), dict(drv_full=400.0, bbox=4.0, leak_na=0.1)),
+    (dict(drv_full=419.9, **READ_CAUGHT, **WRITE_CAUGHT), dict(drv_full=400.0, **READ_CAUGHT)),
+    (dict(drv_full=410.0, bbox=5.9, leak_na=0.5), dict(drv_full=400.0, bbox=6.0, leak_na=0.1)),
+    (dict(drv_full=410.0, leak_na=0.1), dict(drv_full=400.0, leak_na=0.2)),
+    # the outline plays no part within the band; the bounding box does
+    (dict(drv_full=400.0, area_um2=5.0, bbox=6.0), dict(drv_full=400.0, area_um2=4.0, bbox=6.1)),
 ])
-def test_pick_by_merit_in_both_orders(reverse, better, worse):
-    chosen = [candidate(w=0.4, **better), candidate(w=0.5, **worse)]
+def test_pick_in_both_orders(reverse, better, worse):
+    chosen = [candidate(w=0.4, write_vmin_mv=300.0, **better), candidate(w=0.5, write_vmin_mv=300.0, **worse)]
     if reverse:
         chosen.reverse()
     best = sizing.pick(chosen, BOUNDS)
@@ -140,19 +146,36 @@ def test_pick_by_merit_in_both_orders(reverse, better, worse):
 
 
 def test_a_finalist_whose_full_drv_misses_is_not_picked():
-    lowest = candidate(w=0.4, write_vmin_mv=400.0, drv_full=500.1)
+    lowest = candidate(w=0.4, write_vmin_mv=400.0, drv_full=500.1, **READ_CAUGHT)
     other = candidate(w=0.5, write_vmin_mv=460.0, drv_full=300.0)
     assert sizing.pick([lowest, other], BOUNDS) is other
     assert lowest.misses == ["drv_full_mv 500.1 > 500 (fs)"]
     assert sizing.pick([lowest], BOUNDS) is None
 
 
-def test_finalists_are_the_best_eligible_front_candidates():
-    pool = [candidate(w=0.3 + 0.1 * k, write_vmin_mv=400.0 + 20 * k, area_um2=4.0 - 0.1 * k) for k in range(7)]
-    pool.append(candidate(w=1.0, write_vmin_mv=300.0, hold_mv=249.0, area_um2=3.0))  # best supply, misses hold
-    chosen = sizing.finalists(pool, BOUNDS, count=5)
-    assert [c.figures["write_vmin_mv"] for c in chosen] == [400.0, 420.0, 440.0, 460.0, 480.0]
-    assert all(c.front for c in pool) and not pool[-1].finalist
+def test_a_finalist_without_its_full_drv_is_not_picked():
+    assert sizing.pick([candidate(w=0.4, write_vmin_mv=400.0)], BOUNDS) is None
+
+
+def test_faults_caught_just_past_each_limit():
+    assert sizing.caught(candidate(fault_read_mv=120.0, fault_write_mv=200.0), BOUNDS) == []
+    assert sizing.caught(candidate(**READ_CAUGHT), BOUNDS) == ["pull_down_cut_to_access_width"]
+    assert sizing.caught(candidate(**WRITE_CAUGHT), BOUNDS) == ["access_length_tripled"]
+
+
+def test_the_finalists_are_every_eligible_candidate_in_the_band():
+    pool = [candidate(w=0.3 + 0.1 * k, write_vmin_mv=400.0 + 5 * k, area_um2=4.0 - 0.1 * k) for k in range(4)]
+    edge = candidate(w=0.8, write_vmin_mv=419.9, area_um2=4.6, leak_na=0.3)  # beaten by the first; still a tie
+    out = candidate(w=0.9, write_vmin_mv=420.0, area_um2=1.0)  # 20 mV above the lowest
+    missing = candidate(w=1.0, write_vmin_mv=300.0, hold_mv=249.0, area_um2=3.0)  # lowest supply, misses hold
+    chosen = sizing.finalists(pool + [edge, out, missing], BOUNDS)
+    assert [c.figures["write_vmin_mv"] for c in chosen] == [400.0, 405.0, 410.0, 415.0, 419.9]
+    assert not edge.front and edge.finalist and not out.finalist and not missing.finalist
+    assert missing.misses and not missing.caught
+
+
+def test_no_eligible_candidate_gives_no_finalist():
+    assert sizing.finalists([candidate(hold_mv=249.0)], BOUNDS) == []
 
 
 # FIGURES FROM THE RUNS
@@ -225,9 +248,11 @@ def test_spread():
 # REFUSED SIZES AND THE TABLE
 
 def test_the_generator_refuses_a_size_with_its_reason():
-    area, reason = sizing.drawn(runner.cell({"pull_up": (0.1, 0.13), "pull_down": (0.5, 0.13), "access": (0.3, 0.13)}))
-    assert area is None and "least Activ width" in reason
-    assert sizing.drawn(TODAY) == (pytest.approx(1.23 * 3.59), None)
+    area, box, reason = sizing.drawn(runner.cell({"pull_up": (0.1, 0.13), "pull_down": (0.5, 0.13), "access": (0.3, 0.13)}))
+    assert area is None and box is None and "least Activ width" in reason
+    area, box, reason = sizing.drawn(TODAY)
+    assert area == pytest.approx(1.23 * 3.59) and reason is None
+    assert box == pytest.approx(5.9517, abs=1e-4)  # 1.53 by 3.89 um: the shared edge shapes pass the outline
 
 
 def test_every_grid_candidate_has_a_line_in_the_table(tmp_path):
@@ -239,7 +264,10 @@ def test_every_grid_candidate_has_a_line_in_the_table(tmp_path):
     assert lines[0] == "# generated by a test"
     assert len(lines) == 4
     assert "least Activ width" in lines[2]
-    assert len(sizing.grid()) == 216
+    assert len(sizing.grid(["widths"])) == 216 and len(sizing.grid(["lengths"])) == 80
+    assert len(sizing.grid()) == 296 and {name for name, _ in sizing.grid()} == {"widths", "lengths"}
+    with pytest.raises(SizingError, match="no grid 'nokit'"):
+        sizing.grid(["nokit"])
 
 
 def test_the_faults_edit_one_size_each():
@@ -260,17 +288,35 @@ def test_results_replace_only_the_generated_part(tmp_path):
         sizing.write_results(tmp_path / "absent.md", "text")
 
 
-def test_results_name_the_pick_and_the_faults_caught():
-    best = candidate(w=0.4, fault_read_mv=200.0, fault_write_mv=150.0)
+def test_results_name_the_pick_the_band_and_the_faults_caught():
+    best = candidate(w=0.4, write_vmin_mv=300.0, drv_full=410.0, fault_read_mv=200.0, fault_write_mv=150.0)
+    tied = candidate(w=0.6, write_vmin_mv=300.0, drv_full=400.0, bbox=5.0)
     other = candidate(w=0.5, write_vmin_mv=460.0, fault_read_mv=100.0, fault_write_mv=300.0)
-    best.front = other.front = True
-    best.pick = True
-    text = sizing.results_section([best, other], [best], best, "a run", BOUNDS)
+    best.grid, tied.grid, other.grid = "widths", "widths", "lengths"
+    chosen = sizing.finalists([best, tied, other], BOUNDS)
+    assert chosen == [best, tied]
+    assert sizing.pick(chosen, BOUNDS) is best
+    text = sizing.results_section([best, tied, other], chosen, best, "a run", BOUNDS)
+    assert "Grids: widths 2; lengths 1." in text
     assert "Pick: 0.15/0.13 / 0.4/0.13 / 0.3/0.13." in text
-    assert "pull_down_cut_to_access_width: the faulty read SNM falls under 120 mV on 1 of 2 candidates." in text
-    assert "Caught on the front candidate 0.15/0.13 / 0.5/0.13 / 0.3/0.13: 100.0 mV" in text
-    assert "access_length_tripled: the faulty write margin falls under 200 mV on 1 of 2 candidates." in text
-    assert "On the pick it is 150.0 mV (tt); the pick's working supply at the screen is 440.0 mV" in text
+    assert "(400.0 to below 420.0 mV)" in text
+    assert "1. 0.15/0.13 / 0.4/0.13 / 0.3/0.13: 410.0 mV, faults caught: access_length_tripled" in text
+    assert "2. 0.15/0.13 / 0.6/0.13 / 0.3/0.13: 400.0 mV, faults caught: none, bounding box 5.000 um2" in text
+    assert ("grid lengths: caught on 1 of 1 candidates, 1 of them meeting every limit. The lowest faulty read SNM is "
+            "100.0 mV (tt) on 0.15/0.13 / 0.5/0.13 / 0.3/0.13, which meets every limit; working supply 460.0 mV at the "
+            "screen against the pick's 300.0") in text
+    assert "grid widths: caught on 0 of 2 candidates" in text
+    assert "on the pick: 150.0 mV (tt)." in text
+
+
+def test_results_say_what_a_candidate_misses():
+    best = candidate(w=0.4, write_vmin_mv=300.0, drv_full=410.0)
+    short = candidate(w=0.5, hold_mv=249.0, fault_read_mv=100.0)
+    chosen = sizing.finalists([best, short], BOUNDS)
+    sizing.pick(chosen, BOUNDS)
+    text = sizing.results_section([best, short], chosen, best, "a run", BOUNDS)
+    assert "on 0.15/0.13 / 0.5/0.13 / 0.3/0.13, which misses hold_mv 249.0 < 250 (tt)." in text
+    assert "caught on 1 of 2 candidates, 0 of them meeting every limit" in text
 
 
 def test_a_missing_write_walk_leaves_the_candidate_unmeasured():

@@ -1,9 +1,3 @@
-"""The bitcell sizing study: every candidate of the grid through the hold, read, write,
-leak and drv benches at the five corners, its area from the layout generator, the front
-of candidates that no other beats, and the pick by the merit of doc/sizing.md.
-
-    python -m snipcell.study.sizing [--workers N] [--out build/sizing] [--doc doc]
-"""
 import argparse
 import csv
 import dataclasses
@@ -18,6 +12,7 @@ from pathlib import Path
 from snipcell import spice
 from snipcell.blocks import bitcell6t, tapstrap
 from snipcell.blocks.bitcell6t import Size
+from snipcell.measure import write
 from snipcell.schematic import SchematicError
 from snipcell.study import runner
 from snipcell.tech import TechError
@@ -26,16 +21,23 @@ ROOT = runner.ROOT
 CORNERS = spice.CORNERS
 BENCHES = ("hold", "read", "write", "leak", "drv")
 
-# GRID, w and l in um
-PULL_UP = [(w, l) for w in (0.15, 0.2, 0.3) for l in (0.13, 0.2)]
-PULL_DOWN = [(w, 0.13) for w in (0.3, 0.4, 0.5, 0.6, 0.7, 0.8)]
-ACCESS = [(w, l) for w in (0.3, 0.4) for l in (0.13, 0.2, 0.26)]
+# GRIDS, (pull-up, pull-down, access) sizes as w and l in um
+GRIDS = {
+    # the pull-down at the least length
+    "widths": ([(w, l) for w in (0.15, 0.2, 0.3) for l in (0.13, 0.2)],
+               [(w, 0.13) for w in (0.3, 0.4, 0.5, 0.6, 0.7, 0.8)],
+               [(w, l) for w in (0.3, 0.4) for l in (0.13, 0.2, 0.26)]),
+    # longer pull-downs, which the cut to the access width leaves weaker than the access device
+    "lengths": ([(0.3, 0.13), (0.3, 0.2)],
+                [(w, l) for l in (0.2, 0.26, 0.3, 0.4) for w in (0.6, 0.7, 0.8, 0.9, 1.0)],
+                [(0.3, 0.13), (0.3, 0.2)]),
+}
 
 LOW_SUPPLY = 0.6  # V, the read SNM's second supply
 SCREEN_SEEDS = tuple(range(1, 11))  # DRV at tt on every candidate
 FINAL_SEEDS = tuple(range(1, 41))  # DRV at every corner and read SNM at tt, on the finalists
-FINALISTS = 5
 ARRAY_CELLS = 256
+TIE_MV = round(write.WALK_STEP * 1000, 6)  # working supplies closer than the write walk's step are a tie
 
 # Each figure of the front, and whether more of it is better.
 FIGURES = {
@@ -48,6 +50,10 @@ FIGURES = {
     "leak_na": False,
     "area_um2": False,
 }
+
+# Each planted fault: the faulty figure, the row it is judged on, and the row's name.
+FAULT_LIMITS = {"pull_down_cut_to_access_width": ("fault_read_mv", "read_mv", "read SNM"),
+                "access_length_tripled": ("fault_write_mv", "write_mv", "write margin")}
 
 
 class SizingError(RuntimeError):
@@ -92,9 +98,15 @@ def limits(root=ROOT):
 
 # CANDIDATES
 
-def grid():
-    return [runner.cell({"pull_up": up, "pull_down": down, "access": access})
-            for up, down, access in itertools.product(PULL_UP, PULL_DOWN, ACCESS)]
+def grid(names=tuple(GRIDS)):
+    """[(grid name, cell), ...] of the grids named, each cell once, in the grids' order."""
+    found = {}
+    for name in names:
+        if name not in GRIDS:
+            raise SizingError(f"no grid '{name}' (grids: {', '.join(GRIDS)})")
+        for up, down, access in itertools.product(*GRIDS[name]):
+            found.setdefault(runner.cell({"pull_up": up, "pull_down": down, "access": access}), name)
+    return [(name, cell) for cell, name in found.items()]
 
 
 def sizes_of(cell):
@@ -102,14 +114,17 @@ def sizes_of(cell):
 
 
 def drawn(cell, kit=None):
-    """(area in um2, None) of a cell the generator draws, or (None, the reason it refuses)."""
+    """(outline area, bounding box area, None) in um2 of a cell the generator draws, or
+    (None, None, the reason it refuses). The outline is the pitch an array pays; the bounding
+    box takes in the shapes that pass the outline, and the sign-off judges cell_area on it."""
     try:
         sizes = sizes_of(cell)
-        plan = bitcell6t.draw(sizes, kit).plan
+        layout = bitcell6t.draw(sizes, kit)
         tapstrap.draw(sizes, kit)
     except (ValueError, AssertionError, SchematicError, TechError) as error:
-        return None, f"{type(error).__name__}: {error}"
-    return round(plan.width * plan.height, 6), None
+        return None, None, f"{type(error).__name__}: {error}"
+    plan, box = layout.plan, layout.cell.dbbox()
+    return round(plan.width * plan.height, 6), round(box.width() * box.height(), 6), None
 
 
 def faulted(cell, fault):
@@ -146,8 +161,10 @@ def final_jobs(cell):
 @dataclasses.dataclass
 class Candidate:
     cell: tuple
-    area_um2: float | None = None
+    area_um2: float | None = None  # outline
     refused: str | None = None
+    bbox_um2: float | None = None  # bounding box, the sign-off's measure of cell_area
+    grid: str = ""
     failed: list = dataclasses.field(default_factory=list)
     corners: dict = dataclasses.field(default_factory=dict)  # (figure, corner) -> value
     figures: dict = dataclasses.field(default_factory=dict)  # worst figures, and the merit's
@@ -158,6 +175,7 @@ class Candidate:
     read_spread: float | None = None  # read SNM sigma over mean at tt over the final seeds
     final_v_low_mv: float | None = None  # the working supply with the full DRV
     misses: list = dataclasses.field(default_factory=list)  # the limits it misses, as reasons
+    caught: list = dataclasses.field(default_factory=list)  # the planted faults it catches
     front: bool = False
     finalist: bool = False
     pick: bool = False
@@ -304,26 +322,35 @@ def shortfalls(candidate, bounds):
     return found
 
 
-def merit(candidate):
-    """The merit's order: the lowest supply at which the cell works (with the full DRV once it
-    is in), then area, then leakage."""
-    figures = candidate.figures
-    supply = figures["v_low_mv"] if candidate.final_v_low_mv is None else candidate.final_v_low_mv
-    return supply, figures["area_um2"], figures["leak_na"]
-
-
 def screened(candidate):
-    """The merit's order at the screen, with the DRV at tt."""
+    """The order at the screen: the working supply with the DRV at tt, then area, then leakage."""
     figures = candidate.figures
     return figures["v_low_mv"], figures["area_um2"], figures["leak_na"]
 
 
-def finalists(candidates, bounds, count=FINALISTS):
-    """The best front candidates by the merit among those that meet every limit."""
+def caught(candidate, bounds):
+    """The planted faults under which the candidate's faulty figure misses its row."""
+    return [fault for fault, (name, sound, _) in FAULT_LIMITS.items()
+            if candidate.figures[name] < getattr(bounds, sound)]
+
+
+def banded(candidates, supply):
+    """The candidates whose working supply is closer than TIE_MV to the lowest."""
+    if not candidates:
+        return []
+    lowest = min(supply(c) for c in candidates)
+    return [c for c in candidates if supply(c) - lowest < TIE_MV]
+
+
+def finalists(candidates, bounds):
+    """Every candidate that meets every limit and whose working supply at the screen ties with
+    the lowest, in the screen's order."""
     for candidate in candidates:
         if candidate.measured:
             candidate.misses = shortfalls(candidate, bounds)
-    chosen = sorted((c for c in front(candidates) if not c.misses), key=screened)[:count]
+            candidate.caught = caught(candidate, bounds)
+    eligible = [c for c in candidates if c.measured and not c.misses]
+    chosen = sorted(banded(eligible, lambda c: c.figures["v_low_mv"]), key=screened)
     for candidate in candidates:
         candidate.front = False
     for candidate in front(candidates):
@@ -333,18 +360,25 @@ def finalists(candidates, bounds, count=FINALISTS):
     return chosen
 
 
+def standing(candidate, bounds):
+    """The order within the band: more planted faults caught, then the smaller bounding box, then
+    the lower leakage."""
+    return -len(caught(candidate, bounds)), candidate.bbox_um2, candidate.figures["leak_na"]
+
+
 def pick(chosen, bounds):
-    """The finalist that is best by the merit once its full DRV is in; None when none meets every limit."""
+    """Among the finalists that meet every limit with their full DRV, those whose working supply
+    ties with the lowest; of them the first by standing. None when no finalist meets every limit."""
     good = []
     for candidate in chosen:
-        if not candidate.measured:
+        if not candidate.measured or candidate.final_v_low_mv is None:
             continue
         candidate.misses = shortfalls(candidate, bounds)
         if not candidate.misses:
             good.append(candidate)
     if not good:
         return None
-    best = min(good, key=merit)
+    best = min(banded(good, lambda c: c.final_v_low_mv), key=lambda c: standing(c, bounds))
     best.pick = True
     return best
 
@@ -356,12 +390,14 @@ def label(cell):
 
 
 def columns():
-    names = ["pull_up_w", "pull_up_l", "pull_down_w", "pull_down_l", "access_w", "access_l", "area_um2", "refused", "failed"]
+    names = ["grid", "pull_up_w", "pull_up_l", "pull_down_w", "pull_down_l", "access_w", "access_l", "area_um2", "bbox_um2",
+             "refused", "failed"]
     for name in ("hold_mv", "read_mv", "read06_mv", "write_mv", "write_vmin_mv", "leak_na", "fault_read_mv", "fault_write_mv"):
         names += [f"{name}_{corner}" for corner in CORNERS] + [name, f"{name}_corner"]
         if name == "write_vmin_mv":
             names.append("write_walk_ends")
-    return names + ["drv_tt_mv", "drv_full_mv", "drv_full_corner", "read_sigma_over_mean", "v_low_mv", "final_v_low_mv", "misses", "front", "finalist", "pick"]
+    return names + ["drv_tt_mv", "drv_full_mv", "drv_full_corner", "read_sigma_over_mean", "v_low_mv", "final_v_low_mv",
+                    "misses", "faults_caught", "front", "finalist", "pick"]
 
 
 def _number(value, digits):
@@ -373,10 +409,11 @@ def _number(value, digits):
 
 
 def row(candidate):
-    values = {}
+    values = {"grid": candidate.grid}
     for role, w, l in candidate.cell:
         values[f"{role}_w"], values[f"{role}_l"] = f"{w:g}", f"{l:g}"
     values["area_um2"] = _number(candidate.area_um2, 4)
+    values["bbox_um2"] = _number(candidate.bbox_um2, 4)
     values["refused"] = candidate.refused or ""
     values["failed"] = " | ".join(candidate.failed)
     for (name, corner), value in candidate.corners.items():
@@ -393,6 +430,7 @@ def row(candidate):
     values["read_sigma_over_mean"] = _number(candidate.read_spread, 4)
     values["final_v_low_mv"] = _number(candidate.final_v_low_mv, 1)
     values["misses"] = " | ".join(candidate.misses) if candidate.measured else ""
+    values["faults_caught"] = " | ".join(candidate.caught)
     for flag in ("front", "finalist", "pick"):
         values[flag] = "yes" if getattr(candidate, flag) else ""
     return values
@@ -408,28 +446,49 @@ def write_csv(candidates, path, title):
     Path(path).write_text(buffer.getvalue())
 
 
-SHOWN = 20  # front candidates listed in the document
+SHOWN = 20  # candidates that meet every limit listed in the document
 MARKER = "<!-- Everything below is written by snipcell.study.sizing (make sizing). -->"
-FAULT_LIMITS = {"pull_down_cut_to_access_width": ("fault_read_mv", "read_mv", "read SNM"),
-                "access_length_tripled": ("fault_write_mv", "write_mv", "write margin")}
 
 
 def _sizes(candidate):
     return ["{:g}/{:g}".format(*candidate.size(role)) for role in ("pull_up", "pull_down", "access")]
 
 
+def _supply(candidate):
+    """The working supply, with the full DRV where it was run."""
+    return candidate.figures["v_low_mv"] if candidate.final_v_low_mv is None else candidate.final_v_low_mv
+
+
+def _caught_text(candidate):
+    return ", ".join(candidate.caught) or "none"
+
+
+def against(candidate, best, bounds):
+    """What a candidate gives up against the pick: the rows it misses, else its working supply,
+    leakage and bounding box beside the pick's."""
+    if candidate.misses:
+        return "misses " + "; ".join(candidate.misses)
+    at = "with the full DRV" if candidate.final_v_low_mv is not None else "at the screen"
+    pick_supply = best.final_v_low_mv if candidate.final_v_low_mv is not None else best.figures["v_low_mv"]
+    return (f"meets every limit; working supply {_supply(candidate):.1f} mV {at} against the pick's {pick_supply:.1f}, "
+            f"leakage {candidate.figures['leak_na']:.3f} against {best.figures['leak_na']:.3f} nA, bounding box "
+            f"{candidate.bbox_um2:.3f} against {best.bbox_um2:.3f} um2")
+
+
 def results_section(candidates, chosen, best, title, bounds):
-    """The generated part of doc/sizing.md: the run, the front, the finalists, the pick and the faults."""
+    """The generated part of doc/sizing.md: the run, the candidates that meet every limit, the
+    finalists, the pick and the faults on every grid."""
     measured = [c for c in candidates if c.measured]
     refused = [c for c in candidates if c.refused]
     failed = [c for c in candidates if c.failed]
-    on_front = sorted((c for c in candidates if c.front), key=screened)
-    eligible = [c for c in on_front if not c.misses]
+    grids = list(dict.fromkeys(c.grid for c in candidates))
+    eligible = sorted((c for c in measured if not c.misses), key=screened)
+    counts = "; ".join(f"{name} {sum(c.grid == name for c in candidates)}" for name in grids)
     lines = [MARKER, "", "## Results", "", f"Run: {title}.", "",
-             f"Of {len(candidates)} candidates, {len(measured)} were measured, {len(refused)} were refused by the "
-             f"layout generator and {len(failed)} have a failed run. {len(on_front)} are on the front, and "
-             f"{len(eligible)} of those meet every limit. The table `doc/sizing.csv` holds every figure of every "
-             "candidate at every corner.", ""]
+             f"Grids: {counts}. Of {len(candidates)} candidates, {len(measured)} were measured, {len(refused)} were "
+             f"refused by the layout generator and {len(failed)} have a failed run. "
+             f"{sum(c.front for c in candidates)} are on the front, and {len(eligible)} measured candidates meet every "
+             "limit. The table `doc/sizing.csv` holds every figure of every candidate at every corner.", ""]
     for candidate in refused:
         lines.append(f"- refused {label(candidate.cell)}: {candidate.refused}")
     for candidate in failed:
@@ -438,52 +497,73 @@ def results_section(candidates, chosen, best, title, bounds):
         lines.append("")
 
     lines += ["![The front](sizing.png)", "",
-              "### Front candidates that meet every limit", "",
-              f"The best {min(SHOWN, len(eligible))} by the merit at the screen (the working supply with the DRV at "
-              "tt). Worst corner of each figure, sizes w/l in um.", "",
-              "| pull-up | pull-down | access | area um2 | hold mV | read mV | read 0.6 V mV | write mV | "
-              "write Vmin mV | DRV tt mV | leak nA | working supply mV |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "### Candidates that meet every limit", "",
+              f"The first {min(SHOWN, len(eligible))} by the working supply at the screen (with the DRV at tt), then "
+              "area and leakage. Worst corner of each figure, sizes w/l in um, area by the outline.", "",
+              "| grid | pull-up | pull-down | access | area um2 | hold mV | read mV | read 0.6 V mV | write mV | "
+              "write Vmin mV | DRV tt mV | leak nA | working supply mV | faults caught |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for candidate in eligible[:SHOWN]:
         figures, corner = candidate.figures, candidate.worst_corner
-        lines.append("| " + " | ".join(_sizes(candidate) + [
+        lines.append("| " + " | ".join([candidate.grid] + _sizes(candidate) + [
             f"{figures['area_um2']:.3f}", f"{figures['hold_mv']:.1f} {corner['hold_mv']}",
             f"{figures['read_mv']:.1f} {corner['read_mv']}", f"{figures['read06_mv']:.1f} {corner['read06_mv']}",
             f"{figures['write_mv']:.1f} {corner['write_mv']}",
             f"{_number(figures['write_vmin_mv'], 0)} {corner['write_vmin_mv']}", f"{figures['drv_tt_mv']:.1f}",
-            f"{figures['leak_na']:.3f} {corner['leak_na']}", f"{figures['v_low_mv']:.1f}"]) + " |")
+            f"{figures['leak_na']:.3f} {corner['leak_na']}", f"{figures['v_low_mv']:.1f}",
+            str(len(candidate.caught))]) + " |")
 
-    lines += ["", "### Finalists", "",
-              "DRV over 40 samples at each of the five corners, read SNM sigma over mean over 40 samples at tt, "
-              "and the working supply taken again with that DRV.", "",
-              "| pull-up / pull-down / access | DRV mV | read sigma/mean | working supply mV | area um2 | leak nA | misses |",
-              "|---|---|---|---|---|---|---|"]
-    for candidate in chosen:
+    lowest = min((c.figures["v_low_mv"] for c in chosen), default=None)
+    lines += ["", "### Finalists", ""]
+    if lowest is not None:
+        lines += [f"Every candidate that meets every limit and works at the screen below {lowest + TIE_MV:.1f} mV "
+                  f"(the lowest, {lowest:.1f} mV, plus the tie band): {len(chosen)}. DRV over {len(FINAL_SEEDS)} "
+                  f"samples at each of the five corners, read SNM sigma over mean over {len(FINAL_SEEDS)} samples at tt, "
+                  "and the working supply taken again with that DRV.", ""]
+    lines += ["| grid | pull-up / pull-down / access | DRV mV | read sigma/mean | working supply mV | faults caught | "
+              "bounding box um2 | area um2 | leak nA | misses |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for candidate in sorted(chosen, key=lambda c: (_supply(c), c.figures["area_um2"])):
         figures = candidate.figures
-        lines.append(f"| {label(candidate.cell)} | {_number(candidate.drv_full_mv, 1)} {candidate.drv_full_corner or ''} | "
-                     f"{_number(candidate.read_spread, 4)} | {_number(candidate.final_v_low_mv, 1)} | {figures['area_um2']:.3f} | "
-                     f"{figures['leak_na']:.3f} | {'; '.join(candidate.misses) or 'none'} |")
-    lines += ["", f"Pick: {label(best.cell) if best else 'none, no finalist meets every limit'}.", ""]
+        lines.append(f"| {candidate.grid} | {label(candidate.cell)} | {_number(candidate.drv_full_mv, 1)} "
+                     f"{candidate.drv_full_corner or ''} | {_number(candidate.read_spread, 4)} | "
+                     f"{_number(candidate.final_v_low_mv, 1)} | {len(candidate.caught)} | {candidate.bbox_um2:.3f} | "
+                     f"{figures['area_um2']:.3f} | {figures['leak_na']:.3f} | {'; '.join(candidate.misses) or 'none'} |")
+    if best is None:
+        lines += ["", "Pick: none, no finalist meets every limit.", ""]
+    else:
+        good = [c for c in chosen if not c.misses and c.final_v_low_mv is not None]
+        band = sorted(banded(good, lambda c: c.final_v_low_mv), key=lambda c: standing(c, bounds))
+        floor = min(c.final_v_low_mv for c in good)
+        lines += ["", f"Within the tie band of the lowest working supply with the full DRV ({floor:.1f} to below "
+                  f"{floor + TIE_MV:.1f} mV), in the order of the pick (faults caught, bounding box, leakage):", ""]
+        lines += [f"{k}. {label(c.cell)}: {c.final_v_low_mv:.1f} mV, faults caught: {_caught_text(c)}, bounding box "
+                  f"{c.bbox_um2:.3f} um2, leakage {c.figures['leak_na']:.3f} nA" for k, c in enumerate(band, start=1)]
+        lines += ["", f"Pick: {label(best.cell)}.", ""]
 
     lines += ["### Faults on the candidates", "",
               "Each fault is applied to every measured candidate (schematic, 1.2 V, five corners).", ""]
     for fault, (name, sound, what) in FAULT_LIMITS.items():
         least = getattr(bounds, sound)
-        caught = [c for c in measured if c.figures[name] < least]
-        lines.append(f"- {fault}: the faulty {what} falls under {least:g} mV on {len(caught)} of {len(measured)} "
-                     f"candidates.")
+        lines.append(f"- {fault} (faulty {what}, the row's limit {least:g} mV):")
         if best is not None:
-            lines.append(f"  On the pick it is {best.figures[name]:.1f} mV ({best.worst_corner[name]}); the pick's "
-                         f"working supply at the screen is {best.figures['v_low_mv']:.1f} mV, its {what} "
-                         f"{best.figures[sound]:.1f} mV, its area {best.figures['area_um2']:.3f} um2.")
-        for candidate in sorted((c for c in caught if c.front and not c.misses), key=screened)[:3]:
-            lines.append(f"  Caught on the front candidate {label(candidate.cell)}: {candidate.figures[name]:.1f} mV "
-                         f"({candidate.worst_corner[name]}), working supply at the screen "
-                         f"{candidate.figures['v_low_mv']:.1f} mV, {what} {candidate.figures[sound]:.1f} mV, "
-                         f"area {candidate.figures['area_um2']:.3f} um2.")
-        for candidate in sorted((c for c in caught if c.misses), key=screened)[:3]:
-            lines.append(f"  Caught on {label(candidate.cell)}, which misses {'; '.join(candidate.misses)}: "
-                         f"{candidate.figures[name]:.1f} mV ({candidate.worst_corner[name]}).")
+            lines.append(f"  - on the pick: {best.figures[name]:.1f} mV ({best.worst_corner[name]}).")
+        for grid_name in grids:
+            here = [c for c in measured if c.grid == grid_name]
+            if not here:
+                continue
+            hit = [c for c in here if fault in c.caught]
+            lowest_fault = min(here, key=lambda c: c.figures[name])
+            lines.append(f"  - grid {grid_name}: caught on {len(hit)} of {len(here)} candidates, "
+                         f"{sum(not c.misses for c in hit)} of them meeting every limit. The lowest faulty {what} is "
+                         f"{lowest_fault.figures[name]:.1f} mV ({lowest_fault.worst_corner[name]}) on "
+                         f"{label(lowest_fault.cell)}, which "
+                         + (f"{against(lowest_fault, best, bounds)}." if best is not None else
+                            f"{'misses ' + '; '.join(lowest_fault.misses) if lowest_fault.misses else 'meets every limit'}."))
+            for candidate in sorted((c for c in hit if not c.misses), key=lambda c: (_supply(c), c.figures["area_um2"]))[:3]:
+                lines.append(f"    - caught at {candidate.figures[name]:.1f} mV ({candidate.worst_corner[name]}) on "
+                             f"{label(candidate.cell)}, which "
+                             + (f"{against(candidate, best, bounds)}." if best is not None else "meets every limit."))
     return "\n".join(lines) + "\n"
 
 
@@ -532,14 +612,14 @@ def plot(candidates, path, title):
 
 # THE RUN
 
-def study(out, doc, workers=None, benches=runner.BENCHES, log=print):
+def study(out, doc, workers=None, benches=runner.BENCHES, log=print, grids=tuple(GRIDS)):
     started = time.time()
     bounds = limits()
     texts = {name: runner.bench_text(name, benches) for name in BENCHES}
     candidates = []
-    for cell in grid():
-        area, reason = drawn(cell)
-        candidates.append(Candidate(cell, area, reason))
+    for name, cell in grid(grids):
+        area, box, reason = drawn(cell)
+        candidates.append(Candidate(cell, area, reason, box, name))
     for candidate in candidates:
         if candidate.refused:
             log(f"refused {label(candidate.cell)}: {candidate.refused}")
@@ -569,7 +649,7 @@ def study(out, doc, workers=None, benches=runner.BENCHES, log=print):
 
     elapsed = time.time() - started
     total = len({job.key for c in candidates if not c.refused for job in screen_jobs(c.cell)} | set(jobs))
-    title = (f"generated by snipcell.study.sizing (make sizing) on {time.strftime('%Y-%m-%d')} at commit {runner.commit()}; "
+    title = (f"generated by snipcell.study.sizing (make sizing GRID='{' '.join(grids)}') on {time.strftime('%Y-%m-%d')} at commit {runner.commit()}; "
              f"{len(ran)} of its {total} bench runs were made in this call, on {workers} workers in "
              f"{elapsed / 60:.1f} min, and the rest were read from the record of earlier calls")
     doc = Path(doc)
@@ -587,9 +667,10 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing", help="run folders and the record of runs")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc", help="where the table, the front and the plot go")
     parser.add_argument("--workers", type=int, default=None, help="worker processes (default: the cores this process may use)")
+    parser.add_argument("--grid", nargs="+", default=list(GRIDS), help=f"the grids to run (default: {' '.join(GRIDS)})")
     args = parser.parse_args(argv)
     try:
-        _, best, failed = study(args.out, args.doc, args.workers)
+        _, best, failed = study(args.out, args.doc, args.workers, grids=tuple(args.grid))
     except (SizingError, runner.StudyError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

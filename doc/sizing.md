@@ -1,11 +1,13 @@
 # Bitcell sizing
 
-The 6T cell is sized by a study over a grid of device sizes. Each candidate runs
+The 6T cell is sized by a study over grids of device sizes. Each candidate runs
 through the project's own hold, read, write, leak and drv benches on a schematic
 netlist with its sizes, at the five process corners at 27 C, and its area comes from
 the layout generator (`bitcell6t.draw`, with `tapstrap.draw` at the same sizes). A
 size that the generator does not draw under the kit's rules is listed as refused, with
 its reason.
+
+The study runs two grids. The first, `widths`, keeps the pull-down at the least length:
 
 | device | width (um) | length (um) |
 |---|---|---|
@@ -13,7 +15,19 @@ its reason.
 | pull-down | 0.3 to 0.8 in 0.1 steps | 0.13 |
 | access | 0.3, 0.4 | 0.13, 0.2, 0.26 |
 
-That gives 216 candidates. The study is run by `make sizing`, outside CI.
+That gives 216 candidates. In all of them the pull-down is no longer than the access
+device, so the planted cut of the pull-down to the access width leaves two devices of one
+width and at most the same length, and the cut cell still reads (section Faults). The
+second grid, `lengths`, holds the region where the pull-down is the longer device:
+
+| device | width (um) | length (um) |
+|---|---|---|
+| pull-up | 0.3 | 0.13, 0.2 |
+| pull-down | 0.6 to 1.0 in 0.1 steps | 0.2, 0.26, 0.3, 0.4 |
+| access | 0.3 | 0.13, 0.2 |
+
+That gives 80 candidates. `make sizing` runs both grids as one study, outside CI, and
+`make sizing GRID=lengths` the second alone.
 
 ## Figures of a candidate
 
@@ -59,13 +73,35 @@ A candidate is eligible when it meets, with the figures above:
 - a leakage at the worst corner of at most one cell's share of the array's
   retention current (the limit divided by 256 cells).
 
-The five eligible front candidates with the lowest working supply are the finalists.
-For them the DRV is run again over 40 samples at each of the five corners, and the
-read SNM over 40 samples at tt for its sigma over mean; a finalist that misses either
-limit drops out. The working supply is then taken again with the full DRV.
+### Ties
 
-The pick is the finalist with the lowest working supply. Ties go to the smaller area,
-then to the lower leakage. Planted faults play no part in the merit.
+Two working supplies closer than the write walk's step, 20 mV, are a tie. The lowest
+write supply is only known to that step, and the DRV at the screen, a worst of 10
+samples, moves by a few mV between close sizes and between draws (the sign-off's 200
+draws put the first pick's DRV 4.5 mV from the study's 40). A difference under one step
+is not one the study can resolve, so it must not decide the pick. This rule was written
+before the run that applies it; the run before it broke a 0.6 mV tie in favour of a cell
+0.27 um2 larger.
+
+Every eligible candidate whose working supply at the screen is closer than 20 mV to the
+lowest goes to the finalists, whether on the front or not, since the front does not count
+the faults that decide within the band. For each finalist the DRV is run again over 40
+samples at each of the five corners, and the read SNM over 40 samples at tt for its sigma
+over mean; a finalist that misses either limit drops out. The working supply is then taken
+again with the full DRV.
+
+The finalists whose working supply is closer than 20 mV to the lowest are the band. Within
+it the pick is:
+
+1. the candidate on which more of the specification's planted faults fail (the faulty
+   figure of the schematic at its worst corner misses the row the fault is judged on);
+2. then the smaller area by the sign-off's measure, the layout's bounding box;
+3. then the lower leakage.
+
+Outside the band the faults play no part, and no candidate that misses a row, a stretch
+row or the retention share can be picked. Eligibility counts the stretch area row on the
+outline, the pitch that an array pays (section The pick); the bounding box only orders
+candidates within the band.
 
 The limits are read from the specification's limits files, so the study never holds a
 copy of a limit.
