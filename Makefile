@@ -11,7 +11,7 @@ ABSTRACTS := build/lef/bitcell6t.lef build/lef/tapstrap.lef build/lef/snipcell_s
 # The project's own runs name their kit, since this machine's PDK names another.
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views layouts abstracts extracted signoff rules sizing study study-bench spread test clean
+.PHONY: all setup views layouts abstracts extracted signoff rules devices sizing study study-bench spread test clean
 all: views signoff
 
 # SETUP
@@ -47,6 +47,10 @@ $(EXTRACTED): $(LAYOUTS) build/netlists/bitcell6t.spice build/netlists/tapstrap.
 $(VENV)/.study: pyproject.toml | setup
 	$(VENV)/bin/pip install --quiet -e '.[study]'
 	touch $@
+
+# One nmos of each length alone, its table in doc/sizing.md.
+devices: $(VENV)/.study
+	$(PYTHON) -m snipcell.study.devices
 
 # The grids of the sizing study (doc/sizing.md); GRID=lengths runs the second alone.
 GRID ?= widths lengths
