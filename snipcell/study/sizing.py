@@ -27,9 +27,10 @@ GRIDS = {
     "widths": ([(w, l) for w in (0.15, 0.2, 0.3) for l in (0.13, 0.2)],
                [(w, 0.13) for w in (0.3, 0.4, 0.5, 0.6, 0.7, 0.8)],
                [(w, l) for w in (0.3, 0.4) for l in (0.13, 0.2, 0.26)]),
-    # longer pull-downs, which the cut to the access width leaves weaker than the access device
+    # longer pull-downs, which the cut to the access width leaves weaker than the access device;
+    # widths 0.4 and 0.5 were added after the first call (doc/sizing.md, section Grids)
     "lengths": ([(0.3, 0.13), (0.3, 0.2)],
-                [(w, l) for l in (0.2, 0.26, 0.3, 0.4) for w in (0.6, 0.7, 0.8, 0.9, 1.0)],
+                [(w, l) for l in (0.2, 0.26, 0.3, 0.4) for w in (0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)],
                 [(0.3, 0.13), (0.3, 0.2)]),
 }
 
