@@ -47,8 +47,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 80 0 1 {name=MPD1
-l=0.13u
-w=0.8u
+l=0.2u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -71,8 +71,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 80 0 0 {name=MPD2
-l=0.13u
-w=0.8u
+l=0.2u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
