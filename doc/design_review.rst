@@ -28,7 +28,7 @@ and sections named in the rows are sections of the same document.
        alone fails the same way.
      - Blocks step 1 and every release.
      - ``bitcell6t`` and ``tapstrap`` are row cells with LEF abstracts and a
-       site of their own (``snipcell_sram``, 1.33 by 4.19 um at the
+       site of their own (``snipcell_sram``, 1.33 by 3.39 um at the
        size chosen by the sizing study), and
        ``tapstrap`` is the library's tap (``library.tap``). BL, BLB, the VDD
        and VSS rails (Metal2) and the n-well stripe run along x, and the
@@ -145,19 +145,23 @@ and sections named in the rows are sections of the same document.
        (section 6).
      - tests/test_drv.py, on the schematic netlist: on three mismatch
        samples (tt seed 1, sf seed 2, fs seed 3) of the size chosen by the
-       sizing study, the bench's bisection gave 117.94, 147.71 and
-       180.84 mV, and a stepped search on the hold bench's circuit (20 mV
-       steps from 1.2 V, then 1 mV steps) 118, 148 and 181 mV, within 2 mV.
-       The hold bench run at the first sample's DRV gave 20.19 mV, where the
-       bisection's last step reads 20.19 mV (the test's cross-check, run
-       once more on its own on 2026-12-25 to print them). On the earlier
-       size the same samples gave 131.98, 129.18 and 239.23 mV against 132,
-       130 and 240 mV.
+       sizing study, the bench's bisection gave 119.07, 129.18 and
+       190.38 mV, and a stepped search on the hold bench's circuit (20 mV
+       steps from 1.2 V, then 1 mV steps) 119, 129 and 191 mV, within 2 mV.
+       The hold bench run at the first sample's DRV gave 20.22 mV, where the
+       bisection's last step reads 20.22 mV (the test's cross-check, run
+       once more on its own on 2026-12-25 to print them). On the study's
+       first pick (pull-down 0.8/0.13 um) the same samples gave 117.94,
+       147.71 and 180.84 mV against 118, 148 and 181 mV, and on the earlier
+       size 131.98, 129.18 and 239.23 mV against 132, 130 and 240 mV. The
+       bisection's points lie on a fixed grid, so two cells can land on the
+       same value, as sf seed 2 did.
        Run time on the earlier size, from ``signoff run
        signoff/bitcell.toml`` on 2026-12-25 on 8 cores: 13 evaluations a
        run, 2.2 s of ngspice a run on average (1.5 to 2.8 s), the 200 runs
        of retention_voltage 64 s of wall time, the specification step 78 s.
-       On the chosen size the specification step took 42 s. ``make test``
+       On the study's first pick the specification step took 42 s, and on
+       the chosen size 51 s. ``make test``
        prints the sign-off's time.
    * - R9
      - Step 2 as first planned (four benches, the SNM routine, a sizing study
@@ -171,9 +175,11 @@ and sections named in the rows are sections of the same document.
        2026-12-25 with 8 workers on 8 cores: 216 candidates, 8820 screen runs
        in 1712 s with the DRV at tt over 10 samples, then 1150 runs of the
        DRV over 40 samples at five corners and the read SNM over 40 samples
-       for the five finalists in 147 s. ``signoff run
-       signoff/bitcell.toml`` on the pick is printed with its time by
-       ``make test`` in CI.
+       for the five finalists in 147 s. The run with the second grid and
+       the tie band (328 candidates, 13 finalists, 16370 runs) took about
+       60 minutes of wall time in three calls on 2026-12-25 (doc/sizing.md,
+       section The run). ``signoff run signoff/bitcell.toml`` on the pick is
+       printed with its time by ``make test`` in CI.
    * - R10
      - The study runner kept every ngspice plot, so memory grew by 87 MB a
        sample (8.7 GB for 100). The default study took about 17 minutes on

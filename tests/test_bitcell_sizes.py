@@ -15,7 +15,7 @@ NM = 1000  # database units per um
 def test_sizes():
     assert bitcell6t.sizes(SCHEMATIC) == {
         "pull_up": Size(0.3, 0.2),
-        "pull_down": Size(0.8, 0.13),
+        "pull_down": Size(0.4, 0.2),
         "access": Size(0.3, 0.2),
     }
 

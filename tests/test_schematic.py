@@ -13,10 +13,10 @@ def test_bitcell_sizes():
     sizes = {name: (device.model, device.w, device.l, device.ng) for name, device in devices.items()}
     assert sizes == {
         "MPU1": ("sg13_lv_pmos", 0.3, 0.2, 1),
-        "MPD1": ("sg13_lv_nmos", 0.8, 0.13, 1),
+        "MPD1": ("sg13_lv_nmos", 0.4, 0.2, 1),
         "MPG1": ("sg13_lv_nmos", 0.3, 0.2, 1),
         "MPU2": ("sg13_lv_pmos", 0.3, 0.2, 1),
-        "MPD2": ("sg13_lv_nmos", 0.8, 0.13, 1),
+        "MPD2": ("sg13_lv_nmos", 0.4, 0.2, 1),
         "MPG2": ("sg13_lv_nmos", 0.3, 0.2, 1),
     }
 

@@ -45,7 +45,7 @@ def test_level_0_draws_zeros_and_a_level_that_is_no_whole_mv_fails():
 def test_the_kit_law_takes_each_device_sigma_from_its_size(texts):
     law = spread.kit_law(spread.sizes(texts["cell"]))
     sigmas = dict(zip(spread.DEVICES, law.sigmas))
-    assert sigmas["MPD1"] == pytest.approx(3.9 / math.sqrt(0.8 * 0.13), abs=1e-3)
+    assert sigmas["MPD1"] == pytest.approx(3.9 / math.sqrt(0.4 * 0.2), abs=1e-3)
     assert sigmas["MPG2"] == pytest.approx(3.9 / math.sqrt(0.3 * 0.2), abs=1e-3)
     assert sigmas["MPU1"] == pytest.approx(2.2 / math.sqrt(0.3 * 0.2), abs=1e-3)
     assert spread.chi_of(spread.level(40)) == pytest.approx(40)
@@ -84,7 +84,8 @@ def test_a_cell_with_no_transistor_or_a_garbled_line_fails(texts):
     bare = "\n".join(line for line in lines if not line.startswith("X"))
     with pytest.raises(StudyError, match="no transistor"):
         spread.gated(bare)
-    garbled = texts["cell"].replace("X3 qb q VDD VDD sg13_lv_pmos", "X3 qb q VDD sg13_lv_pmos")
+    pmos = re.search(r"^(X\d+ \S+ \S+ VDD) VDD sg13_lv_pmos", texts["cell"], re.M)
+    garbled = texts["cell"].replace(pmos.group(0), f"{pmos.group(1)} sg13_lv_pmos")
     with pytest.raises(StudyError, match="no transistor, capacitor or resistor"):
         spread.gated(garbled)
     with pytest.raises(StudyError, match="no transistor, capacitor or resistor"):
@@ -94,10 +95,14 @@ def test_a_cell_with_no_transistor_or_a_garbled_line_fails(texts):
 
 
 def test_a_cell_that_is_not_a_6t_latch_fails(texts):
+    # the lines are found by their nets, since the extraction numbers the devices in its own order
+    pull_down = re.search(r"^(X\d+ qb q) VSS VSS sg13_lv_nmos", texts["cell"], re.M)
     with pytest.raises(StudyError, match="storage nodes"):
-        spread.gated(texts["cell"].replace("X0 qb q VSS VSS", "X0 qb q q VSS"))
-    five = "\n".join(line for line in texts["cell"].splitlines() if not line.startswith("X5 "))
-    with pytest.raises(StudyError, match="not MPU1"):
+        spread.gated(texts["cell"].replace(pull_down.group(0), f"{pull_down.group(1)} q VSS sg13_lv_nmos"))
+    pull_up = re.compile(r"^X\d+ (VDD qb q|q qb VDD) VDD sg13_lv_pmos")  # MPU1, q's pull-up
+    five = "\n".join(line for line in texts["cell"].splitlines() if not pull_up.match(line))
+    assert five.count("\n") == texts["cell"].count("\n") - 1
+    with pytest.raises(StudyError, match="are MPD1, MPD2, MPG1, MPG2, MPU2, not"):
         spread.gated(five)
 
 

@@ -256,6 +256,7 @@ def test_walk_without_a_folder_fails(tmp_path):
 @pytest.mark.parametrize("sizes, corner, ends", [
     ({"pull_up": (0.15, 0.13), "pull_down": (0.5, 0.13), "access": (0.3, 0.13)}, "sf", "not written"),
     ({"pull_up": (0.3, 0.2), "pull_down": (0.8, 0.13), "access": (0.3, 0.2)}, "fs", "not held"),
+    ({"pull_up": (0.3, 0.2), "pull_down": (0.4, 0.2), "access": (0.3, 0.2)}, "fs", "not held"),
 ])
 def test_walk_agrees_with_the_write_bench(tmp_path, sizes, corner, ends):
     cell = runner.cell(sizes)

@@ -10,12 +10,12 @@ numbers and rule values are read from the kit's own files at run time. The block
 `bitcell6t` and its tap and strap cell `tapstrap`. Both are row cells: the bitlines BL and BLB, the VDD and VSS
 rails (Metal2) and the n-well stripe run along x, and the wordline WL (Metal3) runs along y. The layout
 generators take the device sizes from the xschem schematics in `xschem/`. The bitcell's sizes (pull-up
-0.3/0.2 um, pull-down 0.8/0.13 um, access 0.3/0.2 um) come from the sizing study in `doc/sizing.md`.
+0.3/0.2 um, pull-down 0.4/0.2 um, access 0.3/0.2 um) come from the sizing study in `doc/sizing.md`.
 
 | cell | size (um) | ports |
 |---|---|---|
-| bitcell6t | 1.33 x 4.19 | BL BLB WL VDD VSS |
-| tapstrap | 1.33 x 4.19 | BL BLB VDD VSS |
+| bitcell6t | 1.33 x 3.39 | BL BLB WL VDD VSS |
+| tapstrap | 1.33 x 3.39 | BL BLB VDD VSS |
 
 The bitcell is the thin cell turned on its side. The lower half holds one diffusion strip with the BL contact,
 the access device PG1, node q, the pull-down PD1 and a VSS contact, with the pull-up PU1 above it in the n-well
@@ -56,7 +56,8 @@ The bitcell's two planted faults are `[[fault]]` entries of `signoff/bitcell.tom
 access width must fail `spec:read_snm`, and the access length tripled must fail `spec:write_margin`. Each is a
 patch on `xschem/bitcell6t.sch` under `tests/faults/` (written by `tests/faults/make_patches.py` from the
 schematic's sizes), and `make views` builds the faulty layout and netlist from it. Neither is caught on the
-chosen size; both stay open in `signoff/pending` with their figures.
+chosen size; both stay open in `signoff/pending` with their figures and four recorded attempts (doc/sizing.md,
+section Faults).
 
 ## Benches
 
@@ -115,38 +116,40 @@ tests/test_leak.py the earlier cell's leakage at ff (233 pA) lies within 30% of 
 nmos's and one pmos's off-current per um (174 and 450 pA/um at L = 0.13 um), scaled by the widths of the
 three devices that are off (206 pA).
 
-The rows measured so far, from `signoff run signoff/bitcell.toml` on 2026-12-25 on the chosen size
-(extracted netlist, 27 C, corners tt, ss, ff, sf and fs of cornerMOSlv, 8 cores):
+The rows measured so far, from `signoff run signoff/bitcell.toml` on 2026-12-25 on the chosen size, as committed
+in 87c15db (extracted netlist, 27 C, corners tt, ss, ff, sf and fs of cornerMOSlv, 8 cores):
 
 | row | limit | worst | at |
 |---|---|---|---|
-| hold_snm | at least 250 mV | 436.8 mV | ff |
-| read_snm | at least 120 mV | 247.2 mV | ff |
-| write_margin | at least 200 mV | 366.0 mV | sf |
-| read_snm_sigma_over_mean | at most 0.1666 | 0.0247 (mean 264.5 mV, sigma 6.5 mV) | tt, 40 samples |
-| retention_voltage | at most 500 mV | 176.3 mV | fs, sample 30 of 40 |
-| read_snm_0v6 (stretch) | at least 60 mV | 97.8 mV | fs, 0.6 V |
-| cell_area (stretch) | at most 6 um2 | 7.319 um2, missed | the bounding box |
+| hold_snm | at least 250 mV | 427.6 mV | ff |
+| read_snm | at least 120 mV | 164.4 mV | ff |
+| write_margin | at least 200 mV | 382.8 mV | sf |
+| read_snm_sigma_over_mean | at most 0.1666 | 0.0459 (mean 188.0 mV, sigma 8.6 mV) | tt, 40 samples |
+| retention_voltage | at most 500 mV | 196.0 mV | fs, sample 24 of 40 |
+| read_snm_0v6 (stretch) | at least 60 mV | 97.5 mV | fs, 0.6 V |
+| cell_area (stretch) | at most 6 um2 | 6.0147 um2, missed | the bounding box |
 
-Sign-off judges the area row on the layout's bounding box, which takes in the shapes that the cell shares
-with its neighbours across its sides; by its outline, the pitch an array pays, the cell is 5.573 um2, the figure
-that signoff prints as bitcell6t.area_um2 (5.5727). The stretch row is missed and, since a stretch row fails
-nothing, has no row in signoff/pending. The
-DRV over the 40 samples at each corner (same run), least, mean and greatest in mV: tt 109.5, 122.3, 138.7;
-ss 105.6, 118.3, 135.9; ff 112.3, 125.2, 142.1; sf 132.5, 151.0, 171.9; fs 135.9, 158.3, 176.3. The
-specification step took 42 s, and the whole run 46 s of wall time.
+Sign-off prints the cell's outline as bitcell6t.area_um2 (4.5087 um2, the pitch an array pays) but judges the
+stretch area row on the layout's bounding box, which takes in the shapes that the cell shares with its
+neighbours across its sides (1.63 by 3.69 um). By that box the cell misses the stretch row by 0.0147 um2. A
+stretch row fails nothing, so it has no row in signoff/pending. The DRV over the 40 samples at each corner
+(same run), least, mean and greatest in mV: tt 109.0, 123.1, 143.8; ss 103.3, 115.5, 136.5; ff 110.6, 124.8,
+146.0; sf 109.5, 128.6, 152.2; fs 151.1, 172.3, 196.0. The specification step took 51 s, and the whole run
+56 s of wall time.
 
 ## Sizing study
 
-`make sizing` (outside CI) runs `snipcell.study.sizing`: every candidate of a grid of device sizes through the
+`make sizing` (outside CI) runs `snipcell.study.sizing`: every candidate of two grids of device sizes (`widths`,
+pull-downs at the least length, and `lengths`, longer pull-downs; `make sizing GRID=lengths` runs one) through the
 hold, read, write, leak and drv benches on schematic netlists at the five corners, with its area from the
 layout generator. `snipcell.study.runner` builds each deck from the netlisted bench with the candidate's
 sizes, runs one ngspice process (one thread) a job in a folder of its own, shares the jobs among worker
 processes (one a core by default), and keeps a record of every result in `build/sizing/jobs.jsonl`, so that
 a call started again runs only what is missing. Mismatch samples are drawn under `.option seed`. The study
 writes `doc/sizing.csv` (every figure of every candidate), the front and the pick into `doc/sizing.md`, and
-the plot `doc/sizing.png`. Its merit, its first run's time and the faults on every candidate are in
-`doc/sizing.md`.
+the plot `doc/sizing.png`. Its merit, the tie band of one write-walk step (20 mV) within which the planted faults,
+then the bounding box, then the leakage decide, its runs' times and the faults on every candidate are in
+`doc/sizing.md`. `make devices` writes the table of one nmos of each length alone into the same document.
 
 ## Margin study
 

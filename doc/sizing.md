@@ -159,64 +159,87 @@ Reading the table (the run it names):
 
 ## The run
 
-The study's first call (`make sizing` on 2026-12-25, 8 workers on 8 cores) made all
-9970 bench runs: the 8820 screen runs of the 216 candidates took 1712 s, and the 1150
-further runs of the five finalists 147 s, 31 minutes in all. Its record of runs
-(`build/sizing/jobs.jsonl`) let the later calls, which wrote the results below, read
-every figure without running a bench again. No size was refused and no run failed.
-One later call ran 3020 of the screen runs again, after the netlisted benches had
-changed to the pick's sizes (which the runner replaces) and before its record could
-tell such a change apart; all 3020 figures came out equal to the first call's.
+The record of the first grid's first call (9970 runs on 2026-12-25, 31 minutes on 8
+workers) was not kept, so the run that applies the tie band made every bench run again.
+Three calls of `make sizing` on 2026-12-25, 8 workers on 8 cores, made the 16370 runs of
+both grids and of the band's 13 finalists, which the last call below read from the record
+(`build/sizing/jobs.jsonl`):
+
+1. at commit 6271520, stopped after about 300 runs so that the second grid would run
+   first;
+2. at commit 555e7f6, with the second grid first, stopped after about 8300 runs and
+   31.5 minutes, once the second grid's first results pointed to narrower pull-downs
+   (section Grids above);
+3. at commit 555e7f6 with the widened grid (committed as fb77d2c), the other 7596 runs in
+   26.7 minutes: the rest of the screen, the widened grid's 32 candidates and the
+   finalists' 2990 runs that the screen did not already hold.
+
+About 60 minutes of wall time in all. No size was refused and no run failed. The first
+grid's figures came out as in its first call wherever the document held both: the five
+finalists of that call have the same full DRV (180.8 to 188.7 mV) and read SNM sigma over
+mean (0.0246 to 0.0313) to the digit.
 
 Every figure of the study comes from schematic netlists at 27 C. Extraction and the
 sign-off's own mismatch draws come in only for the pick, in `signoff run`.
 
 ## The pick
 
-The pick is pull-up 0.3/0.2 um, pull-down 0.8/0.13 um and access 0.3/0.2 um. It is in
-`xschem/bitcell6t.sch`, and the layout and abstracts are drawn from it (1.33 by 4.19 um,
-5.573 um2 by its outline, against 1.23 by 3.59 um and 4.416 um2 before).
+The pick is pull-up 0.3/0.2 um, pull-down 0.4/0.2 um and access 0.3/0.2 um, from the
+second grid. It is in `xschem/bitcell6t.sch`, and the layout and abstracts are drawn from
+it: 1.33 by 3.39 um, 4.509 um2 by its outline, against 1.33 by 4.19 um and 5.573 um2 for
+the first pick (pull-up 0.3/0.2, pull-down 0.8/0.13, access 0.3/0.2 um).
 
-`signoff run signoff/bitcell.toml` on the pick (2026-12-25, extracted netlist, 27 C, 8
-cores) passed drc, lvs of bitcell6t, pex, lef and every binding row:
+`signoff run signoff/bitcell.toml` on the pick (2026-12-25, the tree of commit 87c15db,
+extracted netlist, 27 C, 8 cores, 56 s) passed drc, lvs of bitcell6t, pex, lef and every
+binding row:
 
-| row | limit | pick | at | earlier size |
+| row | limit | pick | at | first pick |
 |---|---|---|---|---|
-| hold_snm | at least 250 mV | 436.8 mV | ff | 452.3 mV |
-| read_snm | at least 120 mV | 247.2 mV | ff | 218.6 mV |
-| write_margin | at least 200 mV | 366.0 mV | sf | 324.0 mV |
-| read_snm_sigma_over_mean | at most 0.1666 | 0.0247 | tt, 40 samples | 0.0435 |
-| retention_voltage | at most 500 mV | 176.3 mV | fs, sample 30 | 249.3 mV |
-| read_snm_0v6 (stretch) | at least 60 mV | 97.8 mV | fs | 101.7 mV |
-| cell_area (stretch) | at most 6 um2 | 7.319 um2, missed | bounding box | |
+| hold_snm | at least 250 mV | 427.6 mV | ff | 436.8 mV |
+| read_snm | at least 120 mV | 164.4 mV | ff | 247.2 mV |
+| write_margin | at least 200 mV | 382.8 mV | sf | 366.0 mV |
+| read_snm_sigma_over_mean | at most 0.1666 | 0.0459 | tt, 40 samples | 0.0247 |
+| retention_voltage | at most 500 mV | 196.0 mV | fs, sample 24 | 176.3 mV |
+| read_snm_0v6 (stretch) | at least 60 mV | 97.5 mV | fs | 97.8 mV |
+| cell_area (stretch) | at most 6 um2 | 6.0147 um2, missed | bounding box | 7.319 um2, missed |
 
-The sign-off prints the cell's area as 5.5727 um2 from its outline, but it judges the
-stretch row on the layout's bounding box, which takes in the shapes that pass the
-cell's sides by up to 0.15 um (the shared edge contacts and the wordline's ends).
-Neighbours in a row or an array share those shapes, so the study counts the outline,
-which is the pitch that an array pays. By the bounding box the pick misses the stretch row, which
-gates nothing. The earlier cell's bounding box was 1.53 by 3.89 um, 5.95 um2.
+The sign-off prints the cell's area as 4.5087 um2 from its outline, but it judges the
+stretch row on the layout's bounding box, which takes in the shapes that pass the cell's
+sides by up to 0.15 um (the shared edge contacts and the wordline's ends): 1.63 by
+3.69 um. Neighbours in a row or an array share those shapes, so eligibility counts the
+outline, which is the pitch that an array pays. By the bounding box the pick misses the
+stretch row by 0.0147 um2; a stretch row gates nothing.
 
 ## Reading the results
 
-- All 216 candidates are on the front. With eight figures, each change of size trades
-  at least one figure against another (a wider pull-down buys read SNM and pays hold
-  SNM and area; a stronger pull-up buys read SNM and pays write margin), and the DRV
-  at tt, a worst of 10 samples, differs between close sizes by a few mV. The front
-  alone therefore does not narrow the choice; the merit does.
-- The lowest write supply falls into two groups. With a 0.13 um access device, 71 of
-  the 72 candidates are limited by the write at sf, at 280 to 480 mV (the other one,
-  0.15/0.13, 0.3, 0.4/0.13, reaches 180 mV). With a 0.2 or 0.26 um access device the
-  cell is written down to 140 to 220 mV at every corner, and every walk ends because
-  the cell no longer holds q = VDD against BL at 0, not because the write fails. This
-  suggests that the longer access device is the stronger one at low supply, as the
-  kit's halo implants would make it; the devices were not run alone to show it.
-- The five finalists lie within 8 mV of each other on the full DRV (180.8 to
-  188.7 mV), and the pick wins by 0.6 mV at 0.266 um2 more area than the next. The
-  sign-off's own 200 draws put the pick's DRV at 176.3 mV, 4.5 mV from the study's, so
-  the merit as written breaks a tie that the draws do not resolve. We keep the merit
-  because it was fixed before the run. A band of one supply step (20 mV) for ties would
-  have picked the smallest finalist, 0.3/0.2, 0.6, 0.3/0.2 (188.7 mV, 5.041 um2).
+- 252 of the 328 candidates are on the front (all 216 of the first grid among them). With
+  eight figures, each change of size trades at least one figure against another, and the
+  DRV at tt, a worst of 10 samples, differs between close sizes by a few mV. The front
+  alone does not narrow the choice; the merit and the band do.
+- The lowest write supply falls into two groups. With a 0.13 um access device, 71 of the
+  72 candidates of the first grid are limited by the write at sf, at 280 to 480 mV, and
+  every one of the second grid at 520 to 600 mV. With a 0.2 or 0.26 um access device the
+  cell is written down to 140 to 220 mV at every corner in the first grid, and every walk
+  ends because the cell no longer holds q = VDD against BL at 0, not because the write
+  fails. The device table (section Devices alone) shows why: below about 0.6 V the longer
+  device carries more current, not less.
+- In the second grid, with the 0.3/0.2 access device, the working supply rises with the
+  pull-down's length: 140 to 260 mV at 0.2 um, 240 to 300 at 0.26, 260 to 320 at 0.3 and
+  300 to 340 mV at 0.4 um. A long pull-down leaks more and is stronger at low supply,
+  which the write walk at fs pays for. Its leakage also rises with the width,
+  and 66 of the 112 candidates miss the retention share.
+- 13 candidates meet every limit and work at the screen below 160 mV; with the full DRV,
+  9 of them lie within 20 mV of the lowest (180.8 to 198.8 mV). None of the 9 catches a
+  planted fault, so the bounding box decides, and the pick's 6.015 um2 is the smallest.
+  Against the first pick, which had the lowest working supply, the pick gives up 9.6 mV
+  of working supply (190.4 against 180.8 mV with the full DRV) and 0.075 nA of leakage
+  at ff (0.504 against 0.429 nA), and it is 19% smaller by its outline.
+- The sign-off's 200 draws put the pick's DRV at 196.0 mV, 5.6 mV above the study's 190.4,
+  and the first pick's at 176.3 against 180.8; both differences are under the band.
+- The nearest candidate that catches a fault, 0.3/0.13, 0.4/0.2, 0.3/0.2 (access length
+  tripled: 166.8 mV at sf), works at the screen down to 160 mV against the lowest 140 mV:
+  20 mV apart, which the rule does not call a tie, so it was not a finalist and its full
+  DRV was not run.
 - The sign-off and the study draw different samples from the same seeds, because the
   extracted netlist lists its devices in another order (README, Benches).
 
@@ -229,16 +252,26 @@ with their figures and attempts.
 
 | fault | row | faulty cell in the sign-off's fault run | limit |
 |---|---|---|---|
-| pull_down_cut_to_access_width (0.8 to 0.3 um) | read_snm | 171.9 mV at ff | at least 120 mV |
-| access_length_tripled (0.2 to 0.6 um) | write_margin | 247.2 mV at sf | at least 200 mV |
+| pull_down_cut_to_access_width (0.4 to 0.3 um) | read_snm | 142.1 mV at ff | at least 120 mV |
+| access_length_tripled (0.2 to 0.6 um) | write_margin | 280.8 mV at sf | at least 200 mV |
 
-The study applied both faults to every candidate (results below). The pull-down cut is
-caught by none of the 216: a pull-down as wide as the access device and no longer than
-it still reads 148 mV or more. The tripled access length is caught by 27 candidates,
-most of them with a 0.26 um access device, and among the 0.2 um ones only with the short
-0.3/0.13 pull-up. The best of those by the merit works down to 148.8 mV at the screen,
-against 140.0 mV for the pick, with a write margin of 306.0 mV against 366.0 mV. The
-merit does not count faults, so the pick stands.
+The study applied both faults to every candidate of both grids (results below).
+
+- The pull-down cut is caught by none of the first grid's 216 candidates: a pull-down
+  as wide as the access device and no longer than it still reads 148 mV or more. In the
+  second grid it is caught on 28 of 112, all with a pull-down of 0.3 or 0.4 um length, at
+  99.5 to 116.0 mV. Only three of those meet every limit, the best by working supply
+  0.3/0.2, 0.4/0.3, 0.3/0.2 (115.9 mV at ff), which works down to 260 mV at the screen
+  against the pick's 140 mV and leaks 0.826 against 0.504 nA. The lowest faulty figure,
+  99.5 mV on 0.3/0.2, 0.4/0.4, 0.3/0.2, belongs to a cell that misses the retention share
+  (1.073 nA at ff). The cut cell's figure does not depend on the pull-down's width, so
+  only the length decides whether it is caught, and that length costs the cell 120 mV or
+  more of working supply.
+- The tripled access length is caught on 27 of the first grid's candidates and 35 of the
+  second's, every one of them with the short 0.3/0.13 pull-up or a 0.26 um access
+  device. The nearest to the pick works at the screen down to 160 mV (0.3/0.13, 0.4/0.2,
+  0.3/0.2, 166.8 mV, leakage 0.640 nA), one write-walk step above the lowest; the lowest
+  faulty figure, 16.8 mV on 0.3/0.13, 0.8/0.13, 0.3/0.26, comes with 180 mV at the screen.
 
 <!-- Everything below is written by snipcell.study.sizing (make sizing). -->
 
