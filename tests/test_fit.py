@@ -123,6 +123,20 @@ def test_a_low_end_whose_zero_lies_at_or_below_0_v_gives_no_minimum_supply(v0, f
             fit.minimum_supply(GRID, values)
 
 
+@pytest.mark.parametrize("scatter, fits", [(0.30, True), (0.32, False)])
+def test_a_zero_whose_interval_reaches_0_v_gives_no_minimum_supply(scatter, fits):
+    # the line's zero stays at 20 mV while the scatter of its four points widens the interval:
+    # its foot lies at +0.5 mV at a scatter of 0.30 mV and at -0.8 mV at 0.32 mV
+    values = 0.4 * (GRID - 0.02) * 1e3
+    values[:fit.LOW_END] += scatter * np.array([1, -1, -1, 1])
+    if fits:
+        found = fit.minimum_supply(GRID, values)["v0"]
+        assert found.value == pytest.approx(0.02, abs=1e-9) and 0 < found.lower < 0.001
+    else:
+        with pytest.raises(FitError, match=r"reaches 0 at 20.0 mV, but its 95% interval reaches -0.8 mV"):
+            fit.minimum_supply(GRID, values)
+
+
 def test_all_points_at_zero_fail():
     with pytest.raises(FitError, match="0 points lie above 0"):
         fit.minimum_supply(GRID, np.zeros(GRID.size))

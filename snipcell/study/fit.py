@@ -15,7 +15,7 @@ class FitError(ValueError):
 # carried below the grid). A value at or below ZERO is at 0. Fewer than LEAST points
 # above 0 give no line. A curve that levels off at its low end (the write margin does, once
 # the cell is too weak to fight the bitline) gives a line whose zero lies at or below 0 V,
-# and so no minimum supply.
+# or whose 95% interval reaches 0 V, and so no minimum supply.
 LOW_END = 4
 LEAST = 3
 ZERO = 0.0  # mV
@@ -102,6 +102,10 @@ def minimum_supply(supplies, values):
     if not fitted["v0"].value > 0:
         raise FitError(f"the line through the low end from {low[0]:g} V reaches 0 at {fitted['v0'].value * 1e3:.1f} mV, "
                        "so the curve levels off and gives no minimum supply")
+    if not fitted["v0"].lower > 0:
+        raise FitError(f"the line through the low end from {low[0]:g} V reaches 0 at {fitted['v0'].value * 1e3:.1f} mV, "
+                       f"but its 95% interval reaches {fitted['v0'].lower * 1e3:.1f} mV, so it does not tell its zero "
+                       "from 0 V: the curve levels off and gives no minimum supply")
     return dataclasses.replace(fitted, below_grid=bool(fitted["v0"].value < min(supplies)))
 
 
