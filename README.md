@@ -157,9 +157,10 @@ then the bounding box, then the leakage decide, its runs' times and the faults o
 1.2 V down to 0.18 V, over 100 mismatch samples at tt and at fs, fits the minimum supply and the margin study's
 models to the worst-case curves, and writes `doc/study.md`, whose method and results are there. It needs
 `build/extracted/bitcell6t.spice`, which `make extracted` writes with `signoff extract`. In the runs tt-n100-seed1
-and fs-n100-seed1 of 2026-12-25 (`make study`, 9.9 min for the sweep on 8 workers on 8 cores) the read SNM sets
-the minimum supply of the worst of 100 samples, 275 mV at tt and 385 mV at fs. The hold SNM's low-end line reaches
-0 at 109 and 146 mV, and the write margin levels off and gives no minimum supply.
+and fs-n100-seed1 of 2026-12-25 on the chosen size (`make study` at commit 87c15db, 8.3 min for the sweep on 8
+workers on 8 cores) the read SNM sets the minimum supply of the worst of 100 samples, 216 mV at tt and 311 mV at fs.
+The hold SNM's low-end line reaches 0 at 101 and 154 mV, and the write margin levels off and gives no minimum
+supply: a low-end line whose zero lies at or below 0 V, or whose 95% interval reaches 0 V, gives none.
 
 `snipcell.study.sweep` runs the samples in batches of ten, one ngspice process (one thread) a batch in a folder of
 its own, the batches shared among worker processes (one a core), and keeps every result in

@@ -57,30 +57,36 @@ writes the section below, its plots and the run tables `doc/study_tt.csv` and
 
 ## Reading the results
 
-The figures here are those of the runs tt-n100-seed1 and fs-n100-seed1 in the section below.
+The figures here are those of the runs tt-n100-seed1 and fs-n100-seed1 (commit 87c15db, the
+cell pull-up 0.3/0.2, pull-down 0.4/0.2, access 0.3/0.2 um) in the section below.
 
-- The read SNM sets the minimum supply: 275 mV at tt and 385 mV at fs for the worst of 100
-  samples. The hold SNM of the worst sample stays above 0 down to 0.18 V at both corners, and
-  its line reaches 0 at 109 and 146 mV. A sensor chip that only keeps its data can therefore
-  go far lower than one that reads, and at fs the read, not the DRV of the sizing study
-  (181 mV), is what limits a supply that must still read.
-- The write margin levels off below about 0.4 V, at 24 mV (tt) and 85 mV (fs) for the worst
-  sample. Its low-end line reaches 0 below 0 V, so the write gives no minimum supply. The one
-  sample at 0 at fs and 0.18 V (seed 61) does not start holding q = VDD with BL at 0 and the
-  wordline off, so the bitline alone flips it (a run of that sample alone at 0.18 V, not kept,
-  starts at q = 27 uV), while its hold SNM there, with both bitlines at VDD, is 30.6 mV. A row that is not written while its bitline is driven low can therefore lose
-  its data near 0.18 V at fs.
-- The write-margin model, a line through every point, misses the curve by 16 to 18 mV rms
+- The read SNM sets the minimum supply: 216 mV at tt and 311 mV at fs for the worst of 100
+  samples, against 275 and 385 mV on the sizing study's first pick (pull-down 0.8/0.13 um,
+  runs of the same names at commit e5c1541). The hold SNM of the worst sample stays above 0
+  down to 0.18 V at both corners, and its line reaches 0 at 101 and 154 mV. A sensor chip
+  that only keeps its data can therefore go far lower than one that reads, and at fs the
+  read, not the DRV of the sizing study (190.4 mV at fs over 40 samples), is what limits a
+  supply that must still read.
+- The write margin levels off below about 0.3 V, at 17 mV (tt, seed 86) and 76 mV (fs, seed
+  61) for the worst sample at 0.18 V. At fs its low-end line reaches 0 below 0 V. At tt it
+  reaches 0 at 16.5 mV, but with a 95% interval down to -7.2 mV, so the line cannot tell its
+  zero from 0 V. The low-end rule that calls such a curve levelled off (no minimum supply)
+  was written after this run showed the case, which an earlier closing note had named as a
+  weakness of the rule. No sample reads 0 in the write at either corner. On the first pick,
+  seed 61 at fs and 0.18 V lost q = VDD with BL at 0 and the wordline off; on this cell the
+  same seed is written with 76 mV of margin.
+- The write-margin model, a line through every point, misses the curve by 16 to 19 mV rms
   because of that plateau. The margin study fits its line above a plateau of its own
   (section 1.4).
-- The two-phase model fits each SNM curve within 0.7 mV rms, but its coefficients are not those
-  of the margin study's FinFET cell. Our beta lies near 1 (0.84 to 1.09) where the margin study
-  has 5.2 (hold) and 1.7 (read), and at tt the read curve's second phase is not resolved (the
-  bounds of c span 0).
-- At 1.2 V the sweep agrees with the sign-off benches. At tt the mean read SNM is 263.5 mV with
-  a sigma of 7.1 mV over 100 samples, where `signoff run signoff/bitcell.toml` (CI on a clean
-  clone of commit 63c844d, 2026-12-25) gave 264.5 and 6.5 mV over its 40 samples. The mean
-  write margin is 421.2 mV, equal to the sign-off's nominal figure at tt in the same run.
+- The two-phase model fits each SNM curve within 0.3 mV rms, but its coefficients are not
+  those of the margin study's FinFET cell. Our beta lies near 1 (0.83 to 0.90), where the
+  margin study has 5.2 (hold) and 1.7 (read). Unlike on the first pick, the read curve's
+  second phase is resolved at tt (c from 5.1 to 11.7).
+- At 1.2 V the sweep agrees with the sign-off benches. At tt the mean read SNM is 189.8 mV
+  with a sigma of 8.7 mV over 100 samples, where `signoff run signoff/bitcell.toml` on the
+  same cell (2026-12-25, the tree of commit 87c15db) gave 188.0 and 8.6 mV over its 40
+  samples. The mean write margin is 430.9 mV, 3.5 mV under the sign-off's nominal figure at
+  tt in the same run (434.4 mV).
 - The fitted read v0 at tt agrees with a second simulation within 2 mV (last subsection below).
 
 ## Threshold spread
@@ -227,11 +233,11 @@ any corner but tt, more than 100 samples a level, full sweeps at levels other th
 
 ## Results
 
-- `doc/study_tt.csv`: run tt-n100-seed1: snipcell.study.sweep on the extracted bitcell at tt, 27 C, seed 1 (samples drawn with seeds 1 to 100), N = 100, 52 supplies from 0.18 to 1.2 V, commit e5c1541, 2026-12-25; this call ran 60 of its 60 batches (10 samples each, all corners) in 9.9 min on 8 workers, ngspice peak 18 MiB a process.
-- `doc/study_fs.csv`: run fs-n100-seed1: snipcell.study.sweep on the extracted bitcell at fs, 27 C, seed 1 (samples drawn with seeds 1 to 100), N = 100, 52 supplies from 0.18 to 1.2 V, commit e5c1541, 2026-12-25; this call ran 60 of its 60 batches (10 samples each, all corners) in 9.9 min on 8 workers, ngspice peak 18 MiB a process.
+- `doc/study_tt.csv`: run tt-n100-seed1: snipcell.study.sweep on the extracted bitcell at tt, 27 C, seed 1 (samples drawn with seeds 1 to 100), N = 100, 52 supplies from 0.18 to 1.2 V, commit 87c15db, 2026-12-25; this call ran 60 of its 60 batches (10 samples each, all corners) in 8.3 min on 8 workers, ngspice peak 18 MiB a process.
+- `doc/study_fs.csv`: run fs-n100-seed1: snipcell.study.sweep on the extracted bitcell at fs, 27 C, seed 1 (samples drawn with seeds 1 to 100), N = 100, 52 supplies from 0.18 to 1.2 V, commit 87c15db, 2026-12-25; this call ran 60 of its 60 batches (10 samples each, all corners) in 8.3 min on 8 workers, ngspice peak 18 MiB a process.
 
-At tt the read SNM sets the minimum supply of the worst of 100 samples, 275.2 mV.
-At fs the read SNM sets the minimum supply of the worst of 100 samples, 385.0 mV.
+At tt the read SNM sets the minimum supply of the worst of 100 samples, 216.0 mV.
+At fs the read SNM sets the minimum supply of the worst of 100 samples, 311.2 mV.
 
 ### Minimum supply
 
@@ -239,12 +245,12 @@ v0 of each worst-case curve, with the 95% interval of the low-end line.
 
 | figure | corner | v0 mV | 95% interval mV | low end V | line rms mV | note |
 |---|---|---|---|---|---|---|
-| hold SNM | tt | 109.0 | 107.7 to 110.3 | 0.18, 0.2, 0.22, 0.24 | 0.05 | below the grid, carried past 0.18 V |
-| hold SNM | fs | 145.8 | 142.1 to 149.4 | 0.18, 0.2, 0.22, 0.24 | 0.19 | below the grid, carried past 0.18 V |
-| read SNM | tt | 275.2 | 274.8 to 275.6 | 0.28, 0.3, 0.32, 0.34 | 0.01 |  |
-| read SNM | fs | 385.0 | 381.7 to 388.3 | 0.4, 0.42, 0.44, 0.46 | 0.13 |  |
-| write margin | tt | none | | | | the line through the low end from 0.18 V reaches 0 at -25.3 mV, so the curve levels off and gives no minimum supply |
-| write margin | fs | none | | | | the line through the low end from 0.2 V reaches 0 at -1185.8 mV, so the curve levels off and gives no minimum supply |
+| hold SNM | tt | 101.3 | 100.9 to 101.6 | 0.18, 0.2, 0.22, 0.24 | 0.01 | below the grid, carried past 0.18 V |
+| hold SNM | fs | 153.6 | 152.7 to 154.5 | 0.18, 0.2, 0.22, 0.24 | 0.05 | below the grid, carried past 0.18 V |
+| read SNM | tt | 216.0 | 215.9 to 216.0 | 0.22, 0.24, 0.26, 0.28 | 0.00 |  |
+| read SNM | fs | 311.2 | 310.7 to 311.7 | 0.32, 0.34, 0.36, 0.38 | 0.02 |  |
+| write margin | tt | none | | | | the line through the low end from 0.18 V reaches 0 at 16.5 mV, but its 95% interval reaches -7.2 mV, so it does not tell its zero from 0 V: the curve levels off and gives no minimum supply |
+| write margin | fs | none | | | | the line through the low end from 0.18 V reaches 0 at -1862.7 mV, so the curve levels off and gives no minimum supply |
 
 ### Hold SNM, two-phase model
 
@@ -252,14 +258,14 @@ v0 of each worst-case curve, with the 95% interval of the low-end line.
 
 | coefficient | tt | tt 95% bounds | fs | fs 95% bounds | margin study, Table 3.1 | its 95% bounds |
 |---|---|---|---|---|---|---|
-| alpha | 0.3338 | 0.3107 to 0.357 | 0.3391 | 0.3244 to 0.3537 | 0.2642 | -0.1611 to 0.6895 |
-| beta | 0.835 | 0.8185 to 0.8514 | 0.8653 | 0.8541 to 0.8764 | 5.229 | -1.622 to 12.08 |
-| c | 1.96 | 0.8825 to 3.038 | 4.332 | 1.774 to 6.891 | 1.277 | 0.6056 to 1.949 |
-| delta | 2.582 | 2.176 to 2.988 | 2.975 | 2.603 to 3.347 | 1.252 | 1.109 to 1.395 |
-| epsilon | 2.929 | 2.163 to 3.695 | 3.741 | 3.017 to 4.465 | 1.812 | 0.9494 to 2.675 |
-| v0 | 0.109 | 0.1077 to 0.1103 | 0.1458 | 0.1421 to 0.1494 | 0.1452 | 0.1431 to 0.1472 |
+| alpha | 0.3565 | 0.3494 to 0.3636 | 0.3345 | 0.321 to 0.348 | 0.2642 | -0.1611 to 0.6895 |
+| beta | 0.8902 | 0.8858 to 0.8946 | 0.9006 | 0.8925 to 0.9086 | 5.229 | -1.622 to 12.08 |
+| c | 1.778 | 1.255 to 2.301 | 1.163 | 0.8299 to 1.496 | 1.277 | 0.6056 to 1.949 |
+| delta | 2.684 | 2.476 to 2.892 | 2.274 | 2.067 to 2.481 | 1.252 | 1.109 to 1.395 |
+| epsilon | 3.228 | 2.836 to 3.621 | 2.479 | 2.058 to 2.9 | 1.812 | 0.9494 to 2.675 |
+| v0 | 0.1013 | 0.1009 to 0.1016 | 0.1536 | 0.1527 to 0.1545 | 0.1452 | 0.1431 to 0.1472 |
 
-Residual rms of the model over its points: tt 0.69 mV, fs 0.61 mV.
+Residual rms of the model over its points: tt 0.29 mV, fs 0.29 mV.
 
 ### Read SNM, two-phase model
 
@@ -267,14 +273,14 @@ Residual rms of the model over its points: tt 0.69 mV, fs 0.61 mV.
 
 | coefficient | tt | tt 95% bounds | fs | fs 95% bounds | margin study, Table 3.2 | its 95% bounds |
 |---|---|---|---|---|---|---|
-| alpha | 0.2436 | 0.2381 to 0.249 | 0.2332 | 0.2311 to 0.2352 | 0.1699 | 0.1249 to 0.215 |
-| beta | 1.089 | 1.081 to 1.098 | 0.9781 | 0.9761 to 0.98 | 1.697 | -2.71 to 6.104 |
-| c | 624.8 | -490.1 to 1740 | 7.02 | 5.84 to 8.199 | 1.285 | -0.08718 to 2.658 |
-| delta | 5.684 | 4.819 to 6.549 | 2.531 | 2.465 to 2.598 | 1.1 | 0.9803 to 1.219 |
-| epsilon | 8.485 | 6.81 to 10.16 | 4.137 | 3.963 to 4.311 | 3.488 | -2.3 to 9.275 |
-| v0 | 0.2752 | 0.2748 to 0.2756 | 0.385 | 0.3817 to 0.3883 | 0.2479 | 0.2359 to 0.2599 |
+| alpha | 0.1466 | 0.1433 to 0.15 | 0.1266 | 0.1239 to 0.1293 | 0.1699 | 0.1249 to 0.215 |
+| beta | 0.8503 | 0.8439 to 0.8566 | 0.8285 | 0.8223 to 0.8348 | 1.697 | -2.71 to 6.104 |
+| c | 8.377 | 5.08 to 11.67 | 3.307 | 2.597 to 4.017 | 1.285 | -0.08718 to 2.658 |
+| delta | 3.107 | 2.907 to 3.306 | 2.141 | 2.049 to 2.234 | 1.1 | 0.9803 to 1.219 |
+| epsilon | 4.845 | 4.414 to 5.277 | 3.801 | 3.558 to 4.043 | 3.488 | -2.3 to 9.275 |
+| v0 | 0.216 | 0.2159 to 0.216 | 0.3112 | 0.3107 to 0.3117 | 0.2479 | 0.2359 to 0.2599 |
 
-Residual rms of the model over its points: tt 0.34 mV, fs 0.06 mV.
+Residual rms of the model over its points: tt 0.24 mV, fs 0.13 mV.
 
 ### Write margin, write-margin model
 
@@ -282,14 +288,14 @@ Residual rms of the model over its points: tt 0.34 mV, fs 0.06 mV.
 
 | coefficient | tt | tt 95% bounds | fs | fs 95% bounds | margin study, Table 3.3 | its 95% bounds |
 |---|---|---|---|---|---|---|
-| rho | 0.36 | 0.3449 to 0.3752 | 0.3587 | 0.3415 to 0.3758 | 0.4287 | 0.4191 to 0.4382 |
-| v0 | 0.2247 | 0.2014 to 0.2481 | 0.08911 | 0.05673 to 0.1215 | 0.1483 | 0.1405 to 0.156 |
+| rho | 0.3871 | 0.3716 to 0.4026 | 0.3807 | 0.3628 to 0.3987 | 0.4287 | 0.4191 to 0.4382 |
+| v0 | 0.2487 | 0.2273 to 0.2701 | 0.1159 | 0.08529 to 0.1464 | 0.1483 | 0.1405 to 0.156 |
 
-Residual rms of the model over its points: tt 16.03 mV, fs 17.56 mV.
+Residual rms of the model over its points: tt 16.39 mV, fs 18.99 mV.
 
 ### The fitted v0 against a second simulation
 
-The worst read SNM sample at 0.28 V, the low end's first point (tt), is drawn with seed 91. Walked down the supply as the sweep walks it, and bisected in 8 runs to within 1 mV, it keeps a read SNM above 0 down to 275.6 mV and reads 0 at 275.0 mV. The fitted v0 is 275.2 mV, +0.4 mV away, which is within the 2 mV asked for.
+The worst read SNM sample at 0.22 V, the low end's first point (tt), is drawn with seed 79. Walked down the supply as the sweep walks it, and bisected in 8 runs to within 1 mV, it keeps a read SNM above 0 down to 216.2 mV and reads 0 at 215.6 mV. The fitted v0 is 216.0 mV, +0.3 mV away, which is within the 2 mV asked for.
 
 <!-- Everything below is written by snipcell.study.spread_report (make spread). -->
 
