@@ -30,7 +30,7 @@ That gives 112 candidates. `make sizing` runs both grids as one study, outside C
 `make sizing GRID=lengths` the second alone.
 
 The second grid was first drawn with pull-down widths 0.6 to 1.0 um (80 candidates). Its
-first results (the call of 2026-12-25 at commit 6271520) pointed to narrower pull-downs:
+first results (the second call of 2026-12-25, at commit 555e7f6; section The run) pointed to narrower pull-downs:
 every candidate on which the pull-down cut failed the read SNM row missed the retention
 share, by 8% (0.3/0.2, 0.6/0.3, 0.3/0.2, 1.083 nA) to 125% (2.25 nA), because the longer
 pull-down leaks more (section Devices alone), while the cut cell's read SNM does not
@@ -59,7 +59,8 @@ at the first supply where the cell is not written, or where it no longer starts
 holding q = VDD. The figure is the lowest supply of the written run from 1.2 V. In
 tests/test_write.py the write bench itself, with its finer sweep, writes the cell at
 the walk's lowest supply and not one step below, on the earlier cell at sf (440 mV, a
-write limit) and on the pick at fs (140 mV, where the cell stops holding).
+write limit) and on the first pick and the pick at fs (140 mV each, where the cell stops
+holding).
 
 The leakage is the current of every source of the leak bench (supply, both bitlines
 precharged to VDD, wordline at 0) while the cell holds q = VDD.
