@@ -59,11 +59,14 @@ def test_the_table_gives_units_and_the_current_per_square():
 
 def test_the_table_replaces_only_its_own_lines(tmp_path):
     path = tmp_path / "sizing.md"
-    path.write_text(f"head\n\n{devices.BEGIN}\nold\n{devices.END}\n\ntail\n")
-    devices.write_table(path, f"{devices.BEGIN}\nnew\n{devices.END}")
-    assert path.read_text() == f"head\n\n{devices.BEGIN}\nnew\n{devices.END}\n\ntail\n"
+    path.write_text(f"head\n\n{devices.BEGIN}\nold\n\n{devices.END}\n\ntail\n")
+    devices.write_table(path, f"{devices.BEGIN}\nnew\n")
+    assert path.read_text() == f"head\n\n{devices.BEGIN}\nnew\n\n{devices.END}\n\ntail\n"
     path.write_text(f"head\n{devices.END}\n{devices.BEGIN}\n")
-    with pytest.raises(StudyError, match="markers"):
+    with pytest.raises(StudyError, match="no line .* after"):
+        devices.write_table(path, "new")
+    path.write_text(f"head\n{devices.BEGIN}\n{devices.BEGIN}\n{devices.END}\n")
+    with pytest.raises(StudyError, match="or more than one"):
         devices.write_table(path, "new")
     with pytest.raises(StudyError, match="cannot read"):
         devices.write_table(tmp_path / "absent.md", "new")

@@ -284,8 +284,11 @@ def test_results_replace_only_the_generated_part(tmp_path):
     path.write_text(f"# Bitcell sizing\n\nMerit text.\n\n{sizing.MARKER}\n\nold results\n")
     sizing.write_results(path, f"{sizing.MARKER}\n\nnew results\n")
     assert path.read_text() == f"# Bitcell sizing\n\nMerit text.\n\n{sizing.MARKER}\n\nnew results\n"
-    with pytest.raises(SizingError, match="cannot read"):
+    with pytest.raises(runner.StudyError, match="cannot read"):
         sizing.write_results(tmp_path / "absent.md", "text")
+    path.write_text("# Bitcell sizing\n")
+    with pytest.raises(runner.StudyError, match="no line"):
+        sizing.write_results(path, "text")
 
 
 def test_results_name_the_pick_the_band_and_the_faults_caught():

@@ -452,6 +452,9 @@ def test_the_study_s_results_are_written_again_with_the_spread_s_kept(tmp_path):
     path.write_text("# Study\n")
     with pytest.raises(StudyError, match="no line"):
         spread_report.write_document("text", path)
+    path.write_text(f"# Study\n\n{report.MARKER}\n\nold\n")
+    with pytest.raises(StudyError, match="no line .* after"):
+        report.write_document(f"{report.MARKER}\n\nnew\n", path)
 
 
 def test_a_sample_that_loses_its_state_or_is_not_written_counts_0_and_fails_no_run(tmp_path, texts):

@@ -92,20 +92,12 @@ def table(found, title):
             lines.append(f"| {corner} | {l:g} | {values[0.0] * 1e12:.2f} | {values[0.2] * 1e9:.3f} | "
                          f"{values[0.6] * 1e6:.3f} | {values[1.2] * 1e6:.2f} | "
                          + " | ".join(f"{ratio:.2f}" for ratio in square) + " |")
-    return "\n".join(lines + ["", END])
+    return "\n".join(lines) + "\n"
 
 
 def write_table(path, text):
-    """Replace the text between the markers of doc/sizing.md; both must be there, once each."""
-    path = Path(path)
-    try:
-        document = path.read_text()
-    except OSError as error:
-        raise StudyError(f"{path}: cannot read the document ({error.strerror})") from None
-    if document.count(BEGIN) != 1 or document.count(END) != 1 or document.index(BEGIN) > document.index(END):
-        raise StudyError(f"{path} does not hold the device table's two markers once each, in order")
-    head, rest = document.split(BEGIN)
-    path.write_text(head + text + rest.split(END, 1)[1])
+    """Replace the text between the markers of doc/sizing.md; both must be there."""
+    runner.write_section(path, text, BEGIN, END)
 
 
 def main(argv=None):

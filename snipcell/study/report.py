@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from snipcell.study import fit, sweep
+from snipcell.study import fit, runner, sweep
 from snipcell.study.fit import FitError
 from snipcell.study.runner import StudyError
 
@@ -199,13 +199,7 @@ def section(tables, found, check):
 
 
 def write_document(text, path):
-    path = Path(path)
-    current = path.read_text() if path.exists() else ""
-    if MARKER not in current:
-        raise StudyError(f"{path} has no line '{MARKER}' to write the results under")
-    start = current.index(MARKER)
-    kept = current[current.index(SPREAD_MARKER, start):] if SPREAD_MARKER in current[start:] else ""
-    path.write_text(current[:start] + text + ("\n" + kept if kept else ""))
+    runner.write_section(path, text, MARKER, SPREAD_MARKER)
 
 
 def main(argv=None):

@@ -193,6 +193,25 @@ def _worker(arguments):
     return execute(*rest)
 
 
+# GENERATED SECTIONS OF A DOCUMENT
+
+def write_section(path, text, begin, end=None):
+    """Write TEXT, which opens with the line BEGIN, over the part of the document from BEGIN up
+    to the line END, which is kept with what follows it, or up to the document's end."""
+    path = Path(path)
+    try:
+        current = path.read_text()
+    except OSError as error:
+        raise StudyError(f"{path}: cannot read the document ({error.strerror})") from None
+    if current.count(begin) != 1:
+        raise StudyError(f"{path} has no line '{begin}' to write under, or more than one")
+    start = current.index(begin)
+    if end is not None and end not in current[start:]:
+        raise StudyError(f"{path} has no line '{end}' after '{begin}'")
+    kept = current[current.index(end, start):] if end is not None else ""
+    path.write_text(current[:start] + text + ("\n" + kept if kept else ""))
+
+
 # THE POOL
 
 def digest(text):

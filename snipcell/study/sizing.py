@@ -570,13 +570,7 @@ def results_section(candidates, chosen, best, title, bounds):
 
 def write_results(path, text):
     """Replace what follows the marker in doc/sizing.md; the text above it is kept."""
-    path = Path(path)
-    try:
-        document = path.read_text()
-    except OSError as error:
-        raise SizingError(f"{path}: cannot read the document ({error.strerror})") from None
-    head = document.split(MARKER, 1)[0].rstrip("\n")
-    path.write_text(head + "\n\n" + text)
+    runner.write_section(path, text, MARKER)
 
 
 def plot(candidates, path, title):

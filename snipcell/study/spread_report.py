@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from snipcell.study import fit, report, spread, sweep
+from snipcell.study import fit, report, runner, spread, sweep
 from snipcell.study.fit import FitError
 from snipcell.study.runner import StudyError
 
@@ -455,11 +455,7 @@ def _span(supplies):
 
 
 def write_document(text, path):
-    path = Path(path)
-    current = path.read_text() if path.exists() else ""
-    if MARKER not in current:
-        raise StudyError(f"{path} has no line '{MARKER}' to write the results under")
-    path.write_text(current[:current.index(MARKER)] + text)
+    runner.write_section(path, text, MARKER)
 
 
 def main(argv=None):
