@@ -200,8 +200,8 @@ one after the other on one core, checks that both give the same figures, and pri
 ## Layout
 
 ```
-snipcell/          the library: tech/, primitives/, blocks/, measure/, study/ (the runner, the sizing study,
-                   the supply sweep, its fitter and report, the threshold spread and its report),
+snipcell/          the library: tech/, primitives/, blocks/, measure/, study/ (the runner, the sizing study and
+                   its device table, the supply sweep, its fitter and report, the threshold spread and its report),
                    geometry.py, lef.py, schematic.py, spice.py (the project's own ngspice runs), cli.py
 xschem/            schematics, symbols and testbenches (tb_*.sch), xschemrc, netlists.mk
 lef/               the committed abstracts and the site
