@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -198,3 +200,32 @@ def test_a_garbled_run_table_fails(tmp_path, damage, message):
 def test_a_missing_run_table_fails(tmp_path):
     with pytest.raises(StudyError, match="cannot read the run table"):
         sweep.read_table(tmp_path / "none" / "sweep.csv")
+
+
+# SURFACES WHOSE EXPONENTS FALL TO 0
+# The hold SNM of run spread-tt-n100 (tests/cases/study): from one of its starts, equation 10
+# with a linear weight converges to a smaller error with beta just under 0, which is infinite
+# at v0. The fit must keep only exponents above 0.
+
+def hold_surface():
+    path = Path(__file__).parent / "cases" / "study" / "hold_surface_spread_tt_n100.csv"
+    title = path.read_text().splitlines()[0]
+    c1, c2 = (float(part.split(" = ")[1]) for part in title.split("line ")[1].split(", "))
+    vcc, chi, values = np.loadtxt(path, delimiter=",", skiprows=2, unpack=True)
+    line = fit.Fit((fit.Coefficient("c1", c1, c1, c1), fit.Coefficient("c2", c2, c2, c2)), (), 0.0)
+    return vcc, chi, values, line
+
+
+def test_a_surface_keeps_only_exponents_above_0():
+    vcc, chi, values, line = hold_surface()
+    found = fit.surface(vcc, chi, values, line, weighted=True)
+    assert found["beta"].value > 0 and found["delta"].value > 0
+    assert np.all(np.isfinite(fit.surface_values(found, vcc, chi, line)))
+
+
+def test_without_the_rule_the_hold_surface_takes_an_exponent_at_or_below_0(monkeypatch):
+    vcc, chi, values, line = hold_surface()
+    monkeypatch.setattr(fit, "_rising", lambda names: None)
+    found = fit.surface(vcc, chi, values, line, weighted=True)
+    assert min(found["beta"].value, found["delta"].value) <= 0
+    assert not np.all(np.isfinite(fit.surface_values(found, vcc, chi, line)))

@@ -126,13 +126,20 @@ def two_phase(supplies, values, v0):
     def model(v, *coefficients):
         return two_phase_model(v, v0, *coefficients)
 
-    return _best(model, x, y, STARTS, TWO_PHASE, x, 20000, "the two-phase model")
+    return _best(model, x, y, STARTS, TWO_PHASE, x, 20000, "the two-phase model", _rising(TWO_PHASE))
 
 
-def _best(model, data, y, starts, names, points, evaluations, what):
-    """The fit of MODEL to y (in V) from each start, the best of those that converge kept,
-    with the 95% bounds of its coefficients; POINTS are the supplies it names as fitted, and
-    EVALUATIONS caps the model's calls (None: scipy's own cap)."""
+def _rising(names):
+    """Whether a fit's exponents beta and delta are above 0: only then does the model vanish
+    at v0, which a margin does; at or below 0 it is infinite or a step there."""
+    return lambda found: all(found[names.index(name)] > 0 for name in ("beta", "delta"))
+
+
+def _best(model, data, y, starts, names, points, evaluations, what, valid=None):
+    """The fit of MODEL to y (in V) from each start, the best of those that converge (and
+    that VALID accepts, when given) kept, with the 95% bounds of its coefficients; POINTS are
+    the supplies it names as fitted, and EVALUATIONS caps the model's calls (None: scipy's
+    own cap)."""
     limit = {} if evaluations is None else {"maxfev": evaluations}
     best = None
     for start in starts:
@@ -142,6 +149,8 @@ def _best(model, data, y, starts, names, points, evaluations, what):
                 found, covariance = optimize.curve_fit(model, data, y, p0=start, **limit)
         except (RuntimeError, ValueError):
             continue
+        if valid is not None and not valid(found):
+            continue
         residual = y - model(data, *found)
         if not np.all(np.isfinite(residual)):
             continue
@@ -149,7 +158,8 @@ def _best(model, data, y, starts, names, points, evaluations, what):
         if best is None or error < best[0]:
             best = (error, found, covariance)
     if best is None:
-        raise FitError(f"{what} converged from none of its starting points")
+        raise FitError(f"{what} converged from none of its starting points"
+                       + ("" if valid is None else " to exponents above 0"))
     error, found, covariance = best
     lower, upper = _bounds(found, covariance, y.size)
     coefficients = tuple(Coefficient(name, float(value), float(low), float(high))
@@ -240,7 +250,7 @@ def surface(vcc, chi, values, line, weighted=False):
     def model(data, *coefficients):
         return shape(data[0], data[1], c1, c2, *coefficients)
 
-    return _best(model, (x, z), y, _starts(names), names, x, 40000, "the surface")
+    return _best(model, (x, z), y, _starts(names), names, x, 40000, "the surface", _rising(names))
 
 
 def plane(vcc, chi, values):
