@@ -550,17 +550,17 @@ def test_a_missing_kit_table_fails(tmp_path):
 
 
 def test_the_zero_check_brackets_the_worst_sample_s_zero_within_1_mv(tmp_path, texts):
-    # the read window of chi = 150 mV in run spread-tt-n100, whose worst sample at 0.52 V is 46
+    # the read window of chi = 150 mV in run spread-tt-n100, whose worst sample at 0.48 V is 46
     from snipcell.study import spread_report
-    supplies = np.array([0.6, 0.58, 0.56, 0.54, 0.52])
-    worst = np.array([25.3, 19.3, 13.4, 7.7, 2.1])
+    supplies = np.array([0.56, 0.54, 0.52, 0.5, 0.48])
+    worst = np.array([20.0317, 15.3856, 10.7024, 5.9917, 1.2907])
     table = spread.Table("run spread-tt-n100: a test", "spread-tt-n100", 100,
                          {("chi150", "read", "window"): {"supply_v": supplies, "worst_mv": worst,
                                                          "worst_sample": np.full(5, 46.0)}}, {"chi150": 150.0})
     v0s = {("chi150", "read"): fit.minimum_supply(supplies, worst)}
     check = spread_report.zero_check(table, v0s, 100, texts, tmp_path, "chi150", "read")
     assert check["sample"] == 46 and check["zero"].high - check["zero"].low <= 0.001 + 1e-9
-    assert 0.50 <= check["zero"].low < check["zero"].high <= 0.52
+    assert 0.46 <= check["zero"].low < check["zero"].high <= 0.48
     assert "1 mV" in "\n".join(spread_report._check_lines([check]))
     none = spread_report.zero_check(table, {("chi150", "hold"): "no window was swept"}, 100, texts, tmp_path,
                                     "chi150", "hold")

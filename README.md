@@ -186,11 +186,11 @@ under the kit's mismatch, and the read SNM at 0.3 V over 1,000 samples of the ki
 `python -m snipcell.study.spread_report` fits v0(chi), the surfaces of the study's equations 9 and 10 and the
 plane of its equation 11, and writes the last section of `doc/study.md` with `doc/spread.csv` and three plots. The
 run prints a benchmark line (each stage's time, the workers and cores, and peak memory). In run spread-tt-n100 of
-2026-12-25 (commit 35abba4, 8 workers on 8 cores) the search and windows took 10.4 min, against an aim of 10
-minutes. With the full sweeps and the kit comparison the run took 28.6 min, and each ngspice process peaked at
-17 MiB. The read v0 rose from 176 mV at chi = 20 mV to 513 mV at 150 mV, with
-v0 = 3.10 chi + 0.111 V. The write margin gave no v0 at four levels, and its line through the other ten misses
-them by 69 mV rms. These unmet parts have no locked row, so they are listed here and in `doc/study.md`.
+2026-12-25 on the chosen size (commit bfd301d, 8 workers on 8 cores) the search and windows took 8.2 min, within an
+aim of 10 minutes. With the full sweeps and the kit comparison the run took 24.2 min, and each ngspice process
+peaked at 17 MiB. The read v0 rose from 157 mV at chi = 20 mV to 475 mV at 150 mV, with v0 = 3.03 chi + 0.083 V.
+The write margin gave no v0 at four levels, and its line through the other ten misses them by 63 mV rms. These
+unmet parts have no locked row, so they are listed here and in `doc/study.md`.
 
 In tests/test_sweep.py a batch of ten samples at 12 supplies peaks within 20% of a one-sample batch, and the same
 batch with `destroy all` and `remcirc` taken out (a patch in tests/cases/study applied to a copy) peaks more than

@@ -126,11 +126,12 @@ coarse zero. Supplies below 0.18 V serve the fit only. Two rules cover the edge 
   applies. A worst sample at 0 at 1.2 V gets no window, and its level has no v0 for that
   figure.
 - A sample that loses its data state in a window reads 0 and is counted, not dropped, and
-  so is a write that does not flip the cell with the wordline at VDD. At chi = 150 mV and
-  0.18 V, 9 of the 100 samples no longer hold q = VDD in the write bench (BL at 0, wordline
-  off), and 5 hold it but are not written (a probe of the level's 100 samples on
-  2026-12-25, not kept). tests/test_spread.py runs one of each and expects 0 from both, with
-  no failed run.
+  so is a write that does not flip the cell with the wordline below VDD. At chi = 150 mV
+  and 0.18 V, 7 of the 100 samples no longer hold q = VDD in the write bench (BL at 0,
+  wordline off), 8 hold it but are not written, and one flips only with the wordline at VDD
+  itself (a probe of the level's 100 samples on the chosen cell, 2026-12-25, not kept; the
+  run's full sweep counts the same 16 at 0). tests/test_spread.py runs one sample of each
+  of the first two kinds and expects 0 from both, with no failed run.
 
 The write sweep's coarse probe errs low by up to one step (supply / 50), so the probe can
 call a write margin of a few mV zero. The window then starts one supply higher and shows no
@@ -151,79 +152,89 @@ the three full sweeps the colour is an interpolation, not a measurement.
 
 The run also holds a kit law: each device's shift is drawn with the sigma of the kit's own
 mismatch at its size (3.9 mV um / sqrt(WL) for nmos and 2.2 for pmos, the kit's delvto_mm),
-with numpy seed 7. It also holds a level at the chi of that law's rms sigma (chi38, seed 38).
-Their v0 are compared with the kit-mismatch sweep above at tt. The kit's mismatch also varies
+with numpy seed 7. It also holds a level at the chi of that law's rms sigma, rounded to the
+mV (chi40 on the chosen cell, a level of the grid already). Their v0 are compared with the kit-mismatch sweep above at tt. The kit's mismatch also varies
 mobility, width and length. Each device size is therefore also run alone under it (200
 samples), and the read SNM is taken at one supply over 1,000 samples of the kit's mismatch
 and of each law.
 
 ## Reading the spread
 
-The figures here are those of run spread-tt-n100 (commit 35abba4, 2026-12-25) in the last
-section below.
+The figures here are those of run spread-tt-n100 (commit bfd301d, whose tree also held the
+supply sweep's regenerated documents, 2026-12-25, on the chosen cell) in the last section
+below.
 
-- The read SNM sets the minimum supply at every level. Its worst sample reaches 0 at 176 mV
-  at chi = 20 mV and at 513 mV at 150 mV (595 mV at 140 mV), close to the 0.156 and 0.548 V
-  of finding T3. The line v0 = c1 chi + c2 has c1 = 3.10 (2.53 to 3.68) and c2 = 0.111 V
-  (0.056 to 0.165), against c1 = 1.194 and c2 = 0.1845 V in the margin study's Table 4.2.
-  Our read v0 thus rises about 2.6 times as fast with the spread as the FinFET cell's.
-  The hold v0 runs from 92 to 232 mV, with c1 = 1.18 (0.97 to 1.40) and c2 = 0.057 V,
+- The read SNM sets the minimum supply at every level. Its worst sample reaches 0 at 157 mV
+  at chi = 20 mV and at 475 mV at 150 mV (582 mV at 140 mV), against the 0.156 and 0.548 V
+  of finding T3. The line v0 = c1 chi + c2 has c1 = 3.03 (2.41 to 3.65) and c2 = 0.083 V
+  (0.025 to 0.141), against c1 = 1.194 and c2 = 0.1845 V in the margin study's Table 4.2.
+  Our read v0 thus rises about 2.5 times as fast with the spread as the FinFET cell's.
+  The hold v0 runs from 94 to 261 mV, with c1 = 1.25 (1.03 to 1.47) and c2 = 0.056 V,
   against 0.67 and 0.111 V in Table 4.1.
 - A second simulation agrees with the fit. Bisected to within 1 mV, the worst read sample
-  at chi = 150 mV stays above 0 down to 0.3 mV below its level's fitted v0, and the worst
-  hold sample at chi = 20 mV down to 0.8 mV below it (the subsection "The fitted v0 against
+  at chi = 150 mV reads above 0 down to 0.5 mV above its level's fitted v0, and the worst
+  hold sample at chi = 20 mV down to 0.5 mV below it (the subsection "The fitted v0 against
   a second simulation" below).
-- The levels scatter about their lines by 14 mV rms (hold) and 37 mV rms (read). Each level
+- The levels scatter about their lines by 14 mV rms (hold) and 40 mV rms (read). Each level
   has its own seed, and its v0 follows one sample, the worst of 100. For instance, the read
-  v0 is 532 mV at chi = 110 mV and 457 mV at 120 mV. The 95% interval of a level's v0 is
+  v0 is 495 mV at chi = 110 mV and 417 mV at 120 mV. The 95% interval of a level's v0 is
   the interval of its low-end line. It does not cover the draw of that worst sample, so it
   is far narrower than the scatter.
-- The write margin gives no v0 at chi = 20, 30, 40 and 70 mV. There the worst sample's
-  margin levels off at 20 to 50 mV below about 0.3 V, and the low-end line reaches 0 below
-  0 V. The other ten levels give a v0 from 30 to 475 mV, where the worst sample reads 0
-  just below the window, because it no longer holds q = VDD with BL at 0 or is not written.
-  At chi = 150 mV and 0.18 V, 9 samples are of the first kind and 5 of the second. Which
-  kind sets the zero in each level's window was not looked at. The line through those ten
-  levels misses them by 69 mV rms, so it describes the write poorly. The
-  zero of the plane of equation 11, v0 = 2.03 chi + 0.092 V, lies near the margin study's
-  Table 4.3 (1.911 chi + 0.0506 V). The plane itself misses the points by 25 mV rms,
-  because of the plateau at low supply.
+- The write margin gives no v0 at chi = 20, 30, 40 and 70 mV. At 20 to 40 mV the worst
+  sample's margin levels off at low supply and the low-end line reaches 0 below 0 V. At
+  70 mV the line reaches 0 at 2.3 mV, but its 95% interval reaches -80.9 mV; the low-end
+  rule that calls such a line levelled off was written in this issue, after the supply
+  sweep at tt showed the same case. The other ten levels give a v0 from 131 to 499 mV,
+  where the worst sample reads 0 just below the window because it no longer holds q = VDD
+  with BL at 0 or is not written. Which kind sets the zero in each level's window was not
+  looked at. The line through those ten levels misses them by 63 mV rms, so it describes
+  the write poorly. The zero of the plane of equation 11, v0 = 1.92 chi + 0.140 V, lies
+  near the margin study's Table 4.3 in slope (1.911 chi + 0.0506 V) but not in offset. The
+  plane itself misses the points by 28 mV rms, because of the plateau at low supply.
 - Equation 9 does not describe this cell: with each figure's v0 line held it misses by
-  35 mV rms (hold) and 21 mV rms (read). Its weight alpha / v0(chi) makes the SNM at a
-  given V - v0 fall 2.9-fold from chi = 20 to 150 mV, while the worst hold SNM at 1.2 V
-  falls only from 448 to 355 mV. The fit ends with c near -1, delta near beta and epsilon
-  near 0, so the two terms nearly cancel and alpha's bounds run past +-2e5. The margin study's
-  Table 4.4 shows the same pair (alpha = 4.0 and c = -4.1, both with bounds of about
-  +-340). Equation 10 with a weight linear in chi (the study's general form) fits within
-  5.9 mV rms (hold) and 7.1 mV rms (read). It passes 10 mV in the hold near v0 at
-  chi = 90, 130 and 140 mV and at one point (chi = 50 mV, 1.2 V). In the read it passes
-  10 mV between 0.48 and 0.68 V at chi = 90 to 140 mV and from 0.56 to 1.2 V at 150 mV.
-- The kit's own mismatch against the sources: the read v0 of the kit law is 209.6 mV, that
-  of chi38 213.2 mV, the read line gives 228.6 mV at 38 mV, and the kit-mismatch sweep at tt
-  gives 275.2 mV. Alone, each device under the kit's mismatch has a threshold sigma 2 to 4%
-  below the kit's formula (11.87, 15.33 and 8.65 mV against 12.09, 15.92 and 8.98 mV over
-  200 samples, whose sampling error is about 5%). It is the same below threshold, so the
-  kit's mismatch acts on these devices as a threshold shift of the formula's size. At
-  0.3 V over 1,000 samples the read SNM has a sigma of 7.53 mV under the kit's mismatch,
-  7.23 mV under the kit law and 6.82 mV at chi38. The means are 33.4, 34.3 and 33.8 mV,
-  and the 1% quantiles 13.7, 15.7 and 16.4 mV. The worst of those 1,000 kit-mismatch
-  samples is seed 91, at 5.0 mV. Seed 91 is also the worst of the sweep's 100 samples and
-  sets its v0. The worst of the kit law's 100 samples in the run table reads 18.6 mV at
-  0.3 V. Near v0 the read SNM grows by about 0.2 mV a mV of supply, so those 13.5 mV come
-  to about 65 mV of v0. The 66 mV gap between 275.2 and 209.6 mV is therefore mostly
-  that one draw. The rest of the gap is small: 4% of sigma, 2 mV at the 1% quantile and
-  0.8 mV of mean. It comes from what the sources leave out, namely the kit's mismatch of
-  mobility, width and length. Nothing was tuned to close the gap.
-- Time on 8 workers on 8 cores: the search 2.8 min and the windows 7.6 min, 10.4 min in
-  all for the 16 laws, against an aim of 10 minutes. The full sweeps took 14.0 min and the
-  kit comparison 4.2 min, and the whole `make spread` 1716 s. ngspice peaked at 17 MiB a
-  process (GNU time), the Python process at 191 MiB and its largest child at 188 MiB
-  (getrusage).
+  34 mV rms (hold) and 14 mV rms (read). Its weight alpha / v0(chi) makes the SNM at a
+  given V - v0 fall 3.0-fold from chi = 20 to 150 mV, while the worst hold SNM at 1.2 V
+  falls only from 441 to 355 mV. The fit ends with c near -1, delta near beta and epsilon
+  near 0, so the two terms nearly cancel and alpha's bounds run past +-1.5e5. The margin
+  study's Table 4.4 shows the same pair (alpha = 4.0 and c = -4.1, both with bounds of
+  about +-340). Equation 10 with a weight linear in chi (the study's general form) fits
+  within 5.6 mV rms (hold) and 6.3 mV rms (read). It passes 10 mV in the hold near v0 at
+  chi = 90, 110, 130 and 140 mV, and in the read between 0.48 and 0.76 V at chi = 110,
+  130, 140 and 150 mV. From one of its starts the hold fit of equation 10 reached a smaller error with
+  beta just under 0, a model that is infinite at v0; the fitter keeps only exponents above
+  0 since this run (tests/test_fit.py holds the case).
+- The kit's own mismatch against the sources: the read v0 of the kit law is 187.7 mV, that
+  of chi40 216.0 mV, the read line gives 203.4 mV at 39.7 mV, and the kit-mismatch sweep at
+  tt gives 216.0 mV. Alone, each device under the kit's mismatch has a threshold sigma
+  about 4% below the kit's formula (13.29, 15.33 and 8.65 mV against 13.79, 15.92 and
+  8.98 mV over 200 samples, whose sampling error is about 5%). It is the same below
+  threshold, so the kit's mismatch acts on these devices as a threshold shift of the
+  formula's size. At 0.3 V over 1,000 samples the read SNM has a sigma of 7.62 mV under the
+  kit's mismatch, 7.34 mV under the kit law and 7.04 mV at chi40. The means are 41.0, 41.4
+  and 40.8 mV, and the 1% quantiles 22.0, 22.5 and 22.8 mV. The sweep's worst of 100
+  (seed 79) reads 18.8 mV at 0.3 V, under its 1% quantile, while the kit law's worst of 100
+  reads about 25.6 mV there (interpolated between 0.28 and 0.32 V), above its own. Near v0
+  the read SNM grows by about 0.22 mV a mV of supply, so those 6.8 mV come to about 30 mV
+  of v0: the 28 mV gap between 216.0 and 187.7 mV is that draw. Over 1,000 samples the two
+  differ by 4% of sigma, 0.5 mV at the 1% quantile and 0.4 mV of mean, which is what the
+  sources leave out (the kit's mismatch of mobility, width and length). Nothing was tuned
+  to close the gap.
+- Time on 8 workers on 8 cores: the search 2.2 min and the windows 6.0 min, 8.2 min in all
+  for the 15 laws, within the aim of 10 minutes. The full sweeps took 12.2 min and the kit
+  comparison 3.7 min, and the whole `make spread` 1449 s. ngspice peaked at 17 MiB a
+  process (GNU time), the Python process at 198 MiB and its largest child at 190 MiB
+  (getrusage). The report failed once on this run, before the fitter's exponent rule: its
+  error map met the infinite value of the hold fit of equation 10 at v0.
 
-A first run of the same code with 100-step probes, windows of six supplies that held the
-zero, and probes of ten samples a process is the trial run (build/study/spread-trial-1,
-commit af34a5d, not kept in doc). It took 29.5 min in all, with other work on the machine.
-Its hold and read v0 are those above, and its write v0 differ by up to 10.3 mV.
+The run on the first pick (pull-down 0.8/0.13 um, commit 35abba4) gave a read v0 from 176 to
+513 mV with c1 = 3.10 and c2 = 0.111 V, a hold v0 from 92 to 232 mV, and took 10.4 min for
+its search and windows; its figures are in the history of this document.
+
+On the first pick, a first run of the same code with 100-step probes, windows of six
+supplies that held the zero, and probes of ten samples a process was the trial run
+(build/study/spread-trial-1, commit af34a5d, not kept in doc). It took 29.5 min in all, with
+other work on the machine. Its hold and read v0 equalled those of that pick's run
+spread-tt-n100, and its write v0 differed by up to 10.3 mV.
 
 Not run so far: the corners ss, ff and sf, any temperature but 27 C, the threshold spread at
 any corner but tt, more than 100 samples a level, full sweeps at levels other than 20, 50 and
@@ -301,7 +312,7 @@ The worst read SNM sample at 0.22 V, the low end's first point (tt), is drawn wi
 
 ## Threshold spread: results
 
-- `doc/spread.csv`: run spread-tt-n100: snipcell.study.spread on the extracted bitcell, nominal tt models, 27 C, N = 100, numpy seeds chi20 20, chi30 30, chi40 40, chi50 50, chi60 60, chi70 70, chi80 80, chi90 90, chi100 100, chi110 110, chi120 120, chi130 130, chi140 140, chi150 150, kit 7, chi38 38, full sweeps at chi150, chi20, chi50, commit 35abba4, 2026-12-25; this call ran 1970 batches on 8 workers (8 cores): search 2.8 min, windows 7.6 min, full sweeps 14.0 min, kit comparison 4.2 min; ngspice peak 17 MiB a process.
+- `doc/spread.csv`: run spread-tt-n100: snipcell.study.spread on the extracted bitcell, nominal tt models, 27 C, N = 100, numpy seeds chi20 20, chi30 30, chi40 40, chi50 50, chi60 60, chi70 70, chi80 80, chi90 90, chi100 100, chi110 110, chi120 120, chi130 130, chi140 140, chi150 150, kit 7, full sweeps at chi150, chi20, chi50, commit bfd301d-dirty, 2026-12-25; this call ran 1860 batches on 8 workers (8 cores): search 2.2 min, windows 6.0 min, full sweeps 12.2 min, kit comparison 3.7 min; ngspice peak 17 MiB a process.
 
 ### v0 at each level
 
@@ -309,29 +320,27 @@ v0 of the worst sample's window, mV, with the 95% interval of its low-end line. 
 
 | chi mV | hold SNM | read SNM | write margin |
 |---|---|---|---|
-| 20 | 92.1 (91.0 to 93.2) | 176.2 (175.5 to 176.9) | none |
-| 30 | 96.7 (95.8 to 97.5) | 199.0 (197.6 to 200.4) | none |
-| 40 | 103.1 (102.8 to 103.4) | 248.7 (248.3 to 249.2) | none |
-| 50 | 109.1 (108.8 to 109.3) | 242.5 (242.4 to 242.6) | 30.4 (-11.0 to 71.8) |
-| 60 | 117.1 (116.7 to 117.6) | 261.6 (261.1 to 262.2) | 73.4 (59.5 to 87.4) |
-| 70 | 151.2 (151.1 to 151.2) | 309.8 (309.3 to 310.2) | none |
-| 80 | 150.3 (149.8 to 150.8) | 361.2 (360.5 to 361.9) | 134.5 (112.0 to 157.0) |
-| 90 | 143.0 (140.4 to 145.5) | 419.4 (417.1 to 421.7) | 296.0 (289.9 to 302.1) |
-| 100 | 187.7 (187.2 to 188.3) | 453.4 (450.7 to 456.0) | 381.1 (373.7 to 388.6) |
-| 110 | 186.6 (185.8 to 187.5) | 532.2 (530.4 to 533.9) | 388.5 (381.6 to 395.3) |
-| 120 | 196.8 (196.7 to 196.9) | 456.9 (454.7 to 459.1) | 268.1 (252.7 to 283.4) |
-| 130 | 186.9 (186.8 to 187.0) | 476.6 (473.9 to 479.2) | 474.8 (468.1 to 481.6) |
-| 140 | 255.1 (254.6 to 255.7) | 594.7 (594.3 to 595.1) | 444.6 (434.2 to 455.0) |
-| 150 | 231.9 (231.7 to 232.2) | 512.8 (510.9 to 514.7) | 396.6 (380.2 to 413.0) |
-| 38.0 (kit law) | 98.3 (97.4 to 99.3) | 209.6 (209.5 to 209.7) | none |
-| 38 | 101.1 (100.8 to 101.3) | 213.2 (212.9 to 213.5) | none |
+| 20 | 93.6 (92.4 to 94.7) | 156.6 (156.0 to 157.1) | none |
+| 30 | 98.9 (98.0 to 99.7) | 171.6 (171.2 to 171.9) | none |
+| 40 | 103.2 (103.1 to 103.3) | 216.0 (215.8 to 216.2) | none |
+| 50 | 110.5 (110.3 to 110.8) | 214.9 (214.7 to 215.1) | 130.9 (110.3 to 151.5) |
+| 60 | 123.5 (123.2 to 123.7) | 229.6 (229.5 to 229.8) | 148.6 (144.7 to 152.6) |
+| 70 | 160.1 (160.1 to 160.2) | 273.9 (273.9 to 273.9) | none |
+| 80 | 154.8 (154.3 to 155.2) | 322.2 (321.9 to 322.5) | 251.4 (227.3 to 275.6) |
+| 90 | 149.6 (149.4 to 149.8) | 378.2 (377.8 to 378.7) | 383.5 (373.6 to 393.4) |
+| 100 | 192.9 (192.5 to 193.4) | 406.6 (406.0 to 407.3) | 415.4 (407.5 to 423.2) |
+| 110 | 182.0 (179.0 to 185.1) | 495.1 (495.0 to 495.2) | 433.4 (431.0 to 435.9) |
+| 120 | 208.3 (208.3 to 208.4) | 416.8 (416.5 to 417.1) | 322.3 (311.7 to 332.9) |
+| 130 | 193.3 (193.1 to 193.5) | 431.6 (430.9 to 432.2) | 499.1 (492.9 to 505.3) |
+| 140 | 260.6 (260.2 to 261.0) | 581.6 (580.0 to 583.2) | 487.6 (484.0 to 491.1) |
+| 150 | 250.6 (250.5 to 250.6) | 474.5 (474.3 to 474.6) | 417.5 (407.3 to 427.7) |
+| 39.7 (kit law) | 101.5 (101.4 to 101.7) | 187.7 (187.4 to 187.9) | none |
 
-- chi20 write margin: the line through the low end from 0.12 V reaches 0 at -1454.8 mV, so the curve levels off and gives no minimum supply
-- chi30 write margin: the line through the low end from 0.12 V reaches 0 at -411.0 mV, so the curve levels off and gives no minimum supply
-- chi40 write margin: the line through the low end from 0.12 V reaches 0 at -503.1 mV, so the curve levels off and gives no minimum supply
-- chi70 write margin: the line through the low end from 0.16 V reaches 0 at -80.4 mV, so the curve levels off and gives no minimum supply
-- kit write margin: the line through the low end from 0.12 V reaches 0 at -1846.3 mV, so the curve levels off and gives no minimum supply
-- chi38 write margin: the line through the low end from 0.12 V reaches 0 at -298.2 mV, so the curve levels off and gives no minimum supply
+- chi20 write margin: the line through the low end from 0.12 V reaches 0 at -2619.7 mV, so the curve levels off and gives no minimum supply
+- chi30 write margin: the line through the low end from 0.12 V reaches 0 at -295.7 mV, so the curve levels off and gives no minimum supply
+- chi40 write margin: the line through the low end from 0.12 V reaches 0 at -433.8 mV, so the curve levels off and gives no minimum supply
+- chi70 write margin: the line through the low end from 0.18 V reaches 0 at 2.3 mV, but its 95% interval reaches -80.9 mV, so it does not tell its zero from 0 V: the curve levels off and gives no minimum supply
+- kit write margin: the line through 4 points does not rise with the supply (slope -0.001), so it crosses no zero below them
 
 ### v0 against chi
 
@@ -339,9 +348,9 @@ v0 of the worst sample's window, mV, with the 95% interval of its low-end line. 
 
 | figure | c1 | 95% bounds | c2 V | 95% bounds | line rms mV | levels | margin study | its c1 | its c2 V |
 |---|---|---|---|---|---|---|---|---|---|
-| hold SNM | 1.182 | 0.9673 to 1.398 | 0.05718 | 0.03694 to 0.07742 | 13.79 | 14 | Table 4.1 | 0.6706 (0.5849 to 0.7563) | 0.1114 (0.1036 to 0.1192) |
-| read SNM | 3.104 | 2.525 to 3.682 | 0.1108 | 0.05639 to 0.1652 | 37.08 | 14 | Table 4.2 | 1.194 (0.9462 to 1.443) | 0.1845 (0.1618 to 0.2071) |
-| write margin | 4.229 | 2.455 to 6.003 | -0.1468 | -0.3379 to 0.04433 | 68.83 | 10 | Table 4.3 | 1.911 (1.767 to 2.055) | 0.05059 (0.03748 to 0.06371) |
+| hold SNM | 1.253 | 1.033 to 1.473 | 0.05648 | 0.0358 to 0.07717 | 14.09 | 14 | Table 4.1 | 0.6706 (0.5849 to 0.7563) | 0.1114 (0.1036 to 0.1192) |
+| read SNM | 3.028 | 2.41 to 3.646 | 0.08326 | 0.0251 to 0.1414 | 39.62 | 14 | Table 4.2 | 1.194 (0.9462 to 1.443) | 0.1845 (0.1618 to 0.2071) |
+| write margin | 3.427 | 1.808 to 5.047 | -0.004034 | -0.1786 to 0.1705 | 62.85 | 10 | Table 4.3 | 1.911 (1.767 to 2.055) | 0.05059 (0.03748 to 0.06371) |
 
 ### Curves at three levels
 
@@ -355,76 +364,76 @@ Hold SNM, with c1 and c2 of its v0(chi) line held: equation 9, its weight alpha 
 
 | coefficient | equation 9 | 95% bounds | margin study, Table 4.4 | its 95% bounds | equation 10 | 95% bounds |
 |---|---|---|---|---|---|---|
-| alpha | 786.2 | -2.05e+05 to 2.066e+05 | 4.022 | -339.2 to 347.3 |  |  |
-| p0 |  |  |  |  | 0.5113 | 0.4636 to 0.5591 |
-| p1 |  |  |  |  | -0.2038 | -0.2766 to -0.1309 |
-| beta | 2.473 | 2.357 to 2.59 | 1.268 | 0.6038 to 1.931 | 0.9812 | 0.936 to 1.026 |
-| c | -1.001 | -1.152 to -0.8491 | -4.1 | -347.2 to 339 | -0.01065 | -0.0347 to 0.01339 |
-| delta | 2.474 | 2.319 to 2.629 | 1.289 | 0.1068 to 2.471 | 0.4415 | -0.4177 to 1.301 |
-| epsilon | 0.0005727 | -0.1493 to 0.1505 | 0.02928 | -2.491 to 2.55 | -2.564 | -4.229 to -0.8977 |
+| alpha | 790.5 | -1.664e+05 to 1.68e+05 | 4.022 | -339.2 to 347.3 |  |  |
+| p0 |  |  |  |  | 0.577 | 0.3577 to 0.7963 |
+| p1 |  |  |  |  | -0.2101 | -0.5051 to 0.08492 |
+| beta | 2.49 | 2.38 to 2.601 | 1.268 | 0.6038 to 1.931 | 1.018 | 0.8307 to 1.205 |
+| c | -1.001 | -1.126 to -0.8754 | -4.1 | -347.2 to 339 | -0.09492 | -0.3859 to 0.1961 |
+| delta | 2.491 | 2.352 to 2.63 | 1.289 | 0.1068 to 2.471 | 0.9329 | -0.6426 to 2.508 |
+| epsilon | 0.0005838 | -0.1229 to 0.124 | 0.02928 | -2.491 to 2.55 | -1.004 | -2.978 to 0.9699 |
 
-Equation 9: Error over its 218 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 35.27 mV, largest 77.35 mV. It passes 10 mV at chi 20 mV at 0.14 to 1.2 V (46 points); chi 30 mV at 0.14 to 0.18 V (3 points); chi 40 mV at 0.14 to 0.2 V (4 points); chi 50 mV at 0.14 to 1.2 V (39 points); chi 60 mV at 0.14 to 0.2 V (4 points); chi 70 mV at 0.18 to 0.24 V (4 points); chi 80 mV at 0.18 to 0.24 V (4 points); chi 90 mV at 0.18 to 0.24 V (4 points); chi 100 mV at 0.22 to 0.28 V (4 points); chi 110 mV at 0.22 to 0.28 V (4 points); chi 120 mV at 0.22 to 0.28 V (4 points); chi 130 mV at 0.22 to 0.28 V (4 points); chi 140 mV at 0.3 to 0.34 V (3 points); chi 150 mV at 0.26 to 1.2 V (45 points).
+Equation 9: Error over its 218 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 33.64 mV, largest 74.97 mV. It passes 10 mV at chi 20 mV at 0.14 to 1.2 V (46 points); chi 30 mV at 0.14 to 0.18 V (3 points); chi 40 mV at 0.14 to 0.2 V (4 points); chi 50 mV at 0.14 to 1.2 V (40 points); chi 60 mV at 0.16 to 0.22 V (4 points); chi 70 mV at 0.2 to 0.26 V (4 points); chi 80 mV at 0.18 to 0.24 V (4 points); chi 90 mV at 0.18 to 0.24 V (4 points); chi 100 mV at 0.22 to 0.28 V (4 points); chi 110 mV at 0.22 to 0.28 V (4 points); chi 120 mV at 0.24 to 0.3 V (4 points); chi 130 mV at 0.22 to 0.28 V (4 points); chi 140 mV at 0.3 to 0.36 V (4 points); chi 150 mV at 0.28 to 1.2 V (44 points).
 
-Equation 10: Error over its 218 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 5.91 mV, largest 14.44 mV. It passes 10 mV at chi 50 mV at 1.2 V (1 point); chi 90 mV at 0.18 to 0.24 V (4 points); chi 130 mV at 0.22 to 0.28 V (4 points); chi 140 mV at 0.26 to 0.34 V (5 points).
+Equation 10: Error over its 218 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 5.55 mV, largest 13.40 mV. It passes 10 mV at chi 90 mV at 0.2 to 0.24 V (3 points); chi 110 mV at 0.24 to 0.28 V (3 points); chi 130 mV at 0.22 to 0.28 V (4 points); chi 140 mV at 0.28 to 0.34 V (4 points).
 
 Read SNM, with c1 and c2 of its v0(chi) line held: equation 9, its weight alpha / v0(chi), beside the margin study; and equation 10 with the weight p0 + p1 chi.
 
 | coefficient | equation 9 | 95% bounds | margin study, Table 4.5 | its 95% bounds | equation 10 | 95% bounds |
 |---|---|---|---|---|---|---|
-| alpha | 1194 | -2.475e+05 to 2.499e+05 | 0.08462 | 0.005679 to 0.1636 |  |  |
-| p0 |  |  |  |  | 0.2654 | 0.2253 to 0.3056 |
-| p1 |  |  |  |  | 0.1724 | -0.03861 to 0.3834 |
-| beta | 2.061 | 1.925 to 2.197 | 1.034 | 0.7458 to 1.322 | 0.7957 | 0.6172 to 0.9741 |
-| c | -1 | -1.084 to -0.9172 | -1.03 | -5.637 to 3.577 | -1.049 | -1.949 to -0.1493 |
-| delta | 2.061 | 1.912 to 2.21 | 2.915 | -0.02683 to 5.858 | 0.6949 | 0.3681 to 1.022 |
-| epsilon | 0.0003747 | -0.07769 to 0.07844 | 2.79 | -2.848 to 8.429 | 2.531 | 0.003293 to 5.059 |
+| alpha | 639.3 | -1.568e+05 to 1.58e+05 | 0.08462 | 0.005679 to 0.1636 |  |  |
+| p0 |  |  |  |  | 0.2437 | 0.2072 to 0.2803 |
+| p1 |  |  |  |  | 0.2024 | -0.06115 to 0.466 |
+| beta | 1.986 | 1.877 to 2.094 | 1.034 | 0.7458 to 1.322 | 0.9919 | 0.9257 to 1.058 |
+| c | -1 | -1.096 to -0.9043 | -1.03 | -5.637 to 3.577 | -0.01186 | -0.03868 to 0.01496 |
+| delta | 1.986 | 1.865 to 2.108 | 2.915 | -0.02683 to 5.858 | 0.5441 | -0.06927 to 1.158 |
+| epsilon | 0.0003769 | -0.09242 to 0.09318 | 2.79 | -2.848 to 8.429 | -2.804 | -4.459 to -1.149 |
 
-Equation 9: Error over its 211 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 20.94 mV, largest 46.74 mV. It passes 10 mV at chi 20 mV at 0.28 to 1.2 V (39 points); chi 50 mV at 0.88 to 1.2 V (10 points); chi 60 mV at 0.32 to 0.36 V (3 points); chi 120 mV at 0.5 to 0.54 V (3 points); chi 130 mV at 0.52 to 0.56 V (3 points); chi 150 mV at 0.56 to 1.2 V (33 points).
+Equation 9: Error over its 212 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 13.96 mV, largest 31.68 mV. It passes 10 mV at chi 20 mV at 0.28 to 1.2 V (33 points); chi 50 mV at 0.3 to 1.2 V (21 points); chi 60 mV at 0.28 to 0.32 V (3 points); chi 70 mV at 0.34 to 0.36 V (2 points); chi 120 mV at 0.48 to 0.5 V (2 points); chi 130 mV at 0.48 to 0.52 V (3 points); chi 150 mV at 0.52 to 1.2 V (29 points).
 
-Equation 10: Error over its 211 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 7.05 mV, largest 24.64 mV. It passes 10 mV at chi 90 mV at 0.48 to 0.5 V (2 points); chi 100 mV at 0.48 to 0.54 V (4 points); chi 110 mV at 0.54 to 0.62 V (5 points); chi 140 mV at 0.6 to 0.68 V (5 points); chi 150 mV at 0.56 to 1.2 V (15 points).
+Equation 10: Error over its 212 points (every point of the grid levels, those below v0(chi) included, where the model is 0): rms 6.26 mV, largest 18.18 mV. It passes 10 mV at chi 110 mV at 0.5 to 0.58 V (5 points); chi 130 mV at 0.48 to 0.52 V (3 points); chi 140 mV at 0.6 to 0.68 V (5 points); chi 150 mV at 0.52 to 0.76 V (13 points).
 
 Write margin, the plane a vcc + b chi + c of equation 11 through every point above 0:
 
 | coefficient | value | 95% bounds |
 |---|---|---|
-| a | 0.3501 | 0.3399 to 0.3604 |
-| b | -0.7098 | -0.7751 to -0.6446 |
-| c | -0.03225 | -0.04021 to -0.02428 |
+| a | 0.3815 | 0.3701 to 0.3929 |
+| b | -0.7331 | -0.8038 to -0.6623 |
+| c | -0.05331 | -0.06208 to -0.04454 |
 
-Its zero (equation 12) is v0 = 2.027 chi + 0.0921 V.
+Its zero (equation 12) is v0 = 1.922 chi + 0.1397 V.
 
-Error over its 216 points (every point of the grid levels, those at 0 included): rms 24.84 mV, largest 75.70 mV.
-It passes 10 mV at chi 20 mV at 0.12 to 1.2 V (39 points); chi 30 mV at 0.12 to 0.2 V (5 points); chi 40 mV at 0.12 to 0.2 V (5 points); chi 50 mV at 0.14 to 1.2 V (40 points); chi 60 mV at 0.14 to 0.22 V (5 points); chi 70 mV at 0.16 to 0.24 V (5 points); chi 80 mV at 0.18 to 0.26 V (5 points); chi 90 mV at 0.34 to 0.42 V (5 points); chi 100 mV at 0.42 to 0.5 V (5 points); chi 110 mV at 0.42 to 0.5 V (5 points); chi 120 mV at 0.3 to 0.38 V (5 points); chi 130 mV at 0.52 to 0.6 V (5 points); chi 140 mV at 0.48 to 0.56 V (5 points); chi 150 mV at 0.18 to 1.2 V (27 points).
+Error over its 215 points (every point of the grid levels, those at 0 included): rms 27.85 mV, largest 94.60 mV.
+It passes 10 mV at chi 20 mV at 0.12 to 1.2 V (40 points); chi 30 mV at 0.12 to 0.2 V (5 points); chi 40 mV at 0.12 to 0.2 V (5 points); chi 50 mV at 0.16 to 1.2 V (39 points); chi 60 mV at 0.18 to 0.26 V (5 points); chi 70 mV at 0.18 to 0.26 V (5 points); chi 80 mV at 0.38 V (1 point); chi 90 mV at 0.42 to 0.5 V (5 points); chi 100 mV at 0.44 to 0.52 V (5 points); chi 110 mV at 0.46 to 0.54 V (5 points); chi 120 mV at 0.36 to 0.38 V (2 points); chi 130 mV at 0.54 to 0.62 V (5 points); chi 140 mV at 0.52 to 0.6 V (5 points); chi 150 mV at 0.18 to 1.2 V (30 points).
 
 ### The fitted v0 against a second simulation
 
-- read SNM at chi150: the worst sample at the window's lowest supply, sample 46, walked down from the window's top and bisected in 7 runs to within 1 mV, reads above 0 down to 512.5 mV and 0 at 511.9 mV. The fitted v0 is 512.8 mV, -0.3 mV away, within the 2 mV asked for.
-- hold SNM at chi20: the worst sample at the window's lowest supply, sample 4, walked down from the window's top and bisected in 7 runs to within 1 mV, reads above 0 down to 91.2 mV and 0 at 90.6 mV. The fitted v0 is 92.1 mV, -0.8 mV away, within the 2 mV asked for.
+- read SNM at chi150: the worst sample at the window's lowest supply, sample 46, walked down from the window's top and bisected in 7 runs to within 1 mV, reads above 0 down to 475.0 mV and 0 at 474.4 mV. The fitted v0 is 474.5 mV, +0.5 mV away, within the 2 mV asked for.
+- hold SNM at chi20: the worst sample at the window's lowest supply, sample 4, walked down from the window's top and bisected in 7 runs to within 1 mV, reads above 0 down to 93.1 mV and 0 at 92.5 mV. The fitted v0 is 93.6 mV, -0.5 mV away, within the 2 mV asked for.
 
 ### The kit's own mismatch against gate-series sources
 
-The kit law draws each device's threshold shift with the sigma of the kit's mismatch at its size (3.9 mV um / sqrt(WL) for nmos, 2.2 for pmos); 3 sigma as an rms over the six devices is 38.0 mV, and chi38 draws every device with that rms sigma. The kit's own mismatch sweep is run tt-n100-seed1 (`doc/study_tt.csv`, the section above).
+The kit law draws each device's threshold shift with the sigma of the kit's mismatch at its size (3.9 mV um / sqrt(WL) for nmos, 2.2 for pmos); 3 sigma as an rms over the six devices is 39.7 mV, and chi40 draws every device with that rms sigma. The kit's own mismatch sweep is run tt-n100-seed1 (`doc/study_tt.csv`, the section above).
 
 Each device size alone under the kit's mismatch (`mos_tt_mismatch`, Vds = 50 mV): the sigma of the gate voltage at a constant current of 100 nA x W/L and of 1 nA x W/L, and the spread of the current at Vgs = 1.2 V.
 
 | device | size um | samples | kit formula sigma mV | near threshold mV | below threshold mV | current sigma at 1.2 V |
 |---|---|---|---|---|---|---|
-| MPD | nmos 0.8/0.13 | 200 | 12.09 | 11.87 | 11.75 | 2.15% |
+| MPD | nmos 0.4/0.2 | 200 | 13.79 | 13.29 | 13.26 | 2.31% |
 | MPG | nmos 0.3/0.2 | 200 | 15.92 | 15.33 | 15.30 | 2.67% |
 | MPU | pmos 0.3/0.2 | 200 | 8.98 | 8.65 | 8.62 | 2.01% |
 
 v0 of the worst of the run's samples, mV (95% interval):
 
-| figure | kit law | chi38 | v0(chi) line at 38.0 mV | kit mismatch sweep (tt) |
+| figure | kit law | chi40 | v0(chi) line at 39.7 mV | kit mismatch sweep (tt) |
 |---|---|---|---|---|
-| hold SNM | 98.3 (97.4 to 99.3) | 101.1 (100.8 to 101.3) | 102.1 | 109.0 (107.7 to 110.3) |
-| read SNM | 209.6 (209.5 to 209.7) | 213.2 (212.9 to 213.5) | 228.6 | 275.2 (274.8 to 275.6) |
-| write margin | none | none | 13.8 | none |
+| hold SNM | 101.5 (101.4 to 101.7) | 103.2 (103.1 to 103.3) | 106.2 | 101.3 (100.9 to 101.6) |
+| read SNM | 187.7 (187.4 to 187.9) | 216.0 (215.8 to 216.2) | 203.4 | 216.0 (215.9 to 216.0) |
+| write margin | none | none | 131.9 | none |
 
 The read SNM at 0.3 V over 1000 samples of each law (the kit's mismatch with seeds 1 to N, the laws with their own draws):
 
 | law | mean mV | sigma mV | 1% quantile mV | worst mV | worst sample |
 |---|---|---|---|---|---|
-| kit mismatch | 33.44 | 7.53 | 13.70 | 5.02 | 91 |
-| kit | 34.27 | 7.23 | 15.71 | 6.63 | 872 |
-| chi38 | 33.80 | 6.82 | 16.35 | 11.14 | 452 |
+| kit mismatch | 40.99 | 7.62 | 21.98 | 11.88 | 426 |
+| kit | 41.38 | 7.34 | 22.47 | 13.46 | 872 |
+| chi40 | 40.80 | 7.04 | 22.83 | 6.64 | 711 |
