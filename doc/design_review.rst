@@ -267,17 +267,20 @@ and sections named in the rows are sections of the same document.
        window; one at 0 at the top gets none. Two samples of chi = 150 mV at
        0.18 V, one that no longer holds q = VDD and one that is not written,
        both read 0 and fail no run. A level with two points above 0 gives no
-       v0. The run: ``make spread`` on 2026-12-25, run spread-tt-n100
-       (commit 35abba4, doc/study.md), 14 levels and two kit-matched laws of
-       100 samples. The search took 2.8 min and the windows 7.6 min on
-       8 workers on 8 cores, 10.4 min against an aim of 10; with the full
-       sweeps (14.0 min) and the kit comparison (4.2 min) the run took
-       28.6 min. The read v0 is 176 mV at 20 mV and 513 mV at 150 mV. At
-       150 mV and 0.18 V, 9 of 100 samples hold no q = VDD state in the
-       write bench and 5 are not written. Its report bisects the worst
-       sample of two levels to within 1 mV: the read at 150 mV stays above 0
-       down to 0.3 mV below the fitted v0, and the hold at 20 mV down to
-       0.8 mV below it.
+       v0. The run on the chosen size: ``make spread`` on 2026-12-25, run
+       spread-tt-n100 (commit bfd301d, doc/study.md), 14 levels and the kit
+       law of 100 samples (the level matched to it is chi40, a grid level).
+       The search took 2.2 min and the windows 6.0 min on 8 workers on 8
+       cores, 8.2 min against an aim of 10; with the full sweeps (12.2 min)
+       and the kit comparison (3.7 min) the run took 24.2 min. The read v0
+       is 157 mV at 20 mV and 475 mV at 150 mV. At 150 mV and 0.18 V, 7 of
+       100 samples hold no q = VDD state in the write bench, 8 are not
+       written and one flips only with the wordline at VDD. Its report
+       bisects the worst sample of two levels to within 1 mV: the read at
+       150 mV stays above 0 down to 0.5 mV above the fitted v0, and the
+       hold at 20 mV down to 0.5 mV below it. On the study's first pick
+       (commit 35abba4) the search and windows took 10.4 min and the whole
+       run 28.6 min.
 
 Minor points
 ------------
