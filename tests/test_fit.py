@@ -228,4 +228,5 @@ def test_without_the_rule_the_hold_surface_takes_an_exponent_at_or_below_0(monke
     monkeypatch.setattr(fit, "_rising", lambda names: None)
     found = fit.surface(vcc, chi, values, line, weighted=True)
     assert min(found["beta"].value, found["delta"].value) <= 0
-    assert not np.all(np.isfinite(fit.surface_values(found, vcc, chi, line)))
+    with np.errstate(divide="ignore"):  # the infinite value at v0 is what this case shows
+        assert not np.all(np.isfinite(fit.surface_values(found, vcc, chi, line)))
