@@ -4,14 +4,14 @@ import pytest
 from snipcell.study import devices
 from snipcell.study.runner import StudyError
 
-# tests/cases/sizing/nmos_on_hand.sp, an operating point written apart from the module, run by
-# hand once with ngspice 2026-12-25: -i(Vdrain) = 4.005261e-04 A.
-HAND_ON_A = 4.005261e-4
+# tests/cases/sizing/nmos_on_operating_point.sp, an operating point written apart from the
+# module and run once on its own with ngspice on 2026-12-25: -i(Vdrain) = 4.005261e-04 A.
+OPERATING_POINT_A = 4.005261e-4
 
 
-def test_the_on_current_at_tt_against_the_hand_run(tmp_path):
+def test_the_on_current_at_tt_against_the_operating_point(tmp_path):
     found = devices.currents("tt", tmp_path, lengths=(0.13,))
-    assert found[0.13][1.2] == pytest.approx(HAND_ON_A, rel=0.01)
+    assert found[0.13][1.2] == pytest.approx(OPERATING_POINT_A, rel=0.01)
 
 
 def made_up(tmp_path, rows=None):

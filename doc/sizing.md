@@ -120,8 +120,8 @@ copy of a limit.
 
 Why a longer device can be the stronger one at low supply is shown by one sg13_lv_nmos
 alone at each length of the grids (`make devices`, outside CI; tests/test_devices.py holds
-the 0.13 um on-current at tt within 1% of an operating point run by hand from
-tests/cases/sizing/nmos_on_hand.sp).
+the 0.13 um on-current at tt within 1% of an operating point from a deck written apart
+from the module, tests/cases/sizing/nmos_on_operating_point.sp, run once on its own).
 
 <!-- The device table below is written by snipcell.study.devices (make devices). -->
 
