@@ -230,3 +230,9 @@ def test_without_the_rule_the_hold_surface_takes_an_exponent_at_or_below_0(monke
     assert min(found["beta"].value, found["delta"].value) <= 0
     with np.errstate(divide="ignore"):  # the infinite value at v0 is what this case shows
         assert not np.all(np.isfinite(fit.surface_values(found, vcc, chi, line)))
+
+
+@pytest.mark.parametrize("beta, delta, kept", [(1e-9, 1.0, True), (-1e-9, 1.0, False), (1.0, 0.0, False),
+                                               (0.0, 1.0, False)])
+def test_exponents_just_above_0_are_kept_and_at_or_below_0_are_not(beta, delta, kept):
+    assert fit._rising(fit.TWO_PHASE)((0.1, beta, 1.0, delta, 1.0)) is kept
