@@ -441,6 +441,24 @@ def test_the_section_names_the_run_and_every_level():
     assert "Table 4.2" in text and "Not run: the run holds no kit law." in text
 
 
+def test_a_surface_that_is_not_finite_at_a_point_is_no_fit_and_draws_no_error_map(monkeypatch):
+    from snipcell.study import spread_report
+    table = synthetic()
+    lines = spread_report.lines(table, spread_report.minimum_supplies(table))
+    real = fit.surface_values
+
+    def infinite(found, vcc, chi, line=None):
+        values = real(found, vcc, chi, line)
+        return values if line is None else np.where(np.arange(values.size) == 0, np.inf, values)
+
+    monkeypatch.setattr(fit, "surface_values", infinite)
+    found = spread_report.surfaces(table, lines)
+    for name in ("hold", "read", "hold weighted", "read weighted"):
+        assert found[name]["fit"] == "the fitted surface is not finite at every point of the grid levels"
+        assert found[name]["error"] is None
+    assert isinstance(found["write"]["fit"], fit.Fit)
+
+
 def test_the_study_s_results_are_written_again_with_the_spread_s_kept(tmp_path):
     from snipcell.study import report, spread_report
     path = tmp_path / "study.md"

@@ -99,13 +99,12 @@ def minimum_supply(supplies, values):
     its low end, with the 95% interval of the fit."""
     low, high = low_end(supplies, values)
     fitted = _line(low, high / 1e3)
+    reached = f"the line through the low end from {low[0]:g} V reaches 0 at {fitted['v0'].value * 1e3:.1f} mV"
     if not fitted["v0"].value > 0:
-        raise FitError(f"the line through the low end from {low[0]:g} V reaches 0 at {fitted['v0'].value * 1e3:.1f} mV, "
-                       "so the curve levels off and gives no minimum supply")
+        raise FitError(f"{reached}, so the curve levels off and gives no minimum supply")
     if not fitted["v0"].lower > 0:
-        raise FitError(f"the line through the low end from {low[0]:g} V reaches 0 at {fitted['v0'].value * 1e3:.1f} mV, "
-                       f"but its 95% interval reaches {fitted['v0'].lower * 1e3:.1f} mV, so it does not tell its zero "
-                       "from 0 V: the curve levels off and gives no minimum supply")
+        raise FitError(f"{reached}, but its 95% interval reaches {fitted['v0'].lower * 1e3:.1f} mV, so it does not "
+                       "tell its zero from 0 V: the curve levels off and gives no minimum supply")
     return dataclasses.replace(fitted, below_grid=bool(fitted["v0"].value < min(supplies)))
 
 

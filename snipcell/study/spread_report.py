@@ -110,8 +110,10 @@ def surfaces(table, found_lines):
                 entry["error"] = fit.surface_values(entry["fit"], vcc, chi, line) - values
             else:
                 entry["fit"] = f"no v0(chi) line to hold: {found_lines[figure]}"
+            if entry["error"] is not None and not np.all(np.isfinite(entry["error"])):
+                raise FitError("the fitted surface is not finite at every point of the grid levels")
         except FitError as error:
-            entry["fit"] = str(error)
+            entry["fit"], entry["error"] = str(error), None
             entry.pop("zero", None)
         found[name] = entry
     return found
