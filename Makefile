@@ -11,7 +11,7 @@ ABSTRACTS := build/lef/bitcell6t.lef build/lef/tapstrap.lef build/lef/snipcell_s
 # The project's own runs name their kit, since this machine's PDK names another.
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views layouts abstracts extracted signoff rules devices sizing study study-bench spread test clean
+.PHONY: all setup views layouts abstracts pex pex-compare extracted signoff rules devices sizing study study-bench spread test clean
 all: views signoff
 
 # SETUP
@@ -26,7 +26,7 @@ $(VENV)/.installed: pyproject.toml
 # VIEWS
 include xschem/netlists.mk
 
-views: layouts netlists
+views: layouts netlists pex
 
 layouts: $(LAYOUTS) $(ABSTRACTS)
 $(LAYOUTS) $(ABSTRACTS) &: $(GENERATOR) | setup
@@ -37,11 +37,21 @@ abstracts: layouts
 	mkdir -p lef
 	cp $(ABSTRACTS) lef/
 
+# The project's own extraction, which the second sign-off run simulates; a planted fault rebuilds it with the views.
+PEX := build/pex/bitcell6t.spice
+pex: $(PEX)
+$(PEX): build/gds/bitcell6t.gds build/gds/tapstrap.gds build/netlists/bitcell6t.spice $(wildcard snipcell/pex/*.py) | setup
+	$(PYTHON) -m snipcell.pex.extract bitcell6t --out $@
+
 # The study and the tests simulate the bitcell as signoff extracts it.
 EXTRACTED := build/extracted/bitcell6t.spice
 extracted: $(EXTRACTED)
 $(EXTRACTED): $(LAYOUTS) build/netlists/bitcell6t.spice build/netlists/tapstrap.spice
 	$(SIGNOFF) extract signoff/bitcell.toml bitcell6t
+
+# Capacitance of each net of the own extraction against Magic's, the table in the README.
+pex-compare: $(PEX) $(EXTRACTED)
+	$(PYTHON) -m snipcell.pex.compare bitcell6t
 
 # STUDIES, outside CI
 $(VENV)/.study: pyproject.toml | setup
@@ -78,8 +88,10 @@ spread: views $(EXTRACTED) $(VENV)/.study
 rules: views
 	$(PYTHON) rules/tap_lvs.py
 
+OWN := -D variant=-own -D extracted=$(PEX)
 signoff: views
 	$(SIGNOFF) run signoff/bitcell.toml
+	$(SIGNOFF) run signoff/bitcell.toml $(OWN)
 
 # Each step prints its time. signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR.
 define timed
@@ -89,8 +101,10 @@ endef
 
 test: setup views $(EXTRACTED)
 	$(call timed,pytest,$(PYTHON) -m pytest -q)
+	$(PYTHON) -m snipcell.pex.compare bitcell6t
 	$(call timed,rules,$(MAKE) --no-print-directory rules)
 	$(call timed,signoff bitcell,$(SIGNOFF) run signoff/bitcell.toml)
+	$(call timed,signoff bitcell on the own extraction,$(SIGNOFF) run signoff/bitcell.toml $(OWN))
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | grep . || true
 

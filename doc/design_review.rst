@@ -3,8 +3,10 @@ Design review
 
 This table holds the findings R1 to R10 of "Design review of the first plan",
 one case from a second review of the plan (S1, from the issue "Cases from
-a second review of the plan", in which nothing was simulated), and finding T3
-of the same document's section "Review of steps 6 to 9 on the chosen cell". Each row gives
+a second review of the plan", in which nothing was simulated), findings T1
+and T3 of the same document's section "Review of steps 6 to 9 on the chosen
+cell", and a row of our own for the proof of the project's extraction on a
+plain wire (W1). Each row gives
 the failing case with its figures, its severity, the fix or the reason for
 none, and the test or run that covers it. A row whose cover is not built yet
 is marked open, with the step that brings it and its key in signoff/pending.
@@ -92,10 +94,16 @@ and sections named in the rows are sections of the same document.
      - The faults test nothing.
      - ``make views`` builds every view that sign-off reads, including the
        own extraction once ``extracted`` is set (section 3).
-     - Open, step 7. After the switch,
-       ``signoff run signoff/bitcell.toml --only faults -v`` must judge each
-       fault on its row, with none refused as "not an extraction". Key
-       ``pex:own_extraction_signoff``.
+     - ``make views`` runs ``snipcell.pex.extract`` after the layouts, and
+       ``make test`` runs the second sign-off,
+       ``signoff run signoff/bitcell.toml -D variant=-own -D
+       extracted=build/pex/bitcell6t.spice``, faults included. In that run on
+       2026-12-25 each fault's build rebuilt build/pex/bitcell6t.spice from
+       the patched schematic (its build.log shows the extraction, and its
+       netlist holds the faulty sizes), and each fault was judged on its row:
+       read SNM 141.4 mV at ff and write margin 280.8 mV at sf, neither
+       refused. Neither fault is caught, as on Magic's extraction; both stay
+       in signoff/pending with their own rows.
    * - R5
      - The kit's 20 um latch-up rules cannot catch the tap-row fault. A
        stripe of 16 rows and 2 dummy rows at a 1.07 um pitch is 19.3 um long,
@@ -241,6 +249,31 @@ and sections named in the rows are sections of the same document.
        bisection within 2 mV; it was not run on the 200 samples of the
        sign-off.
 
+   * - T1
+     - The lone bitcell has no ties, and its neighbour draws its edge
+       implants and n-well. Extracted alone, its four nmos bodies sit on one
+       floating net and its two pmos bodies on another, VSS comes in two
+       pieces, and the pull-up diffusion areas read 0.066 against 0.111 um2
+       in the tap, cell, tap row. Magic counts the substrate as VSS, so an
+       own extraction of the lone cell cannot match the schematic, and its
+       capacitance depends on how the floating net is counted.
+     - Blocks sign-off on the own extraction, and with it every row and
+       fault that runs on it.
+     - ``snipcell.pex.extract`` lays the cell between two tap cells (the
+       second mirrored), as signoff's drc does, and extracts the row. It keeps
+       the devices whose gates lie inside the bitcell's boundary and the
+       capacitance of the wiring inside it, and takes the resistance on all
+       that the bitcell draws, with its contacts that straddle the sides. The
+       ties of the tap cells put the bodies on VSS and VDD and join the two
+       VSS rails.
+     - tests/test_pex.py in CI: six devices, nmos bodies on VSS and pmos
+       bodies on VDD; one VSS net whose every node is joined to the port;
+       diffusion areas equal to those of Magic's extraction in signoff
+       (0.111 um2 on both sides of a pull-up); the lone cell refused because
+       its label VSS is on two nets; the total capacitance and the VSS
+       capacitance within 0.5 to 2 times Magic's (0.73 and 0.55 on
+       2026-12-25, the table in the README).
+
    * - T3
      - The worst-case curves do not reach zero inside 0.18 to 1.2 V at the
        kit's mismatch (hold 12.2 mV at 0.122 V, write 24.3 mV at 0.18 V on
@@ -281,6 +314,29 @@ and sections named in the rows are sections of the same document.
        hold at 20 mV down to 0.5 mV below it. On the study's first pick
        (commit 35abba4) the search and windows took 10.4 min and the whole
        run 28.6 min.
+
+   * - W1
+     - An extraction that is not proved on a plain wire can be wrong by a
+       factor of 2 in resistance or capacitance, or read a layer's values
+       for another, and still give a netlist that sign-off accepts: signoff
+       asks only that it match the schematic and hold at least half of
+       Magic's capacitance.
+     - Every figure signed off on the own extraction.
+     - A Metal1 wire and a Metal2 wire with a Via1 at each end, 0.2 by
+       100 um, alone and beside a parallel neighbour 0.3 um away, drawn by
+       the test and extracted by ``snipcell.pex.extract``. The hand figures
+       are written out in the test from the ITF values: sheet resistance
+       times squares plus the vias, and Sakurai and Tamaru's line over a
+       plane and coupled lines.
+     - tests/test_pex.py in CI. Metal1: 54.89 Ohm against 54.89 Ohm, 8.93
+       against 9.01 fF (and 8.63 fF from the kit's Magic coefficients).
+       Metal2 with vias: 61.82 against 61.82 Ohm; alone 7.81 against
+       7.85 fF. Coupling at 0.3 um: 5.37 against 5.48 fF on Metal1, 7.02
+       against 7.15 fF on Metal2. Values just past 1% and 10% fail the
+       comparison, the Metal1 wire drawn on Metal2 misses both Metal1 hand
+       figures, and a via stack whose Metal2 is drawn on Metal3 is refused.
+       Listed miss: the coupling on Metal1 at 0.3 um is 0.45 of the sidewall
+       capacitance in the kit's Magic rules (an xfail case).
 
 Minor points
 ------------

@@ -34,8 +34,8 @@ are also kept in `lef/` (`make abstracts`), and sign-off checks that they equal 
 The two commands are:
 
 ```
-make          # the main job: views, then sign-off
-make test     # the tests: pytest, the tap cell's LVS stand-in, then sign-off
+make          # the main job: views, then both sign-off runs
+make test     # the tests: pytest, the tap cell's LVS stand-in, then both sign-off runs
 ```
 
 `make setup` (run by both) makes `.venv` with the package and its test extras. The flow needs the IHP SG13G2 kit
@@ -49,13 +49,20 @@ the peak memory of the study's ngspice runs) and patch, and the sign-off command
 off. A run that ends in `SIGNOFF OPEN` has every failing item on the list `signoff/pending`, which CI prints and
 which names everything of the specification that is not built or not met yet.
 
+The bitcell is signed off twice, on two extractions of the same layout. The first run simulates Magic's extraction,
+which signoff makes itself. The second, `signoff run signoff/bitcell.toml -D variant=-own -D
+extracted=build/pex/bitcell6t.spice` (its report in `build/signoff/bitcell-own`), simulates the project's own
+extraction (section Parasitic extraction). signoff accepts that netlist only when it matches the schematic and holds
+at least half of Magic's capacitance. `make signoff` and `make test` run both, and the rows of signoff/pending that
+start with `bitcell:` cover both runs.
+
 The limits are locked: `signoff/*.limits.toml` are exact copies of the project's locked files and are never
 edited here.
 
 The bitcell's two planted faults are `[[fault]]` entries of `signoff/bitcell.toml`: the pull-down cut to the
 access width must fail `spec:read_snm`, and the access length tripled must fail `spec:write_margin`. Each is a
 patch on `xschem/bitcell6t.sch` under `tests/faults/` (written by `tests/faults/make_patches.py` from the
-schematic's sizes), and `make views` builds the faulty layout and netlist from it. Neither is caught on the
+schematic's sizes), and `make views` builds the faulty layout, netlist and own extraction from it. Neither is caught on the
 chosen size; both stay open in `signoff/pending` with their figures and four recorded attempts (doc/sizing.md,
 section Faults).
 
