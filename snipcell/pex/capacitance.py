@@ -68,7 +68,6 @@ def capacitances(geometry):
             # PLATE, down to the nearest conductor
             rest = shapes.dup()
             for name in below:
-                height = conductor.bottom - stack.conductor(name).top
                 for other, region in geometry.nets[name].items():
                     found[_pair(net, other)] += geometry.area(rest & region) * stack.plate(stack.conductor(name).top, conductor.bottom)
                 rest -= geometry.whole[name]

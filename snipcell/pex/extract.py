@@ -38,14 +38,6 @@ class Extraction:
     capacitors: dict  # {(net, net): aF}
     networks: dict  # {net: {port key: node}} for each labelled point and device terminal
 
-    def net_capacitance(self):
-        """{net: aF} of every capacitor that touches the net."""
-        total = collections.Counter()
-        for (first, second), value in self.capacitors.items():
-            total[first] += value
-            total[second] += value
-        return dict(total)
-
 
 # LAYERS
 def _conductor_layers(stack, kit):

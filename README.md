@@ -10,7 +10,9 @@ numbers and rule values are read from the kit's own files at run time. The block
 `bitcell6t` and its tap and strap cell `tapstrap`. Both are row cells: the bitlines BL and BLB, the VDD and VSS
 rails (Metal2) and the n-well stripe run along x, and the wordline WL (Metal3) runs along y. The layout
 generators take the device sizes from the xschem schematics in `xschem/`. The bitcell's sizes (pull-up
-0.3/0.2 um, pull-down 0.4/0.2 um, access 0.3/0.2 um) come from the sizing study in `doc/sizing.md`.
+0.3/0.2 um, pull-down 0.4/0.2 um, access 0.3/0.2 um) come from the sizing study in `doc/sizing.md`. The
+project's own parasitic extraction, `snipcell.pex`, takes devices, wire resistance and capacitance from the layout
+with klayout.db and the kit's layer stack, and the bitcell is signed off on it as well as on Magic's.
 
 | cell | size (um) | ports |
 |---|---|---|
@@ -144,6 +146,127 @@ stretch row fails nothing, so it has no row in signoff/pending. The DRV over the
 146.0; sf 109.5, 128.6, 152.2; fs 151.1, 172.3, 196.0. The specification step took 51 s, and the whole run
 56 s of wall time.
 
+## Parasitic extraction
+
+`snipcell.pex` is the project's own extraction, on klayout.db. `make views` runs `python -m snipcell.pex.extract
+bitcell6t`, which writes `build/pex/bitcell6t.spice`: a subcircuit with the schematic's ports in the schematic's
+order, the six transistors as sg13_lv_nmos and sg13_lv_pmos with W, L, AS, AD, PS and PD, the wire resistors, and the
+capacitors between nets. The storage nets keep the names q and qb of their labels.
+
+The layer stack comes from the kit's ITF file (`libs.tech/parasitics/itf/sg13g2_typ.itf`), read at run time: the
+thickness and permittivity of every dielectric, the thickness and sheet resistance of every conductor, and the
+resistance of every via. The file lists the stack from the top down. A conductor is taken to sit at the bottom of
+the dielectric listed just before it, and heights count from the bottom of the dielectric that holds the diffusion.
+On that reading the plate capacitance of Metal2 and Metal3 to the silicon is 18.15 and 11.98 aF/um2, and of the
+poly 87.44 aF/um2, against 18.18, 11.99 and 87.43 in the kit's Magic extraction rules. A missing file, an unreadable
+line, a value that is no number and a via to an unknown conductor are errors.
+
+The bitcell has no ties, and its neighbours draw the implant and n-well of its edge contacts, so it is extracted in
+a row of tapstrap, bitcell6t and a mirrored tapstrap, as signoff's drc lays it (finding T1 of doc/design_review.rst).
+The devices and nets come from a LayoutToNetlist on the kit's layers, with these derivations of our own:
+
+| layer | drawn as |
+|---|---|
+| nmos gate | Activ and GatPoly, outside NWell |
+| pmos gate | Activ and GatPoly, inside NWell |
+| n diffusion | Activ less GatPoly, outside pSD and NWell |
+| p diffusion | Activ less GatPoly, inside pSD and NWell |
+| substrate tie | Activ less GatPoly, inside pSD, outside NWell; joined to the substrate, the nmos body |
+| n-well tie | Activ less GatPoly, inside NWell, outside pSD; joined to NWell, the pmos body |
+
+Cont joins the diffusions and GatPoly to Metal1, and each via joins the metals that the ITF file names. A gate
+under ThickGateOx is refused. The ties of the tap cells put the bodies on VSS and VDD and join the bitcell's two VSS
+rails into one net. Of the row, the extraction keeps the devices whose gates lie inside the bitcell's boundary, the
+capacitance of the wiring inside the boundary, and the resistance of all that the bitcell draws, with the contacts
+that straddle its sides. A label names its net; two labels on one net, or one label on two nets, are errors.
+
+Resistance is found net by net by klayout.pex's RNetExtractor (square counting), with the ITF's sheet resistances and
+each via's RPV times its AREA. A Cont on diffusion takes the resistance of ContIntActiv and one on poly that of Cont.
+Each device terminal is a port of the net's network: the gate over the channel, and a 10 nm strip of the diffusion
+along each side of the gate. The lowest labelled point of a net is the node that carries the net's name, and every
+other node is NET__n. A piece of a net that reaches the rest only through a tie, or through a neighbouring cell, is
+tied to that node by 1 mOhm at its own label. Each net's capacitance is placed on its named node.
+
+Capacitance is taken for every conductor but the diffusion, whose junctions the transistor models hold through AS,
+AD, PS and PD, and for the poly without the gates over the channels:
+
+- Plate: the area of a shape over the nearest conductor below it, or over the n-well (its net) or the substrate,
+  through the slabs between.
+- Fringe: each outer edge of a shape carries half of Sakurai and Tamaru's 2.80 (t/h)^0.222 of a line over a plane
+  ("Simple formulas for two- and three-dimensional capacitances", IEEE Trans. Electron Devices, 1983). The field is
+  spread over a strip outside the edge, as wide as the shape's height over the silicon. The part of the strip over a
+  lower conductor goes to it, with h the gap to it, and the part under a higher one to that one; the rest goes down
+  to the n-well or the substrate. A shape of the same layer shades the strip, and what lies beyond it.
+- Coupling on one layer: two nets facing each other closer than the same height couple by Sakurai and Tamaru's
+  0.83 (t/h) - 0.07 (t/h)^0.222 times (s/h)^-1.34 per um of facing length, less the part of the gap that a third
+  net fills. The 0.03 (w/h) term of that formula is left out.
+
+The permittivity of each term is the series permittivity of the slabs between its two heights. Inside a boundary the
+edges that the boundary cuts carry no fringe, and each side of a coupling across it counts half.
+
+The proof on plain wires is in tests/test_pex.py, in CI. Each wire is 0.2 um wide and 100 um long, drawn by the test,
+and each hand figure is written out there from the ITF values:
+
+| wire | extracted | hand | what the hand figure is |
+|---|---|---|---|
+| Metal1, R between points 99.8 um apart | 54.89 Ohm | 54.89 Ohm | 0.110 Ohm/sq x 499 squares |
+| Metal2 with a Via1 at each end, R | 61.82 Ohm | 61.82 Ohm | 0.088 Ohm/sq x 498 squares + 2 x 9 Ohm |
+| Metal1 alone, C to the substrate | 8.93 fF | 9.01 fF | Sakurai and Tamaru, 1.15 w/h + 2.80 (t/h)^0.222 |
+| Metal1 alone, C to the substrate | 8.93 fF | 8.63 fF | the kit's Magic rules, 35.015 aF/um2 and 39.585 aF/um |
+| Metal2 alone, C to the substrate | 7.81 fF | 7.85 fF | Sakurai and Tamaru |
+| Metal1 beside Metal1 at 0.3 um, C between | 5.37 fF | 5.48 fF | Sakurai and Tamaru's coupling, with its w/h term |
+| Metal2 beside Metal2 at 0.3 um, C between | 7.02 fF | 7.15 fF | the same |
+
+A wire agrees when R lies within 1% and C within 10% of its hand figure, and values just past either fail. The
+Metal1 wire drawn on Metal2 misses both Metal1 figures, and a via stack with its Metal2 drawn on Metal3 is refused
+because its two labels then name two nets. One case is a listed miss (an xfail in the same file): on Metal1 at
+0.3 um the coupling is 0.45 of the sidewall capacitance in the kit's Magic rules (28.735 aF/um over the spacing less
+0.057 um, 11.8 fF). Sakurai and Tamaru fitted their formula down to s/h = 0.5, and Metal1 at its least spacing lies
+at 0.17, so our coupling at close spacing is likely low.
+
+The capacitance of each net of the bitcell against Magic's (`signoff extract signoff/bitcell.toml bitcell6t`, which
+extracts the lone cell and counts the substrate as VSS), from `make pex-compare` on 2026-12-25 at commit cd2507a:
+
+| net | snipcell.pex (fF) | Magic (fF) | ratio |
+|---|---|---|---|
+| BL | 0.373 | 0.604 | 0.62 |
+| BLB | 0.373 | 0.604 | 0.62 |
+| VDD | 0.765 | 0.774 | 0.99 |
+| VSS | 1.193 | 2.174 | 0.55 |
+| WL | 0.808 | 1.104 | 0.73 |
+| q | 0.518 | 0.480 | 1.08 |
+| qb | 0.518 | 0.480 | 1.08 |
+| total | 2.274 | 3.110 | 0.73 |
+
+A net's figure is the sum of the capacitors that touch it, so every capacitor counts on two nets. tests/test_pex.py
+holds the total and the VSS figure within 0.5 to 2 times Magic's, and checks that the diffusion areas equal Magic's
+(0.111 um2 on both sides of a pull-up, where the lone cell gives 0.066 on one side). The bitlines and VSS, which run
+at the least spacing of Metal2 along the whole cell, read lowest, which fits the low coupling above. Magic also
+counts the fringe at the ends of the rails, which the row does not have. The pull-up perimeters differ as well: PS
+and PD are 1.34 um on both sides here, where Magic gives 2.56 um on the side at the cell's edge.
+
+The two sign-off runs of 2026-12-25 at commit cd2507a (`make test`, 8 cores, 27 C, corners tt, ss, ff, sf and fs)
+give:
+
+| row | limit | Magic's extraction | own extraction | at (own) |
+|---|---|---|---|---|
+| hold_snm | at least 250 mV | 427.6 mV | 427.5 mV | ff |
+| read_snm | at least 120 mV | 164.4 mV | 163.5 mV | ff |
+| write_margin | at least 200 mV | 382.8 mV | 382.8 mV | sf |
+| read_snm_sigma_over_mean | at most 0.1666 | 0.0459 | 0.0418 | tt, 40 samples |
+| retention_voltage | at most 500 mV | 196.0 mV (fs, sample 24) | 198.8 mV (fs, sample 17) | fs |
+| read_snm_0v6 (stretch) | at least 60 mV | 97.5 mV | 97.5 mV | fs, 0.6 V |
+| fault pull_down_cut_to_access_width, read SNM | under 120 mV to be caught | 142.1 mV | 141.4 mV | ff |
+| fault access_length_tripled, write margin | under 200 mV to be caught | 280.8 mV | 280.8 mV | sf |
+
+Every binding row passes on both, and both runs end OPEN on the same rows of signoff/pending. The retention voltage
+differs by 2.8 mV, more than 2 mV. The two netlists list the same devices in another order, and the kit's mismatch
+draws its values instance by instance in the order of the netlist, so a seed falls on other devices. A run of the
+specification on a copy of our netlist with its devices put in Magic's order (`signoff run signoff/bitcell.toml -D
+variant=-order -D extracted=build/pex/bitcell6t_magic_order.spice --only spec`, a scratch run on 2026-12-25 on the
+extraction of commit cd2507a) gave 196.0 mV at fs, sample 24, as Magic's run does, and sigma over mean 0.0462. The read SNM there stayed at 163.5 mV, so its 0.9 mV comes from the netlists themselves and
+not from the order. These benches are DC sweeps, so the capacitance does not enter any row.
+
 ## Sizing study
 
 `make sizing` (outside CI) runs `snipcell.study.sizing`: every candidate of two grids of device sizes (`widths`,
@@ -207,9 +330,11 @@ one after the other on one core, checks that both give the same figures, and pri
 ## Layout
 
 ```
-snipcell/          the library: tech/, primitives/, blocks/, measure/, study/ (the runner, the sizing study and
-                   its device table, the supply sweep, its fitter and report, the threshold spread and its report),
-                   geometry.py, lef.py, schematic.py, spice.py (the project's own ngspice runs), cli.py
+snipcell/          the library: tech/, primitives/, blocks/, measure/, pex/ (the own extraction: the ITF stack,
+                   devices, resistance and capacitance, the comparison with Magic), study/ (the runner, the
+                   sizing study and its device table, the supply sweep, its fitter and report, the threshold
+                   spread and its report), geometry.py, lef.py, schematic.py, spice.py (the project's own
+                   ngspice runs), cli.py
 xschem/            schematics, symbols and testbenches (tb_*.sch), xschemrc, netlists.mk
 lef/               the committed abstracts and the site
 rules/             the kit's LVS deck on a tap row (tap_lvs.py, taprow.cdl), run by make rules
