@@ -40,7 +40,7 @@ abstracts: layouts
 # The project's own extraction, which the second sign-off run simulates; a planted fault rebuilds it with the views.
 PEX := build/pex/bitcell6t.spice
 pex: $(PEX)
-$(PEX): build/gds/bitcell6t.gds build/gds/tapstrap.gds build/netlists/bitcell6t.spice $(wildcard snipcell/pex/*.py) | setup
+$(PEX): build/gds/taprow.gds build/netlists/bitcell6t.spice $(wildcard snipcell/pex/*.py) | setup
 	$(PYTHON) -m snipcell.pex.extract bitcell6t --out $@
 
 # The study and the tests simulate the bitcell as signoff extracts it.

@@ -259,8 +259,9 @@ and sections named in the rows are sections of the same document.
        capacitance depends on how the floating net is counted.
      - Blocks sign-off on the own extraction, and with it every row and
        fault that runs on it.
-     - ``snipcell.pex.extract`` lays the cell between two tap cells (the
-       second mirrored), as signoff's drc does, and extracts the row. It keeps
+     - ``snipcell.pex.extract`` extracts the row build/gds/taprow.gds,
+       tapstrap, bitcell6t and a mirrored tapstrap as signoff's drc lays
+       them, which ``make views`` writes for the kit's LVS deck. It keeps
        the devices whose gates lie inside the bitcell's boundary and the
        capacitance of the wiring inside it, and takes the resistance on all
        that the bitcell draws, with its contacts that straddle the sides. The

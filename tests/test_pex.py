@@ -242,7 +242,7 @@ OWN = ROOT / "build" / "pex" / "bitcell6t.spice"
 
 @pytest.fixture(scope="module")
 def bitcell():
-    layout, top, window, reach = extract.row("bitcell6t", "tapstrap", GDS)
+    layout, top, window, reach = extract.row(GDS / "taprow.gds", "bitcell6t")
     return extract.extract(layout, top, window, reach)
 
 
@@ -359,6 +359,8 @@ def test_read_ports(tmp_path):
         extract.read_ports(tmp_path / "none.spice", "cell")
 
 
-def test_row_needs_its_layouts(tmp_path):
+def test_row_needs_its_layout(tmp_path):
     with pytest.raises(ExtractionError, match="missing"):
-        extract.row("bitcell6t", "tapstrap", tmp_path)
+        extract.row(tmp_path / "taprow.gds", "bitcell6t")
+    with pytest.raises(ExtractionError, match="0 instances"):
+        extract.row(GDS / "taprow.gds", "bitcell8t")

@@ -125,7 +125,7 @@ class _Drawing:
         return [(name, regions) for name, regions in self.conductors.items() if name not in ("Activ", "GatPoly")]
 
     def labels(self):
-        """{Net: [(text, layer, point)]} of every label on a conductor."""
+        """{net's cluster: [(text, layer, point)]} of every label on a conductor, each place once."""
         found = collections.defaultdict(list)
         for name, text_layer in self.texts.items():
             for text in text_layer.each():
@@ -133,7 +133,8 @@ class _Drawing:
                 net = self.l2n.probe_net(self.conductors[name][0], point)
                 if net is None:
                     raise ExtractionError(f"the label {text.string} at {point.to_dtype(self.dbu)} lies on no {name}")
-                found[net.cluster_id].append((text.string, name, point))
+                if (text.string, name, point) not in found[net.cluster_id]:
+                    found[net.cluster_id].append((text.string, name, point))
         return found
 
     def shapes(self, net, name):
@@ -333,45 +334,25 @@ def _joined(resistors, nodes):
 
 
 # ROW CONTEXT
-def row(cell, tap, gds):
-    """The cell between two tap cells (the second mirrored), as signoff's drc lays it.
-
-    Returns the layout, its top cell, and in um the cell's boundary and the box of all that the cell draws.
-    """
+def row(path, cell, top="taprow"):
+    """The layout of a row (default the taprow of make views: tapstrap, the cell, a mirrored tapstrap), its top cell,
+    and in um the boundary of the cell's one instance and the box of all that the instance draws."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"the layout {path} is missing")
     layout = db.Layout()
-    parts = {}
-    for name in (tap, cell):
-        source = db.Layout()
-        path = Path(gds) / f"{name}.gds"
-        if not path.is_file():
-            raise ExtractionError(f"the layout {path} is missing")
-        source.read(str(path))
-        if not source.has_cell(name):
-            raise ExtractionError(f"{path} has no cell {name}")
-        layout.dbu = source.dbu
-        parts[name] = layout.create_cell(name)
-        parts[name].copy_tree(source.cell(name))
-    top = layout.create_cell(f"{cell}_row")
-    x, window, reach = 0, None, None
-    for name, mirrored in ((tap, False), (cell, False), (tap, True)):
-        boundary = _boundary(layout, parts[name])
-        turn = db.Trans(db.Trans.M90) if mirrored else db.Trans()
-        box = turn * boundary
-        top.insert(db.CellInstArray(parts[name].cell_index(), db.Trans(db.Vector(x - box.left, -box.bottom)) * turn))
-        if name == cell:
-            window = db.Box(x, 0, x + box.width(), box.height()).to_dtype(layout.dbu)
-            reach = parts[name].bbox().moved(x - box.left, -box.bottom).to_dtype(layout.dbu)
-        x += box.width()
-    return layout, top.name, window, reach
-
-
-def _boundary(layout, cell):
-    kit = technology.load()
-    index = layout.find_layer(*kit.layer("prBoundary"))
-    shapes = db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
-    if shapes.is_empty():
-        raise ExtractionError(f"the cell {cell.name} has no prBoundary")
-    return shapes.bbox()
+    layout.read(str(path))
+    if not layout.has_cell(top):
+        raise ExtractionError(f"{path} has no cell {top}")
+    placed = [instance for instance in layout.cell(top).each_inst() if instance.cell.name == cell]
+    if len(placed) != 1:
+        raise ExtractionError(f"{path} places {len(placed)} instances of {cell} in {top}, not one")
+    index = layout.find_layer(*technology.load().layer("prBoundary"))
+    boundary = db.Region(placed[0].cell.begin_shapes_rec(index)) if index is not None else db.Region()
+    if boundary.is_empty():
+        raise ExtractionError(f"the cell {cell} has no prBoundary")
+    window = (placed[0].trans * boundary.bbox()).to_dtype(layout.dbu)
+    return layout, top, window, placed[0].bbox().to_dtype(layout.dbu)
 
 
 # SPICE
@@ -407,8 +388,7 @@ def spice(extraction, name, ports, title):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m snipcell.pex.extract")
     parser.add_argument("cell")
-    parser.add_argument("--gds", default="build/gds", type=Path, help="the folder of CELL.gds and TAP.gds")
-    parser.add_argument("--tap", default="tapstrap", help="the tap cell on either side of the cell")
+    parser.add_argument("--row", default="build/gds/taprow.gds", type=Path, help="the row that holds one instance of CELL")
     parser.add_argument("--schematic", type=Path, help="the netlist that gives the port order (default build/netlists/CELL.spice)")
     parser.add_argument("--out", type=Path, help="default build/pex/CELL.spice")
     args = parser.parse_args(argv)
@@ -416,9 +396,9 @@ def main(argv=None):
     out = args.out or Path("build/pex") / f"{args.cell}.spice"
     try:
         ports = read_ports(schematic, args.cell)
-        layout, top, window, reach = row(args.cell, args.tap, args.gds)
+        layout, top, window, reach = row(args.row, args.cell)
         found = extract(layout, top, window, reach)
-        text = spice(found, args.cell, ports, f"{args.cell}, extracted by snipcell.pex between two {args.tap} cells")
+        text = spice(found, args.cell, ports, f"{args.cell}, extracted by snipcell.pex in the row {top} of {args.row}")
     except (ExtractionError, layer_stack.StackError, TechError) as error:
         print(f"snipcell.pex: {error}", file=sys.stderr)
         return 1

@@ -162,7 +162,8 @@ poly 87.44 aF/um2, against 18.18, 11.99 and 87.43 in the kit's Magic extraction 
 line, a value that is no number and a via to an unknown conductor are errors.
 
 The bitcell has no ties, and its neighbours draw the implant and n-well of its edge contacts, so it is extracted in
-a row of tapstrap, bitcell6t and a mirrored tapstrap, as signoff's drc lays it (finding T1 of doc/design_review.rst).
+the row `build/gds/taprow.gds` that `make views` writes for the kit's LVS stand-in: tapstrap, bitcell6t and a
+mirrored tapstrap, as signoff's drc lays them (finding T1 of doc/design_review.rst).
 The devices and nets come from a LayoutToNetlist on the kit's layers, with these derivations of our own:
 
 | layer | drawn as |
