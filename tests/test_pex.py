@@ -364,3 +364,7 @@ def test_row_needs_its_layout(tmp_path):
         extract.row(tmp_path / "taprow.gds", "bitcell6t")
     with pytest.raises(ExtractionError, match="0 instances"):
         extract.row(GDS / "taprow.gds", "bitcell8t")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes((GDS / "taprow.gds").read_bytes()[:200])
+    with pytest.raises(ExtractionError, match="cannot read"):
+        extract.row(garbled, "bitcell6t")

@@ -341,7 +341,10 @@ def row(path, cell, top="taprow"):
     if not path.is_file():
         raise ExtractionError(f"the layout {path} is missing")
     layout = db.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ExtractionError(f"cannot read the layout {path}: {error}") from None
     if not layout.has_cell(top):
         raise ExtractionError(f"{path} has no cell {top}")
     placed = [instance for instance in layout.cell(top).each_inst() if instance.cell.name == cell]
