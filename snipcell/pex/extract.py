@@ -32,7 +32,7 @@ class Device:
 
 @dataclasses.dataclass
 class Extraction:
-    nets: list  # net names, labelled ones by their label
+    nets: list  # net names, labelled ones by their label, unlabelled ones n0, n1 ...
     devices: list
     resistors: list  # (node, node, ohms)
     capacitors: dict  # {(net, net): aF}
@@ -235,8 +235,7 @@ def extract(layout, cell_name, window=None, reach=None, kit=None, stack=None):
     substrate = next((device.nodes["B"] for device in devices if device.model == MODELS["nmos"]), "0")
     geometry = Geometry(stack, flat.dbu, conductors, clip, wells, substrate, {"GatPoly": drawing.gates})
     capacitors = capacitances(geometry)
-    used = {name for pair in capacitors for name in pair} | {node for device in devices for node in device.nodes.values()}
-    return Extraction(sorted(used - {"0"}), devices, resistors, capacitors, networks)
+    return Extraction(sorted(set(names.values())), devices, resistors, capacitors, networks)
 
 
 def _terminal_shapes(drawing, device, terminal):
