@@ -37,7 +37,7 @@ The two commands are:
 
 ```
 make          # the main job: views, then both sign-off runs
-make test     # the tests: pytest, the tap cell's LVS stand-in, then both sign-off runs
+make test     # the tests: pytest, the extraction against Magic, the tap cell's LVS stand-in, both sign-off runs
 ```
 
 `make setup` (run by both) makes `.venv` with the package and its test extras. The flow needs the IHP SG13G2 kit
