@@ -101,7 +101,7 @@ endef
 
 test: setup views $(EXTRACTED)
 	$(call timed,pytest,$(PYTHON) -m pytest -q)
-	$(PYTHON) -m snipcell.pex.compare bitcell6t
+	$(MAKE) --no-print-directory pex-compare
 	$(call timed,rules,$(MAKE) --no-print-directory rules)
 	$(call timed,signoff bitcell,$(SIGNOFF) run signoff/bitcell.toml)
 	$(call timed,signoff bitcell on the own extraction,$(SIGNOFF) run signoff/bitcell.toml $(OWN))

@@ -7,7 +7,7 @@ from pathlib import Path
 from .extract import ExtractionError
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18, "": 1.0}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(a|f|p|n|u)?f?", re.I)
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([afpnu])?", re.I)
 
 
 def net_capacitance(path, name):

@@ -40,17 +40,6 @@ class Extraction:
 
 
 # LAYERS
-def _conductor_layers(stack, kit):
-    """{ITF conductor: kit layer} for every conductor that the kit draws."""
-    found = {}
-    for name in stack.conductors:
-        try:
-            found[name] = kit.layer(name)
-        except TechError:
-            raise ExtractionError(f"the conductor {name} of {stack.source} is no layer of {kit.kit}") from None
-    return found
-
-
 def _via_layer(via, kit):
     """The kit layer of an ITF via: the via's own name, else the longest kit layer name that begins it (ContIntActiv is Cont)."""
     names = sorted({name for name, purpose in kit.layers if purpose == "drawing" and via.name.startswith(name)}, key=len)
@@ -63,7 +52,6 @@ class _Drawing:
     """The kit's layers of a flat cell in a LayoutToNetlist, with the devices and nets extracted."""
 
     def __init__(self, layout, cell, kit, stack):
-        self.kit, self.stack = kit, stack
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.dbu = layout.dbu
 
@@ -90,10 +78,12 @@ class _Drawing:
         # CONNECTIONS
         self.diffusions = [derived[name] for name in ("nsd", "psd", "ptap", "ntap")]
         self.conductors = {"Activ": self.diffusions, "GatPoly": [poly]}
-        conductors = _conductor_layers(stack, kit)
-        for name in conductors:
+        for name in stack.conductors:
             if name not in self.conductors:
-                self.conductors[name] = [layer(name)]
+                try:
+                    self.conductors[name] = [layer(name)]
+                except TechError:
+                    raise ExtractionError(f"the conductor {name} of {stack.source} is no layer of {kit.kit}") from None
         self.vias = {}
         for via in stack.vias.values():
             cut = self.l2n.make_layer(layout.layer(*_via_layer(via, kit)), via.name)
@@ -115,7 +105,7 @@ class _Drawing:
                 continue
             self.l2n.connect(region, text)
             self.texts[name] = text
-        self.well, self.poly, self.gates = well, poly, gate
+        self.well, self.gates = well, gate
         self.l2n.extract_netlist()
         self.circuit = self.l2n.netlist().circuit_by_name(cell.name)
         if self.circuit is None:
@@ -270,11 +260,10 @@ def _network(stack, geometry, name, points, ports, dbu):
         technique.add_via(entry)
     # A cut belongs to the via whose lower conductor it stands on (Cont on poly or on diffusion).
     shapes = {numbers[layer]: region for layer, region in geometry.items() if layer in stack.conductors and not region.is_empty()}
-    cuts = collections.defaultdict(db.Region)
     for layer, via in stack.vias.items():
-        if not geometry[layer].is_empty():
-            cuts[numbers[layer]] = geometry[layer] & geometry[via.lower]
-    shapes.update({layer: region for layer, region in cuts.items() if not region.is_empty()})
+        cuts = geometry[layer] & geometry[via.lower]
+        if not cuts.is_empty():
+            shapes[numbers[layer]] = cuts
     vertex, polygon, keys = collections.defaultdict(list), collections.defaultdict(list), {}
     for index, (text, layer, point) in enumerate(sorted(points, key=lambda point: (point[2].y, point[2].x))):
         keys["vertex", numbers[layer], len(vertex[numbers[layer]])] = ("label", index)
