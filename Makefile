@@ -62,8 +62,8 @@ $(VENV)/.study: pyproject.toml | setup
 devices: $(VENV)/.study
 	$(PYTHON) -m snipcell.study.devices
 
-# The grids of the sizing study (doc/sizing.md); GRID=lengths runs the second alone.
-GRID ?= widths lengths
+# The grids of the sizing study (doc/sizing.md); GRID=pullups runs the third alone.
+GRID ?= widths lengths pullups
 sizing: views $(VENV)/.study
 	$(PYTHON) -m snipcell.study.sizing --grid $(GRID)
 

@@ -1,10 +1,12 @@
+import math
+
 import numpy as np
 import pytest
 
 import benchrun
 from snipcell.measure import post, write
 from snipcell.measure.post import MeasureError
-from snipcell.study import runner
+from snipcell.study import runner, sizing
 
 SUPPLY = 1.2
 POINTS = 1501  # 0 to 1.5 VDD in VDD/1000 steps, as the bench sweeps
@@ -248,30 +250,71 @@ def test_walk_without_a_folder_fails(tmp_path):
         write.walk(tmp_path / "absent")
 
 
-# THE WALK AGAINST THE BENCH
+# THE WALK AND ITS BISECTION AGAINST THE BENCH
 # The write bench, with its finer sweep to 1.5 VDD, is run at the walk's lowest supply and
 # one step below. It must write the cell at the first, and at the second either give no
 # margin above one step of the walk's sweep (a write limit) or find the cell not holding.
+# The same holds at both ends of the bracket that the bisection of those two steps leaves,
+# 1 mV apart. Those ends are rounded outwards to 0.1 mV for the bench, because ngspice
+# passes $&high with six digits and a sweep to 1.5 VDD of a supply such as 0.135625 V
+# stops one step short.
+
+def bench_agrees(folder, text, cell, corner, ends, written, not_written):
+    benchrun.run("write", folder / "at", corner, written, body=runner.sized(text, cell))
+    assert write.read(folder / "at").margin > 0
+    benchrun.run("write", folder / "below", corner, not_written, body=runner.sized(text, cell))
+    if ends == "not written":
+        assert write.read(folder / "below").margin < not_written / runner.WALK_POINTS
+    else:
+        with pytest.raises(MeasureError, match="does not start holding q = VDD"):
+            write.read(folder / "below")
+
 
 @pytest.mark.parametrize("sizes, corner, ends", [
     ({"pull_up": (0.15, 0.13), "pull_down": (0.5, 0.13), "access": (0.3, 0.13)}, "sf", "not written"),
     ({"pull_up": (0.3, 0.2), "pull_down": (0.8, 0.13), "access": (0.3, 0.2)}, "fs", "not held"),
     ({"pull_up": (0.3, 0.2), "pull_down": (0.4, 0.2), "access": (0.3, 0.2)}, "fs", "not held"),
 ])
-def test_walk_agrees_with_the_write_bench(tmp_path, sizes, corner, ends):
+def test_walk_and_bisection_agree_with_the_write_bench(tmp_path, sizes, corner, ends):
     cell = runner.cell(sizes)
     text = benchrun.deck("write")
     key, figures, reason = runner.run_job(runner.Job("write_walk", cell, corner), {"write": text}, tmp_path / "walk")
     assert reason is None, reason
     assert figures["ends"] == ends
     lowest = figures["lowest_mv"] / 1e3
-
-    benchrun.run("write", tmp_path / "at", corner, lowest, body=runner.sized(text, cell))
-    assert write.read(tmp_path / "at").margin > 0
     below = round(lowest - write.WALK_STEP, 6)
-    benchrun.run("write", tmp_path / "below", corner, below, body=runner.sized(text, cell))
-    if ends == "not written":
-        assert write.read(tmp_path / "below").margin < below / runner.WALK_POINTS
-    else:
-        with pytest.raises(MeasureError, match="does not start holding q = VDD"):
-            write.read(tmp_path / "below")
+    bench_agrees(tmp_path / "walk", text, cell, corner, ends, lowest, below)
+
+    written = sizing.written_by_runs(cell, tmp_path / "bisection", {"write": text}, 1)
+    low, high = sizing.bisect_written({corner: (below, lowest)}, written)[corner]
+    assert below < low < high <= lowest and high - low <= 0.001
+    bench_agrees(tmp_path / "bisection", text, cell, corner, ends, math.ceil(high * 1e4) / 1e4, math.floor(low * 1e4) / 1e4)
+
+
+# A WALK OF ONE STEP
+
+def test_one_step_is_written_held_or_neither(tmp_path):
+    for name, step, wanted in (("written", walk_sweep(0.15, flip=200), (True, True)),
+                               ("unwritten", walk_sweep(0.15), (True, False)),
+                               ("lost", walk_sweep(0.15, held=False), (False, False))):
+        (tmp_path / name).mkdir()
+        assert write.single(save_walk(tmp_path / name, [step]), 0.15) == wanted
+
+
+@pytest.mark.parametrize("steps, supply, message", [
+    ([walk_sweep(0.15, flip=200), walk_sweep(0.13)], 0.15, "2 walk steps, not 1"),
+    ([walk_sweep(0.15, flip=200)], 0.151, "the step is at 0.15 V, not at 0.151 V"),
+])
+def test_one_step_at_another_supply_or_with_two_steps_fails(tmp_path, steps, supply, message):
+    with pytest.raises(MeasureError, match=message):
+        write.single(save_walk(tmp_path, steps), supply)
+
+
+def test_one_step_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such run folder"):
+        write.single(tmp_path / "absent", 0.15)
+    with pytest.raises(MeasureError, match="no sweep_walk_K"):
+        write.single(tmp_path, 0.15)
+    (tmp_path / "sweep_walk_0").write_text("v-sweep v(wl) v(xdut.q)\n1 2 3\n")
+    with pytest.raises(MeasureError, match="header"):
+        write.single(tmp_path, 0.15)

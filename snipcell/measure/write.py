@@ -120,6 +120,21 @@ def walk(folder):
     return Walk(lowest, "not written" if steps[-1][1] else "not held", tuple(steps))
 
 
+def single(folder, supply):
+    """(held, written) of a walk of one step at SUPPLY, read from FOLDER."""
+    found, count = post.numbered(folder, WALK_FILE, "sweep_walk_K")
+    if count != 1:
+        raise MeasureError(f"{folder}: {count} walk steps, not 1")
+    path = found[(0,)]
+    try:
+        at, held, flip = walk_step(*post.table(path, HEADER).T)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if abs(at - supply) > SLACK:
+        raise MeasureError(f"{path}: the step is at {at:g} V, not at {supply:g} V")
+    return held, held and flip is not None
+
+
 def figures(result):
     return [("margin_mv", f"{result.margin * 1e3:.3f}"), ("flip_wl_mv", f"{result.flip_wl * 1e3:.3f}")]
 

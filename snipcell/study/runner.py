@@ -132,12 +132,14 @@ def write_walk(text, top=write.WALK_TOP, step=write.WALK_STEP, floor=write.WALK_
 
 def deck(job, texts):
     """The whole deck of a job, from the netlisted benches in texts (by bench name)."""
-    bench = "write" if job.kind == "write_walk" else job.kind
+    bench = "write" if job.kind in ("write_walk", "write_at") else job.kind
     if bench not in texts:
         raise StudyError(f"no netlisted bench '{bench}'")
     text = sized(texts[bench], job.cell)
     if job.kind == "write_walk":
         text = write_walk(text)
+    if job.kind == "write_at":
+        text = write_walk(text, top=job.supply, floor=job.supply)
     body = text.split("\n", 1)[1]
     return header(job.kind, job.corner, job.supply, job.seed) + body
 
@@ -155,6 +157,9 @@ def measure(job, folder, output):
     if job.kind == "write_walk":
         found = write.walk(folder)
         return {"lowest_mv": None if found.lowest is None else found.lowest * 1e3, "ends": found.ends}
+    if job.kind == "write_at":
+        held, written = write.single(folder, job.supply)
+        return {"held": held, "written": written}
     if job.kind == "drv":
         return {"drv_mv": drv.measure(folder).drv * 1e3}
     if job.kind == "leak":

@@ -32,6 +32,11 @@ GRIDS = {
     "lengths": ([(0.3, 0.13), (0.3, 0.2)],
                 [(w, l) for l in (0.2, 0.26, 0.3, 0.4) for w in (0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)],
                 [(0.3, 0.13), (0.3, 0.2)]),
+    # weaker and stronger pull-ups over the pull-downs of 0.2 um length, where both faults
+    # pull the pull-up in opposite directions (doc/sizing.md, section Faults)
+    "pullups": ([(w, l) for w in (0.15, 0.2, 0.3) for l in (0.13, 0.2, 0.26, 0.3, 0.35, 0.4)],
+                [(w, 0.2) for w in (0.4, 0.5, 0.6, 0.8)],
+                [(0.3, 0.2), (0.3, 0.13)]),
 }
 
 LOW_SUPPLY = 0.6  # V, the read SNM's second supply
@@ -384,6 +389,131 @@ def pick(chosen, bounds):
     return best
 
 
+# THE FAULT CATCHERS
+# For each fault, the first candidate by the screen's order that meets every limit, catches
+# the fault and is not a finalist, whose full DRV has been taken already. Its lowest write
+# supply is bisected below the walk's step and its DRV is taken over the finalists' samples.
+# They decide no pick.
+
+RESOLUTION = 0.001  # V, the bisection's width at the end
+
+
+def catchers(candidates, bounds):
+    """{fault: candidate} of the faults that some candidate outside the finalists catches
+    while meeting every limit."""
+    found = {}
+    for fault in FAULT_LIMITS:
+        hit = [c for c in candidates if c.measured and not c.finalist
+               and not shortfalls(c, bounds) and fault in caught(c, bounds)]
+        if hit:
+            found[fault] = min(hit, key=screened)
+    return found
+
+
+def bisect_written(brackets, written, resolution=RESOLUTION):
+    """Each bracket {name: (low, high)} in V narrowed to within RESOLUTION, where the cell is
+    written at high and not at low. written(points) gives {(name, supply): True or False}
+    for a set of points."""
+    def asked(points):
+        found = written(points)
+        for point in points:
+            if not isinstance(found.get(point), bool):
+                raise SizingError(f"{point[0]}: no written or not written at {point[1]:g} V")
+        return found
+
+    brackets = dict(brackets)
+    for name, (low, high) in brackets.items():
+        if not high > low > 0:
+            raise SizingError(f"{name}: no bracket from {low:g} to {high:g} V")
+    ends = asked({(name, supply) for name, pair in brackets.items() for supply in pair})
+    for name, (low, high) in brackets.items():
+        if not ends[name, high]:
+            raise SizingError(f"{name}: the bracket's top, {high:g} V, is not written")
+        if ends[name, low]:
+            raise SizingError(f"{name}: the bracket's foot, {low:g} V, is written")
+    while True:
+        middles = {name: round((low + high) / 2, 6) for name, (low, high) in brackets.items()
+                   if high - low > resolution + 1e-9}
+        if not middles:
+            return brackets
+        found = asked(set(middles.items()))
+        for name, middle in middles.items():
+            low, high = brackets[name]
+            brackets[name] = (low, middle) if found[name, middle] else (middle, high)
+
+
+def written_by_runs(cell, out, texts, workers, progress=None, asked=None):
+    """written() for bisect_written on one cell, the names being corners; the keys of its
+    runs are added to the set ASKED."""
+    def written(points):
+        jobs = [runner.Job("write_at", cell, corner, supply) for corner, supply in points]
+        if asked is not None:
+            asked.update(job.key for job in jobs)
+        results = runner.run(jobs, out, texts, workers, progress)
+        found = {}
+        for job in jobs:
+            figures, reason = results[job.key]
+            if reason is not None:
+                raise SizingError(f"{job.key}: {reason}")
+            found[job.corner, job.supply] = figures["written"]
+        return found
+    return written
+
+
+def write_vmin(candidate, written):
+    """{corner: (not written, written)} in V: the write walk's last two steps at each corner,
+    bisected."""
+    brackets = {}
+    for corner in CORNERS:
+        lowest = candidate.corners["write_vmin_mv", corner]
+        if lowest is None or math.isinf(lowest):
+            raise SizingError(f"{label(candidate.cell)} has no write walk to bisect at {corner}")
+        brackets[corner] = (round(lowest / 1000 - write.WALK_STEP, 6), round(lowest / 1000, 6))
+    return bisect_written(brackets, written)
+
+
+CATCHERS = "<!-- The table of the fault catchers below is written by snipcell.study.sizing (make sizing). -->"
+CATCHERS_END = "<!-- End of the table of the fault catchers. -->"
+
+
+def catcher_lines(rows, bisected, title):
+    """The generated table of doc/sizing.md, section Faults: rows is [(what, candidate)] and
+    bisected {what: write_vmin(candidate)}."""
+    lines = [CATCHERS, "", f"Run: {title}.", "",
+             "| cell | pull-up / pull-down / access | faulty read SNM mV | faulty write margin mV | write Vmin, walk, mV | "
+             "write Vmin, bisected, mV | DRV, 40 samples, mV | working supply mV | leak nA |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for what, candidate in rows:
+        figures, corner = candidate.figures, candidate.worst_corner
+        zeros = bisected[what]
+        worst_corner = max(zeros, key=lambda c: zeros[c][1])
+        vmin = zeros[worst_corner][1] * 1000
+        lines.append(
+            f"| {what} | {label(candidate.cell)} | {figures['fault_read_mv']:.1f} {corner['fault_read_mv']} | "
+            f"{figures['fault_write_mv']:.1f} {corner['fault_write_mv']} | "
+            f"{figures['write_vmin_mv']:.0f} {corner['write_vmin_mv']} | {vmin:.1f} {worst_corner} | "
+            f"{candidate.drv_full_mv:.1f} {candidate.drv_full_corner} | {max(vmin, candidate.drv_full_mv):.1f} | "
+            f"{figures['leak_na']:.3f} {corner['leak_na']} |")
+    return "\n".join(lines + ["", CATCHERS_END])
+
+
+def catcher_runs(candidates, best, bounds, out, texts, workers, progress=None):
+    """[(what, candidate)] of the pick and each fault's catcher, their full DRV taken,
+    {what: write_vmin(candidate)} and the keys of every run asked for."""
+    rows = ([("pick", best)] if best is not None else []) + list(catchers(candidates, bounds).items())
+    todo = [candidate for _, candidate in rows if candidate.drv_full_mv is None]
+    jobs = {job.key: job for candidate in todo for job in final_jobs(candidate.cell)}
+    results = runner.run(list(jobs.values()), out, texts, workers, progress)
+    asked = set(jobs)
+    for candidate in todo:
+        collect_final(candidate, results)
+        if candidate.drv_full_mv is None:
+            raise SizingError(f"{label(candidate.cell)}: the full DRV failed ({candidate.failed[0]})")
+    bisected = {what: write_vmin(candidate, written_by_runs(candidate.cell, out, texts, workers, progress, asked))
+                for what, candidate in rows}
+    return rows, bisected, asked
+
+
 # OUTPUT
 
 def label(cell):
@@ -543,7 +673,9 @@ def results_section(candidates, chosen, best, title, bounds):
         lines += ["", f"Pick: {label(best.cell)}.", ""]
 
     lines += ["### Faults on the candidates", "",
-              "Each fault is applied to every measured candidate (schematic, 1.2 V, five corners).", ""]
+              "Each fault is applied to every measured candidate (schematic, 1.2 V, five corners). Under each grid "
+              "are listed its first three catchers that meet every limit, in the screen's order (working supply at "
+              "the screen, area, leakage).", ""]
     for fault, (name, sound, what) in FAULT_LIMITS.items():
         least = getattr(bounds, sound)
         lines.append(f"- {fault} (faulty {what}, the row's limit {least:g} mV):")
@@ -561,7 +693,7 @@ def results_section(candidates, chosen, best, title, bounds):
                          f"{label(lowest_fault.cell)}, which "
                          + (f"{against(lowest_fault, best, bounds)}." if best is not None else
                             f"{'misses ' + '; '.join(lowest_fault.misses) if lowest_fault.misses else 'meets every limit'}."))
-            for candidate in sorted((c for c in hit if not c.misses), key=lambda c: (_supply(c), c.figures["area_um2"]))[:3]:
+            for candidate in sorted((c for c in hit if not c.misses), key=screened)[:3]:
                 lines.append(f"    - caught at {candidate.figures[name]:.1f} mV ({candidate.worst_corner[name]}) on "
                              f"{label(candidate.cell)}, which "
                              + (f"{against(candidate, best, bounds)}." if best is not None else "meets every limit."))
@@ -641,13 +773,16 @@ def study(out, doc, workers=None, benches=runner.BENCHES, log=print, grids=tuple
     for candidate in chosen:
         collect_final(candidate, results)
     best = pick(chosen, bounds)
+    rows, bisected, asked = catcher_runs(candidates, best, bounds, out, texts, workers, progress)
+    log(f"fault catchers: {', '.join(f'{what} {label(c.cell)}' for what, c in rows)}")
 
     elapsed = time.time() - started
-    total = len({job.key for c in candidates if not c.refused for job in screen_jobs(c.cell)} | set(jobs))
+    total = len({job.key for c in candidates if not c.refused for job in screen_jobs(c.cell)} | set(jobs) | asked)
     title = (f"generated by snipcell.study.sizing (make sizing GRID='{' '.join(grids)}') on {time.strftime('%Y-%m-%d')} at commit {runner.commit()}; "
              f"{len(ran)} of its {total} bench runs were made in this call, on {workers} workers in "
              f"{elapsed / 60:.1f} min, and the rest were read from the record of earlier calls")
     doc = Path(doc)
+    runner.write_section(doc / "sizing.md", catcher_lines(rows, bisected, title), CATCHERS, CATCHERS_END)
     write_csv(candidates, doc / "sizing.csv", title)
     write_results(doc / "sizing.md", results_section(candidates, chosen, best, title, bounds))
     plot(candidates, doc / "sizing.png", f"snipcell.study.sizing, {time.strftime('%Y-%m-%d')}, commit {runner.commit()}")

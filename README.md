@@ -270,17 +270,23 @@ not from the order. These benches are DC sweeps, so the capacitance does not ent
 
 ## Sizing study
 
-`make sizing` (outside CI) runs `snipcell.study.sizing`: every candidate of two grids of device sizes (`widths`,
-pull-downs at the least length, and `lengths`, longer pull-downs; `make sizing GRID=lengths` runs one) through the
-hold, read, write, leak and drv benches on schematic netlists at the five corners, with its area from the
-layout generator. `snipcell.study.runner` builds each deck from the netlisted bench with the candidate's
-sizes, runs one ngspice process (one thread) a job in a folder of its own, shares the jobs among worker
-processes (one a core by default), and keeps a record of every result in `build/sizing/jobs.jsonl`, so that
-a call started again runs only what is missing. Mismatch samples are drawn under `.option seed`. The study
-writes `doc/sizing.csv` (every figure of every candidate), the front and the pick into `doc/sizing.md`, and
-the plot `doc/sizing.png`. Its merit, the tie band of one write-walk step (20 mV) within which the planted faults,
-then the bounding box, then the leakage decide, its runs' times and the faults on every candidate are in
-`doc/sizing.md`. `make devices` writes the table of one nmos of each length alone into the same document.
+`make sizing` (outside CI) runs `snipcell.study.sizing`: every candidate of three grids of device sizes
+(`widths`, pull-downs at the least length, `lengths`, longer pull-downs, and `pullups`, longer and narrower
+pull-ups; `make sizing GRID=pullups` runs one) through the hold, read, write, leak and drv benches on schematic
+netlists at the five corners, with its area from the layout generator. `snipcell.study.runner` builds each deck
+from the netlisted bench with the candidate's sizes, runs one ngspice process (one thread) a job in a folder of
+its own, shares the jobs among worker processes (one a core by default), and keeps a record of every result in
+`build/sizing/jobs.jsonl`, so that a call started again runs only what is missing. Mismatch samples are drawn
+under `.option seed`. The study writes `doc/sizing.csv` (every figure of every candidate), the front and the pick
+into `doc/sizing.md`, and the plot `doc/sizing.png`. Its merit, the tie band of one write-walk step (20 mV) within
+which the planted faults, then the bounding box, then the leakage decide, its runs' times and the faults on every
+candidate are in `doc/sizing.md`.
+
+For the pick and for the first candidate outside the finalists that catches each planted fault, the study then
+bisects the write walk's last two steps at every corner to 1 mV, with walks of a single step, and takes the DRV
+over the finalists' 40 samples at the five corners (`doc/sizing.md`, section Faults). tests/test_write.py runs the
+write bench, with its own finer sweep, at both ends of such a bracket: it writes the cell at the top and not at
+the foot. `make devices` writes the table of one nmos of each length alone into the same document.
 
 ## Margin study
 
