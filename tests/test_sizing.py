@@ -446,7 +446,7 @@ def test_the_catchers_table_gives_the_worst_corner_of_the_bisection(reverse):
     if reverse:
         zeros.reverse()
     text = sizing.catcher_lines([("access_length_tripled", made)], {"access_length_tripled": dict(zeros)}, "a run")
-    assert text.startswith(sizing.CATCHERS) and text.endswith(sizing.CATCHERS_END)
+    assert text.startswith(sizing.CATCHERS)
     assert "Run: a run." in text
     assert ("| access_length_tripled | 0.15/0.13 / 0.5/0.13 / 0.3/0.13 | 200.0 tt | 300.0 tt | 160 tt | 153.7 fs | "
             "190.4 fs | 190.4 | 0.200 tt |") in text
@@ -465,3 +465,15 @@ def test_the_catchers_under_a_grid_follow_the_screen_even_after_a_full_drv(rever
     two = text.index("caught at 119.9 mV (tt) on 0.15/0.13 / 0.6/0.13")
     assert one < two
     assert "working supply 210.0 mV with the full DRV against the pick's 190.0" in text[one:two]
+
+
+def test_the_catchers_table_written_twice_is_written_once(tmp_path):
+    made = candidate(drv_full=190.4)
+    path = tmp_path / "sizing.md"
+    path.write_text(f"## Faults\n\n{sizing.CATCHERS}\n\nold table\n\n{sizing.CATCHERS_END}\n\n{sizing.MARKER}\n")
+    for _ in range(2):
+        text = sizing.catcher_lines([("pick", made)], {"pick": {"fs": (0.1356, 0.1362)}}, "a run")
+        runner.write_section(path, text, sizing.CATCHERS, sizing.CATCHERS_END)
+    written = path.read_text()
+    assert written.count(sizing.CATCHERS_END) == 1 and "old table" not in written
+    assert written.endswith(f"| 0.200 tt |\n\n{sizing.CATCHERS_END}\n\n{sizing.MARKER}\n")

@@ -494,7 +494,7 @@ def catcher_lines(rows, bisected, title):
             f"{figures['write_vmin_mv']:.0f} {corner['write_vmin_mv']} | {vmin:.1f} {worst_corner} | "
             f"{candidate.drv_full_mv:.1f} {candidate.drv_full_corner} | {max(vmin, candidate.drv_full_mv):.1f} | "
             f"{figures['leak_na']:.3f} {corner['leak_na']} |")
-    return "\n".join(lines + ["", CATCHERS_END])
+    return "\n".join(lines) + "\n"
 
 
 def catcher_runs(candidates, best, bounds, out, texts, workers, progress=None):

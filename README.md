@@ -65,7 +65,7 @@ The bitcell's two planted faults are `[[fault]]` entries of `signoff/bitcell.tom
 access width must fail `spec:read_snm`, and the access length tripled must fail `spec:write_margin`. Each is a
 patch on `xschem/bitcell6t.sch` under `tests/faults/` (written by `tests/faults/make_patches.py` from the
 schematic's sizes), and `make views` builds the faulty layout, netlist and own extraction from it. Neither is caught on the
-chosen size; both stay open in `signoff/pending` with their figures and four recorded attempts (doc/sizing.md,
+chosen size; both stay open in `signoff/pending` with their figures and five recorded attempts (doc/sizing.md,
 section Faults).
 
 ## Benches

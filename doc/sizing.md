@@ -175,7 +175,7 @@ Reading the table (the run it names):
 The record of the first grid's first call (9970 runs on 2026-12-25, 31 minutes on 8
 workers) was not kept, so the run that applies the tie band made every bench run again.
 Three calls of `make sizing` on 2026-12-25, 8 workers on 8 cores, made the 16370 runs of
-both grids and of the band's 13 finalists, which the last call below read from the record
+the first two grids and of the band's 13 finalists, which the last call below read from the record
 (`build/sizing/jobs.jsonl`):
 
 1. at commit 6271520, stopped after about 300 runs so that the second grid would run
@@ -191,6 +191,22 @@ About 60 minutes of wall time in all. No size was refused and no run failed. The
 grid's figures came out as in its first call wherever the document held both: the five
 finalists of that call have the same full DRV (180.8 to 188.7 mV) and read SNM sigma over
 mean (0.0246 to 0.0313) to the digit.
+
+The third grid came later. Its record was not kept either, so three more calls, 7 workers
+on 7 of the 8 cores, made the runs of all three grids again:
+
+1. on 2026-12-25 at commit 65e2a15 with the third grid added (committed as 741a584),
+   `make sizing GRID=pullups`: 6860 runs in 27.0 minutes, whose pick was the same cell;
+2. on 2026-12-25 and 26 on the same tree, `make sizing`: the other 16045 runs in 67.1
+   minutes, the screen of the first two grids, the 16 finalists, and the full DRV and the
+   bisections of the fault catchers (section Faults);
+3. the call that wrote the results below, at the commit that their Run line names, which
+   read all 22905 runs from the record.
+
+Every figure of the first two grids' 328 candidates came out as in the calls above, to the
+digit. The only cells of `doc/sizing.csv` that changed for them are the full DRV and read
+SNM spread of 0.3/0.13, 0.4/0.2, 0.3/0.2, taken now as a fault catcher, and the front, from
+which third-grid cells push one cell of the second grid.
 
 Every figure of the study comes from schematic netlists at 27 C. Extraction and the
 sign-off's own mismatch draws come in only for the pick, in `signoff run`.
@@ -225,7 +241,8 @@ stretch row by 0.0147 um2; a stretch row gates nothing.
 
 ## Reading the results
 
-- 252 of the 328 candidates are on the front (all 216 of the first grid among them). With
+- 379 of the 456 candidates are on the front (all 216 of the first grid and all 128 of the
+  third among them). With
   eight figures, each change of size trades at least one figure against another, and the
   DRV at tt, a worst of 10 samples, differs between close sizes by a few mV. The front
   alone does not narrow the choice; the merit and the band do.
@@ -241,18 +258,27 @@ stretch row by 0.0147 um2; a stretch row gates nothing.
   300 to 340 mV at 0.4 um. A long pull-down leaks more and is stronger at low supply,
   which the write walk at fs pays for. Its leakage also rises with the width,
   and 66 of the 112 candidates miss the retention share.
-- 13 candidates meet every limit and work at the screen below 160 mV; with the full DRV,
-  9 of them lie within 20 mV of the lowest (180.8 to 198.8 mV). None of the 9 catches a
-  planted fault, so the bounding box decides, and the pick's 6.015 um2 is the smallest.
+- In the third grid, with the 0.3/0.2 access device, only the 0.3 um wide pull-ups of 0.2
+  to 0.3 um length work at 140 mV at the screen. A narrower pull-up raises the working
+  supply (160 to 200 mV at 0.2 um wide, 180 to 220 mV at 0.15 um), and so does the
+  short 0.3/0.13 pull-up (160 to 240 mV). With the 0.3/0.13 access device every cell is
+  written only down to 460 to 560 mV, at sf.
+- 16 candidates meet every limit and work at the screen below 160 mV, three of them from
+  the third grid; with the full DRV, 12 of them lie within 20 mV of the lowest (180.8 to
+  198.8 mV). None of the 12 catches a planted fault, so the bounding box decides, and the
+  pick's 6.015 um2 is the smallest. The third grid's three, 0.3/0.26 and 0.3/0.3 pull-ups
+  over the 0.4/0.2 pull-down and 0.3/0.26 over 0.5/0.2, are in the band at 189.8 to
+  192.6 mV with bounding boxes of 6.347 to 6.691 um2, so the pick did not move.
   Against the first pick, which had the lowest working supply, the pick gives up 9.6 mV
   of working supply (190.4 against 180.8 mV with the full DRV) and 0.075 nA of leakage
   at ff (0.504 against 0.429 nA), and it is 19% smaller by its outline.
 - The sign-off's 200 draws put the pick's DRV at 196.0 mV, 5.6 mV above the study's 190.4,
   and the first pick's at 176.3 against 180.8; both differences are under the band.
-- The nearest candidate that catches a fault, 0.3/0.13, 0.4/0.2, 0.3/0.2 (access length
-  tripled: 166.8 mV at sf), works at the screen down to 160 mV against the lowest 140 mV:
-  20 mV apart, which the rule does not call a tie, so it was not a finalist and its full
-  DRV was not run.
+- The nearest candidates that catch a fault outside the finalists, 0.3/0.13, 0.4/0.2,
+  0.3/0.2 (access length tripled, 166.8 mV at sf) and 0.2/0.26, 0.4/0.2, 0.3/0.2 (pull-down
+  cut, 116.6 mV at ff), work at the screen down to 160 mV against the lowest 140 mV: 20 mV
+  apart, which the rule does not call a tie, so neither was a finalist. Their full DRV,
+  taken afterwards, is in section Faults.
 - The sign-off and the study draw different samples from the same seeds, because the
   extracted netlist lists its devices in another order (README, Benches).
 
@@ -268,27 +294,63 @@ with their figures and attempts.
 | pull_down_cut_to_access_width (0.4 to 0.3 um) | read_snm | 142.1 mV at ff | at least 120 mV |
 | access_length_tripled (0.2 to 0.6 um) | write_margin | 280.8 mV at sf | at least 200 mV |
 
-The study applied both faults to every candidate of both grids (results below).
+The study applied both faults to every candidate of the three grids (results below). Each
+fault turns on the pull-up, and with a 0.2 um pull-down the two pull it in opposite
+directions: the pull-down cut is caught by a weaker pull-up, longer or narrower than the
+pick's 0.3/0.2 um, and the tripled access length by a stronger one, 0.13 um long. The seven
+candidates that catch both have the 0.3/0.13 pull-up and a pull-down 0.4 um long, and every
+one of them misses the retention share (1.209 to 2.248 nA at ff).
 
-- The pull-down cut is caught by none of the first grid's 216 candidates: a pull-down
-  as wide as the access device and no longer than it still reads 148 mV or more. In the
-  second grid it is caught on 28 of 112, all with a pull-down of 0.3 or 0.4 um length, at
-  99.5 to 116.0 mV. Only three of those meet every limit, the best by working supply
-  0.3/0.2, 0.4/0.3, 0.3/0.2 (115.9 mV at ff), which works down to 260 mV at the screen
-  against the pick's 140 mV and leaks 0.826 against 0.504 nA. The lowest faulty figure,
-  99.5 mV on 0.3/0.2, 0.4/0.4, 0.3/0.2, belongs to a cell that misses the retention share
-  (1.073 nA at ff). The cut cell's figure does not depend on the pull-down's width, so
-  only the length decides whether it is caught, and that length costs the cell 120 mV or
-  more of working supply.
-- The tripled access length is caught on 27 of the first grid's candidates and 35 of the
-  second's, every one of them with the short 0.3/0.13 pull-up or a 0.26 um access
-  device. The nearest to the pick works at the screen down to 160 mV (0.3/0.13, 0.4/0.2,
-  0.3/0.2, 166.8 mV, leakage 0.640 nA), one write-walk step above the lowest; the lowest
-  faulty figure, 16.8 mV on 0.3/0.13, 0.8/0.13, 0.3/0.26, comes with 180 mV at the screen.
+- The pull-down cut sets the pull-down to the access width, so the faulty read SNM does not
+  depend on the pull-down's width. In the third grid, whose pull-downs are 0.2 um long, it
+  is the same to the digit for the four widths of each pull-up and access size. Along the
+  other axes:
+  - pull-down length (second grid): caught on 28 of 112 candidates, all with a pull-down
+    0.3 or 0.4 um long, at 99.5 to 116.0 mV. Three of them meet every limit; the first by
+    the screen, 0.3/0.2, 0.4/0.3, 0.3/0.2 (115.9 mV at ff), works down to 260 mV at the
+    screen. A pull-down as long as the access device or shorter (first grid) still reads
+    148 mV or more.
+  - pull-up length and width (third grid): with the 0.3/0.2 access device the faulty read
+    SNM falls from 153.3 to 89.9 mV as the pull-up goes from 0.3/0.13 to 0.15/0.4 um, and
+    it falls under 120 mV with a pull-up 0.15 or 0.2 um wide and 0.26 um long or longer,
+    or 0.3/0.4 um. 60 of the 128 candidates catch it and 40 of them meet every limit. The
+    lowest, 89.9 mV on 0.15/0.4, 0.4/0.2, 0.3/0.2, misses the read SNM row itself (114.1
+    mV at ff). The first catcher by the screen, 0.2/0.26, 0.4/0.2, 0.3/0.2 (116.6 mV at
+    ff), works down to 160 mV at the screen, and to 207.8 mV with its full DRV (table
+    below), against the pick's 140 and 190.4 mV.
+  - access length: the 0.3/0.13 access device raises the faulty read SNM by 9.9 to
+    11.2 mV at every pull-up of the third grid, and those cells are written only down to
+    460 mV or more, at sf.
+- The tripled access length is caught on 27 of the first grid's candidates, 35 of the
+  second's and 2 of the third's. Along each axis:
+  - pull-up: with a 0.2 um access device only a 0.13 um pull-up catches it. At 0.3 um
+    wide, the faulty write margin rises from 94.8 to 381.6 mV (lowest over the pull-down
+    widths 0.4 to 0.8 um) as the pull-up goes from 0.13 to 0.4 um long. The narrower
+    0.15/0.13 and 0.2/0.13 pull-ups catch it only with the 0.8 um pull-down (194.4 and
+    192.0 mV), and those cells work at 220 and 200 mV at the screen.
+  - pull-down: with the 0.3/0.13 pull-up and the 0.3/0.2 access device, a wider pull-down
+    lowers it (166.8 mV at 0.4/0.2 to 70.8 mV at 1.0/0.2 um, the two widest missing the
+    retention share), and both a shorter and a longer pull-down raise it (182.4 mV at
+    0.4/0.13, 169.2 to 183.6 mV at 0.4/0.26 to 0.4/0.4 um).
+  - access length: a 0.26 um access device is tripled to 0.78 um, which gives the lowest
+    faulty figure, 16.8 mV on 0.3/0.13, 0.8/0.13, 0.3/0.26, at 180 mV at the screen.
+  - The two catchers that reached the finalists, 0.3/0.13 with the 0.5/0.13 and 0.4/0.13
+    pull-downs and the 0.3/0.2 access device, work down to 217.9 and 231.4 mV with the
+    full DRV. The first catcher by the screen outside the finalists, 0.3/0.13, 0.4/0.2,
+    0.3/0.2 (166.8 mV at sf), works down to 160 mV at the screen and to 206.1 mV with its
+    full DRV.
+
+For the pick and for the first catcher of each fault outside the finalists, the table
+below takes the write walk's last two steps at every corner down to 1 mV by bisection, with
+walks of a single step, and the DRV over 40 samples at the five corners. For all three the
+DRV sets the working supply, at fs. Had either catcher been a finalist, its working supply
+with the full DRV (207.8 and 206.1 mV) would still lie outside the band of the lowest
+finalist, 180.8 to below 200.8 mV, so neither could have been picked. These figures decide
+no pick.
 
 <!-- The table of the fault catchers below is written by snipcell.study.sizing (make sizing). -->
 
-Run: generated by snipcell.study.sizing (make sizing GRID='widths lengths pullups') on 2026-12-26 at commit 65e2a15-dirty; 16045 of its 22905 bench runs were made in this call, on 7 workers in 67.1 min, and the rest were read from the record of earlier calls.
+Run: generated by snipcell.study.sizing (make sizing GRID='widths lengths pullups') on 2026-12-26 at commit 741a584; 0 of its 22905 bench runs were made in this call, on 7 workers in 0.1 min, and the rest were read from the record of earlier calls.
 
 | cell | pull-up / pull-down / access | faulty read SNM mV | faulty write margin mV | write Vmin, walk, mV | write Vmin, bisected, mV | DRV, 40 samples, mV | working supply mV | leak nA |
 |---|---|---|---|---|---|---|---|---|
@@ -297,13 +359,12 @@ Run: generated by snipcell.study.sizing (make sizing GRID='widths lengths pullup
 | access_length_tripled | 0.3/0.13 / 0.4/0.2 / 0.3/0.2 | 153.3 fs | 166.8 sf | 160 fs | 145.6 fs | 206.1 fs | 206.1 | 0.640 ff |
 
 <!-- End of the table of the fault catchers. -->
-<!-- End of the table of the fault catchers. -->
 
 <!-- Everything below is written by snipcell.study.sizing (make sizing). -->
 
 ## Results
 
-Run: generated by snipcell.study.sizing (make sizing GRID='widths lengths pullups') on 2026-12-26 at commit 65e2a15-dirty; 16045 of its 22905 bench runs were made in this call, on 7 workers in 67.1 min, and the rest were read from the record of earlier calls.
+Run: generated by snipcell.study.sizing (make sizing GRID='widths lengths pullups') on 2026-12-26 at commit 741a584; 0 of its 22905 bench runs were made in this call, on 7 workers in 0.1 min, and the rest were read from the record of earlier calls.
 
 Grids: widths 216; lengths 112; pullups 128. Of 456 candidates, 456 were measured, 0 were refused by the layout generator and 0 have a failed run. 379 are on the front, and 341 measured candidates meet every limit. The table `doc/sizing.csv` holds every figure of every candidate at every corner.
 
@@ -378,7 +439,7 @@ Pick: 0.3/0.2 / 0.4/0.2 / 0.3/0.2.
 
 ### Faults on the candidates
 
-Each fault is applied to every measured candidate (schematic, 1.2 V, five corners).
+Each fault is applied to every measured candidate (schematic, 1.2 V, five corners). Under each grid are listed its first three catchers that meet every limit, in the screen's order (working supply at the screen, area, leakage).
 
 - pull_down_cut_to_access_width (faulty read SNM, the row's limit 120 mV):
   - on the pick: 142.1 mV (ff).
@@ -388,15 +449,15 @@ Each fault is applied to every measured candidate (schematic, 1.2 V, five corner
     - caught at 115.9 mV (ff) on 0.3/0.2 / 0.5/0.3 / 0.3/0.2, which meets every limit; working supply 280.0 mV at the screen against the pick's 140.0, leakage 0.952 against 0.504 nA, bounding box 6.574 against 6.015 um2.
     - caught at 116.0 mV (ff) on 0.3/0.2 / 0.4/0.4 / 0.3/0.13, which meets every limit; working supply 540.0 mV at the screen against the pick's 140.0, leakage 0.976 against 0.504 nA, bounding box 6.790 against 6.015 um2.
   - grid pullups: caught on 60 of 128 candidates, 40 of them meeting every limit. The lowest faulty read SNM is 89.9 mV (ff) on 0.15/0.4 / 0.4/0.2 / 0.3/0.2, which misses read_mv 114.1 < 120 (ff).
+    - caught at 116.6 mV (ff) on 0.2/0.26 / 0.4/0.2 / 0.3/0.2, which meets every limit; working supply 207.8 mV with the full DRV against the pick's 190.4, leakage 0.478 against 0.504 nA, bounding box 6.347 against 6.015 um2.
     - caught at 111.3 mV (ff) on 0.2/0.3 / 0.4/0.2 / 0.3/0.2, which meets every limit; working supply 160.0 mV at the screen against the pick's 140.0, leakage 0.473 against 0.504 nA, bounding box 6.568 against 6.015 um2.
     - caught at 116.6 mV (ff) on 0.2/0.26 / 0.5/0.2 / 0.3/0.2, which meets every limit; working supply 160.0 mV at the screen against the pick's 140.0, leakage 0.552 against 0.504 nA, bounding box 6.691 against 6.015 um2.
-    - caught at 105.3 mV (ff) on 0.2/0.35 / 0.4/0.2 / 0.3/0.2, which meets every limit; working supply 160.0 mV at the screen against the pick's 140.0, leakage 0.471 against 0.504 nA, bounding box 6.863 against 6.015 um2.
 - access_length_tripled (faulty write margin, the row's limit 200 mV):
   - on the pick: 280.8 mV (sf).
   - grid widths: caught on 27 of 216 candidates, 25 of them meeting every limit. The lowest faulty write margin is 16.8 mV (sf) on 0.3/0.13 / 0.8/0.13 / 0.3/0.26, which meets every limit; working supply 180.0 mV at the screen against the pick's 140.0, leakage 0.676 against 0.504 nA, bounding box 7.453 against 6.015 um2.
+    - caught at 159.6 mV (sf) on 0.3/0.13 / 0.5/0.13 / 0.3/0.2, which meets every limit; working supply 217.9 mV with the full DRV against the pick's 190.4, leakage 0.468 against 0.504 nA, bounding box 6.224 against 6.015 um2.
+    - caught at 182.4 mV (sf) on 0.3/0.13 / 0.4/0.13 / 0.3/0.2, which meets every limit; working supply 231.4 mV with the full DRV against the pick's 190.4, leakage 0.437 against 0.504 nA, bounding box 5.904 against 6.015 um2.
     - caught at 140.4 mV (sf) on 0.3/0.13 / 0.6/0.13 / 0.3/0.2, which meets every limit; working supply 160.0 mV at the screen against the pick's 140.0, leakage 0.499 against 0.504 nA, bounding box 6.544 against 6.015 um2.
-    - caught at 54.0 mV (sf) on 0.3/0.13 / 0.6/0.13 / 0.3/0.26, which meets every limit; working supply 160.0 mV at the screen against the pick's 140.0, leakage 0.610 against 0.504 nA, bounding box 6.789 against 6.015 um2.
-    - caught at 123.6 mV (sf) on 0.3/0.13 / 0.7/0.13 / 0.3/0.2, which meets every limit; working supply 160.0 mV at the screen against the pick's 140.0, leakage 0.532 against 0.504 nA, bounding box 6.950 against 6.015 um2.
   - grid lengths: caught on 35 of 112 candidates, 9 of them meeting every limit. The lowest faulty write margin is 70.8 mV (sf) on 0.3/0.13 / 1/0.2 / 0.3/0.2, which misses leak_na 1.115 > 1 (ff).
     - caught at 166.8 mV (sf) on 0.3/0.13 / 0.4/0.2 / 0.3/0.2, which meets every limit; working supply 206.1 mV with the full DRV against the pick's 190.4, leakage 0.640 against 0.504 nA, bounding box 5.904 against 6.015 um2.
     - caught at 144.0 mV (sf) on 0.3/0.13 / 0.5/0.2 / 0.3/0.2, which meets every limit; working supply 220.0 mV at the screen against the pick's 140.0, leakage 0.714 against 0.504 nA, bounding box 6.224 against 6.015 um2.
