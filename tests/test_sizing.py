@@ -395,7 +395,7 @@ def test_a_bracket_that_is_none_fails(bracket, at, message):
 @pytest.mark.parametrize("answer", [lambda points: {}, lambda points: {point: None for point in points},
                                     lambda points: {point: "written" for point in points}])
 def test_a_missing_or_garbled_answer_fails(answer):
-    with pytest.raises(SizingError, match="no written or not written at"):
+    with pytest.raises(SizingError, match="no answer, written or not, at"):
         sizing.bisect_written({"fs": (0.14, 0.16)}, answer)
 
 
@@ -477,3 +477,49 @@ def test_the_catchers_table_written_twice_is_written_once(tmp_path):
     written = path.read_text()
     assert written.count(sizing.CATCHERS_END) == 1 and "old table" not in written
     assert written.endswith(f"| 0.200 tt |\n\n{sizing.CATCHERS_END}\n\n{sizing.MARKER}\n")
+
+
+def fake_runs(drv_mv, thresholds):
+    """runner.run for catcher_runs: every drv at drv_mv, every read near 200 mV, and each
+    cell written from its threshold in volts up."""
+    def run(jobs, out, texts, workers=None, progress=None):
+        found = {}
+        for job in jobs:
+            if job.kind == "drv":
+                found[job.key] = ({"drv_mv": drv_mv}, None) if drv_mv is not None else (None, "no DRV")
+            elif job.kind == "read":
+                found[job.key] = ({"snm_mv": 200.0 + job.seed / 10}, None)
+            else:
+                found[job.key] = ({"held": True, "written": job.supply >= thresholds[job.cell]}, None)
+        return found
+    return run
+
+
+def caught_pair():
+    best = candidate(w=0.4, write_vmin_mv=140.0, drv_tt_mv=100.0, drv_full=190.0)
+    best.finalist = True
+    near = candidate(w=0.5, write_vmin_mv=160.0, drv_tt_mv=100.0, **READ_CAUGHT)
+    for made in (best, near):
+        value = made.figures["write_vmin_mv"]
+        made.corners = {("write_vmin_mv", corner): value for corner in sizing.CORNERS}
+    return best, near
+
+
+def test_catcher_runs_take_the_full_drv_and_bisect(monkeypatch, tmp_path):
+    best, near = caught_pair()
+    monkeypatch.setattr(sizing.runner, "run", fake_runs(500.1, {best.cell: 0.1337, near.cell: 0.1537}))
+    rows, bisected, asked = sizing.catcher_runs([best, near], best, BOUNDS, tmp_path, {}, 1)
+    assert rows == [("pick", best), ("pull_down_cut_to_access_width", near)]
+    assert near.drv_full_mv == 500.1 and near.misses == ["drv_full_mv 500.1 > 500 (tt)"]
+    low, high = bisected["pull_down_cut_to_access_width"]["fs"]
+    assert low < 0.1537 <= high <= 0.16 and high - low <= 0.001
+    low, high = bisected["pick"]["tt"]
+    assert low < 0.1337 <= high <= 0.14 and high - low <= 0.001
+    assert len(asked) == len(sizing.final_jobs(near.cell)) + 2 * 5 * (2 + 5)
+
+
+def test_catcher_runs_fail_when_a_full_drv_fails(monkeypatch, tmp_path):
+    best, near = caught_pair()
+    monkeypatch.setattr(sizing.runner, "run", fake_runs(None, {best.cell: 0.1337, near.cell: 0.1537}))
+    with pytest.raises(SizingError, match="the full DRV failed"):
+        sizing.catcher_runs([best, near], best, BOUNDS, tmp_path, {}, 1)

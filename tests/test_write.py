@@ -318,3 +318,13 @@ def test_one_step_missing_or_garbled_fails(tmp_path):
     (tmp_path / "sweep_walk_0").write_text("v-sweep v(wl) v(xdut.q)\n1 2 3\n")
     with pytest.raises(MeasureError, match="header"):
         write.single(tmp_path, 0.15)
+
+
+# ngspice hands $&high to the sweep with six digits, so the sweep of the wordline to 1.5 VDD
+# ends one step short at a supply whose 1.5 VDD needs more, and the measure refuses it.
+@pytest.mark.xfail(reason="listed miss: the write bench stops one step short of 1.5 VDD at 0.135625 V "
+                          "(1.5 VDD = 0.2034375 V), so it gives no margin at such a supply", strict=True)
+def test_the_write_bench_sweeps_to_its_top_at_any_supply(tmp_path):
+    cell = runner.cell({"pull_up": (0.3, 0.2), "pull_down": (0.4, 0.2), "access": (0.3, 0.2)})
+    benchrun.run("write", tmp_path, "tt", 0.135625, body=runner.sized(benchrun.deck("write"), cell))
+    write.read(tmp_path)

@@ -390,10 +390,10 @@ def pick(chosen, bounds):
 
 
 # THE FAULT CATCHERS
-# For each fault, the first candidate by the screen's order that meets every limit, catches
-# the fault and is not a finalist, whose full DRV has been taken already. Its lowest write
-# supply is bisected below the walk's step and its DRV is taken over the finalists' samples.
-# They decide no pick.
+# For each fault, the first candidate by the screen's order that meets every limit and
+# catches the fault, outside the finalists, whose full DRV the pick has taken already. Its
+# lowest write supply is bisected below the walk's step and its DRV is taken over the
+# finalists' samples. They decide no pick.
 
 RESOLUTION = 0.001  # V, the bisection's width at the end
 
@@ -418,7 +418,7 @@ def bisect_written(brackets, written, resolution=RESOLUTION):
         found = written(points)
         for point in points:
             if not isinstance(found.get(point), bool):
-                raise SizingError(f"{point[0]}: no written or not written at {point[1]:g} V")
+                raise SizingError(f"{point[0]}: no answer, written or not, at {point[1]:g} V")
         return found
 
     brackets = dict(brackets)
@@ -509,6 +509,7 @@ def catcher_runs(candidates, best, bounds, out, texts, workers, progress=None):
         collect_final(candidate, results)
         if candidate.drv_full_mv is None:
             raise SizingError(f"{label(candidate.cell)}: the full DRV failed ({candidate.failed[0]})")
+        candidate.misses = shortfalls(candidate, bounds)
     bisected = {what: write_vmin(candidate, written_by_runs(candidate.cell, out, texts, workers, progress, asked))
                 for what, candidate in rows}
     return rows, bisected, asked

@@ -90,6 +90,10 @@ holds BL at 0 and BLB at VDD, and sweeps the wordline from 0 to 1.5 VDD in steps
 `margin_mv`, VDD minus the wordline voltage there (so the margin errs low by at most one step, 1.2 mV at 1.2 V),
 and `flip_wl_mv`. A sweep in which the cell never flips is a failed measure. In tests/test_write.py two
 transients, with the wordline held 10 mV above and 10 mV below the flip voltage at sf and at fs, flip and hold.
+One case there is a listed miss (an xfail): ngspice hands the sweep's top to `dc` with six digits, so at a supply
+such as 0.135625 V, whose 1.5 VDD needs seven, the sweep ends one step short and the measure refuses it. The row
+runs the bench at 1.2 V only. The study's supply walks sweep the wordline to VDD, and their measure checks the
+sweep's top in the same way.
 
 The data-retention testbench (`xschem/tb_drv.sch`, `build/benches/drv.sp`) runs one mismatch sample in one
 ngspice run. It takes the hold butterfly (WL at 0, both bitlines at VDD) at 1.2 V and at 0.05 V first, and

@@ -214,7 +214,9 @@ sign-off's own mismatch draws come in only for the pick, in `signoff run`.
 ## The pick
 
 The pick is pull-up 0.3/0.2 um, pull-down 0.4/0.2 um and access 0.3/0.2 um, from the
-second grid. It is in `xschem/bitcell6t.sch`, and the layout and abstracts are drawn from
+second grid. The study over all three grids (section The run, and the Run line of the
+results below) picks the same cell, so the layout, the sign-off and the margin study were
+not run again for the third grid. It is in `xschem/bitcell6t.sch`, and the layout and abstracts are drawn from
 it: 1.33 by 3.39 um, 4.509 um2 by its outline, against 1.33 by 4.19 um and 5.573 um2 for
 the first pick (pull-up 0.3/0.2, pull-down 0.8/0.13, access 0.3/0.2 um).
 
@@ -342,8 +344,11 @@ one of them misses the retention share (1.209 to 2.248 nA at ff).
 
 For the pick and for the first catcher of each fault outside the finalists, the table
 below takes the write walk's last two steps at every corner down to 1 mV by bisection, with
-walks of a single step, and the DRV over 40 samples at the five corners. For all three the
-DRV sets the working supply, at fs. Had either catcher been a finalist, its working supply
+walks of a single step, and the DRV over 40 samples at the five corners; its runs were made
+in the second of the calls for the third grid (section The run). tests/test_write.py runs the
+write bench, with its own finer sweep, at both ends of such a bracket on the pick at fs and
+on two other cells: it writes the cell at the top and not at the foot. For all three rows
+the DRV sets the working supply, at fs. Had either catcher been a finalist, its working supply
 with the full DRV (207.8 and 206.1 mV) would still lie outside the band of the lowest
 finalist, 180.8 to below 200.8 mV, so neither could have been picked. These figures decide
 no pick.
