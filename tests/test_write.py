@@ -327,4 +327,5 @@ def test_one_step_missing_or_garbled_fails(tmp_path):
 def test_the_write_bench_sweeps_to_its_top_at_any_supply(tmp_path):
     cell = runner.cell({"pull_up": (0.3, 0.2), "pull_down": (0.4, 0.2), "access": (0.3, 0.2)})
     benchrun.run("write", tmp_path, "tt", 0.135625, body=runner.sized(benchrun.deck("write"), cell))
-    write.read(tmp_path)
+    wl = post.table(tmp_path / write.SWEEP, write.HEADER)[:, 0]
+    assert abs(wl[-1] - write.TOP * 0.135625) <= write.SLACK
