@@ -5,13 +5,13 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
 GENERATOR := $(filter-out snipcell/spice.py snipcell/measure/%,$(wildcard snipcell/*.py snipcell/*/*.py)) xschem/bitcell6t.sch
-LAYOUTS := build/gds/bitcell6t.gds build/gds/tapstrap.gds build/gds/taprow.gds
-ABSTRACTS := build/lef/bitcell6t.lef build/lef/tapstrap.lef build/lef/snipcell_sram.lef
+LAYOUTS := build/gds/bitcell6t.gds build/gds/tapstrap.gds build/gds/taprow.gds build/gds/array16x16.gds
+ABSTRACTS := build/lef/bitcell6t.lef build/lef/tapstrap.lef build/lef/snipcell_sram.lef build/lef/array16x16.lef
 
 # The project's own runs name their kit, since this machine's PDK names another.
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views layouts abstracts pex pex-compare extracted signoff rules devices sizing study study-bench spread test clean
+.PHONY: all setup views layouts array-netlist abstracts pex pex-compare extracted signoff rules devices sizing study study-bench spread test clean
 all: views signoff
 
 # SETUP
@@ -26,16 +26,23 @@ $(VENV)/.installed: pyproject.toml
 # VIEWS
 include xschem/netlists.mk
 
-views: layouts netlists pex
+views: layouts netlists array-netlist pex
 
 layouts: $(LAYOUTS) $(ABSTRACTS)
 $(LAYOUTS) $(ABSTRACTS) &: $(GENERATOR) | setup
 	$(PYTHON) -m snipcell.cli views --out build
 
-# The committed abstracts in lef/ must equal the built ones; signoff's check rebuilt compares them.
-abstracts: layouts
+# The array's netlist is typed out from its tiling by a script beside the committed copy.
+ARRAY_NETLIST := build/netlists/array16x16.spice
+array-netlist: $(ARRAY_NETLIST)
+$(ARRAY_NETLIST): xschem/array16x16.py build/netlists/bitcell6t.spice $(GENERATOR) | setup
+	$(PYTHON) xschem/array16x16.py build/netlists/bitcell6t.spice $@
+
+# The committed abstracts in lef/ and the array's netlist must equal the built ones; signoff's check rebuilt compares them.
+abstracts: layouts $(ARRAY_NETLIST)
 	mkdir -p lef
 	cp $(ABSTRACTS) lef/
+	cp $(ARRAY_NETLIST) xschem/array16x16.spice
 
 # The project's own extraction, which the second sign-off run simulates; a planted fault rebuilds it with the views.
 PEX := build/pex/bitcell6t.spice
@@ -48,6 +55,11 @@ EXTRACTED := build/extracted/bitcell6t.spice
 extracted: $(EXTRACTED)
 $(EXTRACTED): $(LAYOUTS) build/netlists/bitcell6t.spice build/netlists/tapstrap.spice
 	$(SIGNOFF) extract signoff/bitcell.toml bitcell6t
+
+# The array's storage nets as signoff names them, which a test looks up from the tiler's list of latches.
+ARRAY_EXTRACTED := build/extracted/array16x16.spice
+$(ARRAY_EXTRACTED): build/gds/array16x16.gds $(ARRAY_NETLIST)
+	$(SIGNOFF) extract signoff/array.toml array16x16
 
 # Capacitance of each net of the own extraction against Magic's, the table in the README.
 pex-compare: $(PEX) $(EXTRACTED)
@@ -92,6 +104,7 @@ OWN := -D variant=-own -D extracted=$(PEX)
 signoff: views
 	$(SIGNOFF) run signoff/bitcell.toml
 	$(SIGNOFF) run signoff/bitcell.toml $(OWN)
+	$(SIGNOFF) run signoff/array.toml
 
 # Each step prints its time. signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR.
 define timed
@@ -99,12 +112,13 @@ define timed
 	  echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-test: setup views $(EXTRACTED)
+test: setup views $(EXTRACTED) $(ARRAY_EXTRACTED)
 	$(call timed,pytest,$(PYTHON) -m pytest -q)
 	$(MAKE) --no-print-directory pex-compare
 	$(call timed,rules,$(MAKE) --no-print-directory rules)
 	$(call timed,signoff bitcell,$(SIGNOFF) run signoff/bitcell.toml)
 	$(call timed,signoff bitcell on the own extraction,$(SIGNOFF) run signoff/bitcell.toml $(OWN))
+	$(call timed,signoff array,$(SIGNOFF) run signoff/array.toml)
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | grep . || true
 

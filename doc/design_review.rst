@@ -3,9 +3,10 @@ Design review
 
 This table holds the findings R1 to R10 of "Design review of the first plan",
 one case from a second review of the plan (S1, from the issue "Cases from
-a second review of the plan", in which nothing was simulated), findings T1
-and T3 of the same document's section "Review of steps 6 to 9 on the chosen
-cell", and a row of our own for the proof of the project's extraction on a
+a second review of the plan", in which nothing was simulated), findings T1,
+T2 and T3 of the same document's section "Review of steps 6 to 9 on the chosen
+cell", finding U1 of its section "Review of steps 9 and 10 on the second
+pick", and a row of our own for the proof of the project's extraction on a
 plain wire (W1). Each row gives
 the failing case with its figures, its severity, the fix or the reason for
 none, and the test or run that covers it. A row whose cover is not built yet
@@ -36,7 +37,8 @@ and sections named in the rows are sections of the same document.
        and VSS rails (Metal2) and the n-well stripe run along x, and the
        wordline (Metal3) runs along y. signoff lays tapstrap, bitcell6t,
        tapstrap in a row and the ties reach the stripe. The array
-       configuration is to list only ``array16x16`` (section 5).
+       configuration, ``signoff/array.toml``, lists only ``array16x16``
+       (section 5).
      - ``signoff run signoff/bitcell.toml``, run by ``make test`` in CI,
        passes drc, lvs, lef and pex for bitcell6t.
 
@@ -80,12 +82,14 @@ and sections named in the rows are sections of the same document.
        256 data cells, and a misspelt nodeset only raises a warning.
      - A false failure, or a latch left unchecked without notice.
      - Nodesets and the state check are generated from the tiler's list of
-       every latch, dummies included. The deck prints the current only when
-       every latch holds, together with the count of latches checked
-       (section 6).
-     - Open, step 9 (the tiler comes in step 8). With one latch's nodeset
-       dropped no current may be printed, and the clean run must print the
-       full count. Key ``array:spec``.
+       the 256 data latches; the edge dummies hold no state (row U1). The
+       deck prints the current only when every latch holds, together with
+       the count of latches checked (section 6).
+     - The tiler's list of latches is built, and tests/test_array.py checks
+       its count on a 2 by 2, a 3 by 4 and the 16 by 16 tiling. Open, step 9:
+       the retention bench. With one latch's nodeset dropped no current may
+       be printed, and the clean run must print the full count. Key
+       ``array:spec``.
    * - R4
      - Once sign-off uses the project's extraction, a bitcell fault rebuilt
        by ``make views`` would leave the old netlist in build/pex. signoff
@@ -275,6 +279,28 @@ and sections named in the rows are sections of the same document.
        capacitance within 0.5 to 2 times Magic's (0.73 and 0.55 on
        2026-12-25, the table in the README).
 
+   * - T2
+     - The cells carry VDD and VSS only as Metal2 rails along x, and nothing
+       runs along y, so the rails of two columns meet only through the
+       substrate or the n-well. signoff on a tap, cell, tap row with one VSS
+       label passed drc and failed lvs (the net reaches the rest of itself
+       only through the well or substrate); with a label on every rail lvs
+       passed (the review's runs), which would join the array's 36 VSS and 18 VDD rails by name
+       only.
+     - Array lvs, or an array joined by labels alone.
+     - The tap cell carries a VSS and a VDD strap along y on Metal3, with
+       Via2 onto the rails of its net, so the three tap rows of the array
+       join every column's rails. Each tap row's VSS strap runs on to the
+       guard ring at both ends and drops onto its Metal1. The array's top
+       cell has one VDD and one VSS label, on the middle tap row's straps
+       (section Array core of the README).
+     - ``signoff run signoff/array.toml`` in CI (``make test``): lvs passes
+       on the core with 1944 devices and 50 ports. tests/test_array.py:
+       exactly one VDD and one VSS label in the top cell; the straps' width,
+       spacing, Via2 enclosures and vias on the rails of their own net only.
+       The bitcell's sign-off ran again on the changed tap cell and ended
+       OPEN on the same rows as before, with the same figures.
+
    * - T3
      - The worst-case curves do not reach zero inside 0.18 to 1.2 V at the
        kit's mismatch (hold 12.2 mV at 0.122 V, write 24.3 mV at 0.18 V on
@@ -315,6 +341,31 @@ and sections named in the rows are sections of the same document.
        hold at 20 mV down to 0.5 mV below it. On the study's first pick
        (commit 35abba4) the search and windows took 10.4 min and the whole
        run 28.6 min.
+
+   * - U1
+     - signoff names an extracted net after the schematic only where the
+       match tells it apart. The two dummies at the ends of a column sit on
+       the same nets, so on a 4 by 4 probe all 12 dummy latches came back
+       unnamed and the 4 data latches named. A nodeset on a missing node is
+       only a warning, and the state check then voids the run. A latch left
+       unset sits at q = qb = 0.50 V; at ff the 68 dummies would draw about
+       1.2 mA against 256 nA.
+     - The retention row never met.
+     - Edge dummies hold no state. ``bitcell6t.dummy`` draws the bitcell's
+       devices with q strapped to VSS and qb to VDD in Metal1 and the
+       access gates on VSS, so a dummy leaks as a cell holding 0. A dummy
+       column's access device whose pad is shared with the next data cell
+       stays on that word's wordline, with drain and source both at VDD.
+       The tiler's list holds the 256 data latches only.
+     - tests/test_array.py in CI: a dummy's q reaches the VSS contact and qb
+       the VDD contact in one piece of Metal1 each, and it has no storage
+       labels; on 2 by 2 and 3 by 4 tilings every dummy column's gate on
+       WL is the one whose pad lies on the edge shared with the data. After
+       ``signoff extract signoff/array.toml array16x16`` (``make test``),
+       every latch of the tiler's list is found in the extracted netlist,
+       512 storage nets named apart. Open, step 9: the retention bench's
+       count of latches and its current against the per-cell sum (key
+       ``array:spec``).
 
    * - W1
      - An extraction that is not proved on a plain wire can be wrong by a

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import lef
-from .blocks import bitcell6t, tapstrap
+from .blocks import array16x16, bitcell6t, tapstrap
 from .schematic import SchematicError
 from .tech import TechError
 
@@ -57,6 +57,11 @@ def views(out, schematic):
         (out / "lef" / f"{name}.lef").write_text(lef.document(text))
         print(f"{name}: {canvas.plan.width:g} x {canvas.plan.height:g} um, {out}/gds/{name}.gds, {out}/lef/{name}.lef")
     tap_row_layout(cells, out / "gds" / "taprow.gds")
+
+    array = array16x16.draw(size)
+    write_gds(array, out / "gds" / f"{array16x16.NAME}.gds")
+    (out / "lef" / f"{array16x16.NAME}.lef").write_text(lef.document(lef.block(array, *array.size, array.ports)))
+    print(f"{array16x16.NAME}: {array.size[0]:g} x {array.size[1]:g} um, {out}/gds/{array16x16.NAME}.gds, {out}/lef/{array16x16.NAME}.lef")
 
 
 def main(argv=None):

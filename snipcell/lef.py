@@ -58,3 +58,35 @@ def _boxes(region):
 
 def _rect(box, dbu):
     return f"{box.left * dbu:.3f} {box.bottom * dbu:.3f} {box.right * dbu:.3f} {box.top * dbu:.3f}"
+
+
+def block(canvas, width, height, ports):
+    """The abstract of a block with its lower left at the origin: ports {name: [Pin]} as PINs, and over each
+    metal an OBS of the metal's bounding box less the pins."""
+    dbu = canvas.layout.dbu
+    name = canvas.cell.name
+    lines = [f"MACRO {name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;"]
+    taken = {metal: db.Region() for metal in METALS}
+    for port, pieces in ports.items():
+        base = port.split("[")[0]
+        lines += [f"  PIN {port}", f"    DIRECTION {DIRECTIONS.get(base, 'INOUT')} ;", f"    USE {USES.get(base, 'SIGNAL')} ;", "    PORT"]
+        for metal in METALS:
+            region = db.Region([piece.box.to_itype(dbu) for piece in pieces if piece.layer == metal])
+            if region.is_empty():
+                continue
+            taken[metal] += region
+            lines.append(f"      LAYER {metal} ;")
+            lines += [f"        RECT {_rect(box, dbu)} ;" for box in _boxes(region)]
+        lines += ["    END", f"  END {port}"]
+    obstruction = []
+    for metal in METALS:
+        drawn = canvas.region(metal)
+        if drawn.is_empty():
+            continue
+        rest = db.Region(drawn.bbox()) - taken[metal]
+        obstruction.append(f"    LAYER {metal} ;")
+        obstruction += [f"      RECT {_rect(box, dbu)} ;" for box in _boxes(rest)]
+    if obstruction:
+        lines += ["  OBS", *obstruction, "  END"]
+    lines.append(f"END {name}")
+    return "\n".join(lines) + "\n"

@@ -194,6 +194,20 @@ def test_metal1_coupling_against_magic(tech):
     assert agrees(found.capacitors[("A", "B")], magic, 0.30)
 
 
+@pytest.mark.xfail(reason="listed miss: a neighbour on the same layer cuts a line's fringe strip, and the coupling "
+                          "returns less than the fringe cut off, so a Metal3 line loses capacitance when a grounded "
+                          "neighbour comes within its height over the silicon", strict=True)
+def test_metal3_line_gains_capacitance_beside_a_grounded_neighbour(tech):
+    """Adding a grounded conductor never lowers a line's total capacitance to the others."""
+    line = [("Metal3", 0.0, -0.1, 100.0, 0.1)]
+    labels = [("Metal3", "A", 50.0, 0.0)]
+    alone = extract.extract(wire_layout(tech, line, labels), "wire").capacitors
+    beside = [("Metal3", 0.0, 0.92, 100.0, 1.21)]  # a tap cell's strap, 0.82 um away
+    found = extract.extract(wire_layout(tech, line + beside, labels + [("Metal3", "B", 50.0, 1.0)]), "wire").capacitors
+    total = sum(value for pair, value in found.items() if "A" in pair)
+    assert total >= sum(value for pair, value in alone.items() if "A" in pair)
+
+
 @pytest.mark.parametrize("tolerance", [0.01, 0.10])
 def test_agreement_just_past_each_tolerance(tolerance):
     hand = 61.824

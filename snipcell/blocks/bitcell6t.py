@@ -113,25 +113,61 @@ def _even(kit, value):
 
 
 def draw(size=None, kit=None):
+    return _draw("bitcell6t", size, kit)
+
+
+def dummy(name, gates=("VSS", "VSS"), bitlines="shared", size=None, kit=None):
+    """The bitcell's devices holding no state, with q strapped to VSS and qb to VDD in Metal1.
+
+    gates gives the net of each access gate, PG1's (pad at the bottom left) and PG2's (pad at the top right):
+    VSS joins the pad's Metal2 stub to the VSS rail beside it, WL keeps it on the wordline. With bitlines
+    "tied", BL is joined to VSS and BLB to VDD on Metal2.
+    """
+    for gate in gates:
+        if gate not in GATES:
+            raise ValueError(f"an access gate of a dummy is on {' or '.join(GATES)}, not {gate!r}")
+    if bitlines not in BITLINES:
+        raise ValueError(f"a dummy's bitlines are {' or '.join(BITLINES)}, not {bitlines!r}")
+    return _draw(name, size, kit, tuple(gates), bitlines, strapped=True)
+
+
+GATES = ("WL", "VSS")
+BITLINES = ("shared", "tied")
+
+
+def _draw(name, size, kit, gates=("WL", "WL"), bitlines="shared", strapped=False):
     kit = kit or technology.load()
     size = size or sizes()
     plan = Plan(size, kit)
-    cell = Canvas("bitcell6t", kit)
-    half = Canvas("bitcell6t_half", kit, cell.layout)
-    _draw_half(half, plan)
-    cell.place(half)
-    cell.place(half, plan.width, plan.height, mirror_x=True, mirror_y=True, rename={"BL": "BLB", "q": "qb"})
-    _draw_stripes(cell, plan)
+    cell = Canvas(name, kit)
+    halves = {}
+    for gate in set(gates):
+        halves[gate] = Canvas(f"{name}_half_{gate}", kit, cell.layout)
+        _draw_half(halves[gate], plan, wordline=gate == "WL")
+    tied = {"BL": "VSS", "BLB": "VDD"} if bitlines == "tied" else {}
+    held = {"q": "VSS", "qb": "VDD"} if strapped else {}
+    for gate, (x, y, turned) in zip(gates, ((0.0, 0.0, False), (plan.width, plan.height, True))):
+        nets = {"BL": "BLB", "q": "qb"} if turned else {"BL": "BL", "q": "q"}
+        rename = {old: tied.get(new, held.get(new, new)) for old, new in nets.items()} | {"WL": gate}
+        cell.place(halves[gate], x, y, mirror_x=turned, mirror_y=turned, rename=rename)
+    _draw_stripes(cell, plan, wordline="WL" in gates, tied=tied)
 
-    # STORAGE NODES, labelled but no pins
-    middle = kit.down((plan.contact_y + plan.pmos_contact_y) / 2)
-    cell.label("Metal1", "q", plan.q, middle)
-    cell.label("Metal1", "qb", round(plan.width - plan.q, 6), round(plan.height - middle, 6))
+    if strapped:
+        _strap_storage(cell, plan)
+        if tied:
+            _tie_bitlines(cell, plan)
+    else:
+        # STORAGE NODES, labelled but no pins
+        middle = kit.down((plan.contact_y + plan.pmos_contact_y) / 2)
+        cell.label("Metal1", "q", plan.q, middle)
+        cell.label("Metal1", "qb", round(plan.width - plan.q, 6), round(plan.height - middle, 6))
     cell.plan = plan
+    cell.gates = tuple(gates)
+    cell.bitlines = bitlines
     return cell
 
 
-def _draw_half(canvas, plan):
+def _draw_half(canvas, plan, wordline=True):
     kit, rule, size = plan.kit, plan.kit.rule, plan.size
     pu, pd, pg = size["pull_up"], size["pull_down"], size["access"]
     width, line, q = plan.width, plan.line, plan.q
@@ -191,7 +227,11 @@ def _draw_half(canvas, plan):
     left = line - half_via - rule("V1_c1")
     right = max(centre + plan.via2 / 2 + rule("Vn_c1"), kit.up(left + area_m2 / stub_height))
     canvas.wire("WL", "Metal2", left, -stub_height / 2, right, stub_height / 2)
-    canvas.box("Via2", centre - plan.via2 / 2, -plan.via2 / 2, centre + plan.via2 / 2, plan.via2 / 2)
+    if wordline:
+        canvas.box("Via2", centre - plan.via2 / 2, -plan.via2 / 2, centre + plan.via2 / 2, plan.via2 / 2)
+    else:
+        # A bridge as narrow as a rail, so that stub, bridge and rail make no wide metal.
+        canvas.wire("WL", "Metal2", left, stub_height / 2, round(left + plan.m2_width, 6), plan.vss_rail[0])
 
 
 def _gaps(plan, device):
@@ -238,7 +278,25 @@ def _supply_landing(canvas, plan, net, x, y):
     canvas.box("Via1", x - via1 / 2, y - via1 / 2, x + via1 / 2, y + via1 / 2)
 
 
-def _draw_stripes(cell, plan):
+def _strap_storage(cell, plan):
+    """q to the VSS contact along the strip, qb to the VDD contact along the pull-up, both in Metal1."""
+    half = plan.kit.rule("Cnt_a") / 2
+    cell.wire("VSS", "Metal1", round(plan.q - half, 6), round(plan.contact_y - half, 6), round(plan.width + half, 6), round(plan.contact_y + half, 6))
+    y = round(plan.height - plan.pmos_contact_y, 6)
+    cell.wire("VDD", "Metal1", -half, round(y - half, 6), round(plan.width - plan.q + half, 6), round(y + half, 6))
+
+
+def _tie_bitlines(cell, plan):
+    """Metal2 jumpers from BL to the VSS rail below it and from BLB to the VDD rail, in the middle of the cell."""
+    rails = dict(plan.rails()[:3])
+    left = round(plan.width / 2 - plan.m2_width / 2, 6)
+    right = round(left + plan.m2_width, 6)
+    cell.wire("VSS", "Metal2", left, rails["VSS"][1], right, rails["BL"][0])
+    blb = plan.rails()[3][1]
+    cell.wire("VDD", "Metal2", left, rails["VDD"][1], right, blb[0])
+
+
+def _draw_stripes(cell, plan, wordline=True, tied=None):
     kit, rule = plan.kit, plan.kit.rule
     width, height = plan.width, plan.height
 
@@ -248,11 +306,13 @@ def _draw_stripes(cell, plan):
     cell.box("pSD", 0, plan.implant[0], width, plan.implant[1])
 
     # METAL2 RAILS AND BITLINES
+    tied = tied or {}
     for net, (bottom, top) in plan.rails():
-        cell.pin(net, "Metal2", (0.0, round(bottom, 6), width, round(top, 6)))
+        cell.pin(tied.get(net, net), "Metal2", (0.0, round(bottom, 6), width, round(top, 6)))
 
     # WORDLINE
-    endcap = rule("Vn_c1")
-    reach = plan.via2 / 2 + endcap
-    cell.pin("WL", "Metal3", (plan.wordline_x, -reach, plan.wordline_x + rule("Mn_a"), round(height + reach, 6)))
+    if wordline:
+        endcap = rule("Vn_c1")
+        reach = plan.via2 / 2 + endcap
+        cell.pin("WL", "Metal3", (plan.wordline_x, -reach, plan.wordline_x + rule("Mn_a"), round(height + reach, 6)))
     cell.box("prBoundary", 0, 0, width, height)

@@ -52,9 +52,37 @@ def draw(size=None, kit=None):
     # RAILS AND BITLINES PASS THROUGH
     for net, (low, high) in plan.rails():
         cell.pin(net, "Metal2", (0.0, round(low, 6), width, round(high, 6)))
+
+    # SUPPLY STRAPS ON METAL3
+    # Tap cells stacked in a tap row join every row's rails into the array's supply grid.
+    for net, (left, right) in straps(plan).items():
+        cell.wire(net, "Metal3", left, 0.0, right, height)
+        for low, high in [track for name, track in plan.rails() if name == net]:
+            for centre in _via_centres(plan, low, high):
+                middle = round((left + right) / 2, 6)
+                cell.box("Via2", middle - plan.via2 / 2, centre - plan.via2 / 2, middle + plan.via2 / 2, centre + plan.via2 / 2)
     cell.box("prBoundary", 0, 0, width, height)
     cell.plan = plan
     return cell
+
+
+def straps(plan):
+    """x spans of the VSS and VDD straps along y, either side of the cell's middle."""
+    kit, rule = plan.kit, plan.kit.rule
+    width = kit.up(max(rule("Mn_a"), plan.via2 + 2 * rule("Vn_c1")))
+    gap = kit.up(max(rule("Mn_b"), rule("Mn_e")))
+    middle = plan.width / 2
+    return {"VSS": (round(middle - gap / 2 - width, 6), round(middle - gap / 2, 6)),
+            "VDD": (round(middle + gap / 2, 6), round(middle + gap / 2 + width, 6))}
+
+
+def _via_centres(plan, low, high):
+    """As many Via2 as the rail holds, in the middle of its height."""
+    rule = plan.kit.rule
+    pitch = plan.via2 + rule("Vn_b")
+    count = max(1, int((high - low - 2 * rule("Vn_c") + rule("Vn_b")) // pitch))
+    first = (low + high) / 2 - (count - 1) * pitch / 2
+    return [plan.kit.down(first + index * pitch) for index in range(count)]
 
 
 def _strap_to_rail(cell, plan, net, strap, rail):

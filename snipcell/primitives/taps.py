@@ -56,3 +56,60 @@ def tap_row(kind, length, height=None, implant=True, kit=None, name=None):
         well = rule["NW_e"]
         canvas.box("NWell", -well, -well, length + well, height + well)
     return canvas
+
+
+def guard_ring(box, kind="ptap", width=None, kit=None, name=None):
+    """A closed ring of ties around box (left, bottom, right, top in um), its Activ from the box's edge outwards.
+
+    Contacts run along all four sides and a Metal1 strap as wide as the Activ covers them. A ptap ring has its pSD,
+    an ntap ring its NWell. The pin 'ring' is the strap, one box a side.
+    """
+    kit = kit or technology.load()
+    if kind not in KINDS:
+        raise ValueError(f"unknown tap kind {kind}: {', '.join(KINDS)}")
+    rule = kit.rule
+    contact, space, enclosure = rule("Cnt_a"), rule("Cnt_b"), rule("Cnt_c")
+    width = width or round(2 * enclosure + contact, 6)
+    if width < 2 * enclosure + contact - 1e-9:
+        raise ValueError(f"a ring {width} um wide holds no contact: it needs {2 * enclosure + contact:g} um (Cnt.a, Cnt.c)")
+    left, bottom, right, top = box
+    hole = max(rule("Act_b"), rule("pSD_b") + 2 * rule("pSD_c1")) if kind == "ptap" else rule("NW_b") + 2 * rule("NW_e")
+    if right - left < hole - 1e-9 or top - bottom < hole - 1e-9:
+        raise ValueError(f"a {kind} ring around {right - left:g} x {top - bottom:g} um leaves a hole under {hole:g} um")
+    for value in (*box, width):
+        kit.dbu(value)
+    outer = (round(left - width, 6), round(bottom - width, 6), round(right + width, 6), round(top + width, 6))
+    canvas = Canvas(name or f"guard_{kind}", kit)
+
+    # ACTIV AND STRAP, one box a side
+    sides = [(outer[0], outer[1], outer[2], bottom), (outer[0], top, outer[2], outer[3]),
+             (outer[0], bottom, left, top), (right, bottom, outer[2], top)]
+    canvas.pins["ring"] = []
+    for side in sides:
+        canvas.box("Activ", *side)
+        canvas.pins["ring"].append(Pin("Metal1", canvas.wire("VSS" if kind == "ptap" else "VDD", "Metal1", *side)))
+
+    # CONTACTS
+    # The sides along y start one contact space past the corner contacts of the sides along x.
+    offset = round((width - contact) / 2, 6)
+    for y in (outer[1] + offset, top + offset):
+        for x in _pitches(kit, outer[0] + enclosure, outer[2] - enclosure, contact, space):
+            canvas.box("Cont", x, round(y, 6), round(x + contact, 6), round(y + contact, 6))
+    for x in (outer[0] + offset, right + offset):
+        for y in _pitches(kit, bottom - offset + space, top + offset - space, contact, space):
+            canvas.box("Cont", round(x, 6), y, round(x + contact, 6), round(y + contact, 6))
+
+    # IMPLANT OR WELL
+    grow = rule("pSD_c1") if kind == "ptap" else rule("NW_e")
+    layer = "pSD" if kind == "ptap" else "NWell"
+    for side_left, side_bottom, side_right, side_top in sides:
+        canvas.box(layer, side_left - grow, side_bottom - grow, side_right + grow, side_top + grow)
+    return canvas
+
+
+def _pitches(kit, start, end, contact, space):
+    """Lower edges of as many contacts as fit between start and end, centred."""
+    count = math.floor((end - start + space) / (contact + space) + 1e-9)
+    span = count * contact + (count - 1) * space
+    first = kit.down(start + (end - start - span) / 2)
+    return [round(first + index * (contact + space), 6) for index in range(count)]

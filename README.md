@@ -6,8 +6,10 @@ built for always-on sensor chips that run on microwatts at 1.2 V.
 
 The library draws sg13_lv_nmos and sg13_lv_pmos fingers with shared diffusion (`mos`), mirrored pairs
 (`mirrored_pair`) and substrate and n-well tie rows (`tap_row`) under the kit's ordinary logic rules. Layer
-numbers and rule values are read from the kit's own files at run time. The blocks so far are the 6T bitcell
-`bitcell6t` and its tap and strap cell `tapstrap`. Both are row cells: the bitlines BL and BLB, the VDD and VSS
+numbers and rule values are read from the kit's own files at run time. The tiler `tile` abuts a cell into an
+array with a ring of edge dummies and tap rows, and `guard_ring` draws a closed ring of ties. The blocks so far
+are the 6T bitcell `bitcell6t`, its tap and strap cell `tapstrap`, and the core of the 16 by 16 array
+`array16x16`. The bitcell and the tap cell are row cells: the bitlines BL and BLB, the VDD and VSS
 rails (Metal2) and the n-well stripe run along x, and the wordline WL (Metal3) runs along y. The layout
 generators take the device sizes from the xschem schematics in `xschem/`. The bitcell's sizes (pull-up
 0.3/0.2 um, pull-down 0.4/0.2 um, access 0.3/0.2 um) come from the sizing study in `doc/sizing.md`. The
@@ -18,6 +20,7 @@ with klayout.db and the kit's layer stack, and the bitcell is signed off on it a
 |---|---|---|
 | bitcell6t | 1.33 x 3.39 | BL BLB WL VDD VSS |
 | tapstrap | 1.33 x 3.39 | BL BLB VDD VSS |
+| array16x16 (core) | 29.21 x 62.30 | WL[15:0] BL[15:0] BLB[15:0] VDD VSS |
 
 The bitcell is the thin cell turned on its side. The lower half holds one diffusion strip with the BL contact,
 the access device PG1, node q, the pull-down PD1 and a VSS contact, with the pull-up PU1 above it in the n-well
@@ -27,17 +30,75 @@ the top and bottom edges. The n-well and pSD of a shared edge contact are drawn 
 the tap cell, so the bitcell is never placed alone. The storage nets carry the text labels q and qb on Metal1.
 
 The tap cell ties the n-well stripe to VDD and the substrate to VSS under the rails, and passes BL and BLB
-through. Both cells share the site `snipcell_sram` of their size. `make views` writes the layouts to `build/gds`,
-the abstracts to `build/lef`, the netlists to `build/netlists` and the benches to `build/benches`; the abstracts
-are also kept in `lef/` (`make abstracts`), and sign-off checks that they equal the built ones.
+through. It also carries a VSS and a VDD strap along y on Metal3 (0.29 um wide, 0.24 um apart in the middle of
+the cell), with Via2 onto the rails of the same net, so that a line of tap cells joins the rails of every row
+it crosses. Both cells share the site `snipcell_sram` of their size. `make views` writes the layouts to
+`build/gds`, the abstracts to `build/lef`, the netlists to `build/netlists` and the benches to `build/benches`;
+the abstracts and the array's netlist are also kept in `lef/` and `xschem/` (`make abstracts`), and sign-off
+checks that they equal the built ones.
+
+## Array core
+
+`array16x16` is so far the core of the array: 16 words of 16 bits, the edge dummies, the tap rows and a
+substrate guard ring. The precharge and write-driver rows and the ports D, WE and PRE_N are not built yet, so
+the array as the specification describes it is still open (see signoff/pending and the last paragraph here).
+
+The core is drawn by `tile` (`snipcell/primitives/tiler.py`), in the memory's own terms. A row is a word, placed
+along x, with its wordline along y; a column is a bitline pair, along x. Every second row is mirrored in x and
+every second column in y, so that neighbours share their edge contacts, their VSS rails and their wordline pads.
+A column runs tap row, dummy row, words 0 to 7, tap row, words 8 to 15, dummy row, tap row
+(`TAP_ROWS_AT = (0, 8, 16)` in `snipcell/blocks/array16x16.py`); a tap row is a line of tap cells across every
+column, dummy columns included, so no cell lies more than five cells from a tap row along its column. The own
+rule script that measures the distance from each transistor to its tie is not written yet. The guard ring's
+Activ lies 0.34 um outside the core, a distance taken from how far each layer of the core passes its outline
+and the kit's spacing to the ring (the pSD spacing decides).
+
+A dummy is the bitcell drawn by the same generator (`bitcell6t.dummy`) with q strapped to VSS and qb to VDD in
+Metal1, so it holds no state and leaks as a cell holding 0. The two dummy rows share the data bitlines, and
+both their access gates are on VSS: each wordline pad's Metal2 stub is bridged to the VSS rail beside it and has
+no Via2. The two dummy columns have bitlines of their own, joined to VSS (BL) and VDD (BLB) by Metal2 jumpers.
+Mirrored rows share a wordline pad, so the pad of a dummy column on the edge it shares with a data cell is that
+word's wordline, and one access device of each such dummy has its gate on WL[r]. Its drain and source are both
+at VDD (qb and BLB), so it only loads the wordline; its other access device has its gate on VSS.
+
+| part | count | area (um2) | share of the block |
+|---|---|---|---|
+| data cells | 256 | 1154.2 | 63.4% |
+| edge dummies | 68 | 306.6 | 16.8% |
+| tap cells | 54 | 243.5 | 13.4% |
+| guard ring and its clearance | | 115.5 | 6.3% |
+| block (the ring's outer edge) | | 1819.8 | 7.11 um2 a bit, 1.58 times the bitcell |
+
+The tap rows form the supply grid (finding T2 of the design review): their Metal3 straps join every column's
+VDD and VSS rails, and each tap row's VSS strap runs on to the guard ring at both ends, where a Via2, a Metal2
+landing and a Via1 drop it onto the ring's Metal1. The top cell has exactly one VDD and one VSS label, on the
+straps of the middle tap row. WL[r] leaves on Metal3 at the top edge, over the ring, and BL[c] and BLB[c] on
+Metal2 at the left edge. The abstract `lef/array16x16.lef` is a block: the ports are pins, and over each metal
+an obstruction covers the layer's bounding box less the pins.
+
+The schematic is typed out by `xschem/array16x16.py` into `xschem/array16x16.spice` (`make views` writes it to
+`build/netlists`, `make abstracts` renews the committed copy). It holds `bitcell6t` as xschem writes it, one
+subcircuit for each kind of dummy (the bitcell's devices with the nodes that its metal ties), and the 324
+instances under the names of the tiler: `xr{row}c{column}` for the data cells. The tiler's list of latches
+names their storage nets, for example `xr3c5/q`, which signoff's extraction calls `xr3c5_q`.
+
+`signoff run signoff/array.toml` judges the core. The run of 2026-12-26 (`make test`) passed drc, lvs (1944
+devices and 50 ports), pex (871.4 fF of wiring) and lef, and took about 10 s. The array's specification rows
+(retention current, march, tap distance) have no bench yet and stay open under `array:spec`; the planted fault
+`tap_row_deleted` comes with the tap-distance bench and is open under `faults:tap_row_deleted`. The locked
+rows `array:drc`, `array:lvs`, `array:pex` and `array:lef` passed on the core and were removed, as were
+`array:faults`, under which nothing fails while the configuration lists no fault, and the library's rows for
+the tap rows, the guard ring and the tiler. The precharge and write-driver rows and the ports D[15:0], WE and
+PRE_N are not built, and signoff/pending has no row for them; the array's sign-off will judge them when they
+are drawn.
 
 ## Setting up
 
 The two commands are:
 
 ```
-make          # the main job: views, then both sign-off runs
-make test     # the tests: pytest, the extraction against Magic, the tap cell's LVS stand-in, both sign-off runs
+make          # the main job: views, then the bitcell's two sign-off runs and the array's
+make test     # the tests: pytest, the extraction against Magic, the tap cell's LVS stand-in, the three sign-off runs
 ```
 
 `make setup` (run by both) makes `.venv` with the package and its test extras. The flow needs the IHP SG13G2 kit
@@ -47,8 +108,8 @@ the peak memory of the study's ngspice runs) and patch, and the sign-off command
 ## Sign-off
 
 `signoff` is a tool the project needs: `signoff run signoff/bitcell.toml` judges the bitcell and the tap cell
-(DRC, LVS, extraction, LEF and the specification rows). Only a run whose last line is `SIGNOFF PASS` is signed
-off. A run that ends in `SIGNOFF OPEN` has every failing item on the list `signoff/pending`, which CI prints and
+(DRC, LVS, extraction, LEF and the specification rows), and `signoff run signoff/array.toml` the array (section
+Array core). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the list `signoff/pending`, which CI prints and
 which names everything of the specification that is not built or not met yet.
 
 The bitcell is signed off twice, on two extractions of the same layout. The first run simulates Magic's extraction,
@@ -346,7 +407,8 @@ snipcell/          the library: tech/, primitives/, blocks/, measure/, pex/ (the
                    sizing study and its device table, the supply sweep, its fitter and report, the threshold
                    spread and its report), geometry.py, lef.py, schematic.py, spice.py (the project's own
                    ngspice runs), cli.py
-xschem/            schematics, symbols and testbenches (tb_*.sch), xschemrc, netlists.mk
+xschem/            schematics, symbols and testbenches (tb_*.sch), xschemrc, netlists.mk; the array's netlist
+                   array16x16.spice and array16x16.py, which types it out
 lef/               the committed abstracts and the site
 rules/             the kit's LVS deck on a tap row (tap_lvs.py, taprow.cdl), run by make rules
 signoff/           sign-off configuration, locked limits, pending
