@@ -276,8 +276,9 @@ and sections named in the rows are sections of the same document.
        diffusion areas equal to those of Magic's extraction in signoff
        (0.111 um2 on both sides of a pull-up); the lone cell refused because
        its label VSS is on two nets; the total capacitance and the VSS
-       capacitance within 0.5 to 2 times Magic's (0.73 and 0.55 on
-       2026-12-25, the table in the README).
+       capacitance within 0.5 to 2 times Magic's (0.71 and 0.50 on
+       2026-12-26 at commit 008c003, the table in the README; 0.73 and
+       0.55 before the tap cell gained its Metal3 straps).
 
    * - T2
      - The cells carry VDD and VSS only as Metal2 rails along x, and nothing
@@ -285,8 +286,8 @@ and sections named in the rows are sections of the same document.
        substrate or the n-well. signoff on a tap, cell, tap row with one VSS
        label passed drc and failed lvs (the net reaches the rest of itself
        only through the well or substrate); with a label on every rail lvs
-       passed (the review's runs), which would join the array's 36 VSS and 18 VDD rails by name
-       only.
+       passed (the review's runs), which would join the array's 36 VSS and
+       18 VDD rails by name only.
      - Array lvs, or an array joined by labels alone.
      - The tap cell carries a VSS and a VDD strap along y on Metal3, with
        Via2 onto the rails of its net, so the three tap rows of the array
@@ -295,11 +296,13 @@ and sections named in the rows are sections of the same document.
        cell has one VDD and one VSS label, on the middle tap row's straps
        (section Array core of the README).
      - ``signoff run signoff/array.toml`` in CI (``make test``): lvs passes
-       on the core with 1944 devices and 50 ports. tests/test_array.py:
-       exactly one VDD and one VSS label in the top cell; the straps' width,
-       spacing, Via2 enclosures and vias on the rails of their own net only.
-       The bitcell's sign-off ran again on the changed tap cell and ended
-       OPEN on the same rows as before, with the same figures.
+       on the core with 1944 devices and 50 ports (clean clone of commit
+       008c003, 2026-12-26). tests/test_array.py: exactly one VDD and one
+       VSS label in the top cell; the straps' width, spacing, Via2
+       enclosures and vias on the rails of their own net only; each tap row
+       of a tiling has two straps as tall as the array. The bitcell's two
+       sign-off runs in the same CI run, on the changed tap cell, ended OPEN
+       on the same rows as before with the same figures.
 
    * - T3
      - The worst-case curves do not reach zero inside 0.18 to 1.2 V at the
@@ -359,8 +362,9 @@ and sections named in the rows are sections of the same document.
        The tiler's list holds the 256 data latches only.
      - tests/test_array.py in CI: a dummy's q reaches the VSS contact and qb
        the VDD contact in one piece of Metal1 each, and it has no storage
-       labels; on 2 by 2 and 3 by 4 tilings every dummy column's gate on
-       WL is the one whose pad lies on the edge shared with the data. After
+       labels; on tilings of 2 rows by 2 and by 3 columns every dummy
+       column's gate on WL is the one whose pad lies on the edge shared
+       with the data. After
        ``signoff extract signoff/array.toml array16x16`` (``make test``),
        every latch of the tiler's list is found in the extracted netlist,
        512 storage nets named apart. Open, step 9: the retention bench's

@@ -186,6 +186,24 @@ def test_tiler_refuses_rails_unlike_about_the_middle():
         tile(lopsided, 2, 2, functools.partial(bitcell6t.dummy, size=size), tap, (0, 2))
 
 
+@pytest.mark.parametrize("step", [-1, 1])
+def test_tiler_refuses_a_tap_one_grid_step_off_the_pitch(tech, step):
+    size, cell, _ = parts()
+    tap = tapstrap.draw(size)
+    tap.cell.shapes(tap.index("prBoundary")).clear()
+    tap.box("prBoundary", 0, 0, tap.plan.width, round(tap.plan.height + step * tech.grid, 6))
+    with pytest.raises(TileError, match=r"tapstrap is 1.33 x 3.3(85|95) um, and must be 1.33 x 3.39 um"):
+        tile(cell, 2, 2, functools.partial(bitcell6t.dummy, size=size), tap, (0, 2))
+
+
+def test_tiler_refuses_a_cell_without_its_boundary():
+    size, _, tap = parts()
+    cell = bitcell6t.draw(size)
+    cell.cell.shapes(cell.index("prBoundary")).clear()
+    with pytest.raises(TileError, match="no single prBoundary box"):
+        tile(cell, 2, 2, functools.partial(bitcell6t.dummy, size=size), tap, (0, 2))
+
+
 @pytest.mark.parametrize("rows, cols, taps, message", [(0, 2, (), "holds no cell"), (2, 0, (), "holds no cell"),
                                                        (2, 2, (3,), "outside the 2 rows"), (2, 2, (-1,), "outside")])
 def test_tiler_refuses_a_bad_plan(rows, cols, taps, message):
@@ -376,6 +394,19 @@ def test_core_has_one_label_of_each_supply():
     assert len(texts) == 16 + 32 + 2
 
 
+@pytest.mark.parametrize("metal, implant, wanted", [(0.3, 0.0, "metal"), (0.0, 0.3, "implant")])
+def test_clearance_takes_the_layer_that_needs_most(tech, metal, implant, wanted):
+    """A core whose Metal1 or whose pSD passes its outline further sets the ring's distance, in either order."""
+    from snipcell.geometry import Canvas
+    canvas = Canvas("core", tech)
+    canvas.box("Metal1", -metal, 1.0, 2.0, 2.0)
+    canvas.box("pSD", 1.0, -implant, 2.0, 1.0)
+    gap = array16x16.clearance(canvas, 4.0, 4.0)
+    need = {"metal": metal + tech.rule("M1_b"), "implant": implant + tech.rule("pSD_b") + tech.rule("pSD_c1")}
+    assert gap == pytest.approx(tech.up(need[wanted]))
+    assert gap > need["metal" if wanted == "implant" else "implant"]
+
+
 def test_core_ring_clears_the_core(tech):
     canvas = core()
     fresh = array16x16.tiling()
@@ -443,3 +474,22 @@ def test_extraction_names_every_latch():
     wanted = {net.replace("/", "_") for latch in latches for net in latch}
     assert len(wanted) == 512
     assert wanted <= names
+
+
+# ABSTRACT
+
+def test_block_abstract(tech):
+    from snipcell import lef
+    from snipcell.geometry import Canvas, Pin
+    canvas = Canvas("block", tech)
+    canvas.box("Metal2", 0, 0, 2, 1)
+    canvas.box("Metal3", 0.5, 0, 0.7, 3)
+    ports = {"WL[3]": [Pin("Metal3", db.DBox(0.5, 2.5, 0.7, 3))], "VDD": [Pin("Metal2", db.DBox(0, 0, 2, 0.2))]}
+    text = lef.block(canvas, 3, 3, ports)
+    assert "  CLASS BLOCK ;\n  ORIGIN 0 0 ;\n  FOREIGN block 0 0 ;\n  SIZE 3.000 BY 3.000 ;" in text
+    assert "  PIN WL[3]\n    DIRECTION INPUT ;\n    USE SIGNAL ;" in text
+    assert "  PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;" in text
+    obstruction = text[text.index("  OBS"):]
+    assert "    LAYER Metal2 ;\n      RECT 0.000 0.200 2.000 1.000 ;" in obstruction
+    assert "    LAYER Metal3 ;\n      RECT 0.500 0.000 0.700 2.500 ;" in obstruction
+    assert "Metal1" not in text

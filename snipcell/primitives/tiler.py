@@ -73,7 +73,8 @@ def tile(cell, rows, cols, dummy, tap, tap_rows_at=(), name="array"):
         if kind == "tap":
             for level in range(cols + 2):
                 nets = {"BL": _column_net("BL", level, cols), "BLB": _column_net("BLB", level, cols), "VDD": "VDD", "VSS": "VSS"}
-                placements.append(Placement(f"xt{taps}l{level}", tap.cell.name, x, level * height, False, level % 2 == 1, nets))
+                y = round(level * height, 6)
+                placements.append(Placement(f"xt{taps}l{level}", tap.cell.name, x, y, False, level % 2 == 1, nets))
             taps += 1
             x = round(x + tap_width, 6)
             continue

@@ -48,7 +48,7 @@ along x, with its wordline along y; a column is a bitline pair, along x. Every s
 every second column in y, so that neighbours share their edge contacts, their VSS rails and their wordline pads.
 A column runs tap row, dummy row, words 0 to 7, tap row, words 8 to 15, dummy row, tap row
 (`TAP_ROWS_AT = (0, 8, 16)` in `snipcell/blocks/array16x16.py`); a tap row is a line of tap cells across every
-column, dummy columns included, so no cell lies more than five cells from a tap row along its column. The own
+column, dummy columns included, so at most four cells lie between any cell and its nearest tap row. The own
 rule script that measures the distance from each transistor to its tie is not written yet. The guard ring's
 Activ lies 0.34 um outside the core, a distance taken from how far each layer of the core passes its outline
 and the kit's spacing to the ring (the pSD spacing decides).
@@ -82,8 +82,9 @@ subcircuit for each kind of dummy (the bitcell's devices with the nodes that its
 instances under the names of the tiler: `xr{row}c{column}` for the data cells. The tiler's list of latches
 names their storage nets, for example `xr3c5/q`, which signoff's extraction calls `xr3c5_q`.
 
-`signoff run signoff/array.toml` judges the core. The run of 2026-12-26 (`make test`) passed drc, lvs (1944
-devices and 50 ports), pex (871.4 fF of wiring) and lef, and took about 10 s. The array's specification rows
+`signoff run signoff/array.toml` judges the core. In CI on a clean clone of commit 008c003 (2026-12-26, two
+cores) it passed drc, lvs (1944 devices and 50 ports), pex (871.4 fF of wiring) and lef in 13 s, and the whole
+CI took 589 s. The array's specification rows
 (retention current, march, tap distance) have no bench yet and stay open under `array:spec`; the planted fault
 `tap_row_deleted` comes with the tap-distance bench and is open under `faults:tap_row_deleted`. The locked
 rows `array:drc`, `array:lvs`, `array:pex` and `array:lef` passed on the core and were removed, as were
@@ -291,18 +292,26 @@ because its two labels then name two nets. One case is a listed miss (an xfail i
 at 0.17, so our coupling at close spacing is likely low.
 
 The capacitance of each net of the bitcell against Magic's (`signoff extract signoff/bitcell.toml bitcell6t`, which
-extracts the lone cell and counts the substrate as VSS), from `make pex-compare` on 2026-12-25 at commit cd2507a:
+extracts the lone cell and counts the substrate as VSS), from `make pex-compare` on 2026-12-26 at commit 008c003:
 
 | net | snipcell.pex (fF) | Magic (fF) | ratio |
 |---|---|---|---|
-| BL | 0.373 | 0.604 | 0.62 |
-| BLB | 0.373 | 0.604 | 0.62 |
-| VDD | 0.765 | 0.774 | 0.99 |
-| VSS | 1.193 | 2.174 | 0.55 |
-| WL | 0.808 | 1.104 | 0.73 |
-| q | 0.518 | 0.480 | 1.08 |
-| qb | 0.518 | 0.480 | 1.08 |
-| total | 2.274 | 3.110 | 0.73 |
+| BL | 0.366 | 0.604 | 0.61 |
+| BLB | 0.366 | 0.604 | 0.61 |
+| VDD | 0.811 | 0.774 | 1.05 |
+| VSS | 1.094 | 2.174 | 0.50 |
+| WL | 0.720 | 1.104 | 0.65 |
+| q | 0.529 | 0.480 | 1.10 |
+| qb | 0.529 | 0.480 | 1.10 |
+| total | 2.207 | 3.110 | 0.71 |
+
+The tap cell's Metal3 straps (section Array core) lowered our figures from a total of 2.274 fF at commit cd2507a.
+They lie 0.82 um from the wordline, within Metal3's height over the silicon, and cut the strip into which our
+model spreads the wordline's fringe; the coupling to the strap gives back less than the fringe cut off, so WL to
+VSS fell from 0.516 to 0.416 fF. A grounded conductor brought near a line cannot lower the line's total
+capacitance, so this is a weakness of the model, kept as a listed miss in tests/test_pex.py (a Metal3 line loses
+0.64 of its 7.04 fF when a grounded Metal3 line comes within 0.82 um). The VSS ratio now sits at the 0.5 bound of
+the test below.
 
 A net's figure is the sum of the capacitors that touch it, so every capacitor counts on two nets. tests/test_pex.py
 holds the total and the VSS figure within 0.5 to 2 times Magic's, and checks that the diffusion areas equal Magic's
@@ -312,7 +321,8 @@ counts the fringe at the ends of the rails, which the row does not have. The pul
 and PD are 1.34 um on both sides here, where Magic gives 2.56 um on the side at the cell's edge.
 
 The two sign-off runs of 2026-12-25 at commit cd2507a (`make test`, 8 cores, 27 C, corners tt, ss, ff, sf and fs)
-give:
+give the figures below. The runs in CI on a clean clone of commit 008c003 (2026-12-26), after the tap cell gained
+its Metal3 straps, gave every figure of the table again to the digit.
 
 | row | limit | Magic's extraction | own extraction | at (own) |
 |---|---|---|---|---|
