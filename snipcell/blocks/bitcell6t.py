@@ -141,7 +141,7 @@ def _draw(name, size, kit, gates=("WL", "WL"), bitlines="shared", strapped=False
     plan = Plan(size, kit)
     cell = Canvas(name, kit)
     halves = {}
-    for gate in set(gates):
+    for gate in dict.fromkeys(gates):
         halves[gate] = Canvas(f"{name}_half_{gate}", kit, cell.layout)
         _draw_half(halves[gate], plan, wordline=gate == "WL")
     tied = {"BL": "VSS", "BLB": "VDD"} if bitlines == "tied" else {}

@@ -55,12 +55,13 @@ def draw(size=None, kit=None):
 
     # SUPPLY STRAPS ON METAL3
     # Tap cells stacked in a tap row join every row's rails into the array's supply grid.
+    half = plan.via2 / 2
     for net, (left, right) in straps(plan).items():
         cell.wire(net, "Metal3", left, 0.0, right, height)
+        middle = round((left + right) / 2, 6)
         for low, high in [track for name, track in plan.rails() if name == net]:
             for centre in _via_centres(plan, low, high):
-                middle = round((left + right) / 2, 6)
-                cell.box("Via2", middle - plan.via2 / 2, centre - plan.via2 / 2, middle + plan.via2 / 2, centre + plan.via2 / 2)
+                cell.box("Via2", middle - half, centre - half, middle + half, centre + half)
     cell.box("prBoundary", 0, 0, width, height)
     cell.plan = plan
     return cell
