@@ -38,7 +38,6 @@ def clearance(canvas, width, height):
 def draw(size=None, kit=None):
     """The core: the tiling inside a substrate guard ring, with its supply grid tied to the ring and its ports."""
     kit = kit or technology.load()
-    rule = kit.rule
     tiled = tiling(size, kit)
     canvas, width, height = tiled.canvas, tiled.width, tiled.height
     plan = tiled.cells["bitcell6t"].plan

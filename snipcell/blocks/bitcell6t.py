@@ -297,7 +297,7 @@ def _tie_bitlines(cell, plan):
 
 
 def _draw_stripes(cell, plan, wordline=True, tied=None):
-    kit, rule = plan.kit, plan.kit.rule
+    rule = plan.kit.rule
     width, height = plan.width, plan.height
 
     # WELL AND IMPLANT
