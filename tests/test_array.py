@@ -31,12 +31,6 @@ def tiled(rows, cols, taps):
     return tile(cell, rows, cols, functools.partial(bitcell6t.dummy, size=size), tap, taps)
 
 
-def flat(tiling, layer):
-    canvas = tiling.canvas
-    region = db.Region(canvas.cell.begin_shapes_rec(canvas.index(layer)))
-    return region
-
-
 # TILER
 
 @pytest.mark.parametrize("rows, cols, taps", [(2, 2, (0, 2)), (3, 4, (0, 1, 3))])

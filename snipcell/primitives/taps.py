@@ -27,16 +27,13 @@ def tap_row(kind, length, height=None, implant=True, kit=None, name=None):
     canvas.box("Activ", 0, 0, length, height)
 
     # CONTACTS AND STRAP
-    columns = math.floor((length - 2 * enclosure + space) / (contact + space) + 1e-9)
-    rows = math.floor((height - 2 * enclosure + space) / (contact + space) + 1e-9)
-    span_x, span_y = columns * contact + (columns - 1) * space, rows * contact + (rows - 1) * space
-    left, bottom = kit.down((length - span_x) / 2), kit.down((height - span_y) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = round(left + column * (contact + space), 6), round(bottom + row * (contact + space), 6)
+    xs = _pitches(kit, enclosure, length - enclosure, contact, space)
+    ys = _pitches(kit, enclosure, height - enclosure, contact, space)
+    for x in xs:
+        for y in ys:
             canvas.box("Cont", x, y, round(x + contact, 6), round(y + contact, 6))
     endcap = rule["M1_c1"]
-    strap = [round(left - endcap, 6), round(bottom, 6), round(left + span_x + endcap, 6), round(bottom + span_y, 6)]
+    strap = [round(xs[0] - endcap, 6), ys[0], round(xs[-1] + contact + endcap, 6), round(ys[-1] + contact, 6)]
     if (strap[2] - strap[0]) * (strap[3] - strap[1]) < rule["M1_d"]:
         grow = kit.up((rule["M1_d"] / (strap[2] - strap[0]) - (strap[3] - strap[1])) / 2)
         strap[1], strap[3] = round(strap[1] - grow, 6), round(strap[3] + grow, 6)
