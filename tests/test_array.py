@@ -451,7 +451,8 @@ def test_netlist_dummy_nodes():
     (lambda text: text.replace(".subckt bitcell6t", ".subckt other"), "0 subcircuits bitcell6t"),
     (lambda text: text.replace(".ends", ""), "no .ends"),
     (lambda text: text.replace("XMPU1 q qb VDD VDD", "XMPU1 q qb"), "no MOS instance"),
-    (lambda text: "", "0 subcircuits")])
+    (lambda text: "", "0 subcircuits"),
+    (lambda text: text.replace("XMPG2", "XMPGX"), "no access device XMPG2")])
 def test_netlist_refuses_a_garbled_bitcell(garble, message):
     with pytest.raises(ValueError, match=message):
         array16x16.netlist(array16x16.tiling(), garble(bitcell_netlist()))

@@ -162,7 +162,10 @@ def _dummy(name, canvas, template):
     nodes = {"q": "VSS", "qb": "VDD"}
     if canvas.bitlines == "tied":
         nodes |= {"BL": "VSS", "BLB": "VDD"}
-    gates = dict(zip(("XMPG1", "XMPG2"), canvas.gates))
+    gates = dict(zip((f"X{device}" for device in bitcell6t.PAIRS["access"]), canvas.gates))
+    missing = set(gates) - {match[1] for match in template}
+    if missing:
+        raise ValueError(f"the netlist of bitcell6t has no access device {', '.join(sorted(missing))}")
     lines = [f".subckt {name} {' '.join(_ports(canvas))}"]
     for match in template:
         device, drain, gate, source, bulk, rest = match.groups()
