@@ -4,7 +4,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-GENERATOR := $(filter-out snipcell/spice.py snipcell/measure/%,$(wildcard snipcell/*.py snipcell/*/*.py)) xschem/bitcell6t.sch
+GENERATOR := $(filter-out snipcell/spice.py snipcell/rules.py snipcell/measure/%,$(wildcard snipcell/*.py snipcell/*/*.py)) xschem/bitcell6t.sch
 LAYOUTS := build/gds/bitcell6t.gds build/gds/tapstrap.gds build/gds/taprow.gds build/gds/array16x16.gds
 ABSTRACTS := build/lef/bitcell6t.lef build/lef/tapstrap.lef build/lef/snipcell_sram.lef build/lef/array16x16.lef
 
@@ -97,8 +97,15 @@ spread: views $(EXTRACTED) $(VENV)/.study
 	$(PYTHON) -m snipcell.study.spread_report build/study/spread-tt-n$(SPREAD_SAMPLES)
 
 # CHECKS
-rules: views
+# The own rule script on every layout. The bare bitcell has no tie of its own (finding R1), so its LU.b
+# must come out missed, which is exit 1; in its row between tap cells it is met.
+RULES := $(PYTHON) -m snipcell.rules check
+rules: views $(ARRAY_EXTRACTED)
 	$(PYTHON) rules/tap_lvs.py
+	$(RULES) build/gds/array16x16.gds --netlist $(ARRAY_EXTRACTED)
+	$(RULES) build/gds/taprow.gds
+	$(RULES) build/gds/bitcell6t.gds --only wide_metal
+	$(RULES) build/gds/bitcell6t.gds --only lu_b; test $$? -eq 1
 
 OWN := -D variant=-own -D extracted=$(PEX)
 signoff: views

@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from snipcell import rules
 from snipcell.blocks import array16x16, bitcell6t, tapstrap
 from snipcell.primitives.taps import guard_ring
 from snipcell.primitives.tiler import TileError, tile
@@ -233,6 +234,24 @@ def test_tap_rows(tech, rows, cols, taps):
         own = tap.region("Activ").bbox()
         ties = activ & db.Region(db.Box(nm(x) + own.left, 0, nm(x) + own.right, nm(tiling.height)))
         assert ties.count() == 3 * (cols + 2)  # a substrate tie under each VSS rail and an n-well tie
+
+
+@pytest.mark.parametrize("rows, wanted", [(12, 9.45), (13, 10.09)])
+def test_columns_tied_at_their_ends_alone(rows, wanted):
+    """Tap rows at both ends only: 12 words leave the middle of a column just under 10 um from a tie, 13 just over."""
+    tiling = tiled(rows, 2, (0, rows))
+    measured = rules.tap_distance(rules.Drawing(tiling.canvas.layout, tiling.canvas.cell))
+    assert len(measured) == 6 * (rows + 2) * 4
+    assert measured[0][1].um == pytest.approx(wanted, abs=0.005)
+    assert (measured[0][1].um <= 10) == (rows == 12)
+
+
+def test_core_tap_distance():
+    """The middle tap row halves the columns: every transistor of the core lies within 10 um of a tie of its own well."""
+    measured = rules.tap_distance(rules.Drawing(core().layout, core().cell))
+    assert len(measured) == 6 * 18 * 18
+    assert measured[0][1].um < 10
+    assert {kind for kind, _ in measured} == {"nmos", "pmos"}
 
 
 # DUMMIES

@@ -15,8 +15,8 @@ sys.path.insert(0, str(FAULTS))
 import make_patches  # noqa: E402
 
 
-def entries():
-    config = tomllib.loads((ROOT / "signoff" / "bitcell.toml").read_text())
+def entries(name="bitcell"):
+    config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
     return {entry["name"]: entry for entry in config.get("fault", [])}
 
 
@@ -65,3 +65,19 @@ def test_the_faulty_cells_are_drawn(tmp_path):
         folder = tmp_path / name
         folder.mkdir()
         bitcell6t.draw(planted(folder, name))
+
+
+# THE ARRAY'S FAULT
+
+def test_tap_row_deleted(tmp_path):
+    """The patch applies to a copy of the library and leaves tap rows at the ends of the columns only."""
+    patch = FAULTS / "tap_row_deleted.patch"
+    assert patch.read_text().startswith("Deliberate test bug: ")
+    shutil.copytree(ROOT / "snipcell", tmp_path / "snipcell")
+    done = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = subprocess.run([sys.executable, "-c", "from snipcell.blocks import array16x16; print(array16x16.TAP_ROWS_AT)"],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert found.stdout.strip() == "(0, 16)", found.stderr
+    assert entries("array")["tap_row_deleted"] == {"name": "tap_row_deleted", "patch": "tests/faults/tap_row_deleted.patch",
+                                                   "build": "make views", "fails": "spec:tap_distance"}
