@@ -2,6 +2,7 @@ import argparse
 import dataclasses
 import heapq
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -23,6 +24,10 @@ WIDE_METAL = (  # layers, a line wider than, over a common run above, needs a sp
 
 # Distances are searched to half a database unit.
 TOLERANCE_UM = 0.0005
+
+# An inline comment starts at a $ after a space; a name such as b$n keeps its $.
+COMMENT = re.compile(r"\s\$(\s.*)?$")
+EQUALS = re.compile(r"\s*=\s*")
 
 # Exit codes of the command line
 MET, MISSED, FAILED = 0, 1, 2
@@ -179,21 +184,25 @@ def latchup(drawing):
 
 
 def _substrate_ties(drawing):
-    """P+ diffusion outside every n-well that holds a contact."""
+    """P+ diffusion outside every n-well with a contact wholly on it."""
     activ, well, implant = drawing.region("Activ"), drawing.region("NWell"), drawing.region("pSD")
-    return ((activ & implant) - well - drawing.region("GatPoly")).merged().interacting(drawing.region("Cont"))
+    return ((activ & implant) - well - drawing.region("GatPoly")).merged().covering(drawing.region("Cont"))
 
 
 def _well_ties(drawing):
-    """N+ diffusion inside an n-well that holds a contact."""
+    """N+ diffusion inside an n-well with a contact wholly on it."""
     activ, well, implant = drawing.region("Activ"), drawing.region("NWell"), drawing.region("pSD")
-    return ((activ & well) - implant - drawing.region("GatPoly")).merged().interacting(drawing.region("Cont"))
+    return ((activ & well) - implant - drawing.region("GatPoly")).merged().covering(drawing.region("Cont"))
 
 
 # WIDE-METAL SPACING
 
 def wide_metal(drawing):
-    """Every space beside a wide line that is less than the rule allows over a run longer than the rule's."""
+    """Every place where a wide line runs beside metal, closer than the rule allows, for longer than the rule's run.
+
+    The gaps between the facing parts of the edges are joined where they touch, one direction of edge at a time,
+    so that a jog in either edge splits no run and one place counts once a rule.
+    """
     dbu = drawing.dbu
     found = []
     for layers, wider, run, space in WIDE_METAL:
@@ -201,19 +210,59 @@ def wide_metal(drawing):
             metal = drawing.region(layer)
             if metal.is_empty():
                 continue
-            # Opening by half the width keeps only what is wider than it.
-            half = round(wider / 2 / dbu)
-            wide = (metal.sized(-half).sized(half) & metal).merged()
-            if wide.is_empty():
-                continue
-            sides = wide.edges()
+            # An edge is a wide line's side unless the metal behind it is at most the threshold across.
+            narrow = metal.width_check(round(wider / dbu) + 1, False, db.Metrics.Projection).edges()
+            sides = metal.edges() - narrow
+            gaps, pieces = {}, []
             for pair in metal.space_check(round(space / dbu), False, db.Metrics.Projection).each():
-                beside = max((db.Edges([edge]) & sides).length() for edge in (pair.first, pair.second))
-                if beside * dbu > run + 1e-9:
-                    box = pair.bbox()
-                    found.append(Spacing(layer, wider, space, drawing.um(pair.distance()), drawing.um(beside),
-                                         tuple(drawing.um(value) for value in (box.left, box.bottom, box.right, box.top))))
+                for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
+                    for segment in (db.Edges([edge]) & sides).each():
+                        gap = _gap(segment, other)
+                        gaps.setdefault(_direction(segment), db.Region()).insert(gap)
+                        pieces.append((_direction(segment), gap.bbox().center(), segment, pair.distance()))
+            for direction, region in gaps.items():
+                for place in region.merged().each():
+                    inside = [(segment, distance) for way, centre, segment, distance in pieces
+                              if way == direction and place.inside(centre)]
+                    length = _run([segment for segment, _ in inside])
+                    if length * dbu > run + 1e-9:
+                        box = place.bbox()
+                        found.append(Spacing(layer, wider, space, drawing.um(min(distance for _, distance in inside)), drawing.um(length),
+                                             tuple(drawing.um(value) for value in (box.left, box.bottom, box.right, box.top))))
     return found
+
+
+def _direction(segment):
+    """The segment's direction as a reduced pair of whole numbers, the same for either sense."""
+    dx, dy = segment.dx(), segment.dy()
+    divisor = math.gcd(dx, dy) or 1
+    dx, dy = dx // divisor, dy // divisor
+    return (-dx, -dy) if dx < 0 or (dx == 0 and dy < 0) else (dx, dy)
+
+
+def _gap(segment, other):
+    """The quadrilateral between a segment and its projection onto the line of the other edge."""
+    dx, dy = other.dx(), other.dy()
+    length = dx * dx + dy * dy
+
+    def projected(point):
+        share = ((point.x - other.p1.x) * dx + (point.y - other.p1.y) * dy) / length
+        return db.Point(round(other.p1.x + share * dx), round(other.p1.y + share * dy))
+
+    return db.Polygon([segment.p1, segment.p2, projected(segment.p2), projected(segment.p1)])
+
+
+def _run(segments):
+    """Length of the union of the segments along the direction of the longest, in database units."""
+    longest = max(segments, key=lambda segment: segment.length())
+    dx, dy, norm = longest.dx(), longest.dy(), longest.length()
+    spans = sorted(sorted((point.x * dx + point.y * dy) / norm for point in (segment.p1, segment.p2)) for segment in segments)
+    total, start, end = 0.0, *spans[0]
+    for low, high in spans[1:]:
+        if low > end:
+            total, start = total + end - start, low
+        end = max(end, high)
+    return total + end - start
 
 
 # TAP DISTANCE
@@ -224,7 +273,9 @@ def tap_distance(drawing):
     A transistor is a piece of GatPoly over Activ: an nmos outside the n-wells, whose ties are the substrate
     ties, or a pmos inside one, whose ties are the n-well ties of that well.
     """
-    gates = (drawing.region("Activ") & drawing.region("GatPoly")).merged()
+    # Gates that touch at a corner stay two transistors.
+    gates = (drawing.region("Activ") & drawing.region("GatPoly")).merged(True, 0)
+    gates.merged_semantics = False
     wells = drawing.region("NWell")
     straddling = gates.overlapping(wells) - gates.inside(wells)
     if not straddling.is_empty():
@@ -256,7 +307,8 @@ def count_transistors(path, cell):
         raise RuleError(f"{path}: cannot read the netlist ({error})") from None
     lines = []
     for number, line in enumerate(text.splitlines(), start=1):
-        line = line.split("$")[0].rstrip() if line.lstrip().startswith(("x", "X", "m", "M")) else line.rstrip()
+        line = COMMENT.sub("", line).rstrip()
+        line = EQUALS.sub("=", line)
         if line.startswith("+"):
             if not lines:
                 raise RuleError(f"{path}:{number}: a continuation line with nothing to continue")
@@ -272,6 +324,8 @@ def count_transistors(path, cell):
             if body is not None or len(words) < 2:
                 raise RuleError(f"{path}:{number}: a .subckt line inside another or without a name")
             body = subcircuits.setdefault(words[1].lower(), [])
+        elif keyword in (".include", ".inc", ".lib"):
+            raise RuleError(f"{path}:{number}: {keyword} is not followed, so the count would miss what it brings")
         elif keyword == ".ends":
             if body is None:
                 raise RuleError(f"{path}:{number}: .ends with no .subckt")
@@ -290,10 +344,15 @@ def count_transistors(path, cell):
             values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
             if len(names) < 2:
                 raise RuleError(f"{path}:{number}: an instance with no nodes or no model: {' '.join(words)}")
-            try:
-                times = int(values.get("m", "1")) * int(values.get("ng", "1"))
-            except ValueError:
-                raise RuleError(f"{path}:{number}: m or ng is no whole number") from None
+            times = 1
+            for key in ("m", "ng"):
+                try:
+                    value = float(values.get(key, "1"))
+                except ValueError:
+                    value = 0.5
+                if value < 1 or not value.is_integer():
+                    raise RuleError(f"{path}:{number}: {key} is no whole number: {' '.join(words)}")
+                times *= int(value)
             model = names[-1].lower()
             if model in MOS_MODELS or words[0][0] in "mM":
                 total += times
@@ -301,6 +360,8 @@ def count_transistors(path, cell):
                 if model in within:
                     raise RuleError(f"{path}:{number}: the subcircuit {model} places itself")
                 total += times * count(model, within | {model})
+            else:
+                raise RuleError(f"{path}:{number}: {words[0]} places {names[-1]}, which is no MOS model and no subcircuit of the netlist")
         return total
 
     found = count(cell.lower(), {cell.lower()})

@@ -182,6 +182,35 @@ def test_wide_metal_counts_each_place(tech):
     assert sorted(item.found for item in rules.wide_metal(case)) == [0.2, 0.21]
 
 
+@pytest.mark.parametrize("jogs", [
+    [("Metal1", 990, 390, 1010, 400), ("Metal1", 1990, 390, 2010, 400)],  # dents in the wide line's edge
+    [("Metal1", 990, 600, 1010, 610), ("Metal1", 1990, 600, 2010, 610)],  # dents in the neighbour's edge
+    [("Metal1", 990, 400, 1010, 410), ("Metal1", 1990, 400, 2010, 410)],  # bumps towards the neighbour
+    [("Metal1", 1490, 400, 1510, 410)]])  # one bump in the middle
+def test_wide_metal_jogs_split_no_run(tech, jogs):
+    """A wide line 0.2 um from its neighbour over 3 um, with small jogs in the facing edges, is one place."""
+    dents = [jog for jog in jogs if jog[2] in (390, 600)]
+    shapes = [("Metal1", 0, 0, 3000, 400), ("Metal1", 0, 600, 3000, 800)]
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+    metal = db.Region([db.Box(*shape[1:]) for shape in shapes + [jog for jog in jogs if jog not in dents]])
+    metal -= db.Region([db.Box(*dent[1:]) for dent in dents])
+    cell.shapes(layout.layer(*tech.layer("Metal1"))).insert(metal)
+    found = rules.wide_metal(rules.Drawing(layout, cell, tech))
+    assert len(found) == 1
+    assert found[0].run == pytest.approx(3.0)
+    assert found[0].found == pytest.approx(0.19 if jogs[0][4] == 410 else 0.2)
+
+
+def test_wide_metal_place_ends_with_the_wide_part(tech):
+    """A line 0.4 um wide for 1.2 um that narrows to 0.25 um, with a neighbour along all of it."""
+    case = drawing(tech, ("Metal1", 0, 0, 1200, 400), ("Metal1", 1200, 150, 4200, 400), ("Metal1", 0, 600, 4200, 800))
+    (found,) = rules.wide_metal(case)
+    assert found.run == pytest.approx(1.2)
+    assert found.box == (0, 0.4, 1.2, 0.6)
+
+
 # TAP DISTANCE
 
 def test_tap_distance_by_hand(tech):
@@ -221,6 +250,19 @@ def test_tap_distance_fails_for_an_untied_well(tech):
     assert math.isinf(measured[0][1].um)
     with pytest.raises(rules.RuleError, match="no tie of their own well"):
         rules._taps(drawing(tech, *pmos, *substrate_tie(3000, 0)), None)
+
+
+def test_tie_needs_a_contact_on_it(tech):
+    """A contact that only touches the tie's diffusion from outside does not make it a tie."""
+    case = drawing(tech, ("Activ", 0, 0, 500, 500), ("Activ", 5000, 0, 5500, 500), ("pSD", 4900, -100, 5600, 600),
+                   ("Cont", 5500, 170, 5660, 330))
+    assert math.isinf(rules.latchup(case)[0].um)
+
+
+def test_gates_touching_at_a_corner_are_two_transistors(tech):
+    case = drawing(tech, ("Activ", 0, 0, 800, 300), ("Activ", 800, 300, 1600, 600), ("GatPoly", 300, -200, 800, 300),
+                   ("GatPoly", 800, 300, 1300, 800), *substrate_tie(-3000, 0))
+    assert len(rules.tap_distance(case)) == 2
 
 
 def test_tap_distance_refuses_a_gate_across_a_well_edge(tech):
@@ -274,6 +316,18 @@ def test_count_through_subcircuits(tmp_path):
     assert rules.count_transistors(path, "top") == 2 * 3 + 3 + 1
 
 
+@pytest.mark.parametrize("line, wanted", [
+    ("M$1 3 2 1 3 sg13_lv_nmos L=0.2U W=0.3U", 2),  # names as KLayout's netlist writer gives them
+    ("X1 a b$n VSS VSS sg13_lv_nmos w=0.3u l=0.2u", 2),
+    ("X1 a b VSS VSS sg13_lv_nmos\n+ w=0.3u l=0.2u $ access device", 2),
+    ("XM2 a b VDD VDD sg13_lv_pmos w=0.3u l=0.2u m = 2", 3),
+    ("XM2 a b VDD VDD sg13_lv_pmos w=0.3u M=2.0", 3)])
+def test_count_reads_ordinary_spice(tmp_path, line, wanted):
+    path = tmp_path / "case.spice"
+    path.write_text(f".subckt top a b VDD VSS\nX0 a b VSS VSS sg13_lv_nmos w=0.3u l=0.2u\n{line}\n.ends\n")
+    assert rules.count_transistors(path, "top") == wanted
+
+
 @pytest.mark.parametrize("garble, message", [
     (lambda text: text.replace(".subckt top", ".subckt other"), "no subcircuit top"),
     (lambda text: text.replace(".ends\n.subckt top", ".subckt top"), "inside another"),
@@ -282,7 +336,10 @@ def test_count_through_subcircuits(tmp_path):
     (lambda text: text.replace("m=2", "m=two"), "no whole number"),
     (lambda text: "+ a b\n" + text, "nothing to continue"),
     (lambda text: ".subckt top a b\nR1 a b 1\n.ends\n", "holds no transistor"),
-    (lambda text: text.replace("X1 a b VDD VSS pair m=2", "X1 a b VDD VSS top"), "places itself")])
+    (lambda text: text.replace("X1 a b VDD VSS pair m=2", "X1 a b VDD VSS top"), "places itself"),
+    (lambda text: text.replace("X1 a b VDD VSS pair m=2", "X1 a b VDD VSS nand2"), "no subcircuit of the netlist"),
+    (lambda text: ".include cells.spice\n" + text, "not followed"),
+    (lambda text: text.replace("m=2", "m=1.5"), "no whole number")])
 def test_count_refuses_a_garbled_netlist(tmp_path, garble, message):
     path = tmp_path / "case.spice"
     path.write_text(garble(NETLIST))
