@@ -5,7 +5,7 @@ This table holds the findings R1 to R10 of "Design review of the first plan",
 one case from a second review of the plan (S1, from the issue "Cases from
 a second review of the plan", in which nothing was simulated), findings T1,
 T2 and T3 of the same document's section "Review of steps 6 to 9 on the chosen
-cell", finding U1 of its section "Review of steps 9 and 10 on the second
+cell", findings U1 and U2 of its section "Review of steps 9 and 10 on the second
 pick", and a row of our own for the proof of the project's extraction on a
 plain wire (W1). Each row gives
 the failing case with its figures, its severity, the fix or the reason for
@@ -42,8 +42,12 @@ and sections named in the rows are sections of the same document.
      - ``signoff run signoff/bitcell.toml``, run by ``make test`` in CI,
        passes drc, lvs, lef and pex for bitcell6t.
 
-       Open in step 8, with the own rule script: a pytest that runs it on the
-       bare bitcell and expects the LU miss (``rules:latchup_lu_b``).
+       tests/test_rules.py in CI runs the own rule script
+       (``snipcell.rules``) on the bare bitcell and expects the LU.b miss:
+       all 4 N+ areas reported with no substrate tie, exit 1. On the row of
+       tapstrap, bitcell6t and tapstrap the same script meets LU.b (farthest
+       N+ point 1.026 um from a tie), and ``make rules`` requires both
+       outcomes (``make test`` at commit bb3f575, 2026-12-26).
 
        Open as a tool limit: LVS of tapstrap, since signoff's analog LVS
        refuses a cell whose schematic holds no device
@@ -89,7 +93,7 @@ and sections named in the rows are sections of the same document.
        its count on a 2 by 2, a 3 by 4 and the 16 by 16 tiling. Open, step 9:
        the retention bench. With one latch's nodeset dropped no current may
        be printed, and the clean run must print the full count. Key
-       ``array:spec``.
+       ``array:spec:retention_current``.
    * - R4
      - Once sign-off uses the project's extraction, a bitcell fault rebuilt
        by ``make views`` would leave the old netlist in build/pex. signoff
@@ -118,11 +122,19 @@ and sections named in the rows are sections of the same document.
        which ties every 16 rows (farthest tie about 8.6 um). A spec row limits
        the distance from any MOS to a tie of its own well to 10 um, measured
        by the own rule script. The fault must fail it, and drc as well where
-       the geometry reaches LU.a (sections 5 and 7).
-     - Open, steps 8 and 9. The own check passes on the clean array and fails
-       on the copy with one tap row deleted, and a tiler test covers a stripe
-       just under and just over the limit. Keys ``faults:tap_row_deleted``
-       and ``rules:latchup_lu_b``.
+       the geometry reaches LU.a (sections 5 and 7). The array has tap rows
+       at both ends and in the middle of every column
+       (``TAP_ROWS_AT = (0, 8, 16)``).
+     - ``signoff run signoff/array.toml`` in CI (``make test`` at commit
+       bb3f575, 2026-12-26): the bench ``taps`` measures 6.100 um on the
+       clean array (row ``tap_distance``, at most 10 um), and the fault
+       ``tap_row_deleted``, the middle tap row dropped from the tiler call,
+       reads 12.11 um and is caught by ``spec:tap_distance``. The farthest
+       N+ point of the array without its middle row lies 12.33 um from a
+       substrate tie (a scratch run of the script), under the kit's 20 um,
+       so the fault has no drc entry. tests/test_array.py tiles two columns
+       tied at their ends alone: 12 words leave the farthest transistor
+       9.45 um from a tie and 13 words 10.09 um.
    * - R6
      - The kit's bitcell does not fit the benches. The GDS cell is
        RM_IHPSG13_1P_BITKIT_CELL while each CDL subcircuit carries a macro's
@@ -146,7 +158,7 @@ and sections named in the rows are sections of the same document.
        nets saved (section 6).
      - Open, step 9. Outside CI, one read repeated at 5 ps must agree on the
        split within a few mV. CI prints the time of each signoff run. Key
-       ``array:spec``.
+       ``array:spec:march_corner_words``.
    * - R8
      - A DRV bench stepping the supply by 10 mV costs 4.9 to 16 s a run. Its
        200 runs (40 samples at 5 corners) take 16 to 54 core-minutes, half of
@@ -369,7 +381,24 @@ and sections named in the rows are sections of the same document.
        every latch of the tiler's list is found in the extracted netlist,
        512 storage nets named apart. Open, step 9: the retention bench's
        count of latches and its current against the per-cell sum (key
-       ``array:spec``).
+       ``array:spec:retention_current``).
+
+   * - U2
+     - signoff refuses a command bench that never reads
+       ``$SIGNOFF_NETLIST``, whatever ``no_corners`` says, and the rule
+       script reads only the GDS. ``tap_distance`` is then never judged, and
+       the tap-row fault becomes a crash, which is no catch.
+     - The tap-distance row and its fault test nothing.
+     - The bench ``taps`` passes the extracted netlist with the GDS. The
+       script counts the netlist's MOS devices (through its subcircuits, with
+       ``m`` and ``ng``) and fails unless it measured a tie distance for
+       exactly that many transistors of the layout.
+     - ``signoff run signoff/array.toml`` in CI prints
+       ``spec.tap_distance=6.1`` and judges ``tap_row_deleted`` on
+       ``spec:tap_distance`` (``make test`` at commit bb3f575). In
+       tests/test_rules.py the bench on the built array counts 1944
+       transistors, and a copy of the extracted netlist with one device more
+       fails with exit 2 and prints no figure.
 
    * - W1
      - An extraction that is not proved on a plain wire can be wrong by a

@@ -1,4 +1,5 @@
 import argparse
+import bisect
 import dataclasses
 import heapq
 import math
@@ -25,8 +26,8 @@ WIDE_METAL = (  # layers, a line wider than, over a common run above, needs a sp
 # Distances are searched to half a database unit.
 TOLERANCE_UM = 0.0005
 
-# An inline comment starts at a $ after a space; a name such as b$n keeps its $.
-COMMENT = re.compile(r"\s\$(\s.*)?$")
+# As ngspice reads them, a comment runs from a $ after a space, a ; or a // to the end of the line; b$n is a name.
+COMMENT = re.compile(r"(\s\$|;|//).*$")
 EQUALS = re.compile(r"\s*=\s*")
 
 # Exit codes of the command line
@@ -213,23 +214,44 @@ def wide_metal(drawing):
             # An edge is a wide line's side unless the metal behind it is at most the threshold across.
             narrow = metal.width_check(round(wider / dbu) + 1, False, db.Metrics.Projection).edges()
             sides = metal.edges() - narrow
-            gaps, pieces = {}, []
+            pieces = {}
             for pair in metal.space_check(round(space / dbu), False, db.Metrics.Projection).each():
+                # Edges that meet in a sharp notch of one polygon are no space.
+                if pair.distance() == 0:
+                    continue
                 for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
                     for segment in (db.Edges([edge]) & sides).each():
-                        gap = _gap(segment, other)
-                        gaps.setdefault(_direction(segment), db.Region()).insert(gap)
-                        pieces.append((_direction(segment), gap.bbox().center(), segment, pair.distance()))
-            for direction, region in gaps.items():
-                for place in region.merged().each():
-                    inside = [(segment, distance) for way, centre, segment, distance in pieces
-                              if way == direction and place.inside(centre)]
-                    length = _run([segment for segment, _ in inside])
+                        pieces.setdefault(_direction(segment), []).append((_gap(segment, other), segment, pair.distance()))
+            for direction, group in pieces.items():
+                places = db.Region([gap for gap, _, _ in group]).merged()
+                for place, inside in _sort(places, group):
+                    length = _run([segment for _, segment, _ in inside])
                     if length * dbu > run + 1e-9:
                         box = place.bbox()
-                        found.append(Spacing(layer, wider, space, drawing.um(min(distance for _, distance in inside)), drawing.um(length),
+                        found.append(Spacing(layer, wider, space, drawing.um(min(distance for _, _, distance in inside)), drawing.um(length),
                                              tuple(drawing.um(value) for value in (box.left, box.bottom, box.right, box.top))))
     return found
+
+
+def _sort(region, pieces):
+    """Each merged place with the pieces whose gap overlaps it most; a piece that meets no place is an error."""
+    places = [db.Polygon(place) for place in region.each()]
+    # A gap grown by one unit still meets its place where rounding has left it without area.
+    marks = [db.Region(gap).sized(1) for gap, _, _ in pieces]
+    order = sorted(range(len(pieces)), key=lambda index: pieces[index][0].bbox().left)
+    lefts = [pieces[index][0].bbox().left for index in order]
+    best = [(0, None)] * len(pieces)
+    for number, place in enumerate(places):
+        box, outline = place.bbox(), db.Region(place)
+        for index in order[bisect.bisect_left(lefts, box.left):bisect.bisect_right(lefts, box.right)]:
+            overlap = (marks[index] & outline).area()
+            if overlap > best[index][0]:
+                best[index] = (overlap, number)
+    lost = sum(number is None for _, number in best)
+    if lost:
+        raise RuleError(f"{lost} gaps beside wide metal meet no place")
+    for number, place in enumerate(places):
+        yield place, [piece for piece, (_, owner) in zip(pieces, best) if owner == number]
 
 
 def _direction(segment):
@@ -307,23 +329,28 @@ def count_transistors(path, cell):
         raise RuleError(f"{path}: cannot read the netlist ({error})") from None
     lines = []
     for number, line in enumerate(text.splitlines(), start=1):
-        line = COMMENT.sub("", line).rstrip()
-        line = EQUALS.sub("=", line)
+        line = EQUALS.sub("=", COMMENT.sub("", line)).strip()
+        if not line or line[0] in "*$":
+            continue
         if line.startswith("+"):
             if not lines:
                 raise RuleError(f"{path}:{number}: a continuation line with nothing to continue")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append((number, line.strip()))
+        else:
+            lines.append((number, line))
 
     subcircuits, body = {}, None
     for number, line in lines:
         words = line.split()
         keyword = words[0].lower()
+        if keyword == ".end":
+            break
         if keyword == ".subckt":
             if body is not None or len(words) < 2:
                 raise RuleError(f"{path}:{number}: a .subckt line inside another or without a name")
-            body = subcircuits.setdefault(words[1].lower(), [])
+            if words[1].lower() in subcircuits:
+                raise RuleError(f"{path}:{number}: the subcircuit {words[1]} is defined twice")
+            body = subcircuits[words[1].lower()] = []
         elif keyword in (".include", ".inc", ".lib"):
             raise RuleError(f"{path}:{number}: {keyword} is not followed, so the count would miss what it brings")
         elif keyword == ".ends":
@@ -383,8 +410,10 @@ def _check(drawing, only, netlist):
         if not areas:
             print(f"lu_b: {name} has no N+ area outside an n-well")
         for area in over:
-            print(f"lu_b: N+ area at ({area.x:.3f}, {area.y:.3f}) is {_um(area.um)} from a substrate tie, over {LU_B_UM:g} um")
-        print(f"lu_b.max_distance_um = {_um(areas[0].um, unit='') if areas else 0}")
+            reach = "has no substrate tie" if math.isinf(area.um) else f"is {area.um:.3f} um from a substrate tie, over {LU_B_UM:g} um"
+            print(f"lu_b: the N+ area at ({area.x:.3f}, {area.y:.3f}) {reach}")
+        greatest = "none" if not areas else "inf" if math.isinf(areas[0].um) else f"{areas[0].um:.3f}"
+        print(f"lu_b.max_distance_um = {greatest}")
         print(f"lu_b.areas_over_limit = {len(over)}")
         status = MISSED if over else status
     if "wide_metal" in only:
@@ -410,19 +439,15 @@ def _taps(drawing, netlist):
     untied = [(kind, distance) for kind, distance in measured if math.isinf(distance.um)]
     if untied:
         kind, where = untied[0]
-        raise RuleError(f"{len(untied)} transistors have no tie of their own well, the first a {kind} at ({where.x:.3f}, {where.y:.3f})")
+        raise RuleError(f"{len(untied)} transistors have no tie of their own well, the first an {kind} at ({where.x:.3f}, {where.y:.3f})")
     kind, where = measured[0]
-    print(f"taps: the farthest transistor is a {kind} at ({where.x:.3f}, {where.y:.3f})")
+    print(f"taps: the farthest transistor is an {kind} at ({where.x:.3f}, {where.y:.3f})")
     if netlist is not None:
         wanted = count_transistors(netlist, drawing.cell.name)
         if wanted != len(measured):
             raise RuleError(f"a tie distance was measured for {len(measured)} transistors of the layout, "
                             f"and the netlist {netlist} holds {wanted}")
     return measured
-
-
-def _um(value, unit=" um"):
-    return "inf" if math.isinf(value) else f"{value:.3f}{unit}"
 
 
 def main(argv=None):
@@ -454,6 +479,10 @@ def main(argv=None):
         return _check(drawing, only, args.netlist)
     except (RuleError, technology.TechError) as error:
         print(f"rules: FAIL {error}", file=sys.stderr)
+        return FAILED
+    except Exception as error:
+        # A crash must not read as a missed rule (exit 1).
+        print(f"rules: FAIL {type(error).__name__}: {error}", file=sys.stderr)
         return FAILED
 
 

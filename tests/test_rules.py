@@ -122,7 +122,7 @@ def test_lu_b_misses_on_the_bare_bitcell():
     assert done.returncode == rules.MISSED, done.stderr
     assert "lu_b.max_distance_um = inf" in done.stdout
     assert "lu_b.areas_over_limit = 4" in done.stdout
-    assert done.stdout.count("from a substrate tie, over 20 um") == 4
+    assert done.stdout.count("has no substrate tie") == 4
     assert "wide_metal.violations = 0" in done.stdout
 
 
@@ -201,6 +201,27 @@ def test_wide_metal_jogs_split_no_run(tech, jogs):
     assert len(found) == 1
     assert found[0].run == pytest.approx(3.0)
     assert found[0].found == pytest.approx(0.19 if jogs[0][4] == 410 else 0.2)
+
+
+def test_wide_metal_dent_that_meets_the_space_ends_the_run(tech):
+    """A 20 nm dent in the wide line's edge leaves 0.22 um there, so two runs of 0.9 um remain, as the kit's deck reads it."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+    metal = db.Region([db.Box(0, 0, 2000, 400), db.Box(0, 600, 2000, 800)]) - db.Region(db.Box(900, 380, 1100, 400))
+    cell.shapes(layout.layer(*tech.layer("Metal1"))).insert(metal)
+    assert rules.wide_metal(rules.Drawing(layout, cell, tech)) == []
+
+
+def test_wide_metal_diagonal_line_ending_on_a_wide_line(tech):
+    """A 45 degree line whose end crosses a wide line's edge leaves a sharp notch, which is no space and no crash."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+    shapes = cell.shapes(layout.layer(*tech.layer("Metal1")))
+    shapes.insert(db.Box(0, 0, 3000, 400))
+    shapes.insert(db.Polygon([db.Point(-500, -1485), db.Point(-350, -1635), db.Point(1150, -135), db.Point(1000, 15)]))
+    assert rules.wide_metal(rules.Drawing(layout, cell, tech)) == []
 
 
 def test_wide_metal_place_ends_with_the_wide_part(tech):
@@ -321,7 +342,13 @@ def test_count_through_subcircuits(tmp_path):
     ("X1 a b$n VSS VSS sg13_lv_nmos w=0.3u l=0.2u", 2),
     ("X1 a b VSS VSS sg13_lv_nmos\n+ w=0.3u l=0.2u $ access device", 2),
     ("XM2 a b VDD VDD sg13_lv_pmos w=0.3u l=0.2u m = 2", 3),
-    ("XM2 a b VDD VDD sg13_lv_pmos w=0.3u M=2.0", 3)])
+    ("XM2 a b VDD VDD sg13_lv_pmos w=0.3u M=2.0", 3),
+    ("XM1 a b VSS VSS sg13_lv_nmos w=0.3u l=0.2u\n   + m=4", 5),  # an indented continuation
+    ("XM1 a b VSS VSS sg13_lv_nmos\n$ note\n+ w=0.3u l=0.2u m=2", 3),  # a comment line inside a continuation
+    ("XM1 a b VSS VSS sg13_lv_nmos w=0.3u l=0.2u $w=0.6u m=2", 2),
+    ("XM1 a b VSS VSS sg13_lv_nmos w=0.3u l=0.2u ;w=0.6u m=2", 2),
+    ("XM1 a b VSS VSS sg13_lv_nmos w=0.3u l=0.2u //w=0.6u m=2", 2),
+    (".ends\n.end\n.subckt top a\nX9 a a a a sg13_lv_nmos\n", 1)])  # ngspice stops at .end
 def test_count_reads_ordinary_spice(tmp_path, line, wanted):
     path = tmp_path / "case.spice"
     path.write_text(f".subckt top a b VDD VSS\nX0 a b VSS VSS sg13_lv_nmos w=0.3u l=0.2u\n{line}\n.ends\n")
@@ -339,7 +366,8 @@ def test_count_reads_ordinary_spice(tmp_path, line, wanted):
     (lambda text: text.replace("X1 a b VDD VSS pair m=2", "X1 a b VDD VSS top"), "places itself"),
     (lambda text: text.replace("X1 a b VDD VSS pair m=2", "X1 a b VDD VSS nand2"), "no subcircuit of the netlist"),
     (lambda text: ".include cells.spice\n" + text, "not followed"),
-    (lambda text: text.replace("m=2", "m=1.5"), "no whole number")])
+    (lambda text: text.replace("m=2", "m=1.5"), "no whole number"),
+    (lambda text: text + text[:text.index(".subckt top")], "defined twice")])
 def test_count_refuses_a_garbled_netlist(tmp_path, garble, message):
     path = tmp_path / "case.spice"
     path.write_text(garble(NETLIST))

@@ -49,7 +49,8 @@ every second column in y, so that neighbours share their edge contacts, their VS
 A column runs tap row, dummy row, words 0 to 7, tap row, words 8 to 15, dummy row, tap row
 (`TAP_ROWS_AT = (0, 8, 16)` in `snipcell/blocks/array16x16.py`); a tap row is a line of tap cells across every
 column, dummy columns included, so at most four cells lie between any cell and its nearest tap row. The own
-rule script that measures the distance from each transistor to its tie is not written yet. The guard ring's
+rule script (section Own rule script) puts the farthest transistor 6.100 um from a tie of its own well, against
+the specification's 10 um, and 12.11 um without the middle tap row. The guard ring's
 Activ lies 0.34 um outside the core, a distance taken from how far each layer of the core passes its outline
 and the kit's spacing to the ring (the pSD spacing decides).
 
@@ -84,14 +85,77 @@ names their storage nets, for example `xr3c5/q`, which signoff's extraction call
 
 `signoff run signoff/array.toml` judges the core. In CI on a clean clone of commit 008c003 (2026-12-26, two
 cores) it passed drc, lvs (1944 devices and 50 ports), pex (871.4 fF of wiring) and lef in 13 s, and the whole
-CI took 589 s. The array's specification rows
-(retention current, march, tap distance) have no bench yet and stay open under `array:spec`; the planted fault
-`tap_row_deleted` comes with the tap-distance bench and is open under `faults:tap_row_deleted`. The locked
-rows `array:drc`, `array:lvs`, `array:pex` and `array:lef` passed on the core and were removed, as were
-`array:faults`, under which nothing fails while the configuration lists no fault, and the library's rows for
-the tap rows, the guard ring and the tiler. The precharge and write-driver rows and the ports D[15:0], WE and
-PRE_N are not built, and signoff/pending has no row for them; the array's sign-off will judge them when they
-are drawn.
+CI took 589 s. The specification's row `tap_distance` is judged by the bench `taps` (section Own rule script):
+in `make test` at commit bb3f575 (2026-12-26, 8 cores) it read 6.1 um against at most 10 um, and the planted
+fault `tap_row_deleted` was caught there (12.11 um); the array's run took 14 s. The retention and march rows
+have no bench yet and stay open under `array:spec:retention_current` and `array:spec:march_corner_words`. The
+locked rows `array:drc`, `array:lvs`, `array:pex`, `array:lef` and `array:faults` passed and were removed, as
+were the library's rows for the tap rows, the guard ring and the tiler, the rows of the own rule script and
+`faults:tap_row_deleted`. The precharge and write-driver rows and the ports D[15:0], WE and PRE_N are not
+built, and signoff/pending has no row for them; the array's sign-off will judge them when they are drawn.
+
+The fault `tap_row_deleted` is the patch `tests/faults/tap_row_deleted.patch`, which drops the middle tap row
+from the tiler call in `snipcell/blocks/array16x16.py` (`make views` rebuilds the array from the copy). Without
+that row the farthest N+ point of the array lies 12.33 um from a substrate tie (a scratch run of the rule script
+on the array drawn without it), inside the kit's 20 um, so the kit's latch-up rules cannot see the fault
+(finding R5) and it has no drc entry.
+
+## Own rule script
+
+`snipcell.rules` measures three things on a GDS cell with klayout.db regions, beside the kit's DRC deck that
+signoff runs. The limits of LU.b and of the wide-metal spacing are written once at the top of the module, and
+the layers come from `snipcell.tech`.
+
+| measurement | what is measured | printed as |
+|---|---|---|
+| LU.b | each N+ area (Activ outside NWell and pSD), at its farthest point, to the nearest substrate tie (P+ Activ outside every NWell with a contact wholly on it); each area past 20 um is listed | `lu_b.max_distance_um`, `lu_b.areas_over_limit` |
+| wide-metal spacing | the space beside a Metal1 line wider than 0.3 um (0.22 um) or a Metal2 to Metal5 line wider than 0.39 um (0.24 um) over a run above 1 um, on Metal1 to Metal5 0.6 um where width and run pass 10 um, and on TopMetal2 5 um beside a line wider than 5 um over a run above 50 um; each violation with its place | `wide_metal.violations` |
+| tap distance | each transistor (GatPoly over Activ), at its farthest point, to a tie of its own well: a substrate tie for an nmos, an N+ tie with a contact inside the same NWell for a pmos | `taps.max_distance_um`, `taps.transistors` |
+
+An edge of metal is a wide line's side unless a width check finds the metal behind it at most the threshold
+across, so a line exactly 0.3 um wide is not wide. The gaps between facing edges closer than the rule's space
+are joined where they touch, one edge direction at a time, so that a jog in either edge does not split a run
+while the space stays under the rule, and the run is their length along the line. A dent deep enough that the
+space there meets the rule ends the run. A place that breaks two rules (a line wider than 10 um at 0.2 um)
+counts once for each. In a scratch run on 2026-12-26 the kit's KLayout deck (`run_drc.py --table=metal1`) and
+the script read ten Metal1 cases alike: a plain line pair, spaces of 0.219 and 0.221 um, widths of 0.3 and
+0.305 um, runs of 1.0 and 1.005 um, a 20 nm dent and a 10 nm bump. On the tenth, two 10 nm dents that leave
+0.21 um over a run of 3 um, the script finds one violation and the deck none, because the deck measures the
+run edge pair by edge pair.
+Distances are Euclidean, to the tie's diffusion. The farthest point is found by halving boxes of the area until
+none can lie more than 0.5 nm beyond the farthest corner found, because a box's distance to one tie is greatest
+at one of its corners. A shape that is not Manhattan is refused, not measured.
+
+`python -m snipcell.rules check GDS [--cell NAME] [--only lu_b,wide_metal,taps] [--netlist FILE]` exits 0 when
+LU.b and the wide-metal spacing are met, 1 when either is missed, and 2 when a measurement cannot be made: a
+missing or unreadable file, a missing cell, a transistor with no tie of its own well, a gate across a well edge,
+a shape that is not Manhattan, or a netlist whose MOS count differs from the layout's transistors. The script
+does not judge the tap distance, whose limit is the specification's row `tap_distance` (at most 10 um). The
+bench `taps` of `signoff/array.toml` runs `python -m snipcell.rules taps` on the array's GDS and on
+`$SIGNOFF_NETLIST`, which signoff requires of a command bench (finding U2), and prints `max_distance_um` and
+`transistors`. The netlist's MOS devices are counted through its subcircuits, with `m` and `ng`, reading
+comments and continuation lines as ngspice does; an include, an undefined or twice-defined subcircuit or a
+garbled line is an error.
+
+`make rules` (run by `make test`) prints, in `make test` at commit bb3f575:
+
+| cell | LU.b (um) | N+ areas past 20 um | wide-metal violations | tap distance (um) | transistors |
+|---|---|---|---|---|---|
+| array16x16 | 6.345 | 0 | 0 | 6.100 (an nmos) | 1944, as in the extracted netlist |
+| taprow (tapstrap, bitcell6t, tapstrap) | 1.026 | 0 | 0 | 0.781 | 6 |
+| bitcell6t alone | no tie | 4 | 0 | not run (no tie to measure to) | |
+
+The bitcell has no ties of its own (finding R1), so alone it misses LU.b, and `make rules` requires exactly
+that miss; in the row that signoff's drc lays it meets the rule. tests/test_rules.py holds cases just inside
+and outside each limit (an N+ area 19.9 and 20.1 um from its tie; spaces 1 nm either side of 0.22 and 0.24 um
+on each metal and 10 nm either side of 0.6 and 5 um; widths and runs at and one grid step past each threshold), the
+greatest distance picked from two unequal areas and two unequal transistors in both orders, jogs in the
+facing edges, ties of the wrong well and without a contact, the bare bitcell's miss, the bench on the built
+array and on a netlist with one device more (which must fail), and a missing GDS, a missing cell and a garbled
+file. The distance is compared with a hand calculation (a square 14 and 10 um from a tie in x and y, an nmos
+3.7 and 2 um from one) and with a 5 nm grid over every nmos gate of the built array, which agrees within 5 nm.
+tests/test_array.py tiles two columns tied at their ends alone: 12 words put the farthest transistor 9.45 um
+from a tie and 13 words 10.09 um.
 
 ## Setting up
 
@@ -99,7 +163,7 @@ The two commands are:
 
 ```
 make          # the main job: views, then the bitcell's two sign-off runs and the array's
-make test     # the tests: pytest, the extraction against Magic, the tap cell's LVS stand-in, the three sign-off runs
+make test     # the tests: pytest, the extraction against Magic, make rules, the three sign-off runs
 ```
 
 `make setup` (run by both) makes `.venv` with the package and its test extras. The flow needs the IHP SG13G2 kit
@@ -415,12 +479,13 @@ one after the other on one core, checks that both give the same figures, and pri
 snipcell/          the library: tech/, primitives/, blocks/, measure/, pex/ (the own extraction: the ITF stack,
                    devices, resistance and capacitance, the comparison with Magic), study/ (the runner, the
                    sizing study and its device table, the supply sweep, its fitter and report, the threshold
-                   spread and its report), geometry.py, lef.py, schematic.py, spice.py (the project's own
-                   ngspice runs), cli.py
+                   spread and its report), geometry.py, lef.py, rules.py (the own rule script), schematic.py,
+                   spice.py (the project's own ngspice runs), cli.py
 xschem/            schematics, symbols and testbenches (tb_*.sch), xschemrc, netlists.mk; the array's netlist
                    array16x16.spice and array16x16.py, which types it out
 lef/               the committed abstracts and the site
-rules/             the kit's LVS deck on a tap row (tap_lvs.py, taprow.cdl), run by make rules
+rules/             the kit's LVS deck on a tap row (tap_lvs.py, taprow.cdl), run by make rules with the own
+                   rule script (snipcell/rules.py)
 signoff/           sign-off configuration, locked limits, pending
 tests/             pytest; cases/ holds inputs the project writes, faults/ the planted faults' patches,
                    brute_snm.py the tests' own SNM search, benchrun.py runs the netlisted benches on the
