@@ -118,10 +118,10 @@ are joined where they touch, one edge direction at a time, so that a jog in eith
 while the space stays under the rule, and the run is their length along the line. A dent deep enough that the
 space there meets the rule ends the run. A place that breaks two rules (a line wider than 10 um at 0.2 um)
 counts once for each. In a scratch run on 2026-12-26 the kit's KLayout deck (`run_drc.py --table=metal1`) and
-the script read ten Metal1 cases alike: a plain line pair, spaces of 0.219 and 0.221 um, widths of 0.3 and
-0.305 um, runs of 1.0 and 1.005 um, a 20 nm dent and a 10 nm bump. On the tenth, two 10 nm dents that leave
-0.21 um over a run of 3 um, the script finds one violation and the deck none, because the deck measures the
-run edge pair by edge pair.
+the script were given ten Metal1 cases, and agreed on nine: a plain line pair, spaces of 0.219 and 0.221 um,
+widths of 0.3 and 0.305 um, runs of 1.0 and 1.005 um, a 20 nm dent and a 10 nm bump. On the tenth, two 10 nm
+dents that leave 0.21 um over a run of 3 um, the script finds one violation and the deck none, because the deck
+measures the run edge pair by edge pair.
 Distances are Euclidean, to the tie's diffusion. The farthest point is found by halving boxes of the area until
 none can lie more than 0.5 nm beyond the farthest corner found, because a box's distance to one tie is greatest
 at one of its corners. A shape that is not Manhattan is refused, not measured.
