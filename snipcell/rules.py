@@ -224,7 +224,7 @@ def wide_metal(drawing):
                         pieces.setdefault(_direction(segment), []).append((_gap(segment, other), segment, pair.distance()))
             for direction, group in pieces.items():
                 places = db.Region([gap for gap, _, _ in group]).merged()
-                for place, inside in _sort(places, group):
+                for place, inside in _places(places, group):
                     length = _run([segment for _, segment, _ in inside])
                     if length * dbu > run + 1e-9:
                         box = place.bbox()
@@ -233,7 +233,7 @@ def wide_metal(drawing):
     return found
 
 
-def _sort(region, pieces):
+def _places(region, pieces):
     """Each merged place with the pieces whose gap overlaps it most; a piece that meets no place is an error."""
     places = [db.Polygon(place) for place in region.each()]
     # A gap grown by one unit still meets its place where rounding has left it without area.
@@ -251,7 +251,9 @@ def _sort(region, pieces):
     if lost:
         raise RuleError(f"{lost} gaps beside wide metal meet no place")
     for number, place in enumerate(places):
-        yield place, [piece for piece, (_, owner) in zip(pieces, best) if owner == number]
+        inside = [piece for piece, (_, owner) in zip(pieces, best) if owner == number]
+        if inside:
+            yield place, inside
 
 
 def _direction(segment):
