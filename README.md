@@ -83,11 +83,12 @@ subcircuit for each kind of dummy (the bitcell's devices with the nodes that its
 instances under the names of the tiler: `xr{row}c{column}` for the data cells. The tiler's list of latches
 names their storage nets, for example `xr3c5/q`, which signoff's extraction calls `xr3c5_q`.
 
-`signoff run signoff/array.toml` judges the core. In CI on a clean clone of commit 008c003 (2026-12-26, two
-cores) it passed drc, lvs (1944 devices and 50 ports), pex (871.4 fF of wiring) and lef in 13 s, and the whole
-CI took 589 s. The specification's row `tap_distance` is judged by the bench `taps` (section Own rule script):
-in `make test` at commit bb3f575 (2026-12-26, 8 cores) it read 6.1 um against at most 10 um, and the planted
-fault `tap_row_deleted` was caught there (12.11 um); the array's run took 14 s. The retention and march rows
+`signoff run signoff/array.toml` judges the core. The specification's row `tap_distance` is judged by the
+bench `taps` (section Own rule script). In `make test` at commit bb3f575 (2026-12-26, 8 cores) the array passed
+drc, lvs (1944 devices and 50 ports), pex (871.4 fF of wiring) and lef, the bench read 6.1 um against at most
+10 um, and the planted fault `tap_row_deleted` was caught (12.11 um), in 14 s. In CI on a clean clone of commit
+3ef358e (2026-12-26, held to two cores with taskset) the same run took 19 s and the whole CI 661 s, of which
+pytest took 208 s and `make rules` 8 s. The retention and march rows
 have no bench yet and stay open under `array:spec:retention_current` and `array:spec:march_corner_words`. The
 locked rows `array:drc`, `array:lvs`, `array:pex`, `array:lef` and `array:faults` passed and were removed, as
 were the library's rows for the tap rows, the guard ring and the tiler, the rows of the own rule script and
