@@ -52,7 +52,7 @@ class Spacing:
     space: float  # the least space the rule allows
     found: float  # the space drawn
     run: float
-    box: tuple  # (left, bottom, right, top) of the two facing edges, um
+    box: tuple  # (left, bottom, right, top) of the joined gaps, um
 
 
 # LAYOUT
@@ -378,8 +378,8 @@ def count_transistors(path, cell):
                 try:
                     value = float(values.get(key, "1"))
                 except ValueError:
-                    value = 0.5
-                if value < 1 or not value.is_integer():
+                    value = math.nan
+                if not value >= 1 or not value.is_integer():
                     raise RuleError(f"{path}:{number}: {key} is no whole number: {' '.join(words)}")
                 times *= int(value)
             model = names[-1].lower()
