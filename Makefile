@@ -4,7 +4,8 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-GENERATOR := $(filter-out snipcell/spice.py snipcell/rules.py snipcell/measure/%,$(wildcard snipcell/*.py snipcell/*/*.py)) xschem/bitcell6t.sch
+GENERATOR := $(filter-out snipcell/spice.py snipcell/rules.py snipcell/measure/% snipcell/study/%,$(wildcard snipcell/*.py snipcell/*/*.py)) \
+	xschem/bitcell6t.sch xschem/precharge.sch xschem/writedriver.sch
 LAYOUTS := build/gds/bitcell6t.gds build/gds/tapstrap.gds build/gds/taprow.gds build/gds/array16x16.gds
 ABSTRACTS := build/lef/bitcell6t.lef build/lef/tapstrap.lef build/lef/snipcell_sram.lef build/lef/array16x16.lef
 
@@ -35,8 +36,9 @@ $(LAYOUTS) $(ABSTRACTS) &: $(GENERATOR) | setup
 # The array's netlist is typed out from its tiling by a script beside the committed copy.
 ARRAY_NETLIST := build/netlists/array16x16.spice
 array-netlist: $(ARRAY_NETLIST)
-$(ARRAY_NETLIST): xschem/array16x16.py build/netlists/bitcell6t.spice $(GENERATOR) | setup
-	$(PYTHON) xschem/array16x16.py build/netlists/bitcell6t.spice $@
+ARRAY_CELLS := build/netlists/bitcell6t.spice build/netlists/precharge.spice build/netlists/writedriver.spice
+$(ARRAY_NETLIST): xschem/array16x16.py $(ARRAY_CELLS) $(GENERATOR) | setup
+	$(PYTHON) xschem/array16x16.py $(ARRAY_CELLS) $@
 
 # The committed abstracts in lef/ and the array's netlist must equal the built ones; signoff's check rebuilt compares them.
 abstracts: layouts $(ARRAY_NETLIST)
@@ -95,6 +97,12 @@ SPREAD_SAMPLES ?= 100
 spread: views $(EXTRACTED) $(VENV)/.study
 	$(call timed,spread,$(PYTHON) -m snipcell.study.spread --samples $(SPREAD_SAMPLES))
 	$(PYTHON) -m snipcell.study.spread_report build/study/spread-tt-n$(SPREAD_SAMPLES)
+
+# Precharge and write-driver times at the five corners on signoff's extraction of the core, which must be
+# at build/study/periphery/core_extracted.spice; each run writes a dated folder beside it.
+.PHONY: periphery
+periphery: $(NETLIST_DIR)/precharge.spice $(NETLIST_DIR)/writedriver.spice | setup
+	$(call timed,periphery,$(PYTHON) -m snipcell.study.periphery)
 
 # CHECKS
 # The own rule script on every layout. The bare bitcell has no tie of its own (finding R1), so its LU.b

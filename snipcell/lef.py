@@ -2,7 +2,7 @@ import klayout.db as db
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 USES = {"VDD": "POWER", "VSS": "GROUND"}
-DIRECTIONS = {"WL": "INPUT"}
+DIRECTIONS = {"WL": "INPUT", "D": "INPUT", "WE": "INPUT", "PRE_N": "INPUT"}
 
 
 def site(name, width, height):

@@ -247,9 +247,9 @@ def test_columns_tied_at_their_ends_alone(rows, wanted):
 
 
 def test_core_tap_distance():
-    """The middle tap row halves the columns: every transistor of the core lies within 10 um of a tie of its own well."""
+    """The middle tap row halves the columns: every transistor of the array lies within 10 um of a tie of its own well."""
     measured = rules.tap_distance(rules.Drawing(core().layout, core().cell))
-    assert len(measured) == 6 * 18 * 18
+    assert len(measured) == 6 * 18 * 18 + 16 * (3 + 6)
     assert measured[0][1].um < 10
     assert {kind for kind, _ in measured} == {"nmos", "pmos"}
 
@@ -380,7 +380,7 @@ def test_guard_ring_refuses(tech, kind):
         guard_ring((0, 0, 5, 3), "nwell")
 
 
-# THE CORE
+# THE WHOLE ARRAY
 
 @functools.lru_cache(maxsize=None)
 def core():
@@ -394,7 +394,33 @@ def test_core_plan():
     assert Counter(placement.cell for placement in tiling.placements)["bitcell6t"] == 256
     xs = sorted({placement.x for placement in tiling.placements if placement.cell == "tapstrap"})
     assert len(xs) == 3 and xs[0] == 0 and xs[-1] == pytest.approx(tiling.width - canvas.tiling.cells["tapstrap"].plan.width)
-    assert set(canvas.ports) == set(tiling.pins) | {"VDD", "VSS"}
+    assert list(canvas.ports) == [*(f"WL[{row}]" for row in range(16)), *(f"D[{column}]" for column in range(16)), "WE", "PRE_N", "VDD", "VSS"]
+
+
+def test_periphery_rows_face_the_core():
+    """A precharge at word 0's end of each column and a write driver at word 15's, on the column's level and flip."""
+    canvas = core()
+    tiling = canvas.tiling
+    precharge, driver = (tiling.cells[name] for name in ("precharge", "writedriver"))
+    height = tiling.cells["bitcell6t"].plan.height
+    by_cell = {name: [placement for placement in canvas.periphery if placement.cell == name] for name in ("precharge", "writedriver")}
+    for name, placements in by_cell.items():
+        assert [placement.name for placement in placements] == [f"{'xp' if name == 'precharge' else 'xw'}{column}" for column in range(16)]
+        for column, placement in enumerate(placements):
+            assert placement.y == pytest.approx((column + 1) * height)
+            assert placement.mirror_y == (column % 2 == 0)
+            assert placement.nets["BL"] == f"BL[{column}]" and placement.nets["BLB"] == f"BLB[{column}]"
+    assert {placement.x for placement in by_cell["precharge"]} == {-_width(precharge)}
+    assert {placement.mirror_x for placement in by_cell["precharge"]} == {True}
+    assert {placement.x for placement in by_cell["writedriver"]} == {tiling.width}
+    assert {placement.mirror_x for placement in by_cell["writedriver"]} == {False}
+    assert [placement.nets["D"] for placement in by_cell["writedriver"]] == [f"D[{column}]" for column in range(16)]
+    assert driver.d_track[1] < height
+
+
+def _width(canvas):
+    box = canvas.region("prBoundary").bbox().to_dtype(canvas.layout.dbu)
+    return round(box.right, 6)
 
 
 def test_core_has_one_label_of_each_supply():
@@ -404,7 +430,23 @@ def test_core_has_one_label_of_each_supply():
         texts.update(text.string for text in db.Texts(canvas.cell.shapes(canvas.index(f"{layer}.text"))).each())
     assert texts["VDD"] == 1 and texts["VSS"] == 1
     assert {name for name, count in texts.items() if count != 1} == set()
-    assert len(texts) == 16 + 32 + 2
+    assert len(texts) == 16 + 16 + 2 + 2 + 32
+    assert {f"BL[{column}]" for column in range(16)} | {f"BLB[{column}]" for column in range(16)} <= set(texts)
+
+
+def test_bitline_labels_lie_on_their_rails():
+    """Each bitline's label sits on the Metal2 of that bitline in the first tap row, so the extraction names it."""
+    canvas = core()
+    tiling = canvas.tiling
+    shift = db.DTrans(*canvas.core_origin)
+    metal = canvas.region("Metal2")
+    for text in db.Texts(canvas.cell.shapes(canvas.index("Metal2.text"))).each():
+        if not text.string.startswith("BL"):
+            continue
+        rail = [piece.box for piece in tiling.pins[text.string] if piece.layer == "Metal2" and piece.box.left == 0][0]
+        point = text.position().to_dtype(canvas.layout.dbu)
+        assert (shift * rail).contains(point)
+        assert metal.interacting(db.Region(db.Box(text.position(), text.position()).enlarged(1))).count() == 1
 
 
 @pytest.mark.parametrize("metal, implant, wanted", [(0.3, 0.0, "metal"), (0.0, 0.3, "implant")])
@@ -414,7 +456,7 @@ def test_clearance_takes_the_layer_that_needs_most(tech, metal, implant, wanted)
     canvas = Canvas("core", tech)
     canvas.box("Metal1", -metal, 1.0, 2.0, 2.0)
     canvas.box("pSD", 1.0, -implant, 2.0, 1.0)
-    gap = array16x16.clearance(canvas, 4.0, 4.0)
+    gap = array16x16.clearance(canvas, (0.0, 0.0, 4.0, 4.0))
     need = {"metal": metal + tech.rule("M1_b"), "implant": implant + tech.rule("pSD_b") + tech.rule("pSD_c1")}
     assert gap == pytest.approx(tech.up(need[wanted]))
     assert gap > need["metal" if wanted == "implant" else "implant"]
@@ -423,43 +465,63 @@ def test_clearance_takes_the_layer_that_needs_most(tech, metal, implant, wanted)
 def test_core_ring_clears_the_core(tech):
     canvas = core()
     fresh = array16x16.tiling()
-    gap = array16x16.clearance(fresh.canvas, fresh.width, fresh.height)
+    precharge, driver = array16x16.periphery_cells()
+    array16x16.place_periphery(fresh, precharge, driver)
+    outline = (-_width(precharge), 0.0, fresh.width + _width(driver), fresh.height)
+    gap = array16x16.clearance(fresh.canvas, outline)
     assert gap == canvas.ring_gap
     assert gap >= tech.rule("pSD_b") + tech.rule("pSD_c1")
+    ring = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
     x, y = canvas.core_origin
-    assert x == pytest.approx(gap + tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c"))
-    assert canvas.size == pytest.approx((canvas.tiling.width + 2 * x, canvas.tiling.height + 2 * y))
+    assert x == pytest.approx(gap + ring + _width(precharge))
+    assert y == pytest.approx(gap + ring)
+    assert canvas.size == pytest.approx((outline[2] - outline[0] + 2 * (gap + ring), canvas.tiling.height + 2 * y))
 
 
 # NETLIST
 
-def bitcell_netlist():
-    path = ROOT / "build" / "netlists" / "bitcell6t.spice"
+def built_netlist(name):
+    path = ROOT / "build" / "netlists" / f"{name}.spice"
     if not path.is_file():
         pytest.fail(f"{path} is missing; run make views")
     return path.read_text()
 
 
+def bitcell_netlist():
+    return built_netlist("bitcell6t")
+
+
+def periphery_netlists():
+    return {name: built_netlist(name) for name in ("precharge", "writedriver")}
+
+
+def whole_netlist(bitcell=None, periphery=None):
+    return array16x16.netlist(array16x16.tiling(), bitcell if bitcell is not None else bitcell_netlist(), periphery or periphery_netlists())
+
+
 def test_netlist_counts():
-    text = array16x16.netlist(array16x16.tiling(), bitcell_netlist())
+    text = whole_netlist()
     top = text[text.index(".subckt array16x16"):]
     instances = [line for line in top.splitlines()[1:] if line.startswith("x")]
-    assert len(instances) == 18 * 18
+    assert len(instances) == 18 * 18 + 2 * 16
     assert sum(line.endswith(" bitcell6t") for line in instances) == 256
+    assert sum(line.endswith(" precharge") for line in instances) == 16
+    assert sum(line.endswith(" writedriver") for line in instances) == 16
+    assert "xw15 BL[15] BLB[15] D[15] WE VDD VSS writedriver" in instances
+    assert "xp0 BL[0] BLB[0] PRE_N VDD precharge" in instances
     ports = top.splitlines()[0].split()[2:]
-    assert len(ports) == 16 + 32 + 2 and ports[-2:] == ["VDD", "VSS"]
+    assert ports == array16x16.PORTS and len(ports) == 16 + 16 + 4
     devices = sum(1 for line in text.splitlines() if line.startswith("XM"))
-    assert devices == 4 * 6  # bitcell6t and the dummies of a row, a column and a corner
+    assert devices == 4 * 6 + 3 + 6  # bitcell6t, the dummies of a row, a column and a corner, precharge and writedriver
     assert "sch_path" not in text
 
 
 def test_netlist_matches_the_committed_copy():
-    text = array16x16.netlist(array16x16.tiling(), bitcell_netlist())
-    assert text == (ROOT / "xschem" / "array16x16.spice").read_text()
+    assert whole_netlist() == (ROOT / "xschem" / "array16x16.spice").read_text()
 
 
 def test_netlist_dummy_nodes():
-    text = array16x16.netlist(array16x16.tiling(), bitcell_netlist())
+    text = whole_netlist()
     column = text[text.index(".subckt bitcell6t_dummy_column_wl2"):]
     column = column[:column.index(".ends")]
     assert "XMPG2 VDD WL VDD VSS" in column and "XMPG1 VSS VSS VSS VSS" in column
@@ -474,7 +536,19 @@ def test_netlist_dummy_nodes():
     (lambda text: text.replace("XMPG2", "XMPGX"), "no access device XMPG2")])
 def test_netlist_refuses_a_garbled_bitcell(garble, message):
     with pytest.raises(ValueError, match=message):
-        array16x16.netlist(array16x16.tiling(), garble(bitcell_netlist()))
+        whole_netlist(bitcell=garble(bitcell_netlist()))
+
+
+@pytest.mark.parametrize("name, garble, message", [
+    ("precharge", lambda text: text.replace(".subckt precharge BL BLB PRE_N VDD", ".subckt precharge BLB BL PRE_N VDD"), "ports BLB BL PRE_N VDD"),
+    ("writedriver", lambda text: text.replace(" WE VDD VSS", " VDD VSS"), "ports BL BLB D VDD VSS"),
+    ("writedriver", lambda text: text.replace(".ends", ""), "no .ends"),
+    ("precharge", lambda text: "", "0 subcircuits precharge")])
+def test_netlist_refuses_a_garbled_periphery(name, garble, message):
+    texts = periphery_netlists()
+    texts[name] = garble(texts[name])
+    with pytest.raises(ValueError, match=message):
+        whole_netlist(periphery=texts)
 
 
 # THE EXTRACTED CORE
@@ -488,6 +562,8 @@ def test_extraction_names_every_latch():
     wanted = {net.replace("/", "_") for latch in latches for net in latch}
     assert len(wanted) == 512
     assert wanted <= names
+    # ngspice reads node names in any case, and the extraction writes the bitlines in lower case.
+    assert {f"{rail}[{column}]" for rail in ("bl", "blb") for column in range(16)} <= {name.lower() for name in names}
 
 
 # ABSTRACT

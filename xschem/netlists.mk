@@ -1,10 +1,10 @@
 # SPICE NETLISTS FROM THE XSCHEM SCHEMATICS
 NETLIST_SOURCE := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 NETLIST_DIR ?= build/netlists
-NETLIST_CELLS := bitcell6t tapstrap
+NETLIST_CELLS := bitcell6t tapstrap precharge writedriver
 NETLISTS := $(NETLIST_CELLS:%=$(NETLIST_DIR)/%.spice) $(NETLIST_CELLS:%=$(NETLIST_DIR)/lvs/%.cdl)
 BENCH_DIR ?= build/benches
-BENCHES := hold read write drv leak
+BENCHES := hold read write drv leak retention
 BENCH_DECKS := $(BENCHES:%=$(BENCH_DIR)/%.sp)
 XSCHEM ?= xschem
 
@@ -44,3 +44,15 @@ $(NETLIST_DIR)/lvs/%.cdl: $(NETLIST_SOURCE)/%.sch $(NETLIST_SOURCE)/%.sym $(NETL
 # A bench is a whole deck, so its top level is no .subckt.
 $(BENCH_DIR)/%.sp: $(NETLIST_SOURCE)/tb_%.sch $(NETLIST_SOURCE)/bitcell6t.sch $(NETLIST_SOURCE)/bitcell6t.sym $(NETLIST_SOURCE)/xschemrc
 	$(call xschem_netlist,set top_is_subckt 0,$(bench_complete))
+
+# The retention bench instantiates the array, whose netlist xschem/array16x16.py types out, so the deck holds
+# no array; signoff and the tests supply it. The deck includes the nodesets and the state check, which are
+# written from the tiler's list of data latches.
+RETENTION_LATCHES := $(BENCH_DIR)/retention_latches.txt
+RETENTION_BLOCK := $(BENCH_DIR)/retention_nodesets.inc $(BENCH_DIR)/retention_check.inc
+$(BENCH_DIR)/retention.sp: $(NETLIST_SOURCE)/tb_retention.sch $(NETLIST_SOURCE)/array16x16.sym $(NETLIST_SOURCE)/xschemrc | $(RETENTION_BLOCK)
+	$(call xschem_netlist,set top_is_subckt 0,$(bench_complete))
+$(RETENTION_LATCHES): $(GENERATOR) snipcell/measure/retention.py | setup
+	$(PYTHON) -m snipcell.measure.retention latches $@
+$(RETENTION_BLOCK) &: $(RETENTION_LATCHES) snipcell/measure/retention.py
+	$(PYTHON) -m snipcell.measure.retention block $< $(RETENTION_BLOCK)

@@ -7,12 +7,13 @@ from .. import tech as technology
 from ..geometry import Pin
 from ..schematic import MOS_MODELS
 from ..primitives.taps import guard_ring
-from ..primitives.tiler import tile
-from . import bitcell6t, tapstrap
+from ..primitives.tiler import Placement, boundary, transform, tile
+from . import bitcell6t, periphery, tapstrap
 
 ROWS, COLUMNS = 16, 16
 TAP_ROWS_AT = (0, ROWS // 2, ROWS)  # both ends and the middle of every column
 NAME = "array16x16"
+PORTS = [*(f"WL[{row}]" for row in range(ROWS)), *(f"D[{column}]" for column in range(COLUMNS)), "WE", "PRE_N", "VDD", "VSS"]
 
 
 def tiling(size=None, kit=None):
@@ -22,32 +23,62 @@ def tiling(size=None, kit=None):
     return tile(cell, ROWS, COLUMNS, functools.partial(bitcell6t.dummy, size=size, kit=kit), tap, TAP_ROWS_AT, name=NAME)
 
 
-def clearance(canvas, width, height):
-    """Distance from the core's outline to the ring's Activ, from how far each layer passes the outline."""
+def clearance(canvas, box):
+    """Distance from the outline (left, bottom, right, top) to the ring's Activ, from how far each layer passes it."""
     kit = canvas.tech
     rule = kit.rule
+    left, bottom, right, top = box
 
     def reach(layer):
-        box = canvas.region(layer).bbox().to_dtype(canvas.layout.dbu)
-        return max(0.0, -box.left, -box.bottom, box.right - width, box.top - height)
+        found = canvas.region(layer).bbox().to_dtype(canvas.layout.dbu)
+        return max(0.0, left - found.left, bottom - found.bottom, found.right - right, found.top - top)
 
     return kit.up(max(reach("Metal1") + rule("M1_b"), reach("GatPoly") + rule("Gat_d"), reach("Activ") + rule("Act_b"),
                       reach("NWell") + rule("NW_f"), reach("pSD") + rule("pSD_b") + rule("pSD_c1")))
 
 
+def periphery_cells(size=None, kit=None):
+    kit = kit or technology.load()
+    plan = bitcell6t.Plan(size or bitcell6t.sizes(), kit)
+    return periphery.precharge(plan, kit=kit), periphery.writedriver(plan, kit=kit)
+
+
+def place_periphery(tiled, precharge, writedriver):
+    """A precharge at word 0's end of every bitline column and a write driver at word 15's, both turned to face the core."""
+    layout, canvas = tiled.canvas.layout, tiled.canvas
+    height = tiled.cells["bitcell6t"].plan.height
+    placed = []
+    for source, x, mirror_x, prefix in ((precharge, -boundary(precharge)[0], True, "xp"), (writedriver, tiled.width, False, "xw")):
+        made = layout.create_cell(source.cell.name)
+        made.copy_tree(source.cell)
+        tiled.cells[source.cell.name] = source
+        for column in range(COLUMNS):
+            level = column + 1
+            nets = {"BL": f"BL[{column}]", "BLB": f"BLB[{column}]", "D": f"D[{column}]", "PRE_N": "PRE_N", "WE": "WE", "VDD": "VDD", "VSS": "VSS"}
+            placement = Placement(f"{prefix}{column}", source.cell.name, round(x, 6), round(level * height, 6), mirror_x, level % 2 == 1,
+                                  {port: nets[port] for port in periphery.PORTS[source.cell.name]})
+            canvas.cell.insert(db.DCellInstArray(made.cell_index(), transform(placement, boundary(source))))
+            placed.append(placement)
+    return placed
+
+
 def draw(size=None, kit=None):
-    """The core: the tiling inside a substrate guard ring, with its supply grid tied to the ring and its ports."""
+    """The whole array: the tiling with its precharge and write-driver rows inside a substrate guard ring, the supply grid
+    tied to the ring, and its ports."""
     kit = kit or technology.load()
     tiled = tiling(size, kit)
     canvas, width, height = tiled.canvas, tiled.width, tiled.height
     plan = tiled.cells["bitcell6t"].plan
+    precharge, writedriver = periphery_cells(size, kit)
+    placed = place_periphery(tiled, precharge, writedriver)
+    outline = (-boundary(precharge)[0], 0.0, round(width + boundary(writedriver)[0], 6), height)
 
     # GUARD RING
-    gap = clearance(canvas, width, height)
-    ring = guard_ring((-gap, -gap, round(width + gap, 6), round(height + gap, 6)), "ptap", kit=kit, name=f"{NAME}_ring")
+    gap = clearance(canvas, outline)
+    ring = guard_ring((round(outline[0] - gap, 6), -gap, round(outline[2] + gap, 6), round(height + gap, 6)), "ptap", kit=kit, name=f"{NAME}_ring")
     canvas.place(ring)
     outer = ring.region("Activ").bbox().to_dtype(canvas.layout.dbu)
-    ring_width = round(-gap - outer.left, 6)
+    ring_width = round(-gap - outer.bottom, 6)
 
     # SUPPLY STRAPS TO THE RING
     # Every tap row's VSS strap runs on to the ring at both ends and drops onto its Metal1 there.
@@ -64,19 +95,26 @@ def draw(size=None, kit=None):
             _drop(canvas, plan, (left + right) / 2, ring_middle)
 
     # PORTS
-    # Wordlines run on to the top of the ring, bitlines to its left side.
+    # Wordlines, PRE_N and WE run on Metal3 to the top of the ring, D on Metal2 to its right side.
     ports = {}
+    first_tap = taps[0]
     for net, pieces in tiled.pins.items():
         if net.startswith("WL"):
             line = next(piece.box for piece in pieces if piece.layer == "Metal3")
-            box = (line.left, height, line.right, round(outer.top, 6))
-            canvas.pin(net, "Metal3", box)
-            ports[net] = [Pin("Metal3", db.DBox(*box))]
+            ports[net] = [_port(canvas, net, "Metal3", (line.left, height, line.right, round(outer.top, 6)))]
         else:
+            # Bitlines are labelled on their rail in the first tap row, for the benches, and are no ports.
             rail = next(piece.box for piece in pieces if piece.layer == "Metal2" and piece.box.left == 0)
-            box = (round(outer.left, 6), rail.bottom, 0.0, rail.top)
-            canvas.pin(net, "Metal2", box)
-            ports[net] = [Pin("Metal2", db.DBox(*box))]
+            canvas.label("Metal2", net, kit.down(first_tap + plan.width / 2), kit.down((rail.bottom + rail.top) / 2))
+    top_level = round((COLUMNS + 1) * plan.height, 6)
+    for net, source, x in (("PRE_N", precharge, -precharge.lines["PRE_N"]), ("WE", writedriver, round(width + writedriver.lines["WE"], 6))):
+        half = kit.rule("Mn_a") / 2
+        ports[net] = [_port(canvas, net, "Metal3", (round(x - half, 6), top_level, round(x + half, 6), round(outer.top, 6)))]
+    for placement in placed:
+        if placement.cell == "writedriver":
+            box = transform(placement, boundary(writedriver)) * db.DBox(0, writedriver.d_track[0], 1, writedriver.d_track[1])
+            net = placement.nets["D"]
+            ports[net] = [_port(canvas, net, "Metal2", (round(outline[2], 6), round(box.bottom, 6), round(outer.right, 6), round(box.top, 6)))]
     middle = taps[len(taps) // 2]
     for net in ("VDD", "VSS"):
         left, right = straps[net]
@@ -84,18 +122,25 @@ def draw(size=None, kit=None):
         for strap in supply[net]:
             canvas.box("Metal3.pin", strap.box.left, strap.box.bottom, strap.box.right, strap.box.top)
         ports[net] = supply[net]
+    ports = {net: ports[net] for net in PORTS}
 
-    # The block's lower left goes to the origin; the core then starts at (core_origin).
+    # The block's lower left goes to the origin.
     canvas.cell.shapes(canvas.index("prBoundary")).clear()
     shift = db.DTrans(-outer.left, -outer.bottom)
     canvas.cell.transform(shift)
     canvas.box("prBoundary", 0, 0, round(outer.width(), 6), round(outer.height(), 6))
     canvas.ports = {net: [Pin(piece.layer, shift * piece.box) for piece in pieces] for net, pieces in ports.items()}
     canvas.tiling = tiled
+    canvas.periphery = placed
     canvas.ring_gap = gap
     canvas.size = (round(outer.width(), 6), round(outer.height(), 6))
     canvas.core_origin = (round(-outer.left, 6), round(-outer.bottom, 6))
     return canvas
+
+
+def _port(canvas, net, layer, box):
+    canvas.pin(net, layer, box)
+    return Pin(layer, db.DBox(*box))
 
 
 def _drop(canvas, plan, x, y):
@@ -118,26 +163,34 @@ def _drop(canvas, plan, x, y):
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$")
 
 
-def netlist(tiled, bitcell_text):
-    """The SPICE netlist of the core, from a tiling and xschem's netlist of bitcell6t."""
+def netlist(tiled, bitcell_text, periphery_texts):
+    """The SPICE netlist of the array, from a tiling and xschem's netlists of bitcell6t, precharge and writedriver."""
     body = _subcircuit(bitcell_text, "bitcell6t")
     template = [DEVICE.match(line) for line in body[1:-1] if not line.startswith("*")]
     if not template or not all(match and match[6].split()[0] in MOS_MODELS for match in template):
         raise ValueError("the netlist of bitcell6t holds a line that is no MOS instance of drain, gate, source and bulk")
-    ports = [f"WL[{row}]" for row in range(ROWS)] + [f"{rail}[{column}]" for column in range(COLUMNS) for rail in ("BL", "BLB")]
-    lines = [f"* {NAME}: {ROWS} words of {COLUMNS} bits with edge dummies and tap rows.",
+    lines = [f"* {NAME}: {ROWS} words of {COLUMNS} bits with edge dummies, tap rows, precharge and write drivers.",
              "* Generated by xschem/array16x16.py from the tiling in snipcell/blocks/array16x16.py; do not edit.", ""]
     lines += [*(line for line in body if not line.startswith("**")), ""]
     used = dict.fromkeys(placement.cell for placement in tiled.placements)
     for name in used:
         if name not in ("bitcell6t", "tapstrap"):
             lines += [*_dummy(name, tiled.cells[name], template), ""]
-    lines.append(f".subckt {NAME} {' '.join(ports)} VDD VSS")
+    for name in ("precharge", "writedriver"):
+        block = _subcircuit(periphery_texts[name], name)
+        if block[0].split()[2:] != periphery.PORTS[name]:
+            raise ValueError(f"the subcircuit {name} has the ports {' '.join(block[0].split()[2:])}, not {' '.join(periphery.PORTS[name])}")
+        lines += [*(line for line in block if not line.startswith("**")), ""]
+    lines.append(f".subckt {NAME} {' '.join(PORTS)}")
     for placement in tiled.placements:
         if placement.cell == "tapstrap":
             continue
         order = _ports(tiled.cells[placement.cell])
         lines.append(f"{placement.name} {' '.join(placement.nets[port] for port in order)} {placement.cell}")
+    for column in range(COLUMNS):
+        lines.append(f"xp{column} BL[{column}] BLB[{column}] PRE_N VDD precharge")
+    for column in range(COLUMNS):
+        lines.append(f"xw{column} BL[{column}] BLB[{column}] D[{column}] WE VDD VSS writedriver")
     lines += [".ends", ""]
     return "\n".join(lines)
 

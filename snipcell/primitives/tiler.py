@@ -47,7 +47,7 @@ def tile(cell, rows, cols, dummy, tap, tap_rows_at=(), name="array"):
     if wrong:
         raise TileError(f"tap rows at {wrong} lie outside the {rows} rows")
     kit = cell.tech
-    width, height = _boundary(cell)
+    width, height = boundary(cell)
     kinds = {"row": dummy(f"{cell.cell.name}_dummy_row", RIM, "shared"),
              "corner": dummy(f"{cell.cell.name}_dummy_corner", RIM, "tied"),
              "column_wl1": dummy(f"{cell.cell.name}_dummy_column_wl1", ("WL", "VSS"), "tied"),
@@ -67,7 +67,7 @@ def tile(cell, rows, cols, dummy, tap, tap_rows_at=(), name="array"):
     made = {}
     placements, latches = [], []
     pins = {}
-    tap_width = _boundary(tap)[0]
+    tap_width = boundary(tap)[0]
     x, core_index, taps = 0.0, 0, 0
     for kind, index in slots:
         if kind == "tap":
@@ -108,13 +108,13 @@ def tile(cell, rows, cols, dummy, tap, tap_rows_at=(), name="array"):
         if placement.cell not in made:
             made[placement.cell] = layout.create_cell(placement.cell)
             made[placement.cell].copy_tree(source.cell)
-        size = _boundary(source)
-        transform = _transform(placement, size)
-        array.cell.insert(db.DCellInstArray(made[placement.cell].cell_index(), transform))
+        size = boundary(source)
+        moved = transform(placement, size)
+        array.cell.insert(db.DCellInstArray(made[placement.cell].cell_index(), moved))
         for port, pieces in source.pins.items():
             net = placement.nets.get(port)
             if net and net not in ("VDD", "VSS"):
-                pins.setdefault(net, []).extend(Pin(piece.layer, transform * piece.box) for piece in pieces)
+                pins.setdefault(net, []).extend(Pin(piece.layer, moved * piece.box) for piece in pieces)
     total = (round(x, 6), round((cols + 2) * height, 6))
     array.box("prBoundary", 0, 0, *total)
     return Tiling(array, canvases, placements, pins, latches, *total)
@@ -133,7 +133,7 @@ def _facing_gate(level, mirror_y):
     return 2 if top_edge_faces != mirror_y else 1
 
 
-def _transform(placement, size):
+def transform(placement, size):
     width, height = size
     x = placement.x + (width if placement.mirror_x else 0)
     y = placement.y + (height if placement.mirror_y else 0)
@@ -146,7 +146,7 @@ def _transform(placement, size):
     return db.DCplxTrans(1, 0, False, x, y)
 
 
-def _boundary(canvas):
+def boundary(canvas):
     """(width, height) of the cell's prBoundary, which must be one box from the origin."""
     boxes = [polygon.bbox().to_dtype(canvas.layout.dbu) for polygon in canvas.region("prBoundary").merged().each()]
     if len(boxes) != 1 or boxes[0].left != 0 or boxes[0].bottom != 0:
@@ -168,7 +168,7 @@ def _check_pitch(cell, kinds, tap, width, height, rails):
     if mirrored != rails:
         raise TileError(f"the rails of {cell.cell.name} at {rails} are not alike about its middle, so a mirrored row would not meet them")
     for other in [*kinds.values(), tap]:
-        size = _boundary(other)
+        size = boundary(other)
         wanted = (size[0], height) if other is tap else (width, height)
         if size != wanted:
             raise TileError(f"{other.cell.name} is {size[0]:g} x {size[1]:g} um, and must be {wanted[0]:g} x {wanted[1]:g} um "
