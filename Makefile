@@ -98,10 +98,20 @@ spread: views $(EXTRACTED) $(VENV)/.study
 	$(call timed,spread,$(PYTHON) -m snipcell.study.spread --samples $(SPREAD_SAMPLES))
 	$(PYTHON) -m snipcell.study.spread_report build/study/spread-tt-n$(SPREAD_SAMPLES)
 
-# Precharge and write-driver times at the five corners on signoff's extraction of the core, which must be
-# at build/study/periphery/core_extracted.spice; each run writes a dated folder beside it.
+# Precharge and write-driver times at the five corners on signoff's extraction of the core alone, as drawn
+# at commit $(CORE_COMMIT) before the periphery rows; each run writes a dated folder beside it. The core is
+# built in a worktree of that commit with this venv, whose python -m finds the worktree's package first.
+CORE_COMMIT := 0fe414b
+CORE_EXTRACTED := build/study/periphery/core_extracted.spice
+$(CORE_EXTRACTED): | setup
+	rm -rf build/core && git worktree prune && git worktree add --detach build/core $(CORE_COMMIT)
+	$(MAKE) -C build/core VENV=$(CURDIR)/$(VENV) HOME=$(HOME) views
+	cd build/core && $(SIGNOFF) extract signoff/array.toml array16x16
+	mkdir -p $(@D) && cp build/core/build/extracted/array16x16.spice $@
+	git worktree remove --force build/core
+
 .PHONY: periphery
-periphery: $(NETLIST_DIR)/precharge.spice $(NETLIST_DIR)/writedriver.spice | setup
+periphery: $(NETLIST_DIR)/precharge.spice $(NETLIST_DIR)/writedriver.spice $(CORE_EXTRACTED) | setup
 	$(call timed,periphery,$(PYTHON) -m snipcell.study.periphery)
 
 # CHECKS

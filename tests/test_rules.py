@@ -386,7 +386,7 @@ def test_taps_bench_on_the_array():
     done = run("taps", ARRAY_GDS, "--cell", "array16x16", "--netlist", ARRAY_NETLIST)
     assert done.returncode == rules.MET, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    assert figures["transistors"] == "1944"
+    assert figures["transistors"] == str(6 * 18 * 18 + 16 * (3 + 6))  # cells and dummies, precharge and write drivers
     assert 0 < float(figures["max_distance_um"]) < 10
 
 
@@ -397,7 +397,7 @@ def test_taps_bench_fails_with_one_device_more_in_the_netlist(tmp_path):
     netlist.write_text(text.replace("\n.ends", "\n" + extra + ".ends", 1))
     done = run("taps", ARRAY_GDS, "--cell", "array16x16", "--netlist", netlist)
     assert done.returncode == rules.FAILED
-    assert "measured for 1944 transistors" in done.stderr and "holds 1945" in done.stderr
+    assert "measured for 2088 transistors" in done.stderr and "holds 2089" in done.stderr
     assert "max_distance_um" not in done.stdout
 
 
