@@ -5,7 +5,7 @@ This table holds the findings R1 to R10 of "Design review of the first plan",
 one case from a second review of the plan (S1, from the issue "Cases from
 a second review of the plan", in which nothing was simulated), findings T1,
 T2 and T3 of the same document's section "Review of steps 6 to 9 on the chosen
-cell", findings U1 and U2 of its section "Review of steps 9 and 10 on the second
+cell", findings U1, U2 and U3 of its section "Review of steps 9 and 10 on the second
 pick", and a row of our own for the proof of the project's extraction on a
 plain wire (W1). Each row gives
 the failing case with its figures, its severity, the fix or the reason for
@@ -90,10 +90,16 @@ and sections named in the rows are sections of the same document.
        deck prints the current only when every latch holds, together with
        the count of latches checked (section 6).
      - The tiler's list of latches is built, and tests/test_array.py checks
-       its count on a 2 by 2, a 3 by 4 and the 16 by 16 tiling. Open, step 9:
-       the retention bench. With one latch's nodeset dropped no current may
-       be printed, and the clean run must print the full count. Key
-       ``array:spec:retention_current``.
+       its count on a 2 by 2, a 3 by 4 and the 16 by 16 tiling. The
+       retention bench includes nodesets and a state check written by
+       ``snipcell.measure.retention`` from that list. tests/test_retention.py
+       in CI: a deck with one latch's nodeset dropped and another latch's
+       storage net misspelt prints no current and names both latches, the
+       clean deck checks the tiler's 256 latches, and a list that is
+       missing, empty, garbled, holds a latch twice or a count other than the
+       tiler's is refused. ``signoff run signoff/array.toml`` prints
+       latches = 256 and the current at all five corners (README, section
+       Array).
    * - R4
      - Once sign-off uses the project's extraction, a bitcell fault rebuilt
        by ``make views`` would leave the old netlist in build/pex. signoff
@@ -306,7 +312,7 @@ and sections named in the rows are sections of the same document.
        join every column's rails. Each tap row's VSS strap runs on to the
        guard ring at both ends and drops onto its Metal1. The array's top
        cell has one VDD and one VSS label, on the middle tap row's straps
-       (section Array core of the README).
+       (section Array of the README).
      - ``signoff run signoff/array.toml`` in CI (``make test``): lvs passes
        on the core with 1944 devices and 50 ports (clean clone of commit
        008c003, 2026-12-26). tests/test_array.py: exactly one VDD and one
@@ -379,10 +385,11 @@ and sections named in the rows are sections of the same document.
        with the data. After
        ``signoff extract signoff/array.toml array16x16`` (``make test``),
        every latch of the tiler's list is found in the extracted netlist,
-       512 storage nets named apart. Open, step 9: the retention bench's
-       count of latches and its current against the per-cell sum (key
-       ``array:spec:retention_current``).
-
+       512 storage nets named apart. On the extracted array the retention
+       bench prints latches = 256 at every corner, and at ff its 161.76 nA
+       is 0.967 of the sum of one extracted cell's leakage times 324 and the
+       periphery's, each simulated alone (``python -m
+       snipcell.study.retention``, 2026-12-26).
    * - U2
      - signoff refuses a command bench that never reads
        ``$SIGNOFF_NETLIST``, whatever ``no_corners`` says, and the rule
@@ -396,9 +403,27 @@ and sections named in the rows are sections of the same document.
      - ``signoff run signoff/array.toml`` in CI prints
        ``spec.tap_distance=6.1`` and judges ``tap_row_deleted`` on
        ``spec:tap_distance`` (``make test`` at commit bb3f575). In
-       tests/test_rules.py the bench on the built array counts 1944
-       transistors, and a copy of the extracted netlist with one device more
+       tests/test_rules.py the bench on the built array counts 2088
+       transistors (1944 until the periphery rows), and a copy of the extracted netlist with one device more
        fails with exit 2 and prints no figure.
+
+   * - U3
+     - The march's 224 s a corner was measured without parasitics. With RC
+       splitting, 30 ns took 95 to 104 s a run with five corners at once on
+       8 cores, so 200 ns would bring the array sign-off to 15 to 18 minutes
+       against its 15.
+     - The array sign-off's time.
+     - A 5 ns cycle and ``tran 20p 100n``, parasitics ``c`` unless resistance
+       is shown to matter. The write driver must flip the far cell, and the
+       precharge restore a bitline to 90% of VDD, each within a quarter
+       cycle.
+     - ``make periphery`` (2026-12-26): on the core's extraction the
+       schematic driver flips word 0's cell in 225 to 324 ps and the
+       precharge restores the bitline in 159 to 258 ps over the five
+       corners, against 1.25 ns. The review's 30 ps for the flip was not
+       reproduced. Open, issue 27: the march bench, one read repeated at a
+       5 ps step, and its share of the array sign-off time. Key
+       ``array:spec:march_corner_words``.
 
    * - W1
      - An extraction that is not proved on a plain wire can be wrong by a

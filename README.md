@@ -8,8 +8,8 @@ The library draws sg13_lv_nmos and sg13_lv_pmos fingers with shared diffusion (`
 (`mirrored_pair`) and substrate and n-well tie rows (`tap_row`) under the kit's ordinary logic rules. Layer
 numbers and rule values are read from the kit's own files at run time. The tiler `tile` abuts a cell into an
 array with a ring of edge dummies and tap rows, and `guard_ring` draws a closed ring of ties. The blocks so far
-are the 6T bitcell `bitcell6t`, its tap and strap cell `tapstrap`, and the core of the 16 by 16 array
-`array16x16`. The bitcell and the tap cell are row cells: the bitlines BL and BLB, the VDD and VSS
+are the 6T bitcell `bitcell6t`, its tap and strap cell `tapstrap`, a column's precharge `precharge` and write
+driver `writedriver`, and the 16 by 16 array `array16x16`. The bitcell and the tap cell are row cells: the bitlines BL and BLB, the VDD and VSS
 rails (Metal2) and the n-well stripe run along x, and the wordline WL (Metal3) runs along y. The layout
 generators take the device sizes from the xschem schematics in `xschem/`. The bitcell's sizes (pull-up
 0.3/0.2 um, pull-down 0.4/0.2 um, access 0.3/0.2 um) come from the sizing study in `doc/sizing.md`. The
@@ -20,7 +20,9 @@ with klayout.db and the kit's layer stack, and the bitcell is signed off on it a
 |---|---|---|
 | bitcell6t | 1.33 x 3.39 | BL BLB WL VDD VSS |
 | tapstrap | 1.33 x 3.39 | BL BLB VDD VSS |
-| array16x16 (core) | 29.21 x 62.30 | WL[15:0] BL[15:0] BLB[15:0] VDD VSS |
+| precharge | 3.27 x 3.39 | BL BLB PRE_N VDD |
+| writedriver | 3.23 x 3.39 | BL BLB D WE VDD VSS |
+| array16x16 | 35.71 x 62.30 | WL[15:0] D[15:0] WE PRE_N VDD VSS |
 
 The bitcell is the thin cell turned on its side. The lower half holds one diffusion strip with the BL contact,
 the access device PG1, node q, the pull-down PD1 and a VSS contact, with the pull-up PU1 above it in the n-well
@@ -37,11 +39,10 @@ it crosses. Both cells share the site `snipcell_sram` of their size. `make views
 the abstracts and the array's netlist are also kept in `lef/` and `xschem/` (`make abstracts`), and sign-off
 checks that they equal the built ones.
 
-## Array core
+## Array
 
-`array16x16` is so far the core of the array: 16 words of 16 bits, the edge dummies, the tap rows and a
-substrate guard ring. The precharge and write-driver rows and the ports D, WE and PRE_N are not built yet, so
-the array as the specification describes it is still open (see signoff/pending and the last paragraph here).
+`array16x16` holds 16 words of 16 bits, the edge dummies, three tap rows, a precharge at word 0's end of every
+bitline column and a write driver at word 15's end, all inside a substrate guard ring.
 
 The core is drawn by `tile` (`snipcell/primitives/tiler.py`), in the memory's own terms. A row is a word, placed
 along x, with its wordline along y; a column is a bitline pair, along x. Every second row is mirrored in x and
@@ -50,9 +51,9 @@ A column runs tap row, dummy row, words 0 to 7, tap row, words 8 to 15, dummy ro
 (`TAP_ROWS_AT = (0, 8, 16)` in `snipcell/blocks/array16x16.py`); a tap row is a line of tap cells across every
 column, dummy columns included, so at most four cells lie between any cell and its nearest tap row. The own
 rule script (section Own rule script) puts the farthest transistor 6.100 um from a tie of its own well, against
-the specification's 10 um, and 12.11 um without the middle tap row. The guard ring's
-Activ lies 0.34 um outside the core, a distance taken from how far each layer of the core passes its outline
-and the kit's spacing to the ring (the pSD spacing decides).
+the specification's 10 um, and 12.11 um without the middle tap row. The guard ring's Activ lies 0.34 um outside
+the outline of the core and periphery, a distance taken from how far each layer passes that outline and the
+kit's spacing to the ring (the pSD spacing decides).
 
 A dummy is the bitcell drawn by the same generator (`bitcell6t.dummy`) with q strapped to VSS and qb to VDD in
 Metal1, so it holds no state and leaks as a cell holding 0. The two dummy rows share the data bitlines, and
@@ -62,38 +63,129 @@ Mirrored rows share a wordline pad, so the pad of a dummy column on the edge it 
 word's wordline, and one access device of each such dummy has its gate on WL[r]. Its drain and source are both
 at VDD (qb and BLB), so it only loads the wordline; its other access device has its gate on VSS.
 
+### Precharge and write driver
+
+Both periphery cells are drawn by `snipcell/blocks/periphery.py` on the column's pitch, with the side that meets
+the tap row at x = 0, where their Metal2 continues the column's rails. The array places them on the data
+columns' levels with the column's flip in y, and turns the precharge in x to face the core.
+
+- `precharge`: MP1 and MP2 pull BL and BLB to VDD and MEQ joins them while PRE_N is low. MP1 and MP2 are a
+  `mirrored_pair` on a shared VDD source, and MEQ is a `mos` on the pair's BLB diffusion, in the column's
+  n-well stripe with an n-well tie beside them. The three gates meet in a poly bar in the track that the
+  column's VSS rail takes elsewhere, and climb from there to the PRE_N line on Metal3.
+- `writedriver`: MN1 and MN2 in series pull BL to VSS when WE is high and D low, and MN3 and MN4 pull BLB
+  when WE and D are high. The inverter MPI and MNI gives not D. The BL stack lies along the column's bottom
+  side and the BLB stack, mirrored, along its top side, so WE is one poly line through both to its Metal3
+  line. The inverter's nmos shares the BL stack's VSS diffusion, its pmos sits in the n-well stripe above, and
+  the cell has an n-well tie and a substrate tie. D comes in on Metal2 at the far side.
+
+The sizes are in the schematics `xschem/precharge.sch` and `xschem/writedriver.sch`, from which the layout reads
+them. They were set by the study `make periphery` (outside CI, `snipcell/study/periphery.py`), which simulates the schematic
+periphery on column 0 of signoff's extraction of the core alone (commit 0fe414b, before the periphery rows; the
+make rule rebuilds it in a worktree of that commit). The far cell, word 0, starts in the other state; WL[0] and
+WE rise with PRE_N high, and the write time runs from their 50% point to q and qb crossing. After the write the
+precharge time runs from PRE_N falling through 50% to the driven bitline at 90% of VDD. Both limits are a
+quarter of the march's 5 ns cycle, 1.25 ns, and the first sizes tried met both at every corner.
+
+| cell | devices | w/l (um) |
+|---|---|---|
+| precharge | MP1, MP2, MEQ (pmos) | 0.5/0.13 |
+| writedriver | MN1 to MN4 (nmos stacks) | 0.5/0.13 |
+| writedriver | MPI (pmos), MNI (nmos) of the inverter | 0.3/0.13 |
+
+| corner | write 0 (ps) | write 1 (ps) | precharge BL (ps) | precharge BLB (ps) | bitline (fF) | periphery off, 16 columns (nA) |
+|---|---|---|---|---|---|---|
+| tt | 264.1 | 265.5 | 206.6 | 206.8 | 16.75 | 1.07 |
+| ss | 322.5 | 324.1 | 258.0 | 258.4 | 16.85 | 0.20 |
+| ff | 224.8 | 226.2 | 158.5 | 158.7 | 16.65 | 6.71 |
+| sf | 305.3 | 307.0 | 185.5 | 185.7 | 16.78 | 1.67 |
+| fs | 233.4 | 234.7 | 225.4 | 225.7 | 16.72 | 1.46 |
+
+These are from `make periphery` on 2026-12-26 (run folder `build/study/periphery/20261226-043216`, 1.2 V, 27 C,
+`tran 1p 4n`, the study as committed in 07fd88a). The bitline is the charge that ramps it to 0.9 VDD over the
+swing, 11.63 fF of it the extraction's wiring. The off-current is 16 times one precharge and the larger of one
+write driver's with D at 0 or 1, in the retention state. About half of each write time is the bitline falling
+through the stack. At tt the precharge time, 206.6 ps, lies between the bitline charged by MP1 alone at its
+current into 0 V (170.5 ps) and the same charge taken over MP1's current at every bitline voltage (235.2 ps, a
+DC sweep of MP1); the study flags a ratio to the second outside 1/1.4 to 1.4. The extraction has no wire
+resistance, so where along the column the cell lies does not show in these times. Finding U3 of the design
+review gave the driver 30 ps to flip the cell; these runs take 225 to 324 ps, within the limit by four times.
+
+### Ports, labels and the supply grid
+
+| port | layer | leaves at |
+|---|---|---|
+| WL[15:0] | Metal3 | the top edge, over the ring |
+| PRE_N, WE | Metal3 | the top edge, from the precharge and write-driver rows |
+| D[15:0] | Metal2 | the right edge, from each write driver |
+| VDD, VSS | Metal3 | the straps of the tap rows, labelled once on the middle tap row |
+
+BL[c] and BLB[c] are no ports: each carries a text label on its rail in the first tap row, so that the
+extraction names them for the benches (in lower case, `bl[3]`, which ngspice reads alike). The tap rows form the
+supply grid (finding T2 of the design review): their Metal3 straps join every column's VDD and VSS rails, and
+each tap row's VSS strap runs on to the guard ring at both ends, where a Via2, a Metal2 landing and a Via1 drop
+it onto the ring's Metal1. The periphery takes its supply from the rails of the tap row beside it. The abstract
+`lef/array16x16.lef` is a block: the ports are pins, and over each metal an obstruction covers the layer's
+bounding box less the pins.
+
 | part | count | area (um2) | share of the block |
 |---|---|---|---|
-| data cells | 256 | 1154.2 | 63.4% |
-| edge dummies | 68 | 306.6 | 16.8% |
-| tap cells | 54 | 243.5 | 13.4% |
-| guard ring and its clearance | | 115.5 | 6.3% |
-| block (the ring's outer edge) | | 1819.8 | 7.11 um2 a bit, 1.58 times the bitcell |
+| data cells | 256 | 1154.2 | 51.9% |
+| edge dummies | 68 | 306.6 | 13.8% |
+| tap cells | 54 | 243.5 | 10.9% |
+| precharge | 16 | 177.4 | 8.0% |
+| write drivers | 16 | 175.2 | 7.9% |
+| guard ring, its clearance and the periphery rows' empty ends | | 167.9 | 7.5% |
+| block (the ring's outer edge) | | 2224.7 | 8.69 um2 a bit, 1.93 times the bitcell |
 
-The tap rows form the supply grid (finding T2 of the design review): their Metal3 straps join every column's
-VDD and VSS rails, and each tap row's VSS strap runs on to the guard ring at both ends, where a Via2, a Metal2
-landing and a Via1 drop it onto the ring's Metal1. The top cell has exactly one VDD and one VSS label, on the
-straps of the middle tap row. WL[r] leaves on Metal3 at the top edge, over the ring, and BL[c] and BLB[c] on
-Metal2 at the left edge. The abstract `lef/array16x16.lef` is a block: the ports are pins, and over each metal
-an obstruction covers the layer's bounding box less the pins.
+### Schematic
 
 The schematic is typed out by `xschem/array16x16.py` into `xschem/array16x16.spice` (`make views` writes it to
-`build/netlists`, `make abstracts` renews the committed copy). It holds `bitcell6t` as xschem writes it, one
-subcircuit for each kind of dummy (the bitcell's devices with the nodes that its metal ties), and the 324
-instances under the names of the tiler: `xr{row}c{column}` for the data cells. The tiler's list of latches
-names their storage nets, for example `xr3c5/q`, which signoff's extraction calls `xr3c5_q`.
+`build/netlists`, `make abstracts` renews the committed copy). It holds `bitcell6t`, `precharge` and `writedriver`
+as xschem writes them, one subcircuit for each kind of dummy (the bitcell's devices with the nodes that its
+metal ties), and the instances under the names of the tiler: `xr{row}c{column}` for the data cells, `xp{column}`
+and `xw{column}` for the periphery. The tiler's list of latches names their storage nets, for example
+`xr3c5/q`, which signoff's extraction calls `xr3c5_q`. The symbol `xschem/array16x16.sym` is for the benches.
 
-`signoff run signoff/array.toml` judges the core. The specification's row `tap_distance` is judged by the
-bench `taps` (section Own rule script). In `make test` at commit bb3f575 (2026-12-26, 8 cores) the array passed
-drc, lvs (1944 devices and 50 ports), pex (871.4 fF of wiring) and lef, the bench read 6.1 um against at most
-10 um, and the planted fault `tap_row_deleted` was caught (12.11 um), in 14 s. In CI on a clean clone of commit
-3ef358e (2026-12-26, held to two cores with taskset) the same run took 19 s and the whole CI 661 s, of which
-pytest took 208 s and `make rules` 8 s. The retention and march rows
-have no bench yet and stay open under `array:spec:retention_current` and `array:spec:march_corner_words`. The
-locked rows `array:drc`, `array:lvs`, `array:pex`, `array:lef` and `array:faults` passed and were removed, as
-were the library's rows for the tap rows, the guard ring and the tiler, the rows of the own rule script and
-`faults:tap_row_deleted`. The precharge and write-driver rows and the ports D[15:0], WE and PRE_N are not
-built, and signoff/pending has no row for them; the array's sign-off will judge them when they are drawn.
+### Retention
+
+The retention testbench (`xschem/tb_retention.sch`, `build/benches/retention.sp`) holds the whole extracted array
+at {vdd} with every wordline, WE and D at 0 and PRE_N at 0, so the precharge holds the bitlines at VDD and the
+write drivers are off. `python -m snipcell.measure.retention` writes the tiler's list of the 256 data latches
+(`build/benches/retention_latches.txt`) and, from that list, the deck's two include files: the nodesets, in a
+checkerboard with q = VDD where word + bit is even, and the state check. The check counts a latch as held when
+its storage nets end at least 0.8 VDD apart the stored way, and echoes the name of every latch that does not.
+The deck prints `latches`, and `current_na`, the current of the VDD source, only when every latch holds. The
+edge dummies hold no state and are not in the list (finding U1). The list is refused when it is empty, garbled,
+holds a latch twice or a count other than the tiler's (tests/test_retention.py).
+
+| corner | current_na | latches |
+|---|---|---|
+| tt | 26.415 | 256 |
+| ss | 4.2844 | 256 |
+| ff | 161.76 | 256 |
+| sf | 17.030 | 256 |
+| fs | 57.735 | 256 |
+
+The figures are from `signoff sim signoff/array.toml retention --corner C` on 2026-12-26 on the extracted array of
+commit 298ed0a, 14 to 15 s a corner, against at most 256 nA; the schematic at tt gave 26.942 nA. The current of
+the VDD source includes the 1.86 nA (at ff) that leaves through the gate nets' 0 V sources. A second simulation,
+`python -m snipcell.study.retention` (same day, ff, 9.6 s), measures each part alone: an extracted bitcell leaks
+0.5027 nA holding either value, a precharge 0.0677 nA and a write driver 0.2033 nA. The 324 cells, dummies
+included, and 16 of each periphery cell sum to 167.21 nA, and the whole array's 161.76 nA is 0.967 of that
+(within the 10% asked for). Counted with BL at 0, as 36 of the dummies have it, the sum is 162.02 nA. In
+tests/test_retention.py a deck with one latch's nodeset dropped and another latch's storage net misspelt prints
+no current and names both latches (the dropped one sat at q = qb = 0.516 V and the array drew 10.29 uA in a
+scratch run), and the clean deck checks exactly the tiler's 256 latches.
+
+### Sign-off
+
+`signoff run signoff/array.toml` judges the whole array. In `make test` on 2026-12-26 (8 cores, the tree of commit
+07fd88a with this section) it passed drc, lvs (2088 devices and 36 ports), pex (956.1 fF of wiring), lef and the
+committed copies, the bench `taps` read 6.1 um against at most 10 um, the retention row met its 256 nA at all
+five corners (161.76 nA at ff), and the planted fault `tap_row_deleted` was caught, in 26 s; pytest took 238 s in
+the same run. The march row has no bench yet and stays open under
+`array:spec:march_corner_words` (issue 27).
 
 The fault `tap_row_deleted` is the patch `tests/faults/tap_row_deleted.patch`, which drops the middle tap row
 from the tiler call in `snipcell/blocks/array16x16.py` (`make views` rebuilds the array from the copy). Without
@@ -138,11 +230,11 @@ bench `taps` of `signoff/array.toml` runs `python -m snipcell.rules taps` on the
 comments and continuation lines as ngspice does; an include, an undefined or twice-defined subcircuit or a
 garbled line is an error.
 
-`make rules` (run by `make test`) prints, in `make test` at commit bb3f575:
+`make rules` (run by `make test`) prints, in `make test` on the tree of commit 07fd88a (2026-12-26):
 
 | cell | LU.b (um) | N+ areas past 20 um | wide-metal violations | tap distance (um) | transistors |
 |---|---|---|---|---|---|
-| array16x16 | 6.345 | 0 | 0 | 6.100 (an nmos) | 1944, as in the extracted netlist |
+| array16x16 | 6.345 | 0 | 0 | 6.100 (an nmos) | 2088, as in the extracted netlist |
 | taprow (tapstrap, bitcell6t, tapstrap) | 1.026 | 0 | 0 | 0.781 | 6 |
 | bitcell6t alone | no tie | 4 | 0 | not run (no tie to measure to) | |
 
@@ -175,7 +267,7 @@ the peak memory of the study's ngspice runs) and patch, and the sign-off command
 
 `signoff` is a tool the project needs: `signoff run signoff/bitcell.toml` judges the bitcell and the tap cell
 (DRC, LVS, extraction, LEF and the specification rows), and `signoff run signoff/array.toml` the array (section
-Array core). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the list `signoff/pending`, which CI prints and
+Array). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the list `signoff/pending`, which CI prints and
 which names everything of the specification that is not built or not met yet.
 
 The bitcell is signed off twice, on two extractions of the same layout. The first run simulates Magic's extraction,
@@ -370,7 +462,7 @@ extracts the lone cell and counts the substrate as VSS), from `make pex-compare`
 | qb | 0.529 | 0.480 | 1.10 |
 | total | 2.207 | 3.110 | 0.71 |
 
-The tap cell's Metal3 straps (section Array core) lowered our figures from a total of 2.274 fF at commit cd2507a.
+The tap cell's Metal3 straps (section Array) lowered our figures from a total of 2.274 fF at commit cd2507a.
 They lie 0.82 um from the wordline, within Metal3's height over the silicon, and cut the strip into which our
 model spreads the wordline's fringe; the coupling to the strap gives back less than the fringe cut off, so WL to
 VSS fell from 0.516 to 0.416 fF. A grounded conductor brought near a line cannot lower the line's total
