@@ -184,7 +184,9 @@ scratch run), and the clean deck checks exactly the tiler's 256 latches.
 07fd88a with this section) it passed drc, lvs (2088 devices and 36 ports), pex (956.1 fF of wiring), lef and the
 committed copies, the bench `taps` read 6.1 um against at most 10 um, the retention row met its 256 nA at all
 five corners (161.76 nA at ff), and the planted fault `tap_row_deleted` was caught, in 26 s; pytest took 238 s in
-the same run. The march row has no bench yet and stays open under
+the same run. In CI on a clean clone of commit 74de728 (2026-12-26, empty
+HOME) the array's sign-off took 20 s and the whole CI 415 s on 8 cores (pytest 241 s), and 49 s and 677 s held to
+two cores with taskset (pytest 203 s). The march row has no bench yet and stays open under
 `array:spec:march_corner_words` (issue 27).
 
 The fault `tap_row_deleted` is the patch `tests/faults/tap_row_deleted.patch`, which drops the middle tap row
