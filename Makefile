@@ -100,12 +100,13 @@ spread: views $(EXTRACTED) $(VENV)/.study
 
 # Precharge and write-driver times at the five corners on signoff's extraction of the core alone, as drawn
 # at commit $(CORE_COMMIT) before the periphery rows; each run writes a dated folder beside it. The core is
-# built in a worktree of that commit with this venv, whose python -m finds the worktree's package first.
+# built in a worktree of that commit with this venv and the worktree's package first on the path. -o keeps
+# the worktree's make from installing its package into this venv.
 CORE_COMMIT := 0fe414b
 CORE_EXTRACTED := build/study/periphery/core_extracted.spice
 $(CORE_EXTRACTED): | setup
 	rm -rf build/core && git worktree prune && git worktree add --detach build/core $(CORE_COMMIT)
-	$(MAKE) -C build/core VENV=$(CURDIR)/$(VENV) HOME=$(HOME) views
+	PYTHONPATH=$(CURDIR)/build/core $(MAKE) -C build/core VENV=$(CURDIR)/$(VENV) -o $(CURDIR)/$(VENV)/.installed HOME=$(HOME) views
 	cd build/core && $(SIGNOFF) extract signoff/array.toml array16x16
 	mkdir -p $(@D) && cp build/core/build/extracted/array16x16.spice $@
 	git worktree remove --force build/core

@@ -1,12 +1,11 @@
 from pathlib import Path
 
 from .. import schematic as schematic_reader
-from .. import tech as technology
 from ..geometry import Canvas
-from ..primitives.mos import contact_gap, mos
+from ..primitives.mos import mos
 from ..primitives.pair import mirrored_pair
 from ..primitives.taps import tap_row
-from . import bitcell6t, tapstrap
+from . import tapstrap
 from .bitcell6t import Size
 
 FOLDER = Path(__file__).resolve().parents[2] / "xschem"
@@ -131,7 +130,7 @@ def precharge(plan, size=None, kit=None, name="precharge"):
     tie_size = round(2 * rule("Cnt_c") + contact, 6)
     tie_length = max(tie_size, kit.up(rule("Act_d") / tie_size))
     tie = canvas.place(tap_row("ntap", tie_length, tie_size, kit=kit, name=f"{name}_ntap"), MARGIN, kit.down(middle - tie_size / 2))["tie"][0]
-    tapstrap._strap_to_rail(canvas, plan, "VDD", tie.box, rails["VDD"])
+    tapstrap.strap_to_rail(canvas, plan, "VDD", tie.box, rails["VDD"])
 
     # DEVICES: BL, MP1, VDD, MP2, BLB, MEQ, BL
     device = mos("pmos", pull.w, pull.l, metal_area=False, kit=kit)
@@ -233,7 +232,7 @@ def writedriver(plan, size=None, kit=None, name="writedriver"):
     # LOWER STRIP
     lower = {key: _place(canvas, devices[key], x, low) for key, x in (("MNI", x_db), ("MN2", x_vss), ("MN1", x_n))}
     upper = {}
-    for key, x in (("MN2", x_vss), ("MN1", x_n)):
+    for key, x in (("MN4", x_vss), ("MN3", x_n)):
         device = mos("nmos", size[key].w, size[key].l, contacts="high", metal_area=False, kit=kit)
         upper[key] = canvas.place(device, round(x - device.device.contacts[0], 6), round(height - low - device.device.w, 6))
     inverter = _place(canvas, devices["MPI"], x_db, pmos_bottom)
@@ -248,9 +247,9 @@ def writedriver(plan, size=None, kit=None, name="writedriver"):
     _column(canvas, plan, "VSS", x_vss, lower["MN2"]["SD0"][0], _middle(rails["VSS"]), grow="down")
     _column(canvas, plan, "BL", x_bl, lower["MN1"]["SD1"][0], _middle(rails["BL"]))
     _column(canvas, plan, "n1", x_n, lower["MN1"]["SD0"][0], grow="down")
-    _column(canvas, plan, "VSS", x_vss, upper["MN2"]["SD0"][0], _middle(rails["VSS_top"]), grow="up")
-    _column(canvas, plan, "BLB", x_bl, upper["MN1"]["SD1"][0], _middle(rails["BLB"]))
-    _column(canvas, plan, "n2", x_n, upper["MN1"]["SD0"][0], grow="up")
+    _column(canvas, plan, "VSS", x_vss, upper["MN4"]["SD0"][0], _middle(rails["VSS_top"]), grow="up")
+    _column(canvas, plan, "BLB", x_bl, upper["MN3"]["SD1"][0], _middle(rails["BLB"]))
+    _column(canvas, plan, "n2", x_n, upper["MN3"]["SD0"][0], grow="up")
     vdd_y = round(inverter["SD1"][0].box.center().y, 6)
     vdd_track = (rails["VDD"][0], kit.up(vdd_y + half_via + rule("V1_c1")))
     _column(canvas, plan, "VDD", x_vss, inverter["SD1"][0], vdd_y, grow="down")
@@ -268,7 +267,7 @@ def writedriver(plan, size=None, kit=None, name="writedriver"):
     canvas.box("GatPoly", gate["MNI"].left, gate["MNI"].bottom, gate["MNI"].right, round(d_y + pad, 6))
     _poly_contact(canvas, plan, "D", x_d, d_y)
     data_y = kit.down(height - strip_top - rule("Cnt_e") - contact / 2)  # the D gate's contact, under the BLB stack
-    canvas.box("GatPoly", top_gate["MN2"].left, round(data_y - pad, 6), top_gate["MN2"].right, top_gate["MN2"].bottom)
+    canvas.box("GatPoly", top_gate["MN4"].left, round(data_y - pad, 6), top_gate["MN4"].right, top_gate["MN4"].bottom)
     _poly_contact(canvas, plan, "D", x_data, data_y)
     half = kit.up(half_via + rule("V1_c"))
     canvas.wire("D", "Metal1", round(x_d - contact / 2, 6), round(d_y - contact / 2, 6), round(x_data + half, 6), round(d_y + contact / 2, 6))
@@ -278,21 +277,20 @@ def writedriver(plan, size=None, kit=None, name="writedriver"):
     canvas.box("Via1", x_data - half_via, d_via - half_via, x_data + half_via, d_via + half_via)
 
     # WE
-    canvas.box("GatPoly", gate["MN1"].left, gate["MN1"].top, gate["MN1"].right, top_gate["MN1"].bottom)
+    canvas.box("GatPoly", gate["MN1"].left, gate["MN1"].top, gate["MN1"].right, top_gate["MN3"].bottom)
     we_y = kit.down((rails["VDD"][0] + vdd_track[1]) / 2)
     _poly_contact(canvas, plan, "WE", x_we, we_y, via=True)
     _up_to_metal3(canvas, plan, "WE", x_we, we_y, height, kit.down(min(we_y - rails["BL"][1], d_track[0] - we_y) - rule("Mn_b")))
 
     # TIES
     # The n-well tie sits under the VDD rail beside the inverter, the substrate tie under the top VSS rail.
-    middle = round((rails["VDD"][0] + rails["VDD"][1]) / 2, 6)
     tie = canvas.place(tap_row("ntap", tie_length, tie_size, kit=kit, name=f"{name}_ntap"), MARGIN, kit.down(pmos_bottom))["tie"][0]
-    tapstrap._strap_to_rail(canvas, plan, "VDD", tie.box, rails["VDD"])
+    tapstrap.strap_to_rail(canvas, plan, "VDD", tie.box, rails["VDD"])
     substrate_length = kit.down(x_vss - edge - rule("pSD_d") - rule("pSD_c1") - MARGIN)
     vss_top = rails["VSS_top"]
     substrate = tap_row("ptap", substrate_length, tie_size, kit=kit, name=f"{name}_ptap")
     tie = canvas.place(substrate, MARGIN, kit.down((vss_top[0] + vss_top[1]) / 2 - tie_size / 2))["tie"][0]
-    tapstrap._strap_to_rail(canvas, plan, "VSS", tie.box, vss_top)
+    tapstrap.strap_to_rail(canvas, plan, "VSS", tie.box, vss_top)
 
     # METAL2
     _rail(canvas, plan, "BL", rails["BL"], x_bl, pin=True)

@@ -35,13 +35,13 @@ def draw(size=None, kit=None):
     cell.box("pSD", left - margin, 0, width - left + margin, top + margin)
     cell.box("pSD", left - margin, round(height - top - margin, 6), width - left + margin, height)
     for tie, rail in zip(ties, [track for net, track in plan.rails() if net == "VSS"]):
-        _strap_to_rail(cell, plan, "VSS", tie.box, rail)
+        strap_to_rail(cell, plan, "VSS", tie.box, rail)
 
     # N-WELL TIE, under the VDD rail
     margin = rule("NW_e")
     well_tie = tap_row("ntap", length, round(height - 2 * (well_bottom + margin), 6), kit=kit, name="tapstrap_ntap")
     tie = cell.place(well_tie, left, well_bottom + margin)["tie"][0]
-    _strap_to_rail(cell, plan, "VDD", tie.box, plan.vdd_rail)
+    strap_to_rail(cell, plan, "VDD", tie.box, plan.vdd_rail)
     cell.box("NWell", 0, well_bottom, width, round(height - well_bottom, 6))
 
     # IMPLANT AT THE SIDES, over a neighbouring bitcell's pull-up contacts
@@ -86,7 +86,7 @@ def _via_centres(plan, low, high):
     return [plan.kit.down(first + index * pitch) for index in range(count)]
 
 
-def _strap_to_rail(cell, plan, net, strap, rail):
+def strap_to_rail(cell, plan, net, strap, rail):
     """A Via1 in the middle of the rail over the tie, with the tie's strap grown to hold it."""
     kit, rule = plan.kit, plan.kit.rule
     half = plan.via1 / 2
