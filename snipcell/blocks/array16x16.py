@@ -43,20 +43,26 @@ def periphery_cells(size=None, kit=None):
     return periphery.precharge(plan, kit=kit), periphery.writedriver(plan, kit=kit)
 
 
+def periphery_instance(cell, column):
+    """The instance name of a column's precharge or write driver, and the array's net on each of its ports."""
+    nets = {"BL": f"BL[{column}]", "BLB": f"BLB[{column}]", "D": f"D[{column}]", "PRE_N": "PRE_N", "WE": "WE", "VDD": "VDD", "VSS": "VSS"}
+    prefix = {"precharge": "xp", "writedriver": "xw"}[cell]
+    return f"{prefix}{column}", {port: nets[port] for port in periphery.PORTS[cell]}
+
+
 def place_periphery(tiled, precharge, writedriver):
     """A precharge at word 0's end of every bitline column and a write driver at word 15's, both turned to face the core."""
     layout, canvas = tiled.canvas.layout, tiled.canvas
     height = tiled.cells["bitcell6t"].plan.height
     placed = []
-    for source, x, mirror_x, prefix in ((precharge, -boundary(precharge)[0], True, "xp"), (writedriver, tiled.width, False, "xw")):
+    for source, x, mirror_x in ((precharge, -boundary(precharge)[0], True), (writedriver, tiled.width, False)):
         made = layout.create_cell(source.cell.name)
         made.copy_tree(source.cell)
         tiled.cells[source.cell.name] = source
         for column in range(COLUMNS):
             level = column + 1
-            nets = {"BL": f"BL[{column}]", "BLB": f"BLB[{column}]", "D": f"D[{column}]", "PRE_N": "PRE_N", "WE": "WE", "VDD": "VDD", "VSS": "VSS"}
-            placement = Placement(f"{prefix}{column}", source.cell.name, round(x, 6), round(level * height, 6), mirror_x, level % 2 == 1,
-                                  {port: nets[port] for port in periphery.PORTS[source.cell.name]})
+            name, nets = periphery_instance(source.cell.name, column)
+            placement = Placement(name, source.cell.name, round(x, 6), round(level * height, 6), mirror_x, level % 2 == 1, nets)
             canvas.cell.insert(db.DCellInstArray(made.cell_index(), transform(placement, boundary(source))))
             placed.append(placement)
     return placed
@@ -187,10 +193,10 @@ def netlist(tiled, bitcell_text, periphery_texts):
             continue
         order = _ports(tiled.cells[placement.cell])
         lines.append(f"{placement.name} {' '.join(placement.nets[port] for port in order)} {placement.cell}")
-    for column in range(COLUMNS):
-        lines.append(f"xp{column} BL[{column}] BLB[{column}] PRE_N VDD precharge")
-    for column in range(COLUMNS):
-        lines.append(f"xw{column} BL[{column}] BLB[{column}] D[{column}] WE VDD VSS writedriver")
+    for cell in ("precharge", "writedriver"):
+        for column in range(COLUMNS):
+            name, nets = periphery_instance(cell, column)
+            lines.append(f"{name} {' '.join(nets.values())} {cell}")
     lines += [".ends", ""]
     return "\n".join(lines)
 
