@@ -115,6 +115,11 @@ $(CORE_EXTRACTED): | setup
 periphery: $(NETLIST_DIR)/precharge.spice $(NETLIST_DIR)/writedriver.spice $(CORE_EXTRACTED) | setup
 	$(call timed,periphery,$(PYTHON) -m snipcell.study.periphery)
 
+# The march at each corner with its time and peak memory, and its least split read again at a 5 ps step.
+.PHONY: march-study
+march-study: views $(ARRAY_EXTRACTED) | setup
+	$(call timed,march study,$(PYTHON) -m snipcell.study.march)
+
 # CHECKS
 # The own rule script on every layout. The bare bitcell has no tie of its own (finding R1), so its LU.b
 # must come out missed, which is exit 1; in its row between tap cells it is met.

@@ -100,6 +100,12 @@ and sections named in the rows are sections of the same document.
        tiler's is refused. ``signoff run signoff/array.toml`` prints
        latches = 256 and the current at all five corners (README, section
        Array).
+
+       The march bench includes the same nodesets, so the 240 latches that
+       it leaves alone start held (tests/test_march.py checks the include),
+       and its post script judges the 32 latches of words 0 and 15 after
+       every write, at the five corners in ``signoff run
+       signoff/array.toml``.
    * - R4
      - Once sign-off uses the project's extraction, a bitcell fault rebuilt
        by ``make views`` would leave the old netlist in build/pex. signoff
@@ -160,11 +166,15 @@ and sections named in the rows are sections of the same document.
        array a corner took 224 s at 20 ps and about 1,110 s at 5 ps. At 5 ps
        CI on 2 cores would need about 76 minutes, against 60 allowed.
      - Breaks the CI time limit.
-     - A 10 ns cycle, ``tran 20p 200n``, and only the bitlines and strobed
-       nets saved (section 6).
-     - Open, step 9. Outside CI, one read repeated at 5 ps must agree on the
-       split within a few mV. CI prints the time of each signoff run. Key
-       ``array:spec:march_corner_words``.
+     - A fixed cycle and step, and only the bitlines and strobed nets saved
+       (section 6). Row U3 set the cycle to 5 ns and the transient to
+       ``tran 20p 100n``.
+     - ``signoff run signoff/array.toml`` runs the march at the five
+       corners, and CI prints its time (README, section Array). Each corner
+       took 255 to 265 s and 188 MiB (``make march-study``, 2026-12-26).
+       The same study read the smallest split (ss, word 0, cycle 18, bit 0)
+       again at a 5 ps step: 255.14 mV against 257.94 mV at 20 ps, 2.80 mV
+       apart, within the 5 mV allowed.
    * - R8
      - A DRV bench stepping the supply by 10 mV costs 4.9 to 16 s a run. Its
        200 runs (40 samples at 5 corners) take 16 to 54 core-minutes, half of
@@ -421,9 +431,15 @@ and sections named in the rows are sections of the same document.
        schematic driver flips word 0's cell in 225 to 324 ps and the
        precharge restores the bitline in 159 to 258 ps over the five
        corners, against 1.25 ns. The review's 30 ps for the flip was not
-       reproduced. Open, issue 27: the march bench, one read repeated at a
-       5 ps step, and its share of the array sign-off time. Key
-       ``array:spec:march_corner_words``.
+       reproduced.
+
+       The march bench has the 5 ns cycle and ``tran 20p 100n`` with
+       parasitics ``c``. It passes at the five corners with no fail and
+       257.94 mV of smallest split (ss) in ``signoff sim signoff/array.toml
+       march`` (2026-12-26), and the 5 ps repeat of that read is 2.80 mV
+       away (row R7). By hand the bitline's Metal2 adds at most 16 ohm to
+       an ss read path of some 25 kohm, and the wordline's Metal3 about
+       1 ps to the far cell (README, section March).
 
    * - W1
      - An extraction that is not proved on a plain wire can be wrong by a

@@ -4,7 +4,7 @@ NETLIST_DIR ?= build/netlists
 NETLIST_CELLS := bitcell6t tapstrap precharge writedriver
 NETLISTS := $(NETLIST_CELLS:%=$(NETLIST_DIR)/%.spice) $(NETLIST_CELLS:%=$(NETLIST_DIR)/lvs/%.cdl)
 BENCH_DIR ?= build/benches
-BENCHES := hold read write drv leak retention
+BENCHES := hold read write drv leak retention march
 BENCH_DECKS := $(BENCHES:%=$(BENCH_DIR)/%.sp)
 XSCHEM ?= xschem
 
@@ -56,3 +56,11 @@ $(RETENTION_LATCHES): $(GENERATOR) snipcell/measure/retention.py | setup
 	$(PYTHON) -m snipcell.measure.retention latches $@
 $(RETENTION_BLOCK) &: $(RETENTION_LATCHES) snipcell/measure/retention.py
 	$(PYTHON) -m snipcell.measure.retention block $< $(RETENTION_BLOCK)
+
+# The march bench instantiates the array too, and includes its stimulus, saved nets and table, written from the
+# same latch list, and the retention bench's nodesets.
+MARCH_BLOCK := $(BENCH_DIR)/march_stimulus.inc $(BENCH_DIR)/march_save.inc $(BENCH_DIR)/march_table.inc
+$(BENCH_DIR)/march.sp: $(NETLIST_SOURCE)/tb_march.sch $(NETLIST_SOURCE)/array16x16.sym $(NETLIST_SOURCE)/xschemrc | $(MARCH_BLOCK) $(RETENTION_BLOCK)
+	$(call xschem_netlist,set top_is_subckt 0,$(bench_complete))
+$(MARCH_BLOCK) &: $(RETENTION_LATCHES) snipcell/measure/march.py snipcell/measure/retention.py
+	$(PYTHON) -m snipcell.measure.march block $< $(MARCH_BLOCK)

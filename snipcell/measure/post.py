@@ -12,8 +12,9 @@ class MeasureError(ValueError):
     """A bench's output that cannot give its figure."""
 
 
-def table(path, names, least=3):
-    """The columns named in names (the scale left out), one row a point, as an array."""
+def table(path, names, least=3, scale=False):
+    """The columns named in names (the scale left out), one row a point, as an array; with
+    scale, the scale's column first."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -36,7 +37,7 @@ def table(path, names, least=3):
             raise MeasureError(f"{path}:{number}: {len(values)} values where the header names {len(header)}")
         if not all(np.isfinite(values)):
             raise MeasureError(f"{path}:{number}: a value is not a number")
-        rows.append(values[1:])
+        rows.append(values if scale else values[1:])
     if len(rows) < least:
         raise MeasureError(f"{path}: {len(rows)} points are too few")
     return np.array(rows)
@@ -63,17 +64,18 @@ def numbered(folder, pattern, what):
     return found, len(steps)
 
 
-def main(name, measure, figures, argv=None):
+def main(name, measure, figures, argv=None, notes=None):
     """Measure the run folder (argv's first entry, or $SIGNOFF_DIR) and print its figures as
-    'name = value'. Exit status 1 on a failed measure, 2 without a folder; a failed
-    measure prints no figure."""
+    'name = value', after the lines that notes gives. Exit status 1 on a failed measure, 2
+    without a folder; a failed measure prints no figure."""
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print(f"{name}: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        lines = [f"{key} = {value}" for key, value in figures(measure(folder))]
+        result = measure(folder)
+        lines = (notes(result) if notes else []) + [f"{key} = {value}" for key, value in figures(result)]
     except MeasureError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1

@@ -178,16 +178,73 @@ tests/test_retention.py a deck with one latch's nodeset dropped and another latc
 no current and names both latches (the dropped one sat at q = qb = 0.516 V and the array drew 10.29 uA in a
 scratch run), and the clean deck checks exactly the tiler's 256 latches.
 
+### March
+
+The march testbench (`xschem/tb_march.sch`, `build/benches/march.sp`) runs March C- on words 0 and 15 of the
+whole extracted array at 1.2 V: up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0), one operation a
+5 ns cycle, 20 cycles in `tran 20p 100n`, with wiring capacitance only (parasitics `c`). A write drives all 16
+bits of the word alike, because the bench ties the 16 D inputs together. The other 14 wordlines stay at 0, and
+the 240 latches that the march does not touch start in the retention bench's checkerboard.
+
+| time in the cycle (ns) | event |
+|---|---|
+| 0.1 | D takes a write's value |
+| 1.0 | PRE_N rises, precharge off |
+| 1.1 | WE rises (writes only) |
+| 1.2 | the word's wordline rises; its midpoint is at 1.225 |
+| 1.325 | strobe of a read, 100 ps after the wordline's midpoint |
+| 2.2 | the wordline falls |
+| 2.3 | WE falls |
+| 2.5 | PRE_N falls, precharge on until 1.0 of the next cycle |
+| 5.0 | end of the cycle, where a write is judged |
+
+Every edge takes 50 ps. `python -m snipcell.measure.march block` writes the PWL sources, the saved nets and the
+table from the tiler's latch list (`build/benches/march_*.inc`). The deck saves the controls, the 32 bitlines and
+the 64 storage nets of the two words and writes them with `wrdata`. Each source drives the array through a
+resistor (10 ohm for the controls and the idle wordlines, 1 ohm for the supply). Straight from ideal sources the
+run stopped at its last step with a time step too small, at all five corners at 100 ns and once in six
+shortened runs (at 25 ns). The source's current did not converge on a step of a few ulps there.
+
+The post script `python -m snipcell.measure.march` decodes each cycle's operation from the saved controls and
+refuses a run whose controls are not March C-, a missing vector, a transient that ends early and a garbled
+table. A read of a bit is right when its bitline pair has split by at least 100 mV the stored way at the
+strobe, and a write when the latch's q - qb is at least 0.8 VDD the written way at the end of its cycle. The
+script names every wrong read and write and the read with the smallest split, and prints `fails` (wrong bit
+reads and writes, of 160 each) and `split_min_mv`.
+
+| corner | fails | split_min_mv | read that sets it | time (s) | peak memory (MiB) |
+|---|---|---|---|---|---|
+| tt | 0 | 326.66 | r0 of word 0, element 2 up(r0,w1), cycle 2, bit 0 | 255 | 188 |
+| ss | 0 | 257.94 | r0 of word 0, element 6 up(r0), cycle 18, bit 0 | 265 | 188 |
+| ff | 0 | 394.63 | r0 of word 0, element 6 up(r0), cycle 18, bit 0 | 258 | 188 |
+| sf | 0 | 290.65 | r0 of word 0, element 6 up(r0), cycle 18, bit 0 | 265 | 188 |
+| fs | 0 | 359.61 | r0 of word 0, element 6 up(r0), cycle 18, bit 0 | 256 | 188 |
+
+`signoff sim signoff/array.toml march` gave these fails and splits on 2026-12-26 on the extracted array of the
+tree of commit 58960ba with this bench (five corners at once on 8 cores, 267 s in all), and
+`make march-study` the same figures from its own runs of the deck, with each run's time and ngspice's peak
+memory (five at once). Bit 0 sets the smallest split at every corner. The study also read the smallest split
+(ss, cycle 18) again over the first 19 cycles at a 5 ps step: 255.14 mV against 257.94 mV at 20 ps, 2.80 mV
+apart against the 5 mV allowed, in 850 s and 221 MiB.
+
+A cell of word 15 cut from its wordline, in a copy of the extracted array (tests/test_march.py, with the cell
+named in tests/cases/march/cut_access.txt), fails every one of its five reads, with splits of -1.7 to 9.8 mV,
+and both writes of 1, since it starts and stays at 0. Nothing else fails (tt, 256 s in `pytest` on
+2026-12-26). The reads that follow a write of the other value on the shared bitlines are among the five.
+
+The march is signed off on wiring capacitance alone. By hand, with the kit's sheet resistance of 0.088 ohm per
+square, a 0.2 um Metal2 bitline across the block's 35.7 um has at most 16 ohm, 0.06% of the 25 kohm that an ss
+cell's read (48 uA into 16.7 fF at the strobe) presents, and a 0.2 um Metal3 wordline along the 62.3 um height has 27 ohm,
+which with its load of some 45 fF (17.5 fF of wiring in the extraction and 32 access gates) delays the far cell
+by about 1 ps, against a 50 ps edge and a 100 ps strobe.
+
 ### Sign-off
 
-`signoff run signoff/array.toml` judges the whole array. In `make test` on 2026-12-26 (8 cores, the tree of commit
-07fd88a with this section) it passed drc, lvs (2088 devices and 36 ports), pex (956.1 fF of wiring), lef and the
-committed copies, the bench `taps` read 6.1 um against at most 10 um, the retention row met its 256 nA at all
-five corners (161.76 nA at ff), and the planted fault `tap_row_deleted` was caught, in 26 s; pytest took 238 s in
-the same run. In CI on a clean clone of commit 74de728 (2026-12-26, empty
-HOME) the array's sign-off took 20 s and the whole CI 415 s on 8 cores (pytest 241 s), and 49 s and 677 s held to
-two cores with taskset (pytest 203 s). The march row has no bench yet and stays open under
-`array:spec:march_corner_words` (issue 27).
+`signoff run signoff/array.toml` judges the whole array. On 2026-12-26 (8 cores, the tree of commit 58960ba with
+the march) it passed drc, lvs (2088 devices and 36 ports), pex, lef and the committed copies, the bench `taps`
+read 6.1 um against at most 10 um, the retention row met its 256 nA at all five corners, the march had no fail
+at any corner, and the planted fault `tap_row_deleted` was caught, ending in `SIGNOFF PASS` after 293 s, of
+which the specification's benches took 284 s. CI_TIMES
 
 The fault `tap_row_deleted` is the patch `tests/faults/tap_row_deleted.patch`, which drops the middle tap row
 from the tiler call in `snipcell/blocks/array16x16.py` (`make views` rebuilds the array from the copy). Without
