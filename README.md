@@ -223,8 +223,9 @@ reads and writes, of 160 each) and `split_min_mv`.
 `signoff sim signoff/array.toml march` gave these fails and splits on 2026-12-26 on the extracted array of the
 tree of commit 58960ba with this bench (five corners at once on 8 cores, 267 s in all), and
 `make march-study` the same figures from its own runs of the deck, with each run's time and ngspice's peak
-memory (five at once). Bit 0 sets the smallest split at every corner. The study also read the smallest split
-(ss, cycle 18) again over the first 19 cycles at a 5 ps step: 255.14 mV against 257.94 mV at 20 ps, 2.80 mV
+memory (five at once). Bit 0 sets the smallest split at every corner. At ss the reads of 0, on BL, split by 258
+to 259 mV and the reads of 1 by 274 to 277 mV, and in the read that sets the smallest split the 16 bits lie
+within 0.6 mV, bits 0 and 15 lowest. The study also read the smallest split (ss, cycle 18) again over the first 19 cycles at a 5 ps step: 255.14 mV against 257.94 mV at 20 ps, 2.80 mV
 apart against the 5 mV allowed, in 850 s and 221 MiB.
 
 A cell of word 15 cut from its wordline, in a copy of the extracted array (tests/test_march.py, with the cell
@@ -241,10 +242,12 @@ by about 1 ps, against a 50 ps edge and a 100 ps strobe.
 ### Sign-off
 
 `signoff run signoff/array.toml` judges the whole array. On 2026-12-26 (8 cores, the tree of commit 58960ba with
-the march) it passed drc, lvs (2088 devices and 36 ports), pex, lef and the committed copies, the bench `taps`
-read 6.1 um against at most 10 um, the retention row met its 256 nA at all five corners, the march had no fail
-at any corner, and the planted fault `tap_row_deleted` was caught, ending in `SIGNOFF PASS` after 293 s, of
-which the specification's benches took 284 s. CI_TIMES
+the march) it passed drc, lvs (2088 devices and 36 ports), pex, lef and the committed copies, the bench `taps` read
+6.1 um against at most 10 um, the retention row met its 256 nA at all five corners, the march had no fail at any
+corner, and the planted fault `tap_row_deleted` was caught, ending in `SIGNOFF PASS` after 293 s, of which the
+specification's benches took 284 s. In CI on a clean clone of commit 31e0be5 (2026-12-26, empty HOME, held to two
+cores with taskset) the array's sign-off took 784 s and the whole CI 1688 s, with pytest at 444 s (203 s on commit 74de728,
+before the march and its cut-cell case).
 
 The fault `tap_row_deleted` is the patch `tests/faults/tap_row_deleted.patch`, which drops the middle tap row
 from the tiler call in `snipcell/blocks/array16x16.py` (`make views` rebuilds the array from the copy). Without
