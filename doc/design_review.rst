@@ -171,8 +171,8 @@ and sections named in the rows are sections of the same document.
        ``tran 20p 100n``.
      - ``signoff run signoff/array.toml`` runs the march at the five
        corners, and CI prints its time: 784 s for the array's sign-off and
-       1688 s for CI on a clean clone of commit 31e0be5 held to two cores
-       (README, section Array). Each corner
+       1688 s for CI on a clean clone of commit 31e0be5 held to two cores,
+       and 300 s and 930 s on seven (README, section Array). Each corner
        took 255 to 265 s and 188 MiB (``make march-study``, 2026-12-26).
        The same study read the smallest split (ss, word 0, cycle 18, bit 0)
        again at a 5 ps step: 255.14 mV against 257.94 mV at 20 ps, 2.80 mV

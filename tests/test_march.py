@@ -192,6 +192,18 @@ def test_a_wordline_high_outside_its_pulse_is_refused():
         march.judge(time, waves)
 
 
+def test_a_precharge_left_on_or_a_read_before_any_write_is_refused():
+    time, waves = made_up()
+    start = 7 * march.CYCLE
+    waves["pre_n"] = np.where((time > start) & (time < start + march.CYCLE), 0.0, waves["pre_n"])
+    with pytest.raises(MeasureError, match="cycle 7: the precharge is on while the wordline is open"):
+        march.judge(time, waves)
+    time, waves = made_up()
+    waves["we"] = np.where(time < march.CYCLE, 0.0, waves["we"])
+    with pytest.raises(MeasureError, match="cycle 0: word 0 is read before it is written"):
+        march.judge(time, waves)
+
+
 def test_the_table_reads_back_whole(tmp_path):
     time, waves = made_up(splits={(2, 5): 0.12})
     result = march.measure(write_table(tmp_path, time, waves))
@@ -367,3 +379,30 @@ def test_the_study_blocks_name_the_storage_nets_flat():
     files = study.blocks()
     assert "xdut.xr15c3_qb" in files["march_save.inc"] and "v(xdut.xr0c0_q)" in files["march_table.inc"]
     assert ".nodeset v(xdut.xr3c5_q)={vdd}" in files["retention_nodesets.inc"]
+
+
+@pytest.mark.parametrize("first, second", [(0.26, 0.29), (0.29, 0.26)])
+def test_the_study_picks_the_corner_of_the_least_split_in_either_order(first, second):
+    read = ops_of("r", 0, 0)[-1]
+    results = {corner: march.judge(*made_up(splits={(read.cycle, 0): split}))
+               for corner, split in (("ss", first), ("sf", second))}
+    corner, smallest = study.least(results)
+    assert corner == ("ss" if first < second else "sf")
+    assert (smallest.op, smallest.bit) == (read, 0) and smallest.value == pytest.approx(min(first, second))
+
+
+def test_the_study_compares_the_fine_read_with_the_least_split_of_all_corners(tmp_path, monkeypatch, capsys):
+    # The fine run sits 2 mV under ss's least split; fs, the last corner, has a larger one.
+    read = ops_of("r", 0, 0)[-1]
+    splits = {"ss": 0.258, "fs": 0.360}
+
+    def fake_run(folder, corner, array_text, step=march.STEP, cycles=None, files=None):
+        split = splits[corner] - (0.002 if step == study.FINE else 0.0)
+        return march.judge(*made_up(splits={(read.cycle, 0): split})), 1.0, 1024
+
+    monkeypatch.setattr(study, "run", fake_run)
+    netlist = tmp_path / "array.spice"
+    netlist.write_text("* array\n")
+    assert study.main(["--corners", "ss", "fs", "--netlist", str(netlist), "--out", str(tmp_path / "out")]) == 0
+    output = capsys.readouterr().out
+    assert "at ss and a 20p step" in output and "256.00 mV, a difference of -2.00 mV" in output

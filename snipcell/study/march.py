@@ -65,6 +65,12 @@ def run(folder, corner, array_text, step=march.STEP, cycles=None, files=None):
 
 # STUDY
 
+def least(results):
+    """The corner and the read with the smallest split of {corner: Result}."""
+    corner = min(results, key=lambda name: results[name].smallest.value)
+    return corner, results[corner].smallest
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m snipcell.study.march",
                                      description="the march at each corner with its time and memory, and its least split read again at a fine step")
@@ -78,10 +84,9 @@ def main(argv=None):
         array_text = read(args.netlist, "signoff extract signoff/array.toml array16x16 writes it")
         with concurrent.futures.ThreadPoolExecutor(min(WORKERS, len(args.corners))) as pool:
             runs = dict(zip(args.corners, pool.map(lambda corner: run(out / corner, corner, array_text), args.corners)))
-        worst = min(args.corners, key=lambda corner: runs[corner][0].smallest.value)
-        least = runs[worst][0].smallest
-        fine, seconds, peak = run(out / f"{worst}-{FINE}", worst, array_text, FINE, least.op.cycle + 1)
-        again = next(access for access in fine.reads if (access.op, access.bit) == (least.op, least.bit))
+        worst, smallest = least({corner: found for corner, (found, _, _) in runs.items()})
+        fine, seconds, peak = run(out / f"{worst}-{FINE}", worst, array_text, FINE, smallest.op.cycle + 1)
+        again = next(access for access in fine.reads if (access.op, access.bit) == (smallest.op, smallest.bit))
     except (StudyError, spice.SpiceError, MeasureError) as error:
         print(f"march: {error}", file=sys.stderr)
         return 1
@@ -91,12 +96,12 @@ def main(argv=None):
     lines = [title, "", "| corner | fails | least split (mV) | read that sets it | time (s) | peak memory (MiB) |",
              "|---|---|---|---|---|---|"]
     for corner, (result, elapsed, memory) in runs.items():
-        smallest = result.smallest
-        lines.append(f"| {corner} | {len(result.fails)} | {smallest.value * 1e3:.1f} | {smallest.op}, bit {smallest.bit} "
+        found = result.smallest
+        lines.append(f"| {corner} | {len(result.fails)} | {found.value * 1e3:.1f} | {found.op}, bit {found.bit} "
                      f"| {elapsed:.0f} | {memory / 1024:.0f} |")
-    difference = again.value - least.value
-    lines += ["", f"The least split, {least}, at {worst} and a {march.STEP} step, read again over the first "
-                  f"{least.op.cycle + 1} cycles at a {FINE} step: {again.value * 1e3:.2f} mV, a difference of "
+    difference = again.value - smallest.value
+    lines += ["", f"The least split, {smallest}, at {worst} and a {march.STEP} step, read again over the first "
+                  f"{smallest.op.cycle + 1} cycles at a {FINE} step: {again.value * 1e3:.2f} mV, a difference of "
                   f"{difference * 1e3:+.2f} mV (at most {AGREE * 1e3:g}), in {seconds:.0f} s and {peak / 1024:.0f} MiB."]
     misses = [f"{corner}: {len(result.fails)} fails" for corner, (result, _, _) in runs.items() if result.fails]
     misses += [f"the fine step moves the split by {difference * 1e3:+.2f} mV"] if abs(difference) > AGREE else []
@@ -110,7 +115,7 @@ def main(argv=None):
          "corners": {corner: {"fails": len(result.fails), "split_min_mv": result.smallest.value * 1e3,
                               "read": f"{result.smallest.op}, bit {result.smallest.bit}", "seconds": round(elapsed, 1),
                               "peak_kib": memory} for corner, (result, elapsed, memory) in runs.items()},
-         "fine": {"corner": worst, "step": FINE, "split_mv": again.value * 1e3, "march_split_mv": least.value * 1e3,
+         "fine": {"corner": worst, "step": FINE, "split_mv": again.value * 1e3, "march_split_mv": smallest.value * 1e3,
                   "seconds": round(seconds, 1), "peak_kib": peak}}, indent=1) + "\n")
     print(f"run folder: {out}")
     return 1 if misses else 0
