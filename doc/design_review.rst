@@ -439,9 +439,12 @@ and sections named in the rows are sections of the same document.
        parasitics ``c``. It passes at the five corners with no fail and
        257.94 mV of smallest split (ss) in ``signoff sim signoff/array.toml
        march`` (2026-12-26), and the 5 ps repeat of that read is 2.80 mV
-       away (row R7). By hand the bitline's Metal2 adds at most 16 ohm to
-       an ss read path of some 25 kohm, and the wordline's Metal3 about
-       1 ps to the far cell (README, section March).
+       away (row R7). signoff's extraction with resistance puts every
+       piece of a bitline within 62 ohm of its label and of a wordline
+       within 86 ohm, against an ss read path of some 25 kohm and a 50 ps
+       wordline edge (README, section March). The march on that netlist did
+       not finish (6 ns of 100 ns in 157 minutes), so resistance has no
+       measured effect on the split yet.
 
    * - W1
      - An extraction that is not proved on a plain wire can be wrong by a

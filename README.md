@@ -234,10 +234,15 @@ and both writes of 1, since it starts and stays at 0. Nothing else fails (tt, 25
 2026-12-26). The reads that follow a write of the other value on the shared bitlines are among the five.
 
 The march is signed off on wiring capacitance alone. By hand, with the kit's sheet resistance of 0.088 ohm per
-square, a 0.2 um Metal2 bitline across the block's 35.7 um has at most 16 ohm, 0.06% of the 25 kohm that an ss
-cell's read (48 uA into 16.7 fF at the strobe) presents, and a 0.2 um Metal3 wordline along the 62.3 um height has 27 ohm,
-which with its load of some 45 fF (17.5 fF of wiring in the extraction and 32 access gates) delays the far cell
-by about 1 ps, against a 50 ps edge and a 100 ps strobe.
+square, a 0.2 um Metal2 bitline across the block's 35.7 um has at most 16 ohm, and a 0.2 um Metal3 wordline along
+the 62.3 um height 27 ohm. signoff's extraction with resistance (`signoff sim signoff/array.toml march --corner ss
+-D parasitics=rc`, 10,638 resistors, 2026-12-26) puts every piece of bl[0] and blb[0] within 62 ohm of its label and every
+piece of WL[0] and WL[15] within 86 ohm, contacts and vias included (shortest paths over its resistors, a scratch
+script). That is 0.25% of the 25 kohm that an ss cell's read presents (48 uA into 16.7 fF at the strobe), and 86
+ohm into the wordline's load of some 45 fF (17.5 fF of wiring and 32 access gates) is at most 4 ps, against a 50 ps
+edge and a 100 ps strobe. The march itself on that netlist did not finish: signoff's run stopped at the bench's
+30-minute limit, and a run of the same deck by `snipcell.study.march` had reached 6 ns of the 100 ns after 157
+minutes when it was stopped, so the resistance has no measured effect on the split yet.
 
 ### Sign-off
 
