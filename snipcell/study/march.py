@@ -10,7 +10,7 @@ from snipcell import spice
 from snipcell.measure import march, retention
 from snipcell.measure.post import MeasureError
 from snipcell.study import runner
-from snipcell.study.runner import StudyError, header
+from snipcell.study.runner import StudyError, header, read
 
 ROOT = runner.ROOT
 BENCH = ROOT / "build" / "benches" / "march.sp"
@@ -22,13 +22,6 @@ FINE = "5p"  # the repeated read's step
 AGREE = 0.005  # V, the split at the fine step against the march's
 WORKERS = 5  # ngspice runs at once, one thread each
 TRAN = re.compile(r"(?m)^tran \S+ \S+$")
-
-
-def read(path, what):
-    try:
-        return Path(path).read_text()
-    except OSError:
-        raise StudyError(f"{path} is missing; {what}") from None
 
 
 # DECK

@@ -8,7 +8,7 @@ from snipcell import spice
 from snipcell.blocks import array16x16
 from snipcell.measure import retention
 from snipcell.measure.post import MeasureError
-from snipcell.study.runner import ROOT, StudyError, header, printed
+from snipcell.study.runner import ROOT, StudyError, header, printed, read
 
 BENCH = ROOT / "build" / "benches" / "retention.sp"
 LATCHES = ROOT / "build" / "benches" / "retention_latches.txt"
@@ -20,13 +20,6 @@ WRITEDRIVER = ROOT / "build" / "netlists" / "writedriver.spice"
 OUT = ROOT / "build" / "study" / "retention"
 CORNER, SUPPLY = "ff", 1.2
 AGREE = 0.10  # the sum of the parts against the whole array
-
-
-def read(path, what):
-    try:
-        return Path(path).read_text()
-    except OSError:
-        raise StudyError(f"{path} is missing; {what}") from None
 
 
 # THE WHOLE ARRAY

@@ -87,6 +87,14 @@ def cell(sizes):
 
 # DECKS
 
+def read(path, what):
+    """A file's text, or StudyError naming what writes it."""
+    try:
+        return Path(path).read_text()
+    except OSError:
+        raise StudyError(f"{path} is missing; {what}") from None
+
+
 def bench_text(name, folder=BENCHES):
     path = Path(folder) / f"{name}.sp"
     try:

@@ -253,7 +253,8 @@ corner, and the planted fault `tap_row_deleted` was caught, ending in `SIGNOFF P
 specification's benches took 284 s. In CI on a clean clone of commit 31e0be5 (2026-12-26, empty HOME, held to two
 cores with taskset) the array's sign-off took 784 s and the whole CI 1688 s, with pytest at 444 s (203 s on commit
 74de728, before the march and its cut-cell case). On a clean clone of commit a38b076 held to seven cores, the
-eighth running another simulation, the array's sign-off took 300 s and the whole CI 930 s (pytest 479 s).
+eighth running another simulation, the array's sign-off took 300 s and the whole CI 930 s (pytest 479 s). On a
+clean clone of commit 01a301e with all eight cores they took 321 s and 971 s (pytest 492 s).
 
 The fault `tap_row_deleted` is the patch `tests/faults/tap_row_deleted.patch`, which drops the middle tap row
 from the tiler call in `snipcell/blocks/array16x16.py` (`make views` rebuilds the array from the copy). Without
