@@ -1,4 +1,5 @@
 import functools
+import math
 import re
 from collections import Counter
 from pathlib import Path
@@ -6,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import ties_by_hand
 from snipcell import rules
 from snipcell.blocks import array16x16, bitcell6t, tapstrap
 from snipcell.primitives.taps import guard_ring
@@ -236,22 +238,44 @@ def test_tap_rows(tech, rows, cols, taps):
         assert ties.count() == 3 * (cols + 2)  # a substrate tie under each VSS rail and an n-well tie
 
 
-@pytest.mark.parametrize("rows, wanted", [(12, 9.45), (13, 10.09)])
-def test_columns_tied_at_their_ends_alone(rows, wanted):
-    """Tap rows at both ends only: 12 words leave the middle of a column just under 10 um from a tie, 13 just over."""
+@pytest.mark.parametrize("rows, along_x", [(12, 9.45), (13, 10.09)])
+def test_columns_tied_at_their_ends_alone(rows, along_x):
+    """Tap rows at both ends only: the nmos gates nearest the middle of a column lie 9.45 um along x from the end rows'
+    ties with 12 words and 10.09 um with 13, and 0.04 um above the tie's top (0.67 um against 0.63 um in the cell)."""
     tiling = tiled(rows, 2, (0, rows))
-    measured = rules.tap_distance(rules.Drawing(tiling.canvas.layout, tiling.canvas.cell))
+    layout, top = tiling.canvas.layout, tiling.canvas.cell
+    measured = rules.tap_distance(rules.Drawing(layout, top))
+    hand = ties_by_hand.farthest(layout, top, "nmos")
+    assert (hand.along_x, hand.along_y) == pytest.approx((along_x, 0.04), abs=1e-6)
     assert len(measured) == 6 * (rows + 2) * 4
-    assert measured[0][1].um == pytest.approx(wanted, abs=0.005)
-    assert (measured[0][1].um <= 10) == (rows == 12)
+    kind, found = measured[0]
+    assert kind == "nmos"
+    assert found.um == pytest.approx(hand.um, abs=0.002)
+    assert _nearest(found, hand.points) < 0.002
 
 
 def test_core_tap_distance():
-    """The middle tap row halves the columns: every transistor of the array lies within 10 um of a tie of its own well."""
-    measured = rules.tap_distance(rules.Drawing(core().layout, core().cell))
+    """The middle tap row halves the columns. The nmos gates nearest the middle of a half lie 6.10 um along x from a
+    tap row's substrate ties and 0.04 um above the tie's top; the pmos gates 6.10 um from the n-well ties, within
+    their extent along y."""
+    canvas = core()
+    measured = rules.tap_distance(rules.Drawing(canvas.layout, canvas.cell))
     assert len(measured) == 6 * 18 * 18 + 16 * (3 + 6)
-    assert measured[0][1].um < 10
     assert {kind for kind, _ in measured} == {"nmos", "pmos"}
+    nmos, pmos = (ties_by_hand.farthest(canvas.layout, canvas.cell, kind) for kind in ("nmos", "pmos"))
+    assert (nmos.gates, pmos.gates) == (4 * 18 * 18, 2 * 18 * 18)
+    assert (nmos.along_x, nmos.along_y) == pytest.approx((6.1, 0.04), abs=1e-6)
+    assert (pmos.along_x, pmos.along_y) == pytest.approx((6.1, 0.0), abs=1e-6)
+    kind, found = measured[0]
+    assert kind == "nmos"
+    assert found.um == pytest.approx(nmos.um, abs=0.002)
+    assert _nearest(found, nmos.points) < 0.002
+    assert max(distance.um for kind, distance in measured if kind == "pmos") == pytest.approx(pmos.um, abs=0.002)
+
+
+def _nearest(found, points):
+    """How far the measured farthest point lies from the nearest of the points worked out by hand, um."""
+    return min(math.dist((found.x, found.y), point) for point in points)
 
 
 # DUMMIES

@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +8,7 @@ import klayout.db as db
 import numpy as np
 import pytest
 
+import ties_by_hand
 from snipcell import rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -383,11 +385,20 @@ def test_count_refuses_a_missing_netlist(tmp_path):
 # THE TAPS BENCH
 
 def test_taps_bench_on_the_array():
+    """The bench's figure against the farthest gate worked out by hand from the built layout's placements: an nmos
+    6.10 um along x from the middle or last tap row's ties and 0.04 um above the tie's top."""
     done = run("taps", ARRAY_GDS, "--cell", "array16x16", "--netlist", ARRAY_NETLIST)
     assert done.returncode == rules.MET, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert figures["transistors"] == str(6 * 18 * 18 + 16 * (3 + 6))  # cells and dummies, precharge and write drivers
-    assert 0 < float(figures["max_distance_um"]) < 10
+    layout = db.Layout()
+    layout.read(str(ARRAY_GDS))
+    hand = ties_by_hand.farthest(layout, layout.top_cell(), "nmos")
+    assert (hand.along_x, hand.along_y) == pytest.approx((6.1, 0.04), abs=1e-6)
+    assert float(figures["max_distance_um"]) == pytest.approx(hand.um, abs=0.002)
+    where = re.search(r"farthest transistor is an (\w+) at \(([-\d.]+), ([-\d.]+)\)", done.stdout)
+    assert where and where[1] == "nmos", done.stdout
+    assert min(math.dist((float(where[2]), float(where[3])), point) for point in hand.points) < 0.002
 
 
 def test_taps_bench_fails_with_one_device_more_in_the_netlist(tmp_path):

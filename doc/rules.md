@@ -87,5 +87,18 @@ tests/test_rules.py holds these cases:
 
 The distance is compared with a hand calculation (a square 14 and 10 um from a tie in x and y, an nmos 3.7 and
 2 um from one) and with a 5 nm grid over every nmos gate of the built array, which agrees within 5 nm.
-tests/test_array.py measures the farthest transistor of two columns tied at their ends: 9.45 um with 12 words,
-10.09 um with 13.
+On tiled layouts the farthest transistor is also worked out by hand from the placed cells (tests/ties_by_hand.py).
+Every tap row has the same ties along y, so a gate's distance is the Pythagorean sum of its distance along x to
+the nearer tap row's ties and along y past the nearest tie. The script agrees with that figure within 2 nm and
+puts the farthest point within 2 nm of a hand point, in these cases:
+
+| layout | farthest gate | along x (um) | along y (um) | distance (um) |
+|---|---|---|---|---|
+| the built array (bench `taps`, tests/test_rules.py) | nmos | 6.10 | 0.04 | 6.100 |
+| the core of the array (tests/test_array.py) | nmos; the farthest pmos is at 6.100 with no part along y | 6.10 | 0.04 | 6.100 |
+| two columns of 12 words tied at their ends alone | nmos | 9.45 | 0.04 | 9.450 |
+| the same with 13 words | nmos | 10.09 | 0.04 | 10.090 |
+
+The 0.04 um along y is the nmos gate's top at 0.67 um over the substrate tie's top at 0.63 um in the cell. The
+tests hold the measurement only to these figures and the transistor counts, and the specification's limit on the
+array is judged by `signoff run signoff/array.toml` (row `tap_distance`).
