@@ -144,7 +144,7 @@ define timed
 endef
 
 test: setup views $(EXTRACTED) $(ARRAY_EXTRACTED)
-	$(call timed,pytest,$(PYTHON) -m pytest -q)
+	$(call timed,pytest,$(PYTHON) -m pytest -q -n auto)
 	$(MAKE) --no-print-directory pex-compare
 	$(call timed,rules,$(MAKE) --no-print-directory rules)
 	$(call timed,signoff bitcell,$(SIGNOFF) run signoff/bitcell.toml)

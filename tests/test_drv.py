@@ -316,6 +316,7 @@ def cross_checks(tmp_path_factory):
     shutil.rmtree(root, ignore_errors=True)
 
 
+@pytest.mark.xdist_group("drv_cross_checks")
 @pytest.mark.parametrize("sample", SAMPLES)
 def test_bisection_matches_stepped_search(cross_checks, sample):
     bench, stepped, _ = cross_checks[sample]
@@ -323,6 +324,7 @@ def test_bisection_matches_stepped_search(cross_checks, sample):
     assert abs(bench.drv - stepped) <= 0.002, f"bisection {bench.drv * 1e3:.1f} mV, stepped {stepped * 1e3:.1f} mV"
 
 
+@pytest.mark.xdist_group("drv_cross_checks")
 def test_hold_bench_at_the_drv_gives_20_mv(cross_checks):
     bench, _, held = cross_checks[SAMPLES[0]]
     lowest_lost = max((step for step in bench.steps if step.snm < drv.TARGET), key=lambda step: step.supply)

@@ -348,7 +348,10 @@ def test_a_cell_cut_from_its_wordline_fails_each_of_its_reads_and_writes_of_one(
     bit = int(cell.split("c")[1])
     assert not retention.holds_one(f"{cell}/q")
     files = study.blocks()
-    spice.execute(study.deck("tt", cut_access(ARRAY.read_text(), cell, 15)), tmp_path, files)
+    # KLU in place of ngspice's default Sparse 1.3 runs this case faster and gives the same figures.
+    deck = study.deck("tt", cut_access(ARRAY.read_text(), cell, 15)).replace("\n", "\n.options klu\n", 1)
+    done = spice.execute(deck, tmp_path, files)
+    assert "Using KLU as Direct Linear Solver" in done.output
     result = march.measure(tmp_path)
     failed = sorted((access.op.cycle, access.bit) for access in result.fails)
     reads, ones = ops_of("r", 15), ops_of("w", 15, 1)

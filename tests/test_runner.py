@@ -1,4 +1,6 @@
 import json
+import os
+import subprocess
 
 import pytest
 
@@ -151,3 +153,36 @@ def test_a_garbled_record_fails(tmp_path, line):
 def test_two_jobs_with_one_key_fail(tmp_path):
     with pytest.raises(StudyError, match="share one key"):
         runner.run([Job("hold", CELL, "tt"), Job("hold", CELL, "tt")], tmp_path, {"hold": benchrun.deck("hold")}, workers=1)
+
+
+# THE COMMIT
+
+def git(folder, *args):
+    done = subprocess.run(["git", "-c", "user.name=snipcell", "-c", "user.email=snipcell@localhost", *args], cwd=folder,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return done.stdout.strip()
+
+
+def test_the_commit_is_marked_dirty_by_a_changed_file_and_leaves_the_index_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "ROOT", tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    assert runner.commit() == "unknown"
+    git(tmp_path, "init", "--quiet")
+    cell = tmp_path / "cell.txt"
+    cell.write_text("first\n")
+    git(tmp_path, "add", "cell.txt")
+    git(tmp_path, "commit", "--quiet", "-m", "first")
+    head = git(tmp_path, "describe", "--always")
+    (tmp_path / "other.txt").write_text("untracked\n")
+
+    # The same text with a later time: git describe --dirty would refresh the index and write it.
+    index = tmp_path / ".git" / "index"
+    later = cell.stat().st_mtime_ns + 10 ** 10
+    os.utime(cell, ns=(later, later))
+    before = (index.read_bytes(), index.stat().st_mtime_ns)
+    assert runner.commit() == head
+    assert (index.read_bytes(), index.stat().st_mtime_ns) == before
+
+    cell.write_text("second\n")
+    assert runner.commit() == head + "-dirty"

@@ -233,11 +233,17 @@ def digest(text):
 
 def commit():
     """The checkout's commit, marked -dirty when the tree holds changes."""
+    # git describe --dirty takes the index lock, which fails a git command run at the same time in the checkout.
+    environment = dict(os.environ, GIT_OPTIONAL_LOCKS="0")
     try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+        described = subprocess.run(["git", "describe", "--always"], cwd=ROOT, capture_output=True, text=True)
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                                 text=True, env=environment)
     except FileNotFoundError:
         return "unknown"
-    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "unknown"
+    if described.returncode or changes.returncode or not described.stdout.strip():
+        return "unknown"
+    return described.stdout.strip() + ("-dirty" if changes.stdout.strip() else "")
 
 
 def cores():
