@@ -153,6 +153,24 @@ through the same benches. The method and results are in [doc/study.md](doc/study
   ([doc/extraction.md](doc/extraction.md)). `make signoff` and `make test` run both, and the rows of
   signoff/pending that start with `bitcell:` cover both runs.
 
+### Solver
+
+signoff/array.toml sets `[spice] options = "klu"`, and signoff/bitcell.toml keeps ngspice's default sparse
+solver. Before the choice, each configuration's specification (`signoff run CONFIG --only spec`) ran both ways
+side by side on a clone of commit ccf9769 on 2026-12-26, on five cores shared with other work. We keep KLU only
+where it is faster and every figure agrees within 0.1 mV, or 0.1% where the unit is not mV.
+
+| configuration | figures compared | default (s) | KLU (s) | largest difference |
+|---|---|---|---|---|
+| bitcell, Magic's extraction | 222 | 226 | 226 | none |
+| bitcell, own extraction | 222 | 217 | 218 | none |
+| array | 15 rows and 5 smallest splits | 888 | 610 | 1.7e-6 of the retention current at ss |
+
+On the array a march took 832 to 855 s a corner with the default solver and 566 to 580 s with KLU (0.67 to 0.69
+of the time), and a retention run 27 to 31 s against 19 to 22 s. The fails and the smallest splits were equal to
+the 0.01 mV that the post script prints, and the retention currents differed by at most 9.3e-6 nA. The bitcell's
+decks are DC sweeps of six devices, where the solver saves nothing.
+
 The times of CI on clean clones:
 
 | commit | cores | array sign-off (s) | pytest (s) | whole CI (s) |
