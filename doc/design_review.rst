@@ -96,7 +96,7 @@ This table holds the findings of "Design review of the first plan" (R1 to R10) a
      - The march's 224 s a corner was measured without parasitics. With RC splitting, 30 ns took 95 to 104 s a run with five corners at once on 8 cores, so 200 ns would bring the array sign-off to 15 to 18 minutes against its 15.
      - The array sign-off's time.
      - A 5 ns cycle and ``tran 20p 100n`` with parasitics ``c`` unless resistance is shown to matter. The write driver must flip the far cell, and the precharge restore a bitline to 90% of VDD, each within a quarter cycle (doc/array.md, section Precharge and write driver).
-     - ``make periphery`` (2026-12-26) flips word 0's cell in 225 to 324 ps and restores the bitline in 159 to 258 ps over the five corners against 1.25 ns, and the review's 30 ps for the flip was not reproduced. ``signoff sim signoff/array.toml march`` (2026-12-26) passes at the five corners with a smallest split of 257.94 mV (ss), 2.80 mV from its 5 ps repeat (R7). The effect of resistance is not measured, because the march on signoff's rc extraction, which puts every bitline piece within 62 ohm and every wordline piece within 86 ohm of its label, did not finish (6 ns of 100 ns in 157 minutes, doc/array.md, section Resistance).
+     - ``make periphery`` (2026-12-26) flips word 0's cell in 225 to 324 ps and restores the bitline in 159 to 258 ps over the five corners against 1.25 ns, and the review's 30 ps for the flip was not reproduced. ``signoff sim signoff/array.toml march`` (2026-12-26) passes at the five corners with a smallest split of 257.94 mV (ss), 2.80 mV from its 5 ps repeat (R7). On signoff's rc extraction at ss the same deck, run to its end outside sign-off with KLU (46.7 minutes, 2026-12-26), has no fail and a least split of 255.71 mV, every read 0.80 to 3.29 mV below its figure with capacitance alone (doc/array.md, section Resistance).
    * - U4
      - signoff takes a bench's cell from what its deck instantiates. A probe listing only tapstrap with our hold deck gave "bench hold instantiates none of the cells tapstrap", so a peer run through our unchanged decks ends in an error.
      - The peer comparison prints nothing.

@@ -99,8 +99,10 @@ The drawing, the rows and the faults are in [doc/bitcell.md](doc/bitcell.md), an
 `array16x16` holds 256 data cells between edge dummies and three tap rows, with a precharge and a write driver
 on every column, inside a substrate guard ring. `signoff run signoff/array.toml` ends in `SIGNOFF PASS`, with
 the retention and March C- benches met at all five corners and the planted fault `tap_row_deleted` caught. The
-march is signed off on wiring capacitance alone, and its run on a netlist with resistance did not finish. The
-core, the periphery, the benches and the bound on resistance are in [doc/array.md](doc/array.md).
+march is signed off on wiring capacitance alone. Its run at ss on signoff's extraction with resistance does not
+finish within the bench's 30 minutes, and run to its end outside sign-off (46.7 minutes with KLU) it had no fail
+and a least split of 255.71 mV against 257.94 mV without resistance (doc/array.md, section Resistance). The
+core, the periphery and the benches are in [doc/array.md](doc/array.md).
 
 ## Own rule script
 

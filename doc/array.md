@@ -249,9 +249,37 @@ script).
 - 86 ohm into the wordline's load of some 45 fF (17.5 fF of wiring and 32 access gates) is at most 4 ps,
   against a 50 ps edge and a 100 ps strobe.
 
-The march itself on that netlist did not finish. signoff's run stopped at the bench's 30-minute limit, and a run
-of the same deck by `snipcell.study.march` had reached 6 ns of the 100 ns after 157 minutes when it was stopped,
-so the resistance has no measured effect on the split yet.
+With ngspice's default solver the march on that netlist did not finish. signoff's run stopped at the bench's
+30-minute limit, and a run of the same deck by `snipcell.study.march` had reached 6 ns of the 100 ns after 157
+minutes when it was stopped.
+
+With KLU (a copy of signoff/array.toml with `[spice] options = "klu"`, on a clone of commit ccf9769, 2026-12-26)
+signoff's run at ss stopped again at the 30-minute limit, on one core of its own. The same deck, copied from
+signoff's run folder and run by ngspice with its progress printed, reached 59.98 ns in 30 minutes on one core.
+Run to its end, it took 46.7 minutes on one core while two CI runs shared the machine, and the post script
+(`python -m snipcell.measure.march` on its folder) gave:
+
+| parasitics | fails | split_min_mv | read that sets it |
+|---|---|---|---|
+| `c`, signoff's run (the sign-off's figure) | 0 | 257.94 | r0 of word 0, element 6, cycle 18, bit 0 |
+| `rc`, the same deck run to its end | 0 | 255.71 | r0 of word 15, element 6, cycle 19, bit 0 |
+
+Over the 160 bit reads the resistance lowers each split by 0.80 to 3.29 mV, and the read that sets the least
+split with `c` alone reads 255.96 mV with `rc`. Against the 100 mV that a read needs this changes no
+verdict, so the march stays signed off on capacitance alone. The rc run is outside sign-off, because no signoff run of it ends
+within the bench's 30 minutes.
+
+The netlist with resistance holds 10,638 resistors from 1.0 mOhm to 8.2e14 Ohm, 18 decades. 443 of them lie
+above 1 MOhm, 437 on VSS and 6 on VDD, between nodes of signoff's own naming (`VSS__label67xn1` and the like).
+Conductances 18 decades apart make a badly conditioned matrix, which may be why the default solver stalls; we
+did not run the deck with those resistors taken out.
+
+The project's own extraction could not stand in. `snipcell.pex.extract`, run on the array placed alone in a
+scratch row, stopped at once with "the labels BLB, VDD are shorted": it reads the labels of every cell in the
+hierarchy as net names, and a dummy column's BLB is strapped to VDD. With the labels below the array's top
+cell deleted in a scratch copy of the GDS, it had not finished the 2,088 devices after 54 minutes (46.7 minutes
+of CPU), where the bitcell takes 0.55 s, and it was stopped. The extractor is written for one cell in its row,
+and both its label rule and its time on a whole array stop it there. Where the time goes was not profiled.
 
 ## Sign-off
 
