@@ -46,7 +46,7 @@ This table holds the findings of "Design review of the first plan" (R1 to R10) a
      - The march had no fixed cycle or time step. On a 2,088-transistor array a corner took 224 s at 20 ps and about 1,110 s at 5 ps, so at 5 ps CI on 2 cores would need about 76 minutes against 60 allowed.
      - Breaks the CI time limit.
      - A fixed 5 ns cycle and ``tran 20p 100n`` (U3), with only the bitlines and the strobed nets saved (doc/array.md, section March).
-     - ``signoff run signoff/array.toml`` in CI runs the march at the five corners and prints its time, 784 s for the array's sign-off and 1688 s for CI on a clean clone of commit 31e0be5 held to two cores, and 300 s and 930 s on seven (doc/array.md, section Sign-off). ``make march-study`` (2026-12-26) took 255 to 265 s and 188 MiB a corner, and read the smallest split (ss, word 0, cycle 18, bit 0) again at a 5 ps step, 255.14 mV against 257.94 mV at 20 ps, 2.80 mV apart against the 5 mV allowed.
+     - ``signoff run signoff/array.toml`` in CI runs the march at the five corners with KLU and prints its time, 678 s for the array's sign-off and 1504 s for CI on a clean clone of commit c50d655 held to two cores, and 252 s and 674 s for 6319d93 on eight (README, section Sign-off). ``make march-study`` (2026-12-26) took 255 to 265 s and 188 MiB a corner, and read the smallest split (ss, word 0, cycle 18, bit 0) again at a 5 ps step, 255.14 mV against 257.94 mV at 20 ps, 2.80 mV apart against the 5 mV allowed.
    * - R8
      - A DRV bench stepping the supply by 10 mV costs 4.9 to 16 s a run, and its 200 runs (40 samples at 5 corners) take 16 to 54 core-minutes, half of CI on 2 cores.
      - CI time.

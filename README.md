@@ -173,15 +173,25 @@ of the time), and a retention run 27 to 31 s against 19 to 22 s. The fails and t
 the 0.01 mV that the post script prints, and the retention currents differed by at most 9.3e-6 nA. The bitcell's
 decks are DC sweeps of six devices, where the solver saves nothing.
 
-The times of CI on clean clones:
+We timed CI on clean clones with an empty HOME on 2026-12-26. Commit ccf9769 is the tree before pytest-xdist and
+KLU, and commits c50d655 and 6319d93 carry both and differ only in documents. The two-core runs were held to two
+cores with taskset, and the pair marked side by side ran at the same time on cores 0 and 1 and on cores 2 and 3.
 
-| commit | cores | array sign-off (s) | pytest (s) | whole CI (s) |
+| commit | cores | pytest (s) | array sign-off (s) | whole CI (s) |
 |---|---|---|---|---|
-| 31e0be5 (2026-12-26, empty HOME, held to two cores with taskset) | 2 | 784 | 444 | 1688 |
-| a38b076 (held to seven cores, the eighth running another simulation) | 7 | 300 | 479 | 930 |
-| 01a301e (all eight cores) | 8 | 321 | 492 | 971 |
+| ccf9769 | 8 | 586 | 325 | 1096 |
+| 6319d93 | 8 | 220 | 252 | 674 |
+| ccf9769, side by side | 2 | 623 | 898 | 2121 |
+| c50d655, side by side | 2 | 251 | 678 | 1504 |
+| ccf9769, the other six cores loaded by other work | 2 | 636 | 1007 | 2209 |
 
-pytest took 203 s on commit 74de728, before the march and its cut-cell case.
+pytest runs with `-n auto`, a worker a core it may use, and each test in a run folder of its own. Its time is now
+set by the march's cut-cell case (tests/test_march.py), which runs with KLU and took 223 to 242 s against 294 to
+300 s with the default solver on five cores shared with other work, with the same fails and splits.
+
+Earlier runs: on commit 31e0be5 held to two cores the array's sign-off took 784 s and CI 1688 s (pytest 444 s);
+on commit a38b076 held to seven cores 300 s and 930 s (pytest 479 s); on commit 01a301e with all eight cores
+321 s and 971 s (pytest 492 s). pytest took 203 s on commit 74de728, before the march and its cut-cell case.
 
 ## Layout
 
