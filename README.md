@@ -115,7 +115,10 @@ required. One of ten Metal1 cases run against the kit's deck disagrees. See [doc
 
 `snipcell.pex` takes the bitcell's devices, resistance and capacitance in its row of tap cells. The bitcell's
 second sign-off run simulates it, and every binding row passes as on Magic's extraction. Its figures on plain
-wires are checked in CI, and two weaknesses of its capacitance model are kept as listed misses. See
+wires are checked in CI, and two weaknesses of its capacitance model are kept as listed misses. It cannot
+extract the whole array yet: it reads the labels of every cell as net names and stops on a dummy column's
+BLB strapped to VDD, and without those labels it had not finished after 54 minutes (doc/array.md, section
+Resistance). See
 [doc/extraction.md](doc/extraction.md).
 
 ## Sizing study

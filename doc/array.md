@@ -232,7 +232,8 @@ the same figures from its own runs of the deck, with each run's time and ngspice
 A cell of word 15 cut from its wordline, in a copy of the extracted array (tests/test_march.py, with the cell
 named in tests/cases/march/cut_access.txt), fails every one of its five reads, with splits of -1.7 to 9.8 mV,
 and both writes of 1, since it starts and stays at 0. Nothing else fails (tt, 256 s in `pytest` on
-2026-12-26). The reads that follow a write of the other value on the shared bitlines are among the five.
+2026-12-26 with the default solver; the case now runs with KLU, in 223 to 242 s on shared cores, with the same
+fails and splits). The reads that follow a write of the other value on the shared bitlines are among the five.
 
 ## Resistance
 
