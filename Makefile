@@ -120,6 +120,16 @@ periphery: $(NETLIST_DIR)/precharge.spice $(NETLIST_DIR)/writedriver.spice $(COR
 march-study: views $(ARRAY_EXTRACTED) | setup
 	$(call timed,march study,$(PYTHON) -m snipcell.study.march)
 
+# The kit's bitcell beside ours through the same benches, written to doc/peer.md; its figures gate nothing.
+PEER_BENCHES := hold read write drv leak
+PEER_RUNS := build/peer/runs
+.PHONY: peer
+peer: views | setup
+	$(PYTHON) -m snipcell.study.peer
+	$(call timed,peer,$(SIGNOFF) sim signoff/peer.toml $(PEER_BENCHES) --out $(PEER_RUNS)/peer)
+	$(call timed,ours,$(SIGNOFF) sim signoff/peer.toml -D variant=-ours -D benches=build/benches $(PEER_BENCHES) --out $(PEER_RUNS)/ours)
+	$(PYTHON) -m snipcell.study.peer_report $(PEER_RUNS)/peer $(PEER_RUNS)/ours
+
 # CHECKS
 # The own rule script on every layout. The bare bitcell has no tie of its own (finding R1), so its LU.b
 # must come out missed, which is exit 1; in its row between tap cells it is met.
