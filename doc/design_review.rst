@@ -40,8 +40,8 @@ This table holds the findings of "Design review of the first plan" (R1 to R10) a
    * - R6
      - The kit's bitcell does not fit the benches. Its GDS cell is RM_IHPSG13_1P_BITKIT_CELL while each CDL subcircuit carries a macro's name, the CDL cell holds lvsres cards that neither ngspice nor signoff reads, and its ports are BLT/BLC TOP/BOT, LWL, RWL, NW and PW, with storage nets NT and NC.
      - A required comparison prints nothing.
-     - A short committed script writes the peer netlist from the kit's CDL at run time (GDS cell name, lvsres joined, ports and storage nets mapped). A run-time wrapper places the kit cell between the kit's tap cells and labels its nets, and the benches stay unchanged.
-     - Open, step 10, key ``study:peer_macro``. ``signoff sim signoff/peer.toml hold --corner tt`` and ``read`` are to print snm_mv for the kit cell, and the converter is to have a garbled-input test.
+     - ``snipcell.study.peer`` writes the peer netlist from the kit's CDL at run time (GDS cell name, lvsres joined, ports and storage nets mapped). Its wrapper places the kit cell beside the kit's tap cell as the kit's 16x2 block does and labels the ports and q and qb (doc/peer.md).
+     - ``make peer`` (commit d23f06d, 2026-12-26) prints both cells' figures and writes doc/peer.md, where ``signoff sim signoff/peer.toml`` gives the kit cell hold SNM 485.9 mV and read SNM 213.2 mV at tt. tests/test_peer.py checks the mapping against the kit's CDL, fails a CDL without the cell, a garbled line, a missing GDS and the kit nokit, and finds the labels on Magic's nets.
    * - R7
      - The march had no fixed cycle or time step. On a 2,088-transistor array a corner took 224 s at 20 ps and about 1,110 s at 5 ps, so at 5 ps CI on 2 cores would need about 76 minutes against 60 allowed.
      - Breaks the CI time limit.
@@ -101,7 +101,7 @@ This table holds the findings of "Design review of the first plan" (R1 to R10) a
      - signoff takes a bench's cell from what its deck instantiates. A probe listing only tapstrap with our hold deck gave "bench hold instantiates none of the cells tapstrap", so a peer run through our unchanged decks ends in an error.
      - The peer comparison prints nothing.
      - The peer script also writes copies of our decks under build/peer/ that differ only in the cell's name, and the wrapper keeps our port order and the labels q and qb.
-     - Open, key ``study:peer_macro``. ``signoff sim signoff/peer.toml hold --corner tt`` and ``read`` are to print snm_mv, and a pytest is to check that each peer deck differs from ours only in the cell's name.
+     - ``signoff sim signoff/peer.toml hold read --corner tt`` prints snm_mv for the kit cell (doc/peer.md), and tests/test_peer.py checks that each peer deck differs from ours only in the cell's name.
    * - U5
      - The array's shortest bench is taps, on which no corner bears, so a crossing run of it tests nothing. Retention at ff and 125 C is 5.6 uA on the review's stand-in, 20 times its row, and the plan named no low supply and left out the crossing of passives against transistors.
      - A crossing run that tests nothing, and a foreseeable miss unrecorded.
@@ -142,4 +142,4 @@ Minor points
 - The runner and the supply sweep draw under ``.option seed``, where a ``reset`` keeps the sample and ``set rndseed`` would draw a new one, and the sweep sources each sample from a file that sets it, because a ``setseed`` before ``source`` draws a new sample at the first ``reset`` (seen in a two-transistor probe, tests/test_sweep.py).
 - Both sweeps of a butterfly force the same instance (``xdut``), and the supply, bitlines and wordline of the hold, read, write, drv and leak benches follow ``{vdd}`` or 0 (tests/test_benches.py).
 - The smallest split has a second simulation at a 5 ps step (R7) and the retention current a sum of its parts simulated alone (U1). The march's count of fails is tested on made-up tables and on a cell cut from its wordline (tests/test_march.py).
-- The peer configuration is to stay out of CI's signoff runs (``study:peer_macro``), and no subcircuit of the project's own takes ``m=`` ("snip-cell: architecture", section 10).
+- The peer configuration stays out of CI's signoff runs and runs under ``make peer``, and no subcircuit of the project's own takes ``m=`` ("snip-cell: architecture", section 10).

@@ -139,9 +139,22 @@ gives no minimum supply, because a low-end line whose zero lies at or below 0 V,
 
 `make spread` moves each threshold alone by a source in series with its gate. The write margin there gave no v0
 at four levels, and its line through the other ten misses them by 63 mV rms. These parts have no locked row.
-The row `study:peer_macro` of signoff/pending stays open because the kit's sg13g2_sram bitcell has not yet run
-through the same benches. The method and results are in [doc/study.md](doc/study.md), and the runs in
-[doc/runner.md](doc/runner.md).
+The method and results are in [doc/study.md](doc/study.md), and the runs in [doc/runner.md](doc/runner.md).
+
+## The kit's bitcell as peer
+
+`make peer` (outside CI) runs the kit's own 6T cell from sg13g2_sram through our benches beside ours and writes
+[doc/peer.md](doc/peer.md). `snipcell.study.peer` reads the cell at run time from the CDL and GDS of the kit's
+smallest 1P macro, so nothing of the kit is committed. It writes the cell's netlist in our port order with q and
+qb, a layout that places it beside the kit's tap cell as the kit's block does, and copies of our decks with only
+the cell's name changed. `signoff/peer.toml` runs both cells on Magic's extraction with `signoff sim`, and the
+peer's figures gate nothing. In the run of doc/peer.md (`make peer` at commit d23f06d, 2026-12-26) the kit's
+cell, with pull-ups of 0.15/0.13 um and pull-downs and access devices of 0.3/0.13 um, gives hold SNM 457.9 mV
+(ff), read SNM 184.4 mV (fs), write margin 338.4 mV (sf), a DRV of 233.6 mV (fs, worst of 40 samples a corner)
+and 0.172 nA of leakage at ff. Ours gives 427.6, 164.4, 382.8 and 196.0 mV and 0.50 nA. The kit's cell pitch is
+3.007 um2 under its SRAM marker against our 4.509 um2, and our generator draws the kit's sizes in 4.010 um2 under
+the logic rules. Per bit, the 256x8 macro takes 8.594 um2 and array16x16 8.713 um2. The run took 165 s on eight
+cores from a clean clone, 68 s of it for each cell's runs.
 
 ## Sign-off
 
@@ -211,6 +224,7 @@ tests/             pytest; cases/ holds inputs the project writes, faults/ the p
                    brute_snm.py the tests' own SNM search, benchrun.py runs the netlisted benches on the
                    schematic netlist
 doc/               the engineering notes (bitcell.md, benches.md, array.md, rules.md, extraction.md, runner.md),
+                   peer.md (written by make peer),
                    design_review.rst, sizing.md with sizing.csv and sizing.png, study.md with its run tables
                    (study_tt.csv, study_fs.csv, spread.csv) and plots
 ```
