@@ -363,6 +363,9 @@ def write_run(folder, values=None, leak=None, seeds=range(1, 41)):
     for seed in seeds:
         (folder / "spec" / "drv" / f"tt_sample_{seed}").mkdir(parents=True)
         (folder / "spec" / "drv" / f"tt_sample_{seed}" / "run.sp").write_text(f"* run\n.option seed={seed} \n")
+    if seeds:
+        (folder / "spec" / "hold" / "tt").mkdir(parents=True)
+        (folder / "spec" / "hold" / "tt" / "run.sp").write_text("* run\n.option seed=1 \n")
     return folder
 
 
@@ -384,6 +387,8 @@ def test_worst_is_picked_in_either_order(tmp_path, low, high):
     (lambda text: text.replace("write_margin,sf,", "write_margins,sf,"), "cannot read"),
     (lambda text: text.replace("row,where", "row,place"), "the header is not"),
     (lambda text: text.replace("read_snm,fs,", "read_snm,xx,"), "cannot read"),
+    (lambda text: text.replace("write_margin,tt,300.0", "write_margin,tt,nan"), "cannot read"),
+    (lambda text: text.replace("retention_voltage,ss sample 3,150.0", "retention_voltage,ss sample 3,inf"), "cannot read"),
 ])
 def test_garbled_values_fail(tmp_path, damage, message):
     folder = write_run(tmp_path / "run")
@@ -400,6 +405,9 @@ def test_missing_values_or_leak_fail(tmp_path):
     (folder / "spec" / "leak" / "fs" / "run.log").write_text("current_na = 0.1\ncurrent_na = 0.2\n")
     with pytest.raises(ReportError, match="2 lines of current_na"):
         peer_report.side(folder)
+    (folder / "spec" / "leak" / "fs" / "run.log").write_text("current_na = nan\n")
+    with pytest.raises(ReportError, match="is no number"):
+        peer_report.side(folder)
     (folder / "spec" / "leak" / "fs" / "run.log").unlink()
     with pytest.raises(ReportError, match="did not run at fs"):
         peer_report.side(folder)
@@ -409,3 +417,15 @@ def test_seeds_are_read_from_the_decks(tmp_path):
     assert peer_report.seeds(write_run(tmp_path / "one", seeds=(3, 1, 2))) == [1, 2, 3]
     with pytest.raises(ReportError, match="no run deck names its seed"):
         peer_report.seeds(write_run(tmp_path / "none", seeds=()))
+
+
+@pytest.mark.parametrize("folder, text, message", [
+    ("drv/tt_sample_2", ".option seed=3 \n", "seeds 3, where seed 2 is expected"),
+    ("hold/tt", ".option seed=2 \n", "seeds 2, where seed 1 is expected"),
+    ("hold/tt", "* no seed\n", "seeds none, where seed 1 is expected"),
+])
+def test_a_deck_off_its_seed_fails(tmp_path, folder, text, message):
+    run = write_run(tmp_path / "run", seeds=(1, 2))
+    (run / "spec" / folder / "run.sp").write_text(text)
+    with pytest.raises(ReportError, match=message):
+        peer_report.seeds(run)

@@ -350,7 +350,7 @@ def build(kit="ihp-sg13g2", pdk_root=None, out=OUT, benches=BENCHES, array=ARRAY
     text, devices = netlist(cell)
     kit_layout = read_layout(files["gds"], (CELL, TAP, BLOCK, files["macro"]))
     ours = read_layout(array, ("array16x16", OURS))
-    technology_ = technology.load(kit, pdk_root)
+    kit_tech = technology.load(kit, pdk_root)
     decks = {}
     for name in DECKS:
         source = Path(benches) / f"{name}.sp"
@@ -361,10 +361,10 @@ def build(kit="ihp-sg13g2", pdk_root=None, out=OUT, benches=BENCHES, array=ARRAY
     out = Path(out)
     (out / "benches").mkdir(parents=True, exist_ok=True)
     (out / f"{CELL}.spice").write_text(text)
-    wrapper(kit_layout, technology_).write(str(out / f"{CELL}.gds"))
+    wrapper(kit_layout, kit_tech).write(str(out / f"{CELL}.gds"))
     for name, deck in decks.items():
         (out / "benches" / f"{name}.sp").write_text(deck)
-    drawn = bitcell6t.Plan(roles(devices), technology_)
+    drawn = bitcell6t.Plan(roles(devices), kit_tech)
     areas = {"macro": files["macro"], "bits": files["bits"], "cdl": str(files["cdl"]), "gds": str(files["gds"]),
              "kit_cell": cell["name"], "devices": devices,
              "peer_pitch": pitch(kit_layout, BLOCK, CELL), "our_pitch": pitch(ours, "array16x16", OURS),

@@ -2,6 +2,7 @@ import argparse
 import csv
 import datetime
 import json
+import math
 import re
 import subprocess
 import sys
@@ -58,8 +59,8 @@ def read_values(folder):
             try:
                 figure = float(value)
             except ValueError:
-                figure = None
-            if not found or figure is None:
+                figure = math.nan
+            if not found or not math.isfinite(figure):
                 raise ReportError(f"{path}:{line}: cannot read {record}")
             rows.setdefault(name, []).append((found[1], int(found[2]) if found[2] else None, figure))
     for name, entries in ((name, rows.get(name, [])) for name in ROWS):
@@ -87,21 +88,32 @@ def read_leak(folder):
         if len(values) != 1:
             raise ReportError(f"{log}: {len(values)} lines of current_na, not one")
         try:
-            found.append((corner, None, float(values[0])))
+            current = float(values[0])
         except ValueError:
-            raise ReportError(f"{log}: current_na = {values[0]} is no number") from None
+            current = math.nan
+        if not math.isfinite(current):
+            raise ReportError(f"{log}: current_na = {values[0]} is no number")
+        found.append((corner, None, current))
     return found
 
 
 def worst(entries, pick):
-    """(value, corner, sample) of the least or greatest entry; the first such in corner order on a tie."""
+    """(value, corner, sample) of the least or greatest entry; the first such in the given order on a tie."""
     value = pick(entry[2] for entry in entries)
     corner, sample, _ = next(entry for entry in entries if entry[2] == value)
     return value, corner, sample
 
 
 def seeds(folder):
-    found = {int(seed) for deck in Path(folder).glob("spec/*/*/run.sp") for seed in SEED.findall(deck.read_text())}
+    """The seeds of a run's decks. A sample's deck must take its sample's number, and every other deck seed 1."""
+    found = set()
+    for deck in Path(folder).glob("spec/*/*/run.sp"):
+        named = SEED.findall(deck.read_text())
+        sample = re.search(r"_sample_(\d+)$", deck.parent.name)
+        expected = int(sample[1]) if sample else 1
+        if [int(seed) for seed in named] != [expected]:
+            raise ReportError(f"{deck}: seeds {', '.join(named) or 'none'}, where seed {expected} is expected")
+        found.add(expected)
     if not found:
         raise ReportError(f"{folder}: no run deck names its seed")
     return sorted(found)
@@ -192,6 +204,7 @@ def area_table(areas):
 
 def document(areas, peer_folder, our_folder, limits):
     peer_rows, our_rows = side(peer_folder), side(our_folder)
+    figures = figure_table(peer_rows, our_rows, limits)
     runs = {"peer": run_info(peer_folder), "ours": run_info(our_folder)}
     commands = {"peer": "signoff sim signoff/peer.toml hold read write drv leak",
                 "ours": "signoff sim signoff/peer.toml -D variant=-ours -D benches=build/benches hold read write drv leak"}
@@ -218,7 +231,7 @@ def document(areas, peer_folder, our_folder, limits):
         "Each figure is the worst over the five process corners at 1.2 V and 27 C, unless the row says otherwise. "
         "The limits are those of the 6T cell's specification.",
         "",
-        *figure_table(peer_rows, our_rows, limits),
+        *figures,
         "",
         "## At each corner",
         "",
@@ -247,7 +260,7 @@ def document(areas, peer_folder, our_folder, limits):
         "A sample's seed is its number, and the runs without mismatch take seed 1.",
         "",
     ]
-    return "\n".join(text), figure_table(peer_rows, our_rows, limits)
+    return "\n".join(text), figures
 
 
 def main(argv=None):
