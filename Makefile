@@ -12,14 +12,17 @@ ABSTRACTS := build/lef/bitcell6t.lef build/lef/tapstrap.lef build/lef/snipcell_s
 # The project's own runs name their kit, since this machine's PDK names another.
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views layouts array-netlist abstracts pex pex-compare extracted signoff rules devices sizing study study-bench spread test clean
-all: views signoff
+.PHONY: all setup views layouts array-netlist abstracts pex pex-compare extracted signoff rules devices sizing study study-bench spread datasheet crossings test clean
+
+# The main job. The study and the peer are read from their committed documents, not run again.
+all: views
+	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+	$(call timed,datasheet,$(MAKE) --no-print-directory datasheet)
 
 # SETUP
 setup: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	mkdir -p $(HOME)/.xschem
 	touch $@
@@ -141,11 +144,30 @@ rules: views $(ARRAY_EXTRACTED)
 	$(RULES) build/gds/bitcell6t.gds --only wide_metal
 	$(RULES) build/gds/bitcell6t.gds --only lu_b; test $$? -eq 1
 
+# The two runs go at once, each report printed whole. The bitcell's run keeps to the three cores that the array's
+# five marches leave on eight. Its second run, on the own extraction, is make signoff-own; make test runs all three.
 OWN := -D variant=-own -D extracted=$(PEX)
+.PHONY: signoff-bitcell signoff-own signoff-array
 signoff: views
-	$(SIGNOFF) run signoff/bitcell.toml
-	$(SIGNOFF) run signoff/bitcell.toml $(OWN)
-	$(SIGNOFF) run signoff/array.toml
+	$(MAKE) --no-print-directory -j2 -O signoff-bitcell signoff-array
+signoff-bitcell:
+	$(call timed,signoff bitcell,nice $(SIGNOFF) run -j 3 signoff/bitcell.toml)
+signoff-own: views
+	$(call timed,signoff bitcell on the own extraction,$(SIGNOFF) run signoff/bitcell.toml $(OWN))
+signoff-array:
+	$(call timed,signoff array,$(SIGNOFF) run signoff/array.toml)
+
+# DOCUMENTS
+# The datasheet reads the sign-off runs under build/signoff, so make signoff comes first.
+PICTURES := --bitcell build/signoff/bitcell --study doc/study_tt.csv doc/study_fs.csv --gds build/gds --out doc
+datasheet: views | setup
+	$(PYTHON) -m snipcell.study.pictures $(PICTURES)
+	$(PYTHON) -m snipcell.study.datasheet
+
+# Outside CI: the shortest benches at the crossings of process, temperature and supply, into doc/crossings.md.
+# They compare with the sign-off runs at 27 C, so make signoff comes first.
+crossings: views $(EXTRACTED) $(ARRAY_EXTRACTED) | setup
+	$(call timed,crossings,$(PYTHON) -m snipcell.study.crossings --run)
 
 # Each step prints its time. signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR.
 define timed

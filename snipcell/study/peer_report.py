@@ -30,7 +30,7 @@ ROWS = {
 }
 LEAK = (max, "leakage at 1.2 V, q held high (nA)")
 LEAK_LINE = re.compile(r"^current_na = (\S+)$", re.M)
-SEED = re.compile(r"^\.option seed=(\d+)\s*$", re.M)
+SEED = re.compile(r"^\.option seed=(\d+)(?:\s.*)?$", re.M)
 
 
 class ReportError(ValueError):

@@ -1,0 +1,4 @@
+[[spec]]
+name = "hold_snm"
+unit = "mV"
+min = 250

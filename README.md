@@ -18,14 +18,15 @@ layout with klayout.db and the kit's layer stack, and the bitcell is signed off 
 ## Running it
 
 ```
-make          # the main job: views, then the bitcell's two sign-off runs and the array's
+make          # the main job: views, the three sign-off runs at once, then the datasheet
 make test     # the tests: pytest, the extraction against Magic, make rules, the three sign-off runs
 ```
 
-`make` builds the views (layouts, abstracts, netlists, benches and the own extraction under `build/`) and then
-runs `signoff` three times. Besides the commands, it prints the size and files of the cells that
-`snip-cell views` writes, the own extraction's count of devices, resistors and capacitors, and the report of
-each sign-off run, whose last line is `SIGNOFF PASS` or `SIGNOFF OPEN`.
+`make` builds the views (layouts, abstracts, netlists, benches and the own extraction under `build/`), runs
+`signoff` three times at once, and writes [doc/datasheet.md](doc/datasheet.md) with its pictures. Besides the
+commands, it prints the size and files of the cells that `snip-cell views` writes, the own extraction's count of
+devices, resistors and capacitors, and the report of each sign-off run, whose last line is `SIGNOFF PASS` or
+`SIGNOFF OPEN`. The study and the peer are read from their committed documents, not run again.
 
 `make test` also builds signoff's extractions of the bitcell and the array, and then runs these steps in order:
 
@@ -156,6 +157,24 @@ and 0.172 nA of leakage at ff. Ours gives 427.6, 164.4, 382.8 and 196.0 mV and 0
 the logic rules. Per bit, the 256x8 macro takes 8.594 um2 and array16x16 8.713 um2. The run took 165 s on eight
 cores from a clean clone, 68 s of it for each cell's runs.
 
+## Crossings
+
+`make crossings` (outside CI, after `make`) runs each block's shortest bench that a corner bears on at ss and
+-40 C, at ff and 125 C with the supply 10% low (1.08 V), and at sf and fs at both, into
+[doc/crossings.md](doc/crossings.md). In the runs named there every row of the bitcell holds. The thinnest is the
+read SNM at 125 C and 1.08 V, 122.1 mV at ff and 122.7 mV at fs against 120 mV, and with mismatch there 26 of 40
+samples at each corner fall below 120 mV, which misses no row, since the row holds the nominal cell. The array's
+march at ss and -40 C has no fail. Its retention current at ff, 125 C and 1.08 V is 4998 nA, 30.9 times its
+161.8 nA at 27 C, against the 256 nA row, a listed miss that no mend of the layout removes. The crossing of
+passives against transistors does not apply: no resistor or MIM device, and one wiring corner in the kit.
+
+## Datasheet
+
+`make datasheet` writes [doc/datasheet.md](doc/datasheet.md) from the sign-off runs under `build/signoff`, the
+committed study tables, doc/peer.md and doc/crossings.md, with the pictures of `snipcell.study.pictures`
+(butterflies, DRV samples, margins against supply, KLayout's rendering of the layouts). Every figure names its
+run, and the copy in doc/ names the runs it was written from.
+
 ## Sign-off
 
 `signoff` is a tool the project needs. `signoff run signoff/bitcell.toml` judges the bitcell and the tap cell
@@ -168,8 +187,8 @@ cores from a clean clone, 68 s of it for each cell's runs.
 - The limits are locked. `signoff/*.limits.toml` are exact copies of the project's locked files and are never
   edited here.
 - The bitcell is signed off twice, on Magic's extraction, which signoff makes itself, and on the project's own
-  ([doc/extraction.md](doc/extraction.md)). `make signoff` and `make test` run both, and the rows of
-  signoff/pending that start with `bitcell:` cover both runs.
+  ([doc/extraction.md](doc/extraction.md)). `make test` runs both, `make signoff` the first beside the
+  array's, and `make signoff-own` the second. The rows of signoff/pending that start with `bitcell:` cover both.
 
 ### Solver
 
@@ -220,11 +239,12 @@ xschem/            schematics, symbols and testbenches (tb_*.sch), xschemrc, net
 lef/               the committed abstracts and the site
 rules/             the kit's LVS deck on a tap row (tap_lvs.py, taprow.cdl), run by make rules
 signoff/           sign-off configuration, locked limits, pending
-tests/             pytest; cases/ holds inputs the project writes, faults/ the planted faults' patches,
-                   brute_snm.py the tests' own SNM search, benchrun.py runs the netlisted benches on the
-                   schematic netlist
+tests/             pytest; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ the
+                   planted faults' patches, brute_snm.py the tests' own SNM search, benchrun.py the benches
+                   on the schematic netlist
 doc/               the engineering notes (bitcell.md, benches.md, array.md, rules.md, extraction.md, runner.md),
-                   peer.md (written by make peer),
+                   peer.md, crossings.md and datasheet.md with its pictures (written by make peer,
+                   make crossings and make datasheet),
                    design_review.rst, sizing.md with sizing.csv and sizing.png, study.md with its run tables
                    (study_tt.csv, study_fs.csv, spread.csv) and plots
 ```
