@@ -159,10 +159,13 @@ signoff-array:
 
 # DOCUMENTS
 # The datasheet reads the sign-off runs under build/signoff, so make signoff comes first.
-PICTURES := --bitcell build/signoff/bitcell --study doc/study_tt.csv doc/study_fs.csv --gds build/gds --out doc
+# make test writes it under build/ instead, to check the generators on the runs it has just made.
+DATASHEET_OUT ?= doc
+PICTURES := --bitcell build/signoff/bitcell --study doc/study_tt.csv doc/study_fs.csv --gds build/gds
 datasheet: views | setup
-	$(PYTHON) -m snipcell.study.pictures $(PICTURES)
-	$(PYTHON) -m snipcell.study.datasheet
+	mkdir -p $(DATASHEET_OUT)
+	$(PYTHON) -m snipcell.study.pictures $(PICTURES) --out $(DATASHEET_OUT)
+	$(PYTHON) -m snipcell.study.datasheet --out $(DATASHEET_OUT)/datasheet.md
 
 # Outside CI: the shortest benches at the crossings of process, temperature and supply, into doc/crossings.md.
 # They compare with the sign-off runs at 27 C, so make signoff comes first.
@@ -182,6 +185,7 @@ test: setup views $(EXTRACTED) $(ARRAY_EXTRACTED)
 	$(call timed,signoff bitcell,$(SIGNOFF) run signoff/bitcell.toml)
 	$(call timed,signoff bitcell on the own extraction,$(SIGNOFF) run signoff/bitcell.toml $(OWN))
 	$(call timed,signoff array,$(SIGNOFF) run signoff/array.toml)
+	$(call timed,datasheet,$(MAKE) --no-print-directory datasheet DATASHEET_OUT=build/datasheet)
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | grep . || true
 

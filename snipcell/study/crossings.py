@@ -1,7 +1,7 @@
 import argparse
 import concurrent.futures
-import csv
 import dataclasses
+import datetime
 import math
 import re
 import subprocess
@@ -10,12 +10,11 @@ import time
 import tomllib
 from pathlib import Path
 
-from snipcell.study import peer_report
+from snipcell.study import peer_report, values
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
-HEADER = ["row", "where", "value", "unit", "netlist"]
 BLOCKS = {"bitcell": "signoff/bitcell.limits.toml", "array": "signoff/array.limits.toml"}
 NOMINAL = {"temp": 27.0, "vdd": 1.2}
 
@@ -122,31 +121,18 @@ def expected(crossing, spec):
 
 def read_values(folder, crossing, limits):
     """{row: {corner: value}} of the crossing's rows, each at each of its corners and at its settings."""
-    path = Path(folder) / "spec" / "values.csv"
-    if not path.is_file():
-        raise CrossingError(f"{path}: no values; the run did not finish")
+    path, lines = values.records(folder, limits[crossing.block], CrossingError)
     found = {}
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        if next(reader, None) != HEADER:
-            raise CrossingError(f"{path}: the header is not {','.join(HEADER)}")
-        for line, record in enumerate(reader, 2):
-            if len(record) != len(HEADER) or record[0] not in limits[crossing.block]:
-                raise CrossingError(f"{path}:{line}: cannot read {record}")
-            name, where, value, _, netlist = record
-            corner, settings = conditions(where)
-            if name not in crossing.rows:
-                continue
+    for line, record in lines:
+        name, where, value, _, netlist = record
+        corner, settings = conditions(where)
+        if name in crossing.rows:
             if netlist != "layout":
                 raise CrossingError(f"{path}:{line}: the figure comes from the {netlist}, not the extracted layout")
             wanted = expected(crossing, limits[crossing.block][name])
-            held = dict(NOMINAL, **settings)
-            if held != wanted:
+            if dict(NOMINAL, **settings) != wanted:
                 raise CrossingError(f"{path}:{line}: {name} at {where}, not at {wanted}")
-            try:
-                figure = float(value)
-            except ValueError:
-                figure = math.nan
+            figure = values.number(value)
             if not math.isfinite(figure) or corner in found.get(name, {}):
                 raise CrossingError(f"{path}:{line}: cannot read {record}")
             found.setdefault(name, {})[corner] = figure
@@ -166,18 +152,15 @@ def samples(folder, crossing, bench="read", figure="snm_mv"):
         numbers = sorted(int(run.name.rsplit("_", 1)[1]) for run in runs)
         if numbers != list(range(1, crossing.samples + 1)):
             raise CrossingError(f"{folder}: {len(runs)} samples of {bench} at {corner}, not {crossing.samples}")
-        values = []
+        figures = []
         for run in runs:
             log = run / "post.log"
             lines = re.findall(rf"^{figure} = (\S+)$", log.read_text(), re.M) if log.is_file() else []
-            try:
-                value = float(lines[0]) if len(lines) == 1 else math.nan
-            except ValueError:
-                value = math.nan
+            value = values.number(lines[0]) if len(lines) == 1 else math.nan
             if not math.isfinite(value):
                 raise CrossingError(f"{log}: no single {figure} line with a number")
-            values.append(value)
-        found[corner] = values
+            figures.append(value)
+        found[corner] = figures
     return found
 
 
@@ -194,24 +177,12 @@ def check_ratio(found, ratios):
 def reference(folder, block, limits):
     """{row: {corner: value}} of a sign-off run at 27 C and 1.2 V, the rows that a crossing runs."""
     wanted = {name for crossing in CROSSINGS if crossing.block == block for name in crossing.rows}
-    path = Path(folder) / "spec" / "values.csv"
-    if not path.is_file():
-        raise CrossingError(f"{path}: no sign-off values to compare with")
+    path, lines = values.records(folder, limits[block], CrossingError)
     found = {}
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        if next(reader, None) != HEADER:
-            raise CrossingError(f"{path}: the header is not {','.join(HEADER)}")
-        for line, record in enumerate(reader, 2):
-            if len(record) != len(HEADER) or record[0] not in limits[block]:
-                raise CrossingError(f"{path}:{line}: cannot read {record}")
-            if record[0] not in wanted:
-                continue
+    for line, record in lines:
+        if record[0] in wanted:
             corner, _ = conditions(record[1])
-            try:
-                figure = float(record[2])
-            except ValueError:
-                figure = math.nan
+            figure = values.number(record[2])
             if not math.isfinite(figure):
                 raise CrossingError(f"{path}:{line}: cannot read {record}")
             found.setdefault(record[0], {})[corner] = figure
@@ -358,6 +329,13 @@ def run_all(out, log=print):
                 raise CrossingError(f"{crossing.name}: signoff sim exit {status}, see {Path(out) / crossing.name}.log")
 
 
+def run_info(folder):
+    """Commit, date and seeds of a crossing's run: the date is its values', and the seeds are read from its decks."""
+    date = datetime.datetime.fromtimestamp((Path(folder) / "spec" / "values.csv").stat().st_mtime, datetime.timezone.utc)
+    return {"commit": values.commit(ROOT, CrossingError), "date": date.strftime("%Y-%m-%d %H:%M UTC"),
+            "seeds": values.span(peer_report.seeds(folder))}
+
+
 def read_runs(out, signoff_runs, limits):
     results = {crossing.name: read_values(Path(out) / crossing.name, crossing, limits) for crossing in CROSSINGS}
     for crossing in CROSSINGS:
@@ -382,8 +360,7 @@ def main(argv=None):
         if args.run:
             run_all(args.out)
         results, references = read_runs(args.out, args.signoff, limits)
-        runs = {crossing.name: (crossing.shown(), peer_report.run_info(args.out / crossing.name))
-                for crossing in CROSSINGS}
+        runs = {crossing.name: (crossing.shown(), run_info(args.out / crossing.name)) for crossing in CROSSINGS}
         text = document(results, references, runs, limits)
     except (CrossingError, peer_report.ReportError, OSError, KeyError) as error:
         print(f"crossings: {error}", file=sys.stderr)

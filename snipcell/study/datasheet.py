@@ -1,5 +1,4 @@
 import argparse
-import csv
 import dataclasses
 import datetime
 import json
@@ -9,14 +8,15 @@ import sys
 import tomllib
 from pathlib import Path
 
-from snipcell.study import fit, peer_report, pictures, report, spread, spread_report, sweep
+from snipcell.blocks import bitcell6t
+from snipcell.schematic import SchematicError
+from snipcell.study import fit, peer_report, pictures, report, spread, spread_report, sweep, values
 from snipcell.study.fit import FitError
 from snipcell.study.runner import StudyError
 
 ROOT = Path(__file__).resolve().parents[2]
 DOC = ROOT / "doc" / "datasheet.md"
 CORNERS = peer_report.CORNERS
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 
 # Sign-off runs: id, folder under build/signoff, configuration, command, what it is
@@ -68,10 +68,7 @@ def read_report(folder):
 
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
+    value = values.number(text)
     if not math.isfinite(value):
         raise DatasheetError(f"{where}: {text!r} is not a number")
     return value
@@ -79,18 +76,12 @@ def number(text, where):
 
 def read_values(folder, limits):
     """{row: [(where, value)]} of a run's spec/values.csv, every row of the limits present."""
-    path = Path(folder) / "spec" / "values.csv"
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no values")
+    path, lines = values.records(folder, limits, DatasheetError)
     found = {}
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        if next(reader, None) != VALUES_HEADER:
-            raise DatasheetError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
-        for line, record in enumerate(reader, 2):
-            if len(record) != len(VALUES_HEADER) or record[0] not in limits or record[4] != "layout":
-                raise DatasheetError(f"{path}:{line}: cannot read {record}")
-            found.setdefault(record[0], []).append((record[1], number(record[2], f"{path}:{line}")))
+    for line, record in lines:
+        if record[4] != "layout":
+            raise DatasheetError(f"{path}:{line}: the figure comes from the {record[4]}, not the extracted layout")
+        found.setdefault(record[0], []).append((record[1], number(record[2], f"{path}:{line}")))
     missing = [name for name in limits if name not in found]
     if missing:
         raise DatasheetError(f"{path}: no value of {', '.join(missing)}")
@@ -160,11 +151,9 @@ def spec_rows(folder, limits):
 
 def run_info(folder):
     """Commit, date and seeds of a sign-off run: the date is its report's, and the seeds are read from its decks."""
-    path = Path(folder) / "report.json"
-    date = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
-    info = peer_report.run_info(folder)
-    info["date"] = date.strftime("%Y-%m-%d %H:%M UTC")
-    return info
+    date = datetime.datetime.fromtimestamp((Path(folder) / "report.json").stat().st_mtime, datetime.timezone.utc)
+    return {"commit": values.commit(ROOT, DatasheetError), "date": date.strftime("%Y-%m-%d %H:%M UTC"),
+            "seeds": values.span(peer_report.seeds(folder))}
 
 
 # VIEWS
@@ -464,7 +453,7 @@ def document(sources):
         text.append(f"| {run_id} | {words} | `{command}` | {run['info']['commit']} | {run['info']['date']} | "
                     f"{run['info']['seeds']} | {run['report']['verdict']} |")
     for name, command, commit, date, seeds in sources["peer_runs"]:
-        text.append(f"| P-{name} | doc/peer.md, the {'kit' if name == 'peer' else 'own'} cell | {command} | {commit} | "
+        text.append(f"| P-{name} | doc/peer.md, {'the kit' if name == 'peer' else 'our'}'s cell | {command} | {commit} | "
                     f"{date} | {seeds} |  |")
     for name, command, commit, date, seeds in sources["crossing_runs"]:
         text.append(f"| C-{name} | doc/crossings.md | {command} | {commit} | {date} | {seeds} |  |")
@@ -482,14 +471,26 @@ def document(sources):
         text += [f"## {title} ({cell})", ""]
         if cell in PICTURES:
             text += [*picture_lines(cell), ""]
+        if cell == "bitcell6t":
+            text += ["The cell is a 6T latch with nmos access devices, drawn with the bitlines and rails along x and "
+                     "the wordline along y. Its devices, from its schematic:", "",
+                     "| Device | Model | W/L (um) |", "|---|---|---|",
+                     *[f"| {role.replace('_', '-')} (x2) | {bitcell6t.MODELS[role]} | {size.w:g}/{size.l:g} |"
+                       for role, size in sources["devices"].items()], ""]
+        elif cell == "array16x16":
+            text += ["256 bitcells between edge dummies and three rows of tap cells, with a precharge and a write "
+                     "driver on every column, inside a substrate guard ring.", ""]
+        else:
+            text += ["The tap cell ties the wells and carries the Metal3 straps of the rails between bitcells of a row. "
+                     "It holds no device and has no row of its own in the specification.", ""]
         box = runs[run_id]["report"]["figures"].get(f"{cell}.area_um2")
         if box is None:
             raise DatasheetError(f"the report of run {run_id} has no figure {cell}.area_um2")
         text += ["### Ports", "", *cells[cell]["ports"], "",
                  "### Size", "",
-                 "The outline is the abstract's size, the pitch at which the cell abuts. The layout's bounding box is "
-                 f"signoff's figure {cell}.area_um2 of run {run_id}.", "",
-                 "| | Outline | Layout's bounding box |", "|---|---|---|",
+                 "The outline is the abstract's size, the pitch at which the cell abuts. The last column is signoff's "
+                 f"figure {cell}.area_um2 of run {run_id}.", "",
+                 f"| | Outline | {cell}.area_um2 ({run_id}) |", "|---|---|---|",
                  f"| area (um2) | {area:.4f} ({width:g} x {height:g} um) | {box:.4f} |"]
         if bits:
             text.append(f"| area per bit (um2) | {area / bits:.4f} | {box / bits:.4f} |")
@@ -536,7 +537,11 @@ def gather(signoff, doc=ROOT / "doc", root=ROOT):
     tables = [Path(doc) / f"study_{corner}.csv" for corner in ("tt", "fs")]
     v0s = study_v0(tables)
     spread_found = spread_lines(Path(doc) / "spread.csv")
-    return {"limits": limits, "runs": runs, "cells": cells, "peer": peer_figures, "peer_area": peer_area,
+    try:
+        devices = bitcell6t.sizes()
+    except (SchematicError, OSError) as error:
+        raise DatasheetError(f"cannot read the bitcell's sizes: {error}") from None
+    return {"devices": devices, "limits": limits, "runs": runs, "cells": cells, "peer": peer_figures, "peer_area": peer_area,
             "peer_runs": peer_runs, "crossings": crossing_rows, "crossing_runs": crossing_runs, "v0": v0s,
             "study_titles": list(dict.fromkeys(title for *_, title in v0s)) + [spread_found[1]],
             "spread": spread_found}

@@ -36,12 +36,12 @@ devices, resistors and capacitors, and the report of each sign-off run, whose la
 | `make pex-compare` | the table of each net's capacitance in the own extraction against Magic's |
 | `make rules` | the kit's LVS deck on the tap row and the rule script's figures for each layout, then `time: rules N s` |
 | three sign-off runs | each run's report ending in `SIGNOFF PASS` or `SIGNOFF OPEN`, each followed by `time: signoff bitcell N s`, `time: signoff bitcell on the own extraction N s` and `time: signoff array N s` |
+| `make datasheet` | the datasheet of these runs, written under `build/datasheet`, then `time: datasheet N s` |
 | pending | `signoff/pending:` and every row of that list |
 
 `make setup` (run by both) makes `.venv` with the package and its test extras. The flow needs the IHP SG13G2 kit
 under `PDK_ROOT` (default `/opt/pdk`), xschem, KLayout, Magic, ngspice, GNU time (`/usr/bin/time`, which
-measures the peak memory of the study's ngspice runs) and patch, and the sign-off command `signoff`. The studies
-outside CI install the study extras as well.
+measures the peak memory of the study's ngspice runs) and patch, and the sign-off command `signoff`.
 
 ## Cells
 
