@@ -106,7 +106,7 @@ This table holds the findings of "Design review of the first plan" (R1 to R10) a
      - The array's shortest bench is taps, on which no corner bears, so a crossing run of it tests nothing. Retention at ff and 125 C is 5.6 uA on the review's stand-in, 20 times its row, and the plan named no low supply and left out the crossing of passives against transistors.
      - A crossing run that tests nothing, and a foreseeable miss unrecorded.
      - Each block runs its shortest bench on which a corner bears, the array retention and one march at ss and -40 C, with 1.08 V as the low supply. No mend removes leakage, so the hot retention miss is listed with its figure, and the passive crossing does not apply because there is no resistor or MIM and the kit has one wiring corner.
-     - ``make crossings`` writes doc/crossings.md, which names its runs. Every bitcell row holds at every crossing, the read SNM at 125 C and 1.08 V by 2.1 mV (ff), and the march at ss and -40 C has no fail. Retention at ff, 125 C and 1.08 V is 4998 nA, 30.9 times its 27 C figure, a listed miss. tests/test_crossings.py covers the generator.
+     - ``make crossings`` at commit 986a035 (2026-12-26) writes doc/crossings.md. Every bitcell row holds at every crossing, the read SNM at 125 C and 1.08 V by 2.1 mV (ff), and the march at ss and -40 C has no fail. Retention at ff, 125 C and 1.08 V is 4998 nA, 30.9 times its 27 C figure, a listed miss. tests/test_crossings.py covers the generator.
    * - V1
      - The landed bitcell beside the landed tap cell, which ties the n-well to VDD, with only the schematic's pmos bodies moved to a port VNW, passed ``signoff run --only lvs`` ("6 devices and 6 ports match") and extracted as ``X0 qb q VDD VNW sg13_lv_pmos``. A lone cell extracts with its well floating and named from the schematic, so the benches drive VNW themselves and a strap on the wrong net reaches no row.
      - The fault ``nwell_on_vdd`` can never be caught, and a wrong strap passes every check.

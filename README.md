@@ -18,15 +18,14 @@ layout with klayout.db and the kit's layer stack, and the bitcell is signed off 
 ## Running it
 
 ```
-make          # the main job: views, the three sign-off runs at once, then the datasheet
+make          # the main job: views, the bitcell's and the array's sign-off at once, then the datasheet
 make test     # the tests: pytest, the extraction against Magic, make rules, the three sign-off runs
 ```
 
 `make` builds the views (layouts, abstracts, netlists, benches and the own extraction under `build/`), runs
-`signoff` three times at once, and writes [doc/datasheet.md](doc/datasheet.md) with its pictures. Besides the
-commands, it prints the size and files of the cells that `snip-cell views` writes, the own extraction's count of
-devices, resistors and capacitors, and the report of each sign-off run, whose last line is `SIGNOFF PASS` or
-`SIGNOFF OPEN`. The study and the peer are read from their committed documents, not run again.
+`signoff` on the bitcell and the array at once, and writes [doc/datasheet.md](doc/datasheet.md) with its pictures,
+reading the study and the peer from their committed documents. It prints the cells that `snip-cell views` writes,
+the own extraction's counts and each sign-off report, whose last line is `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 `make test` also builds signoff's extractions of the bitcell and the array, and then runs these steps in order:
 
@@ -81,6 +80,7 @@ measures the peak memory of the study's ngspice runs) and patch, and the sign-of
 | `snipcell.study.periphery` | `make periphery` | the periphery's write and precharge times |
 | `snipcell.study.retention` | `python -m snipcell.study.retention [--corner C]` | the leakage of each part of the array |
 | `snipcell.study.march` | `make march-study` | the march's time and memory, and its fine read |
+| `snipcell.study.crossings`, `.datasheet`, `.pictures` | `make crossings`, `make datasheet` | the crossings, the datasheet and its pictures |
 | `snipcell.schematic` | `read_devices(path)` | the MOS instances of an xschem schematic with model, w, l and ng |
 | `snipcell.spice` | `run(deck, folder)`, `execute(deck, folder, files=None, peak=False)`, `models(corner, mismatch=False)` | ngspice in batch mode with the kit's models |
 | `snip-cell` | `snip-cell views [--out build] [--schematic SCH]` | the layouts and abstracts |
@@ -150,30 +150,31 @@ smallest 1P macro, so nothing of the kit is committed. It writes the cell's netl
 qb, a layout that places it beside the kit's tap cell as the kit's block does, and copies of our decks with only
 the cell's name changed. `signoff/peer.toml` runs both cells on Magic's extraction with `signoff sim`, and the
 peer's figures gate nothing. In the run of doc/peer.md (`make peer` at commit d23f06d, 2026-12-26) the kit's
-cell, with pull-ups of 0.15/0.13 um and pull-downs and access devices of 0.3/0.13 um, gives hold SNM 457.9 mV
-(ff), read SNM 184.4 mV (fs), write margin 338.4 mV (sf), a DRV of 233.6 mV (fs, worst of 40 samples a corner)
-and 0.172 nA of leakage at ff. Ours gives 427.6, 164.4, 382.8 and 196.0 mV and 0.50 nA. The kit's cell pitch is
-3.007 um2 under its SRAM marker against our 4.509 um2, and our generator draws the kit's sizes in 4.010 um2 under
-the logic rules. Per bit, the 256x8 macro takes 8.594 um2 and array16x16 8.713 um2. The run took 165 s on eight
-cores from a clean clone, 68 s of it for each cell's runs.
+cell (pull-ups 0.15/0.13 um, pull-downs and access devices 0.3/0.13 um) gives hold SNM 457.9 mV (ff), read SNM
+184.4 mV (fs), write margin 338.4 mV (sf), a DRV of 233.6 mV (fs, worst of 40 samples a corner) and 0.172 nA of
+leakage at ff, against our 427.6, 164.4, 382.8 and 196.0 mV and 0.50 nA. Its cell pitch is 3.007 um2 under its
+SRAM marker against our 4.509 um2 (4.010 um2 for its sizes drawn by our generator under the logic rules), and
+per bit the 256x8 macro takes 8.594 um2 and array16x16 8.713 um2. The run took 165 s on eight cores.
 
 ## Crossings
 
-`make crossings` (outside CI, after `make`) runs each block's shortest bench that a corner bears on at ss and
--40 C, at ff and 125 C with the supply 10% low (1.08 V), and at sf and fs at both, into
-[doc/crossings.md](doc/crossings.md). In the runs named there every row of the bitcell holds. The thinnest is the
-read SNM at 125 C and 1.08 V, 122.1 mV at ff and 122.7 mV at fs against 120 mV, and with mismatch there 26 of 40
-samples at each corner fall below 120 mV, which misses no row, since the row holds the nominal cell. The array's
-march at ss and -40 C has no fail. Its retention current at ff, 125 C and 1.08 V is 4998 nA, 30.9 times its
-161.8 nA at 27 C, against the 256 nA row, a listed miss that no mend of the layout removes. The crossing of
-passives against transistors does not apply: no resistor or MIM device, and one wiring corner in the kit.
+`make crossings` (outside CI) runs each block's shortest bench that a corner bears on at ss and -40 C, at ff and
+125 C with the supply 10% low (1.08 V), and at sf and fs at both, into [doc/crossings.md](doc/crossings.md). In
+its run at commit 986a035 (2026-12-26) every row of the bitcell holds. The thinnest is the read SNM at 125 C and
+1.08 V, 122.1 mV at ff and 122.7 mV at fs against 120 mV, and with mismatch there 26 of 40 samples at each corner
+fall below 120 mV, which misses no row, since the row holds the nominal cell. The array's march at ss and -40 C
+has no fail. Its retention current at ff, 125 C and 1.08 V is 4998 nA, 30.9 times its 161.8 nA at 27 C, against
+the 256 nA row, a listed miss that no mend of the layout removes. The crossing of passives against transistors
+does not apply, with no resistor or MIM device and one wiring corner in the kit.
 
 ## Datasheet
 
 `make datasheet` writes [doc/datasheet.md](doc/datasheet.md) from the sign-off runs under `build/signoff`, the
-committed study tables, doc/peer.md and doc/crossings.md, with the pictures of `snipcell.study.pictures`
-(butterflies, DRV samples, margins against supply, KLayout's rendering of the layouts). Every figure names its
-run, and the copy in doc/ names the runs it was written from.
+committed study tables, doc/peer.md and doc/crossings.md, with the pictures of `snipcell.study.pictures`. Every
+figure names its run. The copy in doc/ is from `make`, `make crossings` and `make datasheet` on a clean clone of
+commit 986a035 with an empty HOME, where `make` took 290 s on eight idle cores, setup included (the array's
+sign-off 251 s, the bitcell's 191 s beside it). Four earlier runs with other work on the machine took 302 to
+316 s, over the plan's 5 minutes. The array's five marches, about 240 s each, set the time.
 
 ## Sign-off
 
@@ -224,9 +225,8 @@ pytest runs with `-n auto`, a worker a core it may use, and each test in a run f
 set by the march's cut-cell case (tests/test_march.py), which runs with KLU and took 223 to 242 s against 294 to
 300 s with the default solver on five cores shared with other work, with the same fails and splits.
 
-Earlier runs: on commit 31e0be5 held to two cores the array's sign-off took 784 s and CI 1688 s (pytest 444 s);
-on commit a38b076 held to seven cores 300 s and 930 s (pytest 479 s); on commit 01a301e with all eight cores
-321 s and 971 s (pytest 492 s). pytest took 203 s on commit 74de728, before the march and its cut-cell case.
+Earlier runs: on commit 31e0be5 held to two cores the array's sign-off took 784 s and CI 1688 s (pytest 444 s),
+on commit a38b076 held to seven cores 300 s and 930 s (pytest 479 s), and on 01a301e on eight 321 s and 971 s.
 
 ## Layout
 

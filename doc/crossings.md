@@ -45,7 +45,7 @@ The margin is the distance to the limit, positive inside it. The last figure but
 ## Findings
 
 - Every row of the bitcell is met at every crossing. The closest is the read SNM at 125 C and 1.08 V, 122.1 mV at ff against the 120 mV limit. Mismatch was run at that crossing alone.
-- With mismatch at 125 C, 1.08 V (40 samples a corner, seeds 1 to 40), the read SNM of the samples falls below the nominal figure. At ff it runs from 97.7 to 128.8 mV, with 26 of the samples below 120 mV, and its sigma over mean is 0.0747. At fs it runs from 98.2 to 129.1 mV, with 26 of the samples below 120 mV, and its sigma over mean is 0.0748. The sigma-over-mean row (0.1666 at most) is met. The read SNM row holds the nominal cell, so these samples miss no row, but they show the hot read at low supply as the cell's weakest case.
+- The read SNM was also taken with mismatch at 125 C, 1.08 V, 40 samples a corner with the seeds 1 to 40. At ff it runs from 97.7 to 128.8 mV, with 26 of the samples below 120 mV, and its sigma over mean is 0.0747. At fs it runs from 98.2 to 129.1 mV, with 26 of the samples below 120 mV, and its sigma over mean is 0.0748. The sigma-over-mean row (0.1666 at most) is met. The read SNM row holds the nominal cell, so these samples miss no row, but they show the hot read at low supply as the weakest case of these crossings.
 - The array's retention current at ff, 125 C and 1.08 V is 4998 nA, 30.9 times its 161.8 nA at 27 C and 1.2 V, against the 256 nA limit. At 125 C and 1.2 V it is 5305 nA. The plan expected about 20 times (snip-cell: architecture, section 10). The current is the cells' leakage, which grows steeply with temperature, and no mend of the layout removes it (Design review of the first plan, finding U5). It is a listed miss. The row is specified at 27 C, so it is not kept as a row with its `at`, which could never pass.
 - The march at ss and -40 C reads and writes every bit of the corner words without a fault.
 
@@ -53,12 +53,12 @@ The margin is the distance to the limit, positive inside it. The last figure but
 
 | Run | Command | Commit | Date | Seeds |
 |---|---|---|---|---|
-| bitcell-cold | `signoff sim signoff/bitcell.toml hold read write --corner ss,sf,fs --at temp=-40 --samples 0 -j 2 --out build/crossings/bitcell-cold` | 99eaa41 with uncommitted changes | 2026-12-26 15:23 UTC | 1 |
-| bitcell-hot | `signoff sim signoff/bitcell.toml hold read write --corner ff,sf,fs --at temp=125 --at vdd=1.08 --samples 0 -j 2 --out build/crossings/bitcell-hot` | 99eaa41 with uncommitted changes | 2026-12-26 15:23 UTC | 1 |
-| bitcell-hot-0v6 | `signoff sim signoff/bitcell.toml read --corner ff,sf,fs --at temp=125 --at vdd=0.6 --samples 0 -j 1 --out build/crossings/bitcell-hot-0v6` | 99eaa41 with uncommitted changes | 2026-12-26 15:24 UTC | 1 |
-| bitcell-hot-mismatch | `signoff sim signoff/bitcell.toml read --corner ff,fs --at temp=125 --at vdd=1.08 --samples 40 -j 4 --out build/crossings/bitcell-hot-mismatch` | 99eaa41 with uncommitted changes | 2026-12-26 15:29 UTC | 1 to 40 |
-| array-hot | `signoff sim signoff/array.toml retention --corner ff --at temp=125 --at vdd=1.08 --samples 0 -j 1 --out build/crossings/array-hot` | 99eaa41 with uncommitted changes | 2026-12-26 15:23 UTC | 1 |
-| array-hot-1v2 | `signoff sim signoff/array.toml retention --corner ff --at temp=125 --samples 0 -j 1 --out build/crossings/array-hot-1v2` | 99eaa41 with uncommitted changes | 2026-12-26 15:23 UTC | 1 |
-| array-cold | `signoff sim signoff/array.toml march --corner ss --at temp=-40 --samples 0 -j 1 --out build/crossings/array-cold` | 99eaa41 with uncommitted changes | 2026-12-26 15:26 UTC | 1 |
+| bitcell-cold | `signoff sim signoff/bitcell.toml hold read write --corner ss,sf,fs --at temp=-40 --samples 0 -j 2 --out build/crossings/bitcell-cold` | 986a035 | 2026-12-26 16:20 UTC | 1 |
+| bitcell-hot | `signoff sim signoff/bitcell.toml hold read write --corner ff,sf,fs --at temp=125 --at vdd=1.08 --samples 0 -j 2 --out build/crossings/bitcell-hot` | 986a035 | 2026-12-26 16:20 UTC | 1 |
+| bitcell-hot-0v6 | `signoff sim signoff/bitcell.toml read --corner ff,sf,fs --at temp=125 --at vdd=0.6 --samples 0 -j 1 --out build/crossings/bitcell-hot-0v6` | 986a035 | 2026-12-26 16:20 UTC | 1 |
+| bitcell-hot-mismatch | `signoff sim signoff/bitcell.toml read --corner ff,fs --at temp=125 --at vdd=1.08 --samples 40 -j 4 --out build/crossings/bitcell-hot-mismatch` | 986a035 | 2026-12-26 16:20 UTC | 1 to 40 |
+| array-hot | `signoff sim signoff/array.toml retention --corner ff --at temp=125 --at vdd=1.08 --samples 0 -j 1 --out build/crossings/array-hot` | 986a035 | 2026-12-26 16:20 UTC | 1 |
+| array-hot-1v2 | `signoff sim signoff/array.toml retention --corner ff --at temp=125 --samples 0 -j 1 --out build/crossings/array-hot-1v2` | 986a035 | 2026-12-26 16:20 UTC | 1 |
+| array-cold | `signoff sim signoff/array.toml march --corner ss --at temp=-40 --samples 0 -j 1 --out build/crossings/array-cold` | 986a035 | 2026-12-26 16:23 UTC | 1 |
 
 A sample's seed is its number, and the runs without mismatch take seed 1.
