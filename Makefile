@@ -150,11 +150,11 @@ OWN := -D variant=-own -D extracted=$(PEX)
 .PHONY: signoff-bitcell signoff-own signoff-array
 signoff: views
 	$(MAKE) --no-print-directory -j2 -O signoff-bitcell signoff-array
-signoff-bitcell:
+signoff-bitcell: views
 	$(call timed,signoff bitcell,nice $(SIGNOFF) run -j 3 signoff/bitcell.toml)
 signoff-own: views
 	$(call timed,signoff bitcell on the own extraction,$(SIGNOFF) run signoff/bitcell.toml $(OWN))
-signoff-array:
+signoff-array: views
 	$(call timed,signoff array,$(SIGNOFF) run signoff/array.toml)
 
 # DOCUMENTS

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from snipcell.study import crossings
+from snipcell.study import crossings, peer_report
 from snipcell.study.crossings import CrossingError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -183,3 +183,15 @@ def test_document_lists_the_hot_retention_miss():
 def test_an_unexplained_miss_fails():
     with pytest.raises(CrossingError, match="bitcell-hot read_snm"):
         crossings.document(results(read_ff=119.9), REFERENCES, {}, LIMITS)
+
+
+def test_seed_read_beside_other_options(tmp_path):
+    # the array's decks carry the solver on the seed's line
+    for corner, line in (("ff", ".option seed=1 klu\n"), ("ss", ".option seed=1 \n")):
+        deck = tmp_path / "spec" / "retention" / corner / "run.sp"
+        deck.parent.mkdir(parents=True)
+        deck.write_text(f"* run at {corner}\n{line}.end\n")
+    assert peer_report.seeds(tmp_path) == [1]
+    (tmp_path / "spec" / "retention" / "ff" / "run.sp").write_text(".option seedless=1 klu\n")
+    with pytest.raises(peer_report.ReportError, match="seeds none"):
+        peer_report.seeds(tmp_path)

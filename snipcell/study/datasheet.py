@@ -131,11 +131,11 @@ def same(shown, value):
 def spec_rows(folder, limits):
     """{row: (where, worst, margin, status)}: the worst of values.csv, which must be the report's and the table's."""
     got = read_report(folder)
-    values = read_values(folder, limits)
+    found = read_values(folder, limits)
     table = read_spec_table(folder, limits)
     rows = {}
     for name, spec in limits.items():
-        where, value = worst(values[name], spec)
+        where, value = worst(found[name], spec)
         reported = got.get("figures", {}).get(f"spec.{name}")
         if reported is None:
             raise DatasheetError(f"{folder}/report.json: no figure of spec.{name}")
@@ -146,7 +146,7 @@ def spec_rows(folder, limits):
             raise DatasheetError(f"{folder}: the worst {name} of values.csv, {value:g} at {where}, is not the table's "
                                  f"{shown['Worst']} at {shown['Where']}")
         rows[name] = (where, value, margin(value, spec), shown["Status"])
-    return got, values, rows
+    return got, found, rows
 
 
 def run_info(folder):
