@@ -1,7 +1,6 @@
 import argparse
 import concurrent.futures
 import dataclasses
-import datetime
 import math
 import re
 import subprocess
@@ -330,10 +329,7 @@ def run_all(out, log=print):
 
 
 def run_info(folder):
-    """Commit, date and seeds of a crossing's run: the date is its values', and the seeds are read from its decks."""
-    date = datetime.datetime.fromtimestamp((Path(folder) / "spec" / "values.csv").stat().st_mtime, datetime.timezone.utc)
-    return {"commit": values.commit(ROOT, CrossingError), "date": date.strftime("%Y-%m-%d %H:%M UTC"),
-            "seeds": values.span(peer_report.seeds(folder))}
+    return values.run_info(folder, Path("spec") / "values.csv", ROOT, CrossingError)
 
 
 def read_runs(out, signoff_runs, limits):

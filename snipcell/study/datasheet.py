@@ -1,6 +1,5 @@
 import argparse
 import dataclasses
-import datetime
 import json
 import math
 import re
@@ -150,10 +149,7 @@ def spec_rows(folder, limits):
 
 
 def run_info(folder):
-    """Commit, date and seeds of a sign-off run: the date is its report's, and the seeds are read from its decks."""
-    date = datetime.datetime.fromtimestamp((Path(folder) / "report.json").stat().st_mtime, datetime.timezone.utc)
-    return {"commit": values.commit(ROOT, DatasheetError), "date": date.strftime("%Y-%m-%d %H:%M UTC"),
-            "seeds": values.span(peer_report.seeds(folder))}
+    return values.run_info(folder, "report.json", ROOT, DatasheetError)
 
 
 # VIEWS

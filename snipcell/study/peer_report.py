@@ -1,16 +1,14 @@
 import argparse
 import csv
-import datetime
 import json
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 from snipcell.blocks import bitcell6t
-from snipcell.study import peer
+from snipcell.study import peer, values
 
 ROOT = peer.ROOT
 DOC = ROOT / "doc" / "peer.md"
@@ -30,7 +28,6 @@ ROWS = {
 }
 LEAK = (max, "leakage at 1.2 V, q held high (nA)")
 LEAK_LINE = re.compile(r"^current_na = (\S+)$", re.M)
-SEED = re.compile(r"^\.option seed=(\d+)(?:\s.*)?$", re.M)
 
 
 class ReportError(ValueError):
@@ -84,15 +81,12 @@ def read_leak(folder):
         log = Path(folder) / "spec" / "leak" / corner / "run.log"
         if not log.is_file():
             raise ReportError(f"{log}: the leak bench did not run at {corner}")
-        values = LEAK_LINE.findall(log.read_text())
-        if len(values) != 1:
-            raise ReportError(f"{log}: {len(values)} lines of current_na, not one")
-        try:
-            current = float(values[0])
-        except ValueError:
-            current = math.nan
+        lines = LEAK_LINE.findall(log.read_text())
+        if len(lines) != 1:
+            raise ReportError(f"{log}: {len(lines)} lines of current_na, not one")
+        current = values.number(lines[0])
         if not math.isfinite(current):
-            raise ReportError(f"{log}: current_na = {values[0]} is no number")
+            raise ReportError(f"{log}: current_na = {lines[0]} is no number")
         found.append((corner, None, current))
     return found
 
@@ -105,31 +99,11 @@ def worst(entries, pick):
 
 
 def seeds(folder):
-    """The seeds of a run's decks. A sample's deck must take its sample's number, and every other deck seed 1."""
-    found = set()
-    for deck in Path(folder).glob("spec/*/*/run.sp"):
-        named = SEED.findall(deck.read_text())
-        sample = re.search(r"_sample_(\d+)$", deck.parent.name)
-        expected = int(sample[1]) if sample else 1
-        if [int(seed) for seed in named] != [expected]:
-            raise ReportError(f"{deck}: seeds {', '.join(named) or 'none'}, where seed {expected} is expected")
-        found.add(expected)
-    if not found:
-        raise ReportError(f"{folder}: no run deck names its seed")
-    return sorted(found)
+    return values.seeds(folder, ReportError)
 
 
 def run_info(folder):
-    values = Path(folder) / "spec" / "values.csv"
-    date = datetime.datetime.fromtimestamp(values.stat().st_mtime, datetime.timezone.utc)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
-    if commit.returncode or changed.returncode:
-        raise ReportError(f"git cannot name the commit: {commit.stderr.strip() or changed.stderr.strip()}")
-    used = seeds(folder)
-    span = f"{used[0]} to {used[-1]}" if used == list(range(used[0], used[-1] + 1)) and len(used) > 1 else ", ".join(map(str, used))
-    return {"commit": commit.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else ""),
-            "date": date.strftime("%Y-%m-%d %H:%M UTC"), "seeds": span}
+    return values.run_info(folder, Path("spec") / "values.csv", ROOT, ReportError)
 
 
 def side(folder):

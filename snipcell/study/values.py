@@ -1,9 +1,12 @@
 import csv
+import datetime
 import math
+import re
 import subprocess
 from pathlib import Path
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
+SEED = re.compile(r"^\.option seed=(\d+)(?:\s.*)?$", re.M)
 
 
 def records(folder, known, error):
@@ -48,3 +51,25 @@ def span(seeds):
     if len(seeds) > 1 and list(seeds) == list(range(seeds[0], seeds[-1] + 1)):
         return f"{seeds[0]} to {seeds[-1]}"
     return ", ".join(map(str, seeds))
+
+
+def seeds(folder, error):
+    """The seeds of a run's decks. A sample's deck must take its sample's number, and every other deck seed 1."""
+    found = set()
+    for deck in Path(folder).glob("spec/*/*/run.sp"):
+        named = SEED.findall(deck.read_text())
+        sample = re.search(r"_sample_(\d+)$", deck.parent.name)
+        expected = int(sample[1]) if sample else 1
+        if [int(seed) for seed in named] != [expected]:
+            raise error(f"{deck}: seeds {', '.join(named) or 'none'}, where seed {expected} is expected")
+        found.add(expected)
+    if not found:
+        raise error(f"{folder}: no run deck names its seed")
+    return sorted(found)
+
+
+def run_info(folder, dated, root, error):
+    """Commit, date and seeds of a run folder. The date is that of the file DATED, which the run writes last."""
+    stamp = datetime.datetime.fromtimestamp((Path(folder) / dated).stat().st_mtime, datetime.timezone.utc)
+    return {"commit": commit(root, error), "date": stamp.strftime("%Y-%m-%d %H:%M UTC"),
+            "seeds": span(seeds(folder, error))}
